@@ -1,0 +1,46 @@
+# dewgm build
+SHELL := /bin/bash
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON ?= python3
+DESIGN := designs/pta.tcl
+CELLS := pta_mirror_n
+
+.PHONY: all deps views layouts test signoff clean
+
+all: deps views layouts
+
+deps:
+	@tools/install.sh
+
+# Size into build/rebuilt, which sign-off compares with the committed views
+views:
+	./dewgm size $(DESIGN) --views build/rebuilt
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds build/log
+	@echo "magic: drawing $*"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/magic_$*.log 2>&1 \
+		|| { tail -20 build/log/magic_$*.log; exit 1; }
+	@test -s $@ || { echo "magic: no GDS for $*, see build/log/magic_$*.log"; exit 1; }
+
+test:
+	tclsh tests/tcl/all.tcl
+	$(PYTHON) -m pytest -v -p no:cacheprovider tests/python
+	./dewgm check $(DESIGN)
+
+# Fails on SIGNOFF FAIL and SIGNOFF ERROR; SIGNOFF OPEN leaves the pending rows
+signoff:
+	@mkdir -p build
+	@signoff run signoff/dewgm.toml | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
+		echo; echo "Open rows of signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
+		if tail -1 build/signoff.log | grep -q 'SIGNOFF \(FAIL\|ERROR\)'; then exit 1; fi; \
+		exit $$status
+
+clean:
+	rm -rf build

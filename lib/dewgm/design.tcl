@@ -1,0 +1,138 @@
+# Design files
+
+package require Tcl 8.6
+package require dewgm::util
+package provide dewgm::design 0.1
+
+namespace eval ::dewgm::design {
+    namespace export read_file
+
+    variable keys {gm_min gm_max fine_step coarse_settings avdd dvdd corners unit_finger}
+}
+
+proc ::dewgm::design::Number {key value} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        ::dewgm::util::fail "design: $key is not a number: '$value'"
+    }
+    return $value
+}
+
+# Return the process corners that the kit's combined library defines
+proc ::dewgm::design::kit_corners {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        ::dewgm::util::fail "design: PDK_ROOT is not set, so the kit's corners cannot be read"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {[catch {open $library} channel]} {
+        ::dewgm::util::fail "design: cannot read the kit library $library"
+    }
+    set corners {}
+    while {[gets $channel line] >= 0} {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name]} {
+            lappend corners [string tolower $name]
+        }
+    }
+    close $channel
+    if {![llength $corners]} {
+        ::dewgm::util::fail "design: no corner found in $library"
+    }
+    return $corners
+}
+
+proc ::dewgm::design::read_file {path} {
+    variable keys
+
+    if {[catch {open $path} channel]} {
+        ::dewgm::util::fail "design: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+
+    # Drop comment lines
+    set body {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*#} $line]} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body}]} {
+        ::dewgm::util::fail "design: $path is not a Tcl dict of keys and values"
+    }
+
+    # Check the key set
+    foreach key [dict keys $body] {
+        if {$key ni $keys} {
+            ::dewgm::util::fail "design: unknown key $key in $path"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $body $key]} {
+            ::dewgm::util::fail "design: missing key $key in $path"
+        }
+    }
+
+    # Check each value
+    foreach key {gm_min gm_max fine_step avdd dvdd} {
+        Number $key [dict get $body $key]
+    }
+    set gm_min [dict get $body gm_min]
+    set gm_max [dict get $body gm_max]
+    if {$gm_min <= 0} {
+        ::dewgm::util::fail "design: gm_min must be above 0, not $gm_min"
+    }
+    if {$gm_min >= $gm_max} {
+        ::dewgm::util::fail "design: gm_min ($gm_min) must be below gm_max ($gm_max)"
+    }
+    if {[dict get $body fine_step] <= 1} {
+        ::dewgm::util::fail "design: fine_step must be above 1, not [dict get $body fine_step]"
+    }
+    set settings [dict get $body coarse_settings]
+    if {![string is integer -strict $settings] || $settings < 2} {
+        ::dewgm::util::fail "design: coarse_settings must be a whole number of at least two, not '$settings'"
+    }
+    if {$settings > 11} {
+        ::dewgm::util::fail "design: coarse_settings of $settings needs more than the six legs of Table III (at most 11)"
+    }
+    set avdd [dict get $body avdd]
+    if {$avdd < 3.0 || $avdd > 3.6} {
+        ::dewgm::util::fail "design: avdd must lie in 3.0 to 3.6 V, not $avdd"
+    }
+    set dvdd [dict get $body dvdd]
+    if {$dvdd < 1.62 || $dvdd > 1.98} {
+        ::dewgm::util::fail "design: dvdd must lie in 1.62 to 1.98 V, not $dvdd"
+    }
+
+    # Check the corners against the kit
+    set corners [dict get $body corners]
+    if {[catch {llength $corners}] || ![llength $corners]} {
+        ::dewgm::util::fail "design: corners must be a list of kit corners"
+    }
+    set known [kit_corners]
+    foreach corner $corners {
+        if {[string tolower $corner] ni $known} {
+            ::dewgm::util::fail "design: corners: $corner is not a corner of the kit"
+        }
+    }
+
+    # Check the unit finger
+    set finger [dict get $body unit_finger]
+    if {[catch {dict size $finger}] || [lsort [dict keys $finger]] ne {l w}} {
+        ::dewgm::util::fail "design: unit_finger must give w and l in um"
+    }
+    set width [Number unit_finger.w [dict get $finger w]]
+    set length [Number unit_finger.l [dict get $finger l]]
+    if {$width < 1.0 || $width > 10.0} {
+        ::dewgm::util::fail "design: unit_finger w must lie in 1 to 10 um, not $width"
+    }
+    if {$length < 0.5 || $length > 10.0} {
+        ::dewgm::util::fail "design: unit_finger l must lie in 0.5 to 10 um, not $length"
+    }
+    foreach {name value} [list w $width l $length] {
+        if {abs($value * 100 - round($value * 100)) > 1e-6} {
+            ::dewgm::util::fail "design: unit_finger $name of $value um is off the 10 nm grid"
+        }
+    }
+
+    dict set body source $path
+    return $body
+}

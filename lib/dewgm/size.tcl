@@ -1,0 +1,86 @@
+# Mirror bank sizing and row plan
+
+package require Tcl 8.6
+package require dewgm::util
+package require dewgm::coarse
+package provide dewgm::size 0.1
+
+namespace eval ::dewgm::size {
+    namespace export mirror_n
+
+    # Fingers in one drawn row, so that the bank stays near square
+    variable row_fingers 64
+
+    # Leg switch: two 2 um fingers at the shortest thick-oxide length. At
+    # the top word the A6 leg carries 0.62 of the reference current, and
+    # the drop across it only lowers the cascode drain.
+    variable switch {w 2000 l 500 nf 2}
+
+    variable leg_order {ref D11 D10 D9 D8 D7 D6}
+}
+
+# Split n fingers into rows of at most row_fingers, as even as they come
+proc ::dewgm::size::Rows {fingers} {
+    variable row_fingers
+    set count [expr {($fingers + $row_fingers - 1) / $row_fingers}]
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend rows [expr {$fingers / $count + ($index < $fingers % $count ? 1 : 0)}]
+    }
+    return $rows
+}
+
+proc ::dewgm::size::Row {name leg role kind width length fingers a b gate} {
+    dict create name $name leg $leg role $role kind $kind w $width l $length \
+        nf $fingers a $a b $b g $gate
+}
+
+# NMOS bank CM3: low-voltage cascode mirror, reference plus six legs,
+# each leg cut from OUT by a series switch
+proc ::dewgm::size::mirror_n {design} {
+    variable switch
+    variable leg_order
+
+    set r [::dewgm::coarse::ratio]
+    set plan [::dewgm::coarse::finger_plan $r]
+    set width [expr {round([dict get $design unit_finger w] * 1000)}]
+    set length [expr {round([dict get $design unit_finger l] * 1000)}]
+
+    set rows {}
+    foreach leg $leg_order {
+        if {$leg eq "ref"} {
+            set fingers [dict get $plan reference]
+            set x x_ref
+            set y IN
+        } else {
+            set fingers [dict get $plan legs $leg]
+            set x x_[string tolower $leg]
+            set y y_[string tolower $leg]
+        }
+        set tag [string tolower $leg]
+
+        # Mirror rows
+        set index 0
+        foreach count [Rows $fingers] {
+            lappend rows [Row ${tag}_m$index $leg mirror nfet $width $length $count VSS $x IN]
+            incr index
+        }
+
+        # Cascode rows
+        set index 0
+        foreach count [Rows $fingers] {
+            lappend rows [Row ${tag}_c$index $leg cascode nfet $width $length $count $x $y VCN]
+            incr index
+        }
+
+        # Leg switch
+        if {$leg ne "ref"} {
+            lappend rows [Row ${tag}_s $leg switch nfet [dict get $switch w] \
+                [dict get $switch l] [dict get $switch nf] OUT $y $leg]
+        }
+    }
+
+    dict create cell pta_mirror_n \
+        ports {IN OUT VCN D6 D7 D8 D9 D10 D11 VSS} \
+        r $r plan $plan unit [dict create w $width l $length] rows $rows
+}

@@ -1,0 +1,29 @@
+# Shared fixtures
+
+import os
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+DEWGM = ROOT / "dewgm"
+DESIGN = ROOT / "designs" / "pta.tcl"
+
+
+def run_dewgm(*args, cwd):
+    return subprocess.run([str(DEWGM), *map(str, args)], cwd=cwd, capture_output=True,
+                          text=True, timeout=300, env=dict(os.environ))
+
+
+def files_under(folder):
+    return sorted(str(path.relative_to(folder)) for path in pathlib.Path(folder).rglob("*")
+                  if path.is_file())
+
+
+@pytest.fixture
+def workdir(tmp_path):
+    """An empty folder that holds a copy of the reference design."""
+    shutil.copy(DESIGN, tmp_path / "pta.tcl")
+    return tmp_path
