@@ -1,0 +1,83 @@
+# dewgm
+
+dewgm sizes, draws and proves a digitally programmable transconductor (the PTA) and its analog bus switch on the SKY130 3.3 V devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`). The transconductor follows the programmable transconductance amplifier of *A Versatile Digitally Controlled Continuous-Time Filter Structure with Wide-Range and Fine Resolution Capability*, section III-B. It has 704 codes: a 4-bit coarse word sets output mirrors with golden-ratio gains, and a 6-bit fine word sets the input stage through a logarithmic DAC.
+
+The tool is a Tcl program. From a design file it writes the SPICE netlist of each cell, a Magic Tcl script that draws it, and a bias sheet. Each drawn cell is signed off on its extracted layout.
+
+## Getting started
+
+You need the machine's kit tools (Magic, Netgen, KLayout, ngspice and the sky130A kit under `$PDK_ROOT`) and the `signoff` command. Two commands do the rest on a fresh machine:
+
+```
+make        # installs what is missing, sizes designs/pta.tcl, draws every layout
+make test   # Tcl tests, pytest and dewgm check
+```
+
+`make signoff` then runs `signoff run signoff/dewgm.toml` and prints the open rows of `signoff/pending`. `.ci/run` runs all three.
+
+## Sign-off
+
+`signoff` is a tool that this project needs and does not contain. It judges the layouts (DRC in KLayout and Magic, LVS in Netgen, extraction), the rows of the specification on the extracted netlists at the three corners, the committed views against freshly generated ones, and the planted faults. Only its last line `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, bench and fault of the specification that is not built or not met yet.
+
+The specification is `signoff/dewgm.limits.toml`. It is locked and copied from the project's shared folder with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares the copy with the lock.
+
+## Cells
+
+| Cell | Block | State |
+|---|---|---|
+| `pta_mirror_n` | CM3, the NMOS coarse mirror bank with series leg switches | drawn, clean in DRC, LVS and extraction (see doc/pta_mirror_n.md) |
+
+The remaining blocks of the PTA, the bus switch and the biquad are listed in `signoff/pending`.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `./dewgm size designs/pta.tcl` | sizes the cells and writes `cells/`, `layout/` and the bias sheet `build/pta/bias.json` and `bias.md`; `--views DIR` writes the netlists and scripts under DIR instead |
+| `./dewgm check designs/pta.tcl` | checks the invariants of the committed netlist and prints each with its value |
+
+A design file is a Tcl dict with the keys below. A missing or unknown key, a value out of range or a corner that the kit does not have stops the tool with a message that names the key, and nothing is written. Outputs are written under temporary names and renamed, so a failed run leaves the previous outputs whole.
+
+| Key | Meaning | Reference design |
+|---|---|---|
+| `gm_min`, `gm_max` | transconductance span in S | 0.2e-6, 46e-6 |
+| `fine_step` | ratio B of one fine step, above 1 | 1.01 |
+| `coarse_settings` | coarse words used, 2 to 11 | 11 |
+| `avdd`, `dvdd` | supplies in V, 3.0 to 3.6 and 1.62 to 1.98 | 3.3, 1.8 |
+| `corners` | process corners of the kit | tt ss ff |
+| `unit_finger` | the one mirror finger, `w` and `l` in um on a 10 nm grid | w 1.0, l 2.0 |
+
+`dewgm check` prints these invariants and exits 1 when one fails:
+
+| Invariant | Reference design |
+|---|---|
+| `r` is the positive root of `1 + r - r^2 = 0` | 1.6180340 |
+| the drawn finger counts give the 11 gains of Table III within 1 % | largest error 0.311 % (word 0) |
+| every mirror finger is the unit finger | 1974 fingers of W = 1 um, L = 2 um |
+| `B^63 > r`, with the overlap that it implies | 1.8717 against 1.6180, 15.68 % |
+| the code space `r^10 B^63` covers `gm_max/gm_min` | 230.2 against 230.0 |
+
+## Tools
+
+| Tool | Version | Use |
+|---|---|---|
+| tclsh with tcllib | 8.6.16, tcllib 2.0 | the tool and its tests |
+| Magic | 8.3.629 | layout from the generated scripts, extraction |
+| Netgen | 1.5.321 | LVS inside `signoff` |
+| KLayout | 0.30.8 | DRC inside `signoff` |
+| ngspice | 45 | benches and studies |
+| Python with numpy and pytest | 3.11, numpy 2.4, pytest 9 | re-checks of the bias sheet and the tool's inputs |
+| signoff | 1.6c | sign-off |
+| sky130A | under `$PDK_ROOT` (default /opt/pdk) | devices, models and rules |
+
+## Folders
+
+| Folder | Holds |
+|---|---|
+| `lib/dewgm/` | the Tcl packages `linalg`, `design`, `coarse`, `size`, `netlist`, `magic`, `sheet` |
+| `designs/` | design files |
+| `cells/`, `layout/` | generated netlists and Magic scripts, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
+| `signoff/` | the sign-off configuration, the locked specification and the pending list |
+| `tests/` | Tcl tests, pytest, planted faults under `tests/faults/` |
+| `doc/` | cell guides, the design review record and the CI budget |
+| `studies/` | one-off simulations with ideal elements, outside sign-off |
