@@ -80,7 +80,7 @@ proc ::dewgm::magic::Rect {layer x0 y0 x1 y1} {
     return "rect $layer [Um $x0] [Um $y0] [Um $x1] [Um $y1]\n"
 }
 
-# Layout script of a mirror bank: rows stacked with shared guard rings,
+# Layout script of a mirror bank: rows stacked, each in its own guard ring,
 # buses on metal 2, a channel of metal 3 tracks on the right
 proc ::dewgm::magic::cell {bank source} {
     variable ring_width
@@ -99,10 +99,9 @@ proc ::dewgm::magic::cell {bank source} {
     set rows [dict get $bank rows]
     set ports [dict get $bank ports]
 
-    # Stack the rows
+    # Stack the rows. Rings of neighbouring rows are kept apart, because
+    # overlapping rings of unequal length put their contacts too close.
     set places {}
-    # Rings of neighbouring rows are kept apart: overlapping rings of
-    # unequal length put their contact rows too close together.
     set outer [expr {$ring_width / 2 + $tap_over}]
     set y 0
     foreach row $rows {
