@@ -30,7 +30,7 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic: no GDS for $*, see build/log/magic_$*.log"; exit 1; }
 
 test:
-	tclsh tests/tcl/all.tcl
+	tclsh tests/tcl/all.tcl -verbose pe
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests/python
 	./dewgm check $(DESIGN)
 

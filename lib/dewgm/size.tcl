@@ -11,9 +11,9 @@ namespace eval ::dewgm::size {
     # Fingers in one drawn row, so that the bank stays near square
     variable row_fingers 64
 
-    # Leg switch: two 2 um fingers at the shortest thick-oxide length. At
+    # Leg switches: two 2 um fingers at the shortest thick-oxide length. At
     # the top word the A6 leg carries 0.62 of the reference current, and
-    # the drop across it only lowers the cascode drain.
+    # the drop across a switch only lowers the cascode drain.
     variable switch {w 2000 l 500 nf 2}
 
     variable leg_order {ref D11 D10 D9 D8 D7 D6}
@@ -35,8 +35,11 @@ proc ::dewgm::size::Row {name leg role kind width length fingers a b gate} {
         nf $fingers a $a b $b g $gate
 }
 
-# NMOS bank CM3: low-voltage cascode mirror, reference plus six legs,
-# each leg cut from OUT by a series switch
+# NMOS bank CM3: low-voltage cascode mirror, reference plus six legs.
+# An off leg is cut from OUT by its series switch and steered to AVDD by a
+# second switch on the complement bit. Left floating, the leg would pull
+# the series switch source to VSS, and the switch would leak 125 pA per
+# finger into OUT at ss and 125 C with AVDD/2 across it at V_GS = 0.
 proc ::dewgm::size::mirror_n {design} {
     variable switch
     variable leg_order
@@ -73,14 +76,16 @@ proc ::dewgm::size::mirror_n {design} {
             incr index
         }
 
-        # Leg switch
+        # Leg switches to OUT and to AVDD
         if {$leg ne "ref"} {
             lappend rows [Row ${tag}_s $leg switch nfet [dict get $switch w] \
                 [dict get $switch l] [dict get $switch nf] OUT $y $leg]
+            lappend rows [Row ${tag}_d $leg steer nfet [dict get $switch w] \
+                [dict get $switch l] [dict get $switch nf] AVDD $y ${leg}B]
         }
     }
 
     dict create cell pta_mirror_n \
-        ports {IN OUT VCN D6 D7 D8 D9 D10 D11 VSS} \
+        ports {IN OUT VCN D6 D7 D8 D9 D10 D11 D6B D7B D8B D9B D10B D11B AVDD VSS} \
         r $r plan $plan unit [dict create w $width l $length] rows $rows
 }

@@ -25,7 +25,7 @@ The specification is `signoff/dewgm.limits.toml`. It is locked and copied from t
 
 | Cell | Block | State |
 |---|---|---|
-| `pta_mirror_n` | CM3, the NMOS coarse mirror bank with series leg switches | drawn, clean in DRC, LVS and extraction (see doc/pta_mirror_n.md) |
+| `pta_mirror_n` | CM3, the NMOS coarse mirror bank, each leg switched between OUT and AVDD | drawn, clean in DRC, LVS and extraction (see doc/pta_mirror_n.md) |
 
 The remaining blocks of the PTA, the bus switch and the biquad are listed in `signoff/pending`.
 
@@ -80,4 +80,4 @@ A design file is a Tcl dict with the keys below. A missing or unknown key, a val
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | Tcl tests, pytest, planted faults under `tests/faults/` |
 | `doc/` | cell guides, the design review record and the CI budget |
-| `studies/` | one-off simulations with ideal elements, outside sign-off |
+| `studies/` | simulations with ideal elements around a block, outside sign-off |

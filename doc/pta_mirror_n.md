@@ -1,6 +1,6 @@
 # pta_mirror_n: NMOS coarse mirror bank (CM3)
 
-`pta_mirror_n` is CM3 of the PTA, the NMOS mirror that takes the current `I2` from the PMOS 1:1 mirror CM2 and sets the coarse gain of the NMOS half of the output. It is a low-voltage cascode mirror with a reference and six legs. Each leg is cut from OUT by a series switch when its bit is low, so that an off leg neither conducts nor leaks into OUT.
+`pta_mirror_n` is CM3 of the PTA, the NMOS mirror that takes the current `I2` from the PMOS 1:1 mirror CM2 and sets the coarse gain of the NMOS half of the output. It is a low-voltage cascode mirror with a reference and six legs. When its bit is low, a leg is cut from OUT by a series switch and its current is steered to AVDD by a second switch, so that an off leg neither conducts into OUT nor leaks into it.
 
 ## Circuit
 
@@ -18,7 +18,9 @@ Every transistor of the reference and the legs, mirror and cascode alike, is the
 
 The counts are the smallest Fibonacci reference (987) whose rounded leg counts keep every one of the 11 coarse words within 0.5 % of `r^(c-10)`, half of the `mirror_gain` limit. `dewgm size` finds them from `r`, the positive root of `1 + r - r^2 = 0`. The largest error of a word from the counts alone is 0.311 % at word 0.
 
-The unit finger is W = 1 um, L = 2 um (`unit_finger` in `designs/pta.tcl`). The reference mirror fingers are diode-connected through their cascode: their gates and the reference cascode drain are IN, so the drain of every mirror finger sits at `VCN - V_GS` of its cascode. Each leg switch is two fingers of W = 2 um, L = 0.5 um between the leg's cascode drain and OUT, with its gate on the leg's bit.
+The unit finger is W = 1 um, L = 2 um (`unit_finger` in `designs/pta.tcl`). The reference mirror fingers are diode-connected through their cascode: their gates and the reference cascode drain are IN, so the drain of every mirror finger sits at `VCN - V_GS` of its cascode.
+
+Each leg has two switches of two fingers of W = 2 um, L = 0.5 um at its cascode drain. The series switch goes to OUT with its gate on the bit, and the steering switch goes to AVDD with its gate on the complement bit. The steering switch is there because an off leg still conducts: its mirror gates stay on IN, so a leg that is only cut from OUT pulls its series switch source to VSS. That switch then holds AVDD/2 at `V_GS = 0` and leaks about 125 pA per finger at ss and 125 C, 1.5 nA into OUT in all, which put word 0 at +7.5 % at `I2` = 2 uA in the study *CM3 mirror study*. With the off leg steered to AVDD, its cascode drain rises to about 2.1 V at ss, the series switch sees a negative `V_GS` and a few hundred millivolts across it, and word 0 came out at -0.22 % in the same case. The steered current keeps every leg conducting, so the current that CM3 draws does not depend on the word, and the mirror drains keep their voltage when the word changes.
 
 ## Ports
 
@@ -27,10 +29,12 @@ The unit finger is W = 1 um, L = 2 um (`unit_finger` in `designs/pta.tcl`). The 
 | IN | input | about one V_GS above VSS | reference current `I2`, sunk by the diode-connected reference |
 | OUT | output | AVDD/2 nominal | sum of the leg currents of the selected word |
 | VCN | input | bias | cascode gate bias |
-| D6 to D11 | input | AVDD logic | leg selects, high turns a leg on |
+| D6 to D11 | input | AVDD logic | leg selects, high connects a leg to OUT |
+| D6B to D11B | input | AVDD logic | complements of the leg selects, high steers a leg to AVDD |
+| AVDD | supply | 3.0 to 3.6 V | source of the steered leg currents |
 | VSS | ground | 0 V | sources, body and substrate ring |
 
-The selects take AVDD levels. The level shifters of the PTA drive them from the 1.8 V decoder.
+The selects and their complements take AVDD levels, and a select must never be high together with its complement for longer than a switching edge. The level shifters of the PTA drive both from the 1.8 V decoder.
 
 ## Layout
 
@@ -38,15 +42,15 @@ The selects take AVDD levels. The level shifters of the PTA drive them from the 
 
 | Figure | Value |
 |---|---|
-| size | 156 um by 281 um |
-| area | 44,275 um2 (`signoff run`, figure `pta_mirror_n.area_um2`) |
-| wiring capacitance | 6,657 fF in all nets (`signoff run`, figure `pta_mirror_n.wiring_fF`) |
-| transistors | 1974 mirror and 1974 cascode fingers, 12 switch fingers |
-| rows | 76, of at most 64 fingers |
+| size | 163.5 um by 310.6 um |
+| area | 50,788 um2 (`signoff run`, figure `pta_mirror_n.area_um2`) |
+| wiring capacitance | @WIRING@ fF in all nets (`signoff run`, figure `pta_mirror_n.wiring_fF`) |
+| transistors | 1974 mirror and 1974 cascode fingers, 12 series and 12 steering switch fingers |
+| rows | 82, of at most 64 fingers |
 
-The rows are stacked from the reference upwards, leg by leg (reference, A6 down to A1). Each leg has its mirror rows, then its cascode rows, then its switch row. Each row is one generated multi-finger device inside its own p-tap guard ring. The rings of neighbouring rows are 0.4 um apart, because overlapping rings of unequal length put their contacts closer than `licon.2` allows. A column of li-to-metal-1 contacts along the left ring sides ties every ring to VSS, and the source bus of every mirror row joins that column.
+The rows are stacked from the reference upwards, leg by leg (reference, A6 down to A1). Each leg has its mirror rows, then its cascode rows, then its series switch row and its steering switch row. Each row is one generated multi-finger device inside its own p-tap guard ring. The rings of neighbouring rows are 0.4 um apart, because overlapping rings of unequal length put their contacts closer than `licon.2` allows. A column of li-to-metal-1 contacts along the left ring sides ties every ring to VSS, and the source bus of every mirror row joins that column.
 
-Inside a row, the sources and drains alternate, and two metal 2 buses over the fingers collect them. A metal 1 bar joins the top poly contacts and leaves the row on metal 2. A channel of metal 3 tracks on the right side carries IN, OUT, VCN, D6 to D11 and VSS, and two shared tracks carry the internal nets of one leg at a time (the mirror drain and the cascode drain). Every port is labelled on its metal 3 track at the top edge. The thick-oxide marker covers the whole array as one shape.
+Inside a row, the sources and drains alternate, and two metal 2 buses over the fingers collect them. A metal 1 bar joins the top poly contacts and leaves the row on metal 2. A channel of metal 3 tracks on the right side carries every port, and two shared tracks carry the internal nets of one leg at a time (the mirror drain and the cascode drain). Every port is labelled on its metal 3 track at the top edge. The thick-oxide marker covers the whole array as one shape.
 
 ## Sign-off
 
