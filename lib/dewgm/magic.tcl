@@ -11,7 +11,6 @@ namespace eval ::dewgm::magic {
     # sky130::*_g5v0d10v5 with guard 1, topc 1 and botc 1
     variable device {
         nfet {pad_low 160 pad_high 390 ring_y 1050}
-        pfet {pad_low 205 pad_high 435 ring_y 1095}
     }
     variable ring_x 755
     variable ring_width 170
