@@ -11,10 +11,11 @@ namespace eval ::dewgm::size {
     # Fingers in one drawn row, so that the bank stays near square
     variable row_fingers 64
 
-    # Leg switches: two 2 um fingers at the shortest thick-oxide length. At
-    # the top word the A6 leg carries 0.62 of the reference current, and
-    # the drop across a switch only lowers the cascode drain.
-    variable switch {w 2000 l 500 nf 2}
+    # Leg switches: two 1 um fingers at the shortest thick-oxide length,
+    # OUT on the shared middle diffusion. At 125 C the junction of that
+    # diffusion is the leakage left in OUT. The drop across a switch only
+    # raises the cascode drain.
+    variable switch {w 1000 l 500 nf 2}
 
     variable leg_order {ref D11 D10 D9 D8 D7 D6}
 }
@@ -79,7 +80,7 @@ proc ::dewgm::size::mirror_n {design} {
         # Leg switches to OUT and to AVDD
         if {$leg ne "ref"} {
             lappend rows [Row ${tag}_s $leg switch nfet [dict get $switch w] \
-                [dict get $switch l] [dict get $switch nf] OUT $y $leg]
+                [dict get $switch l] [dict get $switch nf] $y OUT $leg]
             lappend rows [Row ${tag}_d $leg steer nfet [dict get $switch w] \
                 [dict get $switch l] [dict get $switch nf] AVDD $y ${leg}B]
         }

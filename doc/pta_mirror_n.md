@@ -20,7 +20,7 @@ The counts are the smallest Fibonacci reference (987) whose rounded leg counts k
 
 The unit finger is W = 1 um, L = 2 um (`unit_finger` in `designs/pta.tcl`). The reference mirror fingers are diode-connected through their cascode: their gates and the reference cascode drain are IN, so the drain of every mirror finger sits at `VCN - V_GS` of its cascode.
 
-Each leg has two switches of two fingers of W = 2 um, L = 0.5 um at its cascode drain. The series switch goes to OUT with its gate on the bit, and the steering switch goes to AVDD with its gate on the complement bit. The steering switch is there because an off leg still conducts: its mirror gates stay on IN, so a leg that is only cut from OUT pulls its series switch source to VSS. That switch then holds AVDD/2 at `V_GS = 0` and leaks about 125 pA per finger at ss and 125 C, 1.5 nA into OUT in all, which put word 0 at +7.5 % at `I2` = 2 uA in the study *CM3 mirror study*. With the off leg steered to AVDD, its cascode drain rises to about 2.1 V at ss, the series switch sees a negative `V_GS` and a few hundred millivolts across it, and word 0 came out at -0.22 % in the same case. The steered current keeps every leg conducting, so the current that CM3 draws does not depend on the word, and the mirror drains keep their voltage when the word changes.
+Each leg has two switches of two fingers of W = 1 um, L = 0.5 um at its cascode drain. The series switch goes to OUT with its gate on the bit, and the steering switch goes to AVDD with its gate on the complement bit. OUT sits on the shared middle diffusion of each series switch, so that the least junction area of the off switches leaks into OUT at 125 C. The steering switch is there because an off leg still conducts: its mirror gates stay on IN, so a leg that is only cut from OUT pulls its series switch source to VSS. That switch then holds AVDD/2 at `V_GS = 0` and leaks about 125 pA per finger at ss and 125 C, 1.5 nA into OUT in all, which put word 0 at +7.5 % at `I2` = 2 uA in the study *CM3 mirror study*. With the off leg steered to AVDD, its cascode drain rises to about 2.1 V at ss, the series switch sees a negative `V_GS` and a few hundred millivolts across it, and word 0 came out at -0.22 % in the same case. The steered current keeps every leg conducting, so the current that CM3 draws does not depend on the word, and the mirror drains keep their voltage when the word changes.
 
 ## Ports
 
