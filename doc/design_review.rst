@@ -65,7 +65,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - About 1.3 nA flows from the off drains, 11 % of the A1 current at fine code 0, which gives 3.5 mV of offset at (0, 63). The mismatch rows run at tt and do not see it.
      - serious
      - A series switch cuts each off leg from OUT. The nominal offset is recorded at every corner.
-     - Now, each CM3 leg is cut from OUT by a series switch drawn in ``pta_mirror_n``. The switches of CM1 come with the PMOS mirror in the second half of step 1, and the offset bench without samples at every corner comes in step 5.
+     - Now, in part. The series switch alone did not close the finding: an off CM3 leg still conducts, pulls its switch source to VSS and leaves the switch at ``V_GS = 0`` with AVDD/2 across it. The study *CM3 mirror study* measured 1.50 nA into OUT at ss with every leg off, and word 0 at +7.47 % with 2 uA. Each CM3 leg of ``pta_mirror_n`` is therefore cut from OUT by its series switch and steered to AVDD by a second switch on the complement bit, with OUT on the shared middle diffusion of the series switch. The same study then gives 28 pA into OUT at ss on the extracted netlist, and a largest word error of 0.43 % there. The switches of CM1 come with the PMOS mirror in the second half of step 1, and the offset bench without samples at every corner comes in step 5.
    * - R9
      - The builds of ``d9_half`` and ``negative_root``
      - ``dewgm size`` refuses the halved leg, so a fault build that resizes fails, and a failed build is no catch.

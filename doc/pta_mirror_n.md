@@ -20,7 +20,7 @@ The counts are the smallest Fibonacci reference (987) whose rounded leg counts k
 
 The unit finger is W = 1 um, L = 2 um (`unit_finger` in `designs/pta.tcl`). The reference mirror fingers are diode-connected through their cascode: their gates and the reference cascode drain are IN, so the drain of every mirror finger sits at `VCN - V_GS` of its cascode.
 
-Each leg has two switches of two fingers of W = 1 um, L = 0.5 um at its cascode drain. The series switch goes to OUT with its gate on the bit, and the steering switch goes to AVDD with its gate on the complement bit. OUT sits on the shared middle diffusion of each series switch, so that the least junction area of the off switches leaks into OUT at 125 C. The steering switch is there because an off leg still conducts: its mirror gates stay on IN, so a leg that is only cut from OUT pulls its series switch source to VSS. That switch then holds AVDD/2 at `V_GS = 0` and leaks about 125 pA per finger at ss and 125 C, 1.5 nA into OUT in all, which put word 0 at +7.5 % at `I2` = 2 uA in the study *CM3 mirror study*. With the off leg steered to AVDD, its cascode drain rises to about 2.1 V at ss, the series switch sees a negative `V_GS` and a few hundred millivolts across it, and word 0 came out at -0.22 % in the same case. The steered current keeps every leg conducting, so the current that CM3 draws does not depend on the word, and the mirror drains keep their voltage when the word changes.
+Each leg has two switches of two fingers of W = 1 um, L = 0.5 um at its cascode drain. The series switch goes to OUT with its gate on the bit, and the steering switch goes to AVDD with its gate on the complement bit. OUT sits on the shared middle diffusion of each series switch, so that the least junction area of the off switches leaks into OUT at 125 C. The steering switch is there because an off leg still conducts: its mirror gates stay on IN, so a leg that is only cut from OUT pulls its series switch source to VSS. That switch then holds AVDD/2 at `V_GS = 0` and leaks about 125 pA per finger at ss and 125 C, 1.5 nA into OUT in all, which put word 0 at +7.5 % at `I2` = 2 uA in the study *CM3 mirror study*. With the off leg steered to AVDD, its cascode drain rises to 1.77 to 1.89 V at ss, the series switch sees a negative `V_GS` and a few hundred millivolts across it, and the same study gives word 0 at -0.22 % on the schematic and +0.11 % on the extracted netlist at ss with 2 uA. The steered current keeps every leg conducting, so the current that CM3 draws does not depend on the word, and the mirror drains keep their voltage when the word changes.
 
 ## Ports
 
@@ -42,15 +42,31 @@ The selects and their complements take AVDD levels, and a select must never be h
 
 | Figure | Value |
 |---|---|
-| size | 163.5 um by 310.6 um |
-| area | 50,788 um2 (`signoff run`, figure `pta_mirror_n.area_um2`) |
-| wiring capacitance | @WIRING@ fF in all nets (`signoff run`, figure `pta_mirror_n.wiring_fF`) |
+| size | 163.5 um by 298.6 um |
+| area | 48,826 um2 (`signoff run`, figure `pta_mirror_n.area_um2`) |
+| wiring capacitance | 7,028 fF in all nets (`signoff run`, figure `pta_mirror_n.wiring_fF`) |
 | transistors | 1974 mirror and 1974 cascode fingers, 12 series and 12 steering switch fingers |
 | rows | 82, of at most 64 fingers |
 
 The rows are stacked from the reference upwards, leg by leg (reference, A6 down to A1). Each leg has its mirror rows, then its cascode rows, then its series switch row and its steering switch row. Each row is one generated multi-finger device inside its own p-tap guard ring. The rings of neighbouring rows are 0.4 um apart, because overlapping rings of unequal length put their contacts closer than `licon.2` allows. A column of li-to-metal-1 contacts along the left ring sides ties every ring to VSS, and the source bus of every mirror row joins that column.
 
 Inside a row, the sources and drains alternate, and two metal 2 buses over the fingers collect them. A metal 1 bar joins the top poly contacts and leaves the row on metal 2. A channel of metal 3 tracks on the right side carries every port, and two shared tracks carry the internal nets of one leg at a time (the mirror drain and the cascode drain). Every port is labelled on its metal 3 track at the top edge. The thick-oxide marker covers the whole array as one shape.
+
+## Biasing and measured behaviour
+
+Hold VCN at V(IN) + 0.35 V. The study *CM3 mirror study* ran the cell with ideal sources around it at 2, 5 and 10 uA of reference current, and that shift kept every mirror and cascode finger at least 0.1 V above its saturation voltage at every corner. The figures below come from its `gain.cir` and `ac.cir` runs on the schematic and on the netlist that `signoff extract` writes, except the mismatch, which it ran on an earlier revision of the cell with the same mirror and cascode fingers.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| smallest `V_DS - V_DSAT`, mirror finger | 0.207 V | 0.190 V | 0.218 V |
+| smallest `V_DS - V_DSAT`, cascode finger | 0.309 V | 0.137 V | 0.415 V |
+| largest word error against `r^(c-10)`, schematic | 0.27 % | 0.25 % | 0.27 % |
+| largest word error against `r^(c-10)`, extracted | 0.27 % | 0.43 % | 0.27 % |
+| current into OUT with every leg off, extracted | 0.02 pA | 28 pA | 0.02 pA |
+| delay of `I(OUT)/I(IN)` at 100 kHz, word 10, 5 uA, extracted | 155 ns | 198 ns | not run |
+| gm/Id of a reference finger | 17 /V | 13 /V | 22 /V |
+
+The fingers run in weak inversion, at 2 to 10 nA each. That sets two limits of the present unit finger, which the mirror budget of the next step must resolve. The 8-finger A1 leg has a current sigma of 2.97 % at tt (40 samples with fixed seeds, against 3.53 % from the kit's 8.2 mV um), which is 9.8 mV of 3-sigma offset at (0, 63) from CM3 alone against a budget of 8 mV for the whole cell. The delay of 155 ns is about 30 times what the biquad can take, see case S1 of the design review.
 
 ## Sign-off
 
