@@ -231,7 +231,7 @@ The mean gm/Id over the samples is 17.17 /V. With 40 samples the sigma itself ca
 
 ## What it means for the design
 
-The steering switch removes the channel leakage of the off legs, and putting OUT on the shared middle diffusion of each series switch cut the junction leakage on OUT to about a fifth. On the schematic the gains meet 1 % at every corner with the largest error at 0.27 %, and the ss error at word 0 and 2 uA went from +7.47 % before the steering switch to -0.22 %. On the extracted netlist the largest error is 0.27 % at tt and ff and 0.43 % at ss (word 1 at 2 uA), which passes the `mirror_gain` row with 0.57 % to spare. What remains at ss is junction leakage into OUT, 28.2 pA with every leg off and about 20 to 50 pA more for each leg that is on.
+The steering switch removes the channel leakage of the off legs, and putting OUT on the shared middle diffusion of each series switch cut the junction leakage on OUT to about a fifth. On the schematic the gains meet 1 % at every corner with the largest error at 0.27 %, and the ss error at word 0 and 2 uA went from +7.47 % before the steering switch to -0.22 %. On the extracted netlist the largest error is 0.27 % at tt and ff and 0.43 % at ss (word 1 at 2 uA), which is 0.57 % inside the 1 % of the `mirror_gain` row, measured here against I(IN) on CM3 alone. What remains at ss is junction leakage into OUT, 28.2 pA with every leg off and about 20 to 50 pA more for each leg that is on.
 
 The word 0 and word 1 gains spread by 8 % to 9 % at 3 sigma on an earlier revision, and their ratio by 13 %. That is close to the 15.7 % nominal overlap at B = 1.01 (*dewgm architecture*, section Code space) and bears directly on case S2 of *Design review*.
 
