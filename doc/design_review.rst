@@ -59,7 +59,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - A1 has 1/987 of the matching area of the reference. Meeting ``offset_bottom`` needs about 18,000 um2 of gate, which puts the mirror pole near 0.25 MHz, below the 0.39 to 0.73 MHz integrator crossover.
      - serious
      - Two budget limits are checked before drawing. The predicted mean plus 3 sigma at (0, 63) is at most 8 mV, and every mirror pole is at least twice the crossover at (10, 63), ss 125 C. A pre-scaled sub-mirror for A1 to A3 is the first option. The pole limit is too weak for the biquad, see case S1.
-     - Step 2, with the budget in the bias sheet and its pytest check. Step 4 runs the AC of the mirror at (10, 63), and step 5 the offset bench. The study *CM3 mirror study* already shows the conflict on the drawn CM3. Its unit fingers (W = 1 um, L = 2 um) run in weak inversion at 2 to 10 nA each, where gm/Id is 17 /V at tt, so the 8-finger A1 leg has a current sigma of 2.97 % (40 samples at tt and 5 uA, Pelgrom estimate 3.53 %). With ``I1/g_md`` of 0.11 V that alone is 9.8 mV of 3-sigma offset from CM3, above the 8 mV budget before CM1 adds its share. The unit finger has to change when the budget is built.
+     - Step 2, with the budget in the bias sheet and its pytest check. Step 4 runs the AC of the mirror at (10, 63), and step 5 the offset bench. The study *CM3 mirror study* already shows the conflict on the drawn CM3. Its unit fingers (W = 1 um, L = 2 um) run in weak inversion at 2 to 10 nA each, where gm/Id is 17 /V at tt, so the 8-finger A1 leg has a current sigma of 2.97 % (40 samples at tt and 5 uA on the revision before the steering switches, with the same mirror fingers, Pelgrom estimate 3.53 %). With ``I1/g_md`` of 0.11 V that alone is 9.8 mV of 3-sigma offset from CM3, above the 8 mV budget before CM1 adds its share. The unit finger has to change when the budget is built.
    * - R8
      - Off legs leak at 125 C
      - About 1.3 nA flows from the off drains, 11 % of the A1 current at fine code 0, which gives 3.5 mV of offset at (0, 63). The mismatch rows run at tt and do not see it.
@@ -110,12 +110,12 @@ A second reading of the plan found two more cases. Nothing was simulated when th
      - The mirror-pole limit of R7 lets the Q = 10 biquad oscillate
      - Half the current of each PTA passes one mirror (CM1) and half passes two (CM2 and CM3), so the mean excess delay is ``tau = 1.5/(2 pi p)``. Two integrators in the loop lower the damping by ``2 w0 tau``. At the allowed ``p = 1.46`` MHz the hand formula gives ``1/Q_eff = 0.1 - 3 (0.1/1.46) = -0.105``.
      - The study *Biquad Q with mirror delay* gives ``Q_eff = -9.80`` at 1.46 MHz, and the ring grows. Q stays within 10 % of 10 only above 32.9 MHz and within 0.5 % only above 602 MHz. The hand formula matches the simulated deficit within 1.7 %.
-     - The mirror-delay rule belongs to the mirror budget of the second half of step 1 and to the biquad of step 8. Neither is built yet. The drawn CM3 is far from the rule: the study *CM3 mirror study*, section Small-signal response, gives a delay of 154 ns at 100 kHz on the extracted netlist at tt and word 10 with 5 uA (a delay-equivalent pole of 1.03 MHz), against about 4.8 ns for each mirror that Q within 10 % would need.
+     - The mirror-delay rule belongs to the mirror budget of the second half of step 1 and to the biquad of step 8. Neither is built yet. The drawn CM3 is far from the rule: the study *CM3 mirror study*, section Small-signal response, gives a delay of 155 ns at 100 kHz on the extracted netlist at tt and word 10 with 5 uA (a delay-equivalent pole of 1.03 MHz), against about 4.8 ns for each mirror that Q within 10 % would need.
      - The tool limits the total mirror delay at the codes the biquad uses, so that ``2 w0 tau`` stays well below ``1/Q``. Twice the integrator crossover is not enough.
    * - S2
      - B is chosen from the nominal overlap, so leg mismatch can open a gap in the gm range
      - The offset budget lets the A1 legs of CM1 and CM3 differ by 7.3 %. Then ``gm(0, 63)/gm(1, 0)`` varies by about 6.5 % at 3 sigma, and a design with 5 % nominal overlap leaves a 3-sigma chip at -1.5 %.
-     - Run on CM3 alone in the study *CM3 mirror study*, section Mismatch. The ratio of word 1 to word 0 has a sigma of 4.37 % and a 3-sigma spread of 13.1 % (40 samples at tt and 5 uA), twice the 6.5 % of the case, because the drawn unit finger does not meet the offset budget (see R7). CM1 and the whole cell are not simulated yet.
+     - Run on CM3 alone in the study *CM3 mirror study*, section Mismatch. The ratio of word 1 to word 0 has a sigma of 4.37 % and a 3-sigma spread of 13.1 % (40 samples at tt and 5 uA on the revision before the steering switches), twice the 6.5 % of the case, because the drawn unit finger does not meet the offset budget (see R7). CM1 and the whole cell are not simulated yet.
      - The overlap row with mismatch samples and its bench belong to step 5. Neither is built yet.
      - Choose B so that the worst-corner overlap less 3 sigma of leg mismatch is at least 5 %. A row runs ``gm(0, 63)/gm(1, 0)`` with mismatch samples.
 

@@ -39,8 +39,8 @@ proc ::dewgm::size::Row {name leg role kind width length fingers a b gate} {
 # NMOS bank CM3: low-voltage cascode mirror, reference plus six legs.
 # An off leg is cut from OUT by its series switch and steered to AVDD by a
 # second switch on the complement bit. Left floating, the leg would pull
-# the series switch source to VSS, and the switch would leak 125 pA per
-# finger into OUT at ss and 125 C with AVDD/2 across it at V_GS = 0.
+# the series switch source to VSS and leave the switch at V_GS = 0 with
+# AVDD/2 across it, which leaks nanoamps into OUT at ss and 125 C.
 proc ::dewgm::size::mirror_n {design} {
     variable switch
     variable leg_order
@@ -88,5 +88,5 @@ proc ::dewgm::size::mirror_n {design} {
 
     dict create cell pta_mirror_n \
         ports {IN OUT VCN D6 D7 D8 D9 D10 D11 D6B D7B D8B D9B D10B D11B AVDD VSS} \
-        r $r plan $plan unit [dict create w $width l $length] rows $rows
+        r $r plan $plan rows $rows
 }
