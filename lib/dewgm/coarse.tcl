@@ -6,7 +6,7 @@ package require dewgm::linalg
 package provide dewgm::coarse 0.1
 
 namespace eval ::dewgm::coarse {
-    namespace export ratio legs word_pattern word_gain finger_plan plan_gains
+    namespace export ratio legs word_pattern word_gain bank_plan bank_weights plan_error
 
     # Legs A1 to A6: bit and power of r, equation (24) of the filter paper
     variable legs {
@@ -25,7 +25,13 @@ namespace eval ::dewgm::coarse {
     }
 
     variable newton_steps 40
+
+    # Half the mirror_gain limit is left for the silicon
     variable plan_tolerance 0.005
+
+    # Legs at or above r^-5 sit in the main bank, which feeds the sub-bank r^-5
+    variable feed_power -5
+    variable reference_range {10 400}
 }
 
 proc ::dewgm::coarse::Residual {r} {
@@ -87,6 +93,10 @@ proc ::dewgm::coarse::word_gain {weights word} {
 # Largest relative error of the 11 words for leg counts against a reference
 proc ::dewgm::coarse::plan_error {r reference counts} {
     set weights [dict map {bit count} $counts {expr {double($count) / $reference}}]
+    Worst $r $weights
+}
+
+proc ::dewgm::coarse::Worst {r weights} {
     set worst 0.0
     foreach word {0 1 2 3 4 5 6 7 8 9 10} {
         set error [expr {abs([word_gain $weights $word] / [nominal_gain $r $word] - 1.0)}]
@@ -95,31 +105,106 @@ proc ::dewgm::coarse::plan_error {r reference counts} {
     return $worst
 }
 
-# Smallest Fibonacci reference whose rounded leg counts keep every word
-# within half the mirror_gain limit, leaving the rest for the silicon.
-proc ::dewgm::coarse::finger_plan {r} {
+# Leg weights of a two-bank plan: a main leg against the main reference, a
+# sub-bank leg through the feed ratio and then against the sub reference
+proc ::dewgm::coarse::bank_weights {plan} {
+    set main [dict get $plan main]
+    set sub [dict get $plan sub]
+    set feed [expr {double([dict get $main feed]) / [dict get $main reference]}]
+    set weights {}
+    dict for {bit count} [dict get $main legs] {
+        dict set weights $bit [expr {double($count) / [dict get $main reference]}]
+    }
+    dict for {bit count} [dict get $sub legs] {
+        dict set weights $bit [expr {$feed * $count / [dict get $sub reference]}]
+    }
+    return $weights
+}
+
+# Two-bank plan with the fewest units, every word within plan_tolerance.
+# The main bank holds A4 to A6 and the feed, the sub-bank A1 to A3, so a
+# sub-bank leg is r^-5 of the main current times its own ratio.
+proc ::dewgm::coarse::bank_plan {r} {
     variable legs
     variable plan_tolerance
+    variable reference_range
+    variable feed_power
 
     if {$r <= 1.0} {
         ::dewgm::util::fail "coarse: r = $r gives no finger plan"
     }
-    set previous 1
-    set reference 2
-    while {$reference <= 10000} {
-        set counts {}
-        foreach {leg bit power} $legs {
-            dict set counts $bit [expr {round($reference * pow($r, $power))}]
+    lassign $reference_range lowest highest
+
+    # Split the legs between the banks
+    set main_powers {}
+    set sub_powers {}
+    foreach {leg bit power} $legs {
+        if {$power >= $feed_power} {
+            lappend main_powers $bit $power
+        } else {
+            lappend sub_powers $bit [expr {$power - $feed_power}]
         }
-        if {[lsearch -exact [dict values $counts] 0] < 0} {
-            set error [plan_error $r $reference $counts]
-            if {$error <= $plan_tolerance} {
-                return [dict create reference $reference legs $counts error $error]
+    }
+
+    # Main banks whose own words hold, and sub-banks with no empty leg
+    set mains {}
+    set subs {}
+    for {set reference $lowest} {$reference <= $highest} {incr reference} {
+        set counts [Counts $r $reference $main_powers]
+        set nominal [expr {round($reference * pow($r, $feed_power))}]
+        if {[lsearch -exact [dict values $counts] 0] < 0 && [Alone $r $reference $counts $main_powers]} {
+            foreach feed [list [expr {$nominal - 1}] $nominal [expr {$nominal + 1}]] {
+                if {$feed > 0} {
+                    set units [expr {$reference + $feed + [tcl::mathop::+ {*}[dict values $counts]]}]
+                    lappend mains [list $units $reference $counts $feed]
+                }
             }
         }
-        set next [expr {$previous + $reference}]
-        set previous $reference
-        set reference $next
+        set counts [Counts $r $reference $sub_powers]
+        if {[lsearch -exact [dict values $counts] 0] < 0} {
+            set units [expr {$reference + [tcl::mathop::+ {*}[dict values $counts]]}]
+            lappend subs [list $units $reference $counts]
+        }
     }
-    ::dewgm::util::fail "coarse: no Fibonacci reference up to 10000 meets [expr {$plan_tolerance * 100}] %"
+
+    # Pair them, fewest units first
+    set pairs {}
+    foreach main $mains {
+        foreach sub $subs {
+            lappend pairs [list [expr {[lindex $main 0] + [lindex $sub 0]}] $main $sub]
+        }
+    }
+    foreach pair [lsort -integer -index 0 $pairs] {
+        lassign $pair units main sub
+        set plan [dict create \
+            main [dict create reference [lindex $main 1] legs [lindex $main 2] feed [lindex $main 3]] \
+            sub [dict create reference [lindex $sub 1] legs [lindex $sub 2]]]
+        set error [Worst $r [bank_weights $plan]]
+        if {$error <= $plan_tolerance} {
+            dict set plan error $error
+            dict set plan units $units
+            return $plan
+        }
+    }
+    ::dewgm::util::fail "coarse: no two-bank plan with references of $lowest to $highest units meets [expr {$plan_tolerance * 100}] %"
+}
+
+# Whether every main leg alone is within plan_tolerance, as words 5, 7 and 9 need
+proc ::dewgm::coarse::Alone {r reference counts powers} {
+    variable plan_tolerance
+    foreach {bit power} $powers {
+        if {abs([dict get $counts $bit] / ($reference * pow($r, $power)) - 1.0) > $plan_tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Counts of a reference and its legs, each leg rounded from its power of r
+proc ::dewgm::coarse::Counts {r reference powers} {
+    set counts {}
+    foreach {bit power} $powers {
+        dict set counts $bit [expr {round($reference * pow($r, $power))}]
+    }
+    return $counts
 }

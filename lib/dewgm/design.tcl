@@ -7,7 +7,8 @@ package provide dewgm::design 0.1
 namespace eval ::dewgm::design {
     namespace export read_file
 
-    variable keys {gm_min gm_max fine_step coarse_settings avdd dvdd corners unit_finger}
+    variable keys {gm_min gm_max fine_step coarse_settings avdd dvdd corners input_current
+        input_offset_sigma load_cap}
 }
 
 proc ::dewgm::design::Number {key value} {
@@ -114,22 +115,15 @@ proc ::dewgm::design::read_file {path} {
         }
     }
 
-    # Check the unit finger
-    set finger [dict get $body unit_finger]
-    if {[catch {dict size $finger}] || [lsort [dict keys $finger]] ne {l w}} {
-        ::dewgm::util::fail "design: unit_finger must give w and l in um"
-    }
-    set width [Number unit_finger.w [dict get $finger w]]
-    set length [Number unit_finger.l [dict get $finger l]]
-    if {$width < 1.0 || $width > 10.0} {
-        ::dewgm::util::fail "design: unit_finger w must lie in 1 to 10 um, not $width"
-    }
-    if {$length < 0.5 || $length > 10.0} {
-        ::dewgm::util::fail "design: unit_finger l must lie in 0.5 to 10 um, not $length"
-    }
-    foreach {name value} [list w $width l $length] {
-        if {abs($value * 100 - round($value * 100)) > 1e-6} {
-            ::dewgm::util::fail "design: unit_finger $name of $value um is off the 10 nm grid"
+    # Check the planned input stage and load
+    foreach {key low high unit} {
+        input_current 0.1e-6 100e-6 A
+        input_offset_sigma 0 10e-3 V
+        load_cap 0.1e-12 100e-12 F
+    } {
+        set value [Number $key [dict get $body $key]]
+        if {$value <= $low || $value > $high} {
+            ::dewgm::util::fail "design: $key must lie above $low and up to $high $unit, not $value"
         }
     }
 

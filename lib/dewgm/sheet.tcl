@@ -14,10 +14,8 @@ proc ::dewgm::sheet::Number {value} {
 }
 
 # Coarse figures of a design and its drawn finger counts
-proc ::dewgm::sheet::coarse_figures {design r fingers} {
-    set reference [dict get $fingers reference]
-    set counts [dict get $fingers legs]
-    set weights [dict map {bit count} $counts {expr {double($count) / $reference}}]
+proc ::dewgm::sheet::coarse_figures {design r plan} {
+    set weights [::dewgm::coarse::bank_weights $plan]
     set fine [dict get $design fine_step]
     set fine_range [expr {pow($fine, 63)}]
 
@@ -25,7 +23,9 @@ proc ::dewgm::sheet::coarse_figures {design r fingers} {
     foreach {leg bit power} [::dewgm::coarse::legs] {
         set nominal [expr {pow($r, $power)}]
         set drawn [dict get $weights $bit]
-        lappend legs [dict create leg $leg bit $bit power $power fingers [dict get $counts $bit] \
+        set bank [expr {[dict exists $plan main legs $bit] ? "main" : "sub"}]
+        lappend legs [dict create leg $leg bit $bit power $power bank $bank \
+            units [dict get $plan $bank legs $bit] \
             nominal $nominal drawn $drawn error_pct [expr {($drawn / $nominal - 1.0) * 100}]]
     }
     set words {}
@@ -36,21 +36,22 @@ proc ::dewgm::sheet::coarse_figures {design r fingers} {
             nominal $nominal drawn $drawn error_pct [expr {($drawn / $nominal - 1.0) * 100}]]
     }
     dict create r $r residual [::dewgm::coarse::residual $r] \
-        reference_fingers $reference legs $legs words $words \
+        main_reference [dict get $plan main reference] feed [dict get $plan main feed] \
+        sub_reference [dict get $plan sub reference] units [dict get $plan units] \
+        legs $legs words $words \
         fine_step $fine fine_range $fine_range \
         overlap_pct [expr {($fine_range / $r - 1.0) * 100}] \
         total_range [expr {pow($r, 10) * $fine_range}] \
-        gm_min [dict get $design gm_min] gm_max [dict get $design gm_max] \
-        unit_finger [dict get $design unit_finger]
+        gm_min [dict get $design gm_min] gm_max [dict get $design gm_max]
 }
 
 # JSON object of a dict; the keys named in strings stay strings
-proc ::dewgm::sheet::Object {values {strings {leg bit pattern}}} {
+proc ::dewgm::sheet::Object {values {strings {leg bit pattern bank mirror kind request code source}}} {
     set pairs {}
     dict for {key value} $values {
         if {$key in $strings || ![string is double -strict $value]} {
             lappend pairs $key [json::write string $value]
-        } elseif {[string is double -strict $value] && ![string is integer -strict $value]} {
+        } elseif {![string is integer -strict $value]} {
             lappend pairs $key [Number $value]
         } else {
             lappend pairs $key $value
@@ -59,53 +60,201 @@ proc ::dewgm::sheet::Object {values {strings {leg bit pattern}}} {
     json::write object {*}$pairs
 }
 
-proc ::dewgm::sheet::json {cell coarse devices source} {
+# Rows of the budget that both views print
+proc ::dewgm::sheet::Budget {design budget} {
+    set requests {}
+    foreach request [::dewgm::budget::requests $design [dict get $budget plan]] {
+        dict set requests [lindex $request 0] [lindex $request 2]
+    }
+    set units {}
+    dict for {mirror entry} $::dewgm::budget::mirrors {
+        lassign [dict get $budget units $mirror] w l
+        set request [dict get $entry request]
+        set point [dict get $budget tables tt $request [list $w $l]]
+        lappend units [dict create mirror $mirror kind [dict get $entry kind] w_um $w l_um $l \
+            unit_current_a [dict get $requests $request] gm_id_tt [dict get $point gm_id] \
+            cgg_tt_f [dict get $point cgg] vdsat_tt_v [dict get $point vdsat]]
+    }
+    set groups {}
+    set counts [::dewgm::budget::Groups [dict get $budget plan]]
+    dict for {group sigma} [dict get $budget sigmas] {
+        lassign [dict get $counts $group] mirror count
+        lappend groups [dict create group $group mirror $mirror units $count sigma_pct [expr {100 * $sigma}]]
+    }
+    set words {}
+    dict for {word entry} [dict get $budget words] {
+        lappend words [dict create word $word cm1_sigma_pct [dict get $entry cm1_sigma_pct] \
+            cm3_sigma_pct [dict get $entry cm3_sigma_pct] gain_error_pct [dict get $budget gains $word] \
+            phase_margin_deg [dict get $budget margins $word degrees] \
+            crossover_hz [dict get $budget margins $word crossover_hz]]
+    }
+    set offsets {}
+    dict for {word entry} [dict get $budget offsets] {
+        lappend offsets [dict merge [dict create code "$word,63"] $entry]
+    }
+    set overlaps {}
+    dict for {word entry} [dict get $budget overlaps] {
+        lappend overlaps [dict merge [dict create boundary $word] $entry]
+    }
+    set poles {}
+    dict for {corner entry} [dict get $budget poles] {
+        dict for {mirror pole} $entry {
+            lappend poles [dict create corner $corner mirror $mirror pole_hz $pole]
+        }
+    }
+    set excess {}
+    dict for {corner entry} [dict get $budget excess] {
+        dict for {word value} $entry {
+            lappend excess [dict create corner $corner word $word two_w0_tau $value]
+        }
+    }
+    dict create units $units groups $groups words $words offsets $offsets overlaps $overlaps \
+        poles $poles excess $excess
+}
+
+proc ::dewgm::sheet::Array {rows} {
+    json::write array {*}[lmap row $rows {Object $row}]
+}
+
+proc ::dewgm::sheet::json {design coarse budget bank source} {
+    set rows [Budget $design $budget]
     set legs [lmap leg [dict get $coarse legs] {Object $leg}]
     set words [lmap word [dict get $coarse words] {Object $word}]
     set top {}
-    foreach key {r residual reference_fingers fine_step fine_range overlap_pct total_range gm_min gm_max} {
+    foreach key {r residual main_reference feed sub_reference units fine_step fine_range overlap_pct total_range gm_min gm_max} {
         lappend top $key [Number [dict get $coarse $key]]
+    }
+    set banks {}
+    dict for {name array} [dict get $bank banks] {
+        set grid [dict get $array grid]
+        lappend banks $name [Object [dict create w_um [expr {[dict get $array w] / 1000.0}] \
+            l_um [expr {[dict get $array l] / 1000.0}] rows [llength $grid] \
+            columns [expr {[llength [lindex $grid 0]] + 2}]]]
     }
     json::write indented 1
     json::write object \
         generator [json::write string "dewgm size $source"] \
-        cell [json::write string $cell] \
         coarse [json::write object {*}$top \
-            unit_finger_um [Object [dict get $coarse unit_finger]] \
             legs [json::write array {*}$legs] \
             words [json::write array {*}$words]] \
-        devices [Object $devices]
+        budget [json::write object \
+            swing_v [Number [dict get $budget swing_v]] \
+            input_offset_sigma_v [Number [dict get $design input_offset_sigma]] \
+            load_cap_f [Number [dict get $design load_cap]] \
+            score [Number [dict get $budget score]] \
+            units [Array [dict get $rows units]] \
+            groups [Array [dict get $rows groups]] \
+            words [Array [dict get $rows words]] \
+            offsets [Array [dict get $rows offsets]] \
+            overlaps [Array [dict get $rows overlaps]] \
+            poles [Array [dict get $rows poles]] \
+            excess [Array [dict get $rows excess]]] \
+        pta_mirror_n [json::write object {*}$banks]
 }
 
-proc ::dewgm::sheet::markdown {cell coarse devices source} {
-    set text "# Bias sheet of $cell\n\n"
+proc ::dewgm::sheet::markdown {design coarse budget bank source} {
+    set rows [Budget $design $budget]
+    set limits $::dewgm::budget::limits
+    set text "# Bias sheet of the PTA mirrors\n\n"
     append text "Generated by `dewgm size $source`. Do not edit.\n\n"
+
     append text "## Coarse mirrors\n\n"
     append text "| Figure | Value |\n|---|---|\n"
     append text [format "| r, positive root of 1 + r - r^2 = 0 | %.7f |\n" [dict get $coarse r]]
-    append text [format "| reference fingers | %d |\n" [dict get $coarse reference_fingers]]
-    append text [format "| unit finger W / L | %s um / %s um |\n" \
-        [dict get $coarse unit_finger w] [dict get $coarse unit_finger l]]
+    append text [format "| main reference, feed | %d, %d units |\n" [dict get $coarse main_reference] [dict get $coarse feed]]
+    append text [format "| sub-bank reference | %d units |\n" [dict get $coarse sub_reference]]
+    append text [format "| units of the plan | %d |\n" [dict get $coarse units]]
     append text [format "| fine step B | %s |\n" [dict get $coarse fine_step]]
     append text [format "| fine range B^63 | %.4f |\n" [dict get $coarse fine_range]]
     append text [format "| overlap B^63/r - 1 | %.2f %% |\n" [dict get $coarse overlap_pct]]
     append text [format "| total range r^10 B^63 | %.1f |\n\n" [dict get $coarse total_range]]
 
-    append text "| Leg | Bit | Gain | Fingers | Drawn gain | Error |\n|---|---|---|---|---|---|\n"
+    append text "| Leg | Bit | Bank | Gain | Units | Gain from the counts | Error |\n|---|---|---|---|---|---|---|\n"
     foreach leg [dict get $coarse legs] {
-        append text [format "| %s | %s | r^%d = %.6f | %d | %.6f | %+.3f %% |\n" \
-            [dict get $leg leg] [dict get $leg bit] [dict get $leg power] [dict get $leg nominal] \
-            [dict get $leg fingers] [dict get $leg drawn] [dict get $leg error_pct]]
+        append text [format "| %s | %s | %s | r^%d = %.6f | %d | %.6f | %+.3f %% |\n" \
+            [dict get $leg leg] [dict get $leg bit] [dict get $leg bank] [dict get $leg power] \
+            [dict get $leg nominal] [dict get $leg units] [dict get $leg drawn] [dict get $leg error_pct]]
     }
-    append text "\n| Word | D11..D6 | Gain | Drawn gain | Error |\n|---|---|---|---|---|\n"
+    append text "\n| Word | D11..D6 | Gain | Gain from the counts | Error |\n|---|---|---|---|---|\n"
     foreach word [dict get $coarse words] {
         append text [format "| %d | %s | %.6f | %.6f | %+.3f %% |\n" \
             [dict get $word word] [dict get $word pattern] [dict get $word nominal] \
             [dict get $word drawn] [dict get $word error_pct]]
     }
-    append text "\n## Devices of $cell\n\n| Role | Fingers |\n|---|---|\n"
-    dict for {role count} $devices {
-        append text "| $role | $count |\n"
+
+    append text "\n## Mirror budget\n\n"
+    append text "Sources: **kit** is the kit's per-device mismatch constant (8.2 mV um nfet, 12 mV um pfet, sw_mm_vth0), "
+    append text "**sweep** is the unit sweep of `dewgm size` (diode-connected finger at its unit current), "
+    append text "**design** is the design file, **counts** are the unit counts of the plan, "
+    append text "**hand** is a hand estimate of this tool (gate wiring [Number [expr {[dict get $::dewgm::budget::wiring fixed] * 1e15}]] fF "
+    append text "plus [Number [expr {[dict get $::dewgm::budget::wiring unit] * 1e15}]] fF a unit, and the biquad's corner factors). "
+    append text "CM1, CM2 and the turnaround are planned, not drawn.\n\n"
+    append text [format "| Figure | Value | Source |\n|---|---|---|\n"]
+    append text [format "| I1 at f = 63 | %.3g uA | design |\n" [expr {[dict get $design input_current] * 1e6}]]
+    append text [format "| V_I = I1/g_md at f = 63 | %.4f V | design |\n" [dict get $budget swing_v]]
+    append text [format "| input stage offset sigma | %.2f mV | design |\n" [expr {[dict get $design input_offset_sigma] * 1e3}]]
+    append text [format "| integrator load | %.3g pF | design |\n\n" [expr {[dict get $design load_cap] * 1e12}]]
+
+    append text "| Mirror | Device | Unit W / L | Unit current | gm/Id at tt | C_gg at tt | V_DSAT at tt | Source |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    foreach unit [dict get $rows units] {
+        append text [format "| %s | %s | %s / %s um | %.3g nA | %.2f /V | %.2f fF | %.3f V | sweep |\n" \
+            [dict get $unit mirror] [dict get $unit kind] [dict get $unit w_um] [dict get $unit l_um] \
+            [expr {[dict get $unit unit_current_a] * 1e9}] [dict get $unit gm_id_tt] \
+            [expr {[dict get $unit cgg_tt_f] * 1e15}] [dict get $unit vdsat_tt_v]]
+    }
+
+    append text "\n| Group | Mirror | Units | Current sigma | Source |\n|---|---|---|---|---|\n"
+    foreach group [dict get $rows groups] {
+        append text [format "| %s | %s | %d | %.3f %% | kit, sweep, counts |\n" [dict get $group group] \
+            [dict get $group mirror] [dict get $group units] [dict get $group sigma_pct]]
+    }
+
+    append text "\n| Word | CM1 sigma | CM3 sigma | Gain error from the counts | Phase margin at ss | Crossover |\n"
+    append text "|---|---|---|---|---|---|\n"
+    foreach word [dict get $rows words] {
+        append text [format "| %d | %.3f %% | %.3f %% | %+.3f %% | %.1f deg | %.3g MHz |\n" \
+            [dict get $word word] [dict get $word cm1_sigma_pct] [dict get $word cm3_sigma_pct] \
+            [dict get $word gain_error_pct] [dict get $word phase_margin_deg] \
+            [expr {[dict get $word crossover_hz] / 1e6}]]
+    }
+
+    append text "\n| Code | Mean | Sigma | Mean + 3 sigma | Limit |\n|---|---|---|---|---|\n"
+    foreach offset [dict get $rows offsets] {
+        append text [format "| (%s) | %.2f mV | %.3f mV | %.2f mV | %.1f mV |\n" [dict get $offset code] \
+            [dict get $offset mean_mv] [dict get $offset sigma_mv] [dict get $offset worst_mv] \
+            [dict get $limits offset_mv]]
+    }
+
+    append text "\n| Boundary | Overlap from B and the counts | 3 sigma of leg mismatch | Overlap less 3 sigma | Limit |\n"
+    append text "|---|---|---|---|---|\n"
+    foreach overlap [dict get $rows overlaps] {
+        append text [format "| %d/%d | %.2f %% | %.2f %% | %.2f %% | %.1f %% |\n" [dict get $overlap boundary] \
+            [expr {[dict get $overlap boundary] + 1}] [dict get $overlap nominal_pct] \
+            [dict get $overlap three_sigma_pct] [dict get $overlap worst_pct] [dict get $limits overlap_pct]]
+    }
+
+    append text "\n| Corner | CM1 main | CM2 | CM3 main | Turnaround | CM1 sub | CM3 sub |\n|---|---|---|---|---|---|---|\n"
+    dict for {corner poles} [dict get $budget poles] {
+        append text "| $corner"
+        foreach mirror {cm1_main cm2 cm3_main turnaround cm1_sub cm3_sub} {
+            append text [format " | %.3g MHz" [expr {[dict get $poles $mirror] / 1e6}]]
+        }
+        append text " |\n"
+    }
+
+    append text "\nThe excess phase `2 w0 tau` of the biquad's integrators (case S1), at each word whose fine range holds "
+    append text "their transconductance at that corner, against `1/Q` = 0.1:\n\n"
+    append text "| Corner | Word | 2 w0 tau |\n|---|---|---|\n"
+    foreach row [dict get $rows excess] {
+        append text [format "| %s | %d | %.3f |\n" [dict get $row corner] [dict get $row word] [dict get $row two_w0_tau]]
+    }
+
+    append text "\n## Cell pta_mirror_n\n\n| Bank | Unit W / L | Rows | Columns with the dummy ends |\n|---|---|---|---|\n"
+    dict for {name array} [dict get $bank banks] {
+        set grid [dict get $array grid]
+        append text [format "| %s | %s / %s um | %d | %d |\n" $name [expr {[dict get $array w] / 1000.0}] \
+            [expr {[dict get $array l] / 1000.0}] [llength $grid] [expr {[llength [lindex $grid 0]] + 2}]]
     }
     return $text
 }

@@ -1,4 +1,4 @@
-# Coarse invariants re-checked from the bias sheet
+# Coarse invariants and the mirror budget re-checked from the bias sheet
 
 import json
 
@@ -10,19 +10,40 @@ from conftest import ROOT
 SHEET = ROOT / "build" / "pta" / "bias.json"
 TABLE_III = ["000001", "000010", "000011", "000100", "000111", "001000",
              "001111", "010000", "011111", "100000", "111111"]
+BITS = ["D11", "D10", "D9", "D8", "D7", "D6"]
 
 
 @pytest.fixture(scope="module")
-def coarse():
+def sheet():
     if not SHEET.is_file():
         pytest.fail(f"{SHEET} is missing; run make first")
-    return json.loads(SHEET.read_text())["coarse"]
+    return json.loads(SHEET.read_text())
+
+
+@pytest.fixture(scope="module")
+def coarse(sheet):
+    return sheet["coarse"]
+
+
+@pytest.fixture(scope="module")
+def budget(sheet):
+    return sheet["budget"]
+
+
+def gains_from_counts(coarse):
+    feed = coarse["feed"] / coarse["main_reference"]
+    gains = {}
+    for leg in coarse["legs"]:
+        if leg["bank"] == "main":
+            gains[leg["bit"]] = leg["units"] / coarse["main_reference"]
+        else:
+            gains[leg["bit"]] = feed * leg["units"] / coarse["sub_reference"]
+    return gains
 
 
 def test_r_is_the_positive_root(coarse):
     roots = np.roots([-1.0, 1.0, 1.0])
     assert coarse["r"] == pytest.approx(roots.max(), abs=1e-7)
-    assert coarse["r"] > 0
     assert abs(1 + coarse["r"] - coarse["r"] ** 2) < 1e-7
 
 
@@ -30,20 +51,22 @@ def test_legs_follow_equation_24(coarse):
     r = coarse["r"]
     powers = [leg["power"] for leg in coarse["legs"]]
     gains = np.array([leg["nominal"] for leg in coarse["legs"]])
-
     assert powers == [-10, -9, -7, -5, -3, -1]
     assert gains == pytest.approx(r ** np.array(powers, dtype=float), rel=1e-7)
 
 
-def test_drawn_fingers_give_every_word_within_1_pct(coarse):
-    r = coarse["r"]
-    reference = coarse["reference_fingers"]
-    fingers = np.array([leg["fingers"] for leg in coarse["legs"]], dtype=float)
+def test_legs_split_at_r_minus_5(coarse):
+    banks = {leg["bit"]: leg["bank"] for leg in coarse["legs"]}
+    assert banks == {"D6": "sub", "D7": "sub", "D8": "sub", "D9": "main", "D10": "main", "D11": "main"}
 
+
+def test_every_word_within_half_a_pct_from_both_banks(coarse):
+    r = coarse["r"]
+    gains = gains_from_counts(coarse)
     for word in range(11):
-        bits = np.array([int(bit) for bit in reversed(TABLE_III[word])])
-        gain = bits @ fingers / reference
-        assert abs(gain / r ** (word - 10) - 1) <= 0.01, f"word {word}"
+        gain = sum(gains[bit] for bit, on in zip(BITS, TABLE_III[word]) if on == "1")
+        assert abs(gain / r ** (word - 10) - 1) <= 0.005, f"word {word}"
+        assert gain == pytest.approx(coarse["words"][word]["drawn"], rel=1e-6)
 
 
 def test_words_match_table_iii(coarse):
@@ -59,7 +82,43 @@ def test_fine_range_exceeds_r(coarse):
 
 
 def test_sheet_figures_against_the_architecture(coarse):
-    # Reference design values of the architecture: 15.7 % overlap, range 230
+    # Reference design of the architecture: 15.7 % overlap, range 230, span 0.35 to 80 uS
     assert coarse["overlap_pct"] == pytest.approx(15.7, abs=0.05)
     assert coarse["total_range"] == pytest.approx(230, abs=0.5)
-    assert coarse["reference_fingers"] == 987
+    assert coarse["gm_max"] / coarse["gm_min"] <= coarse["total_range"]
+    assert coarse["units"] == coarse["main_reference"] + coarse["feed"] + coarse["sub_reference"] + sum(
+        leg["units"] for leg in coarse["legs"])
+
+
+def test_offset_at_word_0_from_the_group_sigmas(budget):
+    # Word 0 is one sub leg: CM1 through its turnaround and feed, CM3 through the CM2 feed
+    sigma = {group["group"]: group["sigma_pct"] / 100 for group in budget["groups"]}
+    path = ["cm1_D6", "cm1_sref", "t_out", "t_ref", "cm1_feed", "cm1_ref",
+            "cm3_D6", "cm3_sref", "cm2_feed", "cm2_ref"]
+    total = np.sqrt(budget["swing_v"] ** 2 * sum(sigma[group] ** 2 for group in path)
+                    + budget["input_offset_sigma_v"] ** 2)
+    offset = next(entry for entry in budget["offsets"] if entry["code"] == "0,63")
+    assert offset["sigma_mv"] == pytest.approx(total * 1e3, rel=1e-6)
+
+
+def test_group_sigma_follows_pelgrom(budget):
+    units = {unit["mirror"]: unit for unit in budget["units"]}
+    for group in budget["groups"]:
+        unit = units[group["mirror"]]
+        constant = 8.2e-3 if unit["kind"] == "nfet" else 12e-3
+        area = group["units"] * unit["w_um"] * unit["l_um"]
+        assert group["sigma_pct"] == pytest.approx(100 * unit["gm_id_tt"] * constant / np.sqrt(area), rel=1e-6)
+
+
+def test_budget_limits_hold(budget):
+    assert max(entry["worst_mv"] for entry in budget["offsets"]) <= 8.0
+    assert min(word["phase_margin_deg"] for word in budget["words"]) >= 60.0
+    assert min(entry["worst_pct"] for entry in budget["overlaps"]) >= 5.0
+    assert {entry["code"] for entry in budget["offsets"]} == {"0,63", "10,63"}
+    assert len(budget["words"]) == 11 and len(budget["overlaps"]) == 10
+
+
+def test_excess_phase_at_every_corner(budget):
+    corners = {entry["corner"] for entry in budget["excess"]}
+    assert corners == {"tt", "ss", "ff"}
+    assert all(entry["two_w0_tau"] > 0 for entry in budget["excess"])

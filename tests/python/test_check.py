@@ -23,78 +23,74 @@ def check(project):
     return run_dewgm("check", "designs/pta.tcl", cwd=project)
 
 
-def mirror_lines(text, drain):
-    return [line for line in text.splitlines()
-            if re.match(rf"^X\S+ {drain} IN VSS VSS ", line)]
+def stacks(text, drain):
+    """Mirror and cascode lines of every unit whose cascode drives drain."""
+    lines = text.splitlines()
+    result = []
+    for cascode in lines:
+        fields = cascode.split()
+        if len(fields) == 8 and fields[1] == drain and fields[2] in ("VCN", "VCNS"):
+            mirror = next(line for line in lines
+                          if line.split()[:2] == [line.split()[0], fields[3]] and line.split()[3] == "VSS")
+            result.append((mirror, cascode))
+    return result
 
 
-def change_reference(project, count):
-    path = project / "cells" / "pta_mirror_n.spice"
-    text = path.read_text()
-    lines = mirror_lines(text, "x_ref")
-    if count < len(lines):
-        for line in lines[count:]:
-            text = text.replace(line + "\n", "")
-    else:
-        extra = "".join(re.sub(r"^(X\S+)", rf"\1_extra{index}", lines[0]) + "\n"
-                        for index in range(count - len(lines)))
-        text = text.replace(".ends", extra + ".ends")
-    path.write_text(text)
+def drop_units(text, drain, count):
+    for mirror, cascode in stacks(text, drain)[:count]:
+        text = text.replace(mirror + "\n", "").replace(cascode + "\n", "")
+    return text
+
+
+def add_units(text, drain, count):
+    mirror, cascode = stacks(text, drain)[0]
+    middle = cascode.split()[3]
+    extra = ""
+    for index in range(count):
+        net = f"{middle}_extra{index}"
+        extra += re.sub(r"^(X\S+) \S+", rf"\1_extra{index} {net}", mirror) + "\n"
+        extra += re.sub(r"^(X\S+) (\S+) (\S+) \S+", rf"\1_extra{index} \2 \3 {net}", cascode) + "\n"
+    return text.replace("* leg switches", extra + "* leg switches")
 
 
 def test_committed_netlist_passes(project):
     result = check(project)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "dewgm check: 16 passed, 0 failed" in result.stdout
+    assert "dewgm check: 17 passed, 0 failed" in result.stdout
 
 
-def test_word_10_just_past_1_pct_fails(project):
-    # 987 of 997 is -1.003 % at word 10
-    change_reference(project, 997)
+def test_sub_reference_one_short_is_just_past_half_a_pct(project):
+    # 143 in place of 144 sub reference units puts word 0 at +0.504 %
+    path = project / "cells" / "pta_mirror_n.spice"
+    path.write_text(drop_units(path.read_text(), "INS", 1))
     result = check(project)
     assert result.returncode == 1
-    assert "FAIL  word10" in result.stdout
-
-
-def test_word_1_just_inside_and_just_past_1_pct(project):
-    # 13 of 979 is +0.93 % at word 1, 13 of 978 is +1.03 %
-    change_reference(project, 979)
-    assert check(project).returncode == 0
-    change_reference(project, 978)
-    result = check(project)
-    assert result.returncode == 1
-    assert "FAIL  word1:" in result.stdout
+    assert re.search(r"FAIL  word0: .* \+0\.50\d %", result.stdout)
 
 
 def test_worst_word_in_either_order(project):
     path = project / "cells" / "pta_mirror_n.spice"
     text = path.read_text()
 
-    # A1 one finger short (-12.8 % at word 0) and A6 ten fingers long (+1.6 % at word 9)
-    short_a1 = text.replace(mirror_lines(text, "x_d6")[0] + "\n", "")
-    long_a6 = short_a1.replace(".ends", "".join(
-        re.sub(r"^(X\S+)", rf"\1_extra{index}", mirror_lines(text, "x_d11")[0]) + "\n"
-        for index in range(10)) + ".ends")
-    path.write_text(long_a6)
+    # A1 one unit short (-7.87 % at word 0) and A6 one unit long (+1.82 % at word 9)
+    path.write_text(add_units(drop_units(text, "y_d6", 1), "y_d11", 1))
     result = check(project)
-    assert re.search(r"largest drawn gain error of the 11 words 12\.\d+ %", result.stdout)
+    assert re.search(r"largest drawn gain error of the 11 words 7\.\d+ %", result.stdout)
 
-    only_a6 = text.replace(".ends", "".join(
-        re.sub(r"^(X\S+)", rf"\1_extra{index}", mirror_lines(text, "x_d11")[0]) + "\n"
-        for index in range(10)) + ".ends")
-    path.write_text(only_a6)
+    path.write_text(add_units(text, "y_d11", 1))
     result = check(project)
-    assert re.search(r"largest drawn gain error of the 11 words 1\.6\d+ %", result.stdout)
+    assert re.search(r"largest drawn gain error of the 11 words 1\.8\d+ %", result.stdout)
 
 
-def test_odd_finger_width_fails(project):
+def test_odd_finger_in_a_bank_fails(project):
     path = project / "cells" / "pta_mirror_n.spice"
     text = path.read_text()
-    line = mirror_lines(text, "x_d6")[0]
-    path.write_text(text.replace(line, line.replace("W=1 ", "W=0.8 ")))
+    mirror, cascode = stacks(text, "y_d6")[0]
+    odd = re.sub(r"W=\S+", "W=0.8", mirror)
+    path.write_text(text.replace(mirror, odd))
     result = check(project)
     assert result.returncode == 1
-    assert "FAIL  unit_finger" in result.stdout
+    assert "FAIL  sub_unit" in result.stdout
 
 
 def test_missing_netlist_fails(project):
@@ -107,7 +103,7 @@ def test_missing_netlist_fails(project):
 def test_garbled_line_fails(project):
     path = project / "cells" / "pta_mirror_n.spice"
     text = path.read_text()
-    path.write_text(text.replace(".ends", "XA1 x_d6 IN VSS VSS model W=abc L=2\n.ends"))
+    path.write_text(text.replace(".ends", "XA1 x_a INS VSS VSS model W=abc L=2\n.ends"))
     result = check(project)
     assert result.returncode == 1
     assert "cannot be read" in result.stderr
@@ -115,10 +111,17 @@ def test_garbled_line_fails(project):
 
 def test_missing_leg_fails(project):
     path = project / "cells" / "pta_mirror_n.spice"
-    text = path.read_text()
-    for line in mirror_lines(text, "x_d9"):
-        text = text.replace(line + "\n", "")
-    path.write_text(text)
+    path.write_text(drop_units(path.read_text(), "y_d9", 8))
     result = check(project)
     assert result.returncode == 1
-    assert "no mirror finger for leg D9" in result.stderr
+    assert "no unit for leg D9" in result.stderr
+
+
+def test_mirror_finger_without_cascode_fails(project):
+    path = project / "cells" / "pta_mirror_n.spice"
+    text = path.read_text()
+    mirror, cascode = stacks(text, "y_d7")[0]
+    path.write_text(text.replace(cascode + "\n", ""))
+    result = check(project)
+    assert result.returncode == 1
+    assert "without one cascode" in result.stderr

@@ -19,21 +19,23 @@ def drop(key):
 
 CASES = [
     ("missing gm_min", drop("gm_min"), "missing key gm_min"),
-    ("missing unit_finger", drop("unit_finger"), "missing key unit_finger"),
+    ("missing input_current", drop("input_current"), "missing key input_current"),
     ("unknown key", GOOD + "gm_typ 1e-6\n", "unknown key gm_typ"),
     ("fine_step at 1", edit("fine_step", "1.0"), "fine_step must be above 1"),
     ("fine_step below 1", edit("fine_step", "0.99"), "fine_step must be above 1"),
     ("fine_step garbled", edit("fine_step", "1.0x"), "fine_step is not a number"),
     ("one coarse setting", edit("coarse_settings", "1"), "coarse_settings"),
     ("twelve coarse settings", edit("coarse_settings", "12"), "coarse_settings"),
-    ("gm_min equal to gm_max", edit("gm_min", "46e-6"), "gm_min (46e-6) must be below gm_max"),
-    ("gm_min above gm_max", edit("gm_min", "50e-6"), "gm_min (50e-6) must be below gm_max"),
+    ("gm_min equal to gm_max", edit("gm_min", "80e-6"), "gm_min (80e-6) must be below gm_max"),
+    ("gm_min above gm_max", edit("gm_min", "90e-6"), "gm_min (90e-6) must be below gm_max"),
     ("corner not in the kit", edit("corners", "{tt nokit}"), "corners: nokit is not a corner of the kit"),
     ("avdd just below range", edit("avdd", "2.99"), "avdd must lie in 3.0 to 3.6 V"),
     ("avdd just above range", edit("avdd", "3.61"), "avdd must lie in 3.0 to 3.6 V"),
     ("dvdd just below range", edit("dvdd", "1.61"), "dvdd must lie in 1.62 to 1.98 V"),
-    ("finger off the grid", edit("unit_finger", "{w 1.005 l 2.0}"), "off the 10 nm grid"),
-    ("finger too narrow", edit("unit_finger", "{w 0.99 l 2.0}"), "unit_finger w must lie in 1 to 10 um"),
+    ("input current garbled", edit("input_current", "8.8u"), "input_current is not a number"),
+    ("input current above range", edit("input_current", "101e-6"), "input_current must lie above"),
+    ("load of zero", edit("load_cap", "0"), "load_cap must lie above"),
+    ("input sigma of zero", edit("input_offset_sigma", "0"), "input_offset_sigma must lie above"),
     ("not a dict", GOOD + "stray\n", "is not a Tcl dict"),
 ]
 
@@ -57,11 +59,14 @@ def test_missing_design_file(workdir):
     assert files_under(workdir) == ["pta.tcl"]
 
 
+def outputs(folder):
+    # The unit sweep's run folder is rewritten by every run that gets that far
+    return [path for path in files_under(folder) if not path.startswith("build/units/")]
+
+
 def test_edges_of_the_ranges_are_taken(workdir):
     text = edit("avdd", "3.0")
     text = re.sub(r"^dvdd\s+.*$", "dvdd 1.98", text, flags=re.M)
-    text = re.sub(r"^coarse_settings\s+.*$", "coarse_settings 2", text, flags=re.M)
-    text = re.sub(r"^gm_max\s+.*$", "gm_max 0.6e-6", text, flags=re.M)
     (workdir / "pta.tcl").write_text(text)
 
     result = run_dewgm("size", "pta.tcl", cwd=workdir)
@@ -70,8 +75,8 @@ def test_edges_of_the_ranges_are_taken(workdir):
 
 
 def test_span_just_past_the_code_space(workdir):
-    # r^10 B^63 = 230.2 at B = 1.01, so gm_max = 46.1 uS asks for 230.5
-    (workdir / "pta.tcl").write_text(edit("gm_max", "46.1e-6"))
+    # r^10 B^63 = 230.2 at B = 1.01, so gm_min = 0.3475 uS asks for 230.22
+    (workdir / "pta.tcl").write_text(edit("gm_min", "0.3475e-6"))
 
     result = run_dewgm("size", "pta.tcl", cwd=workdir)
 
@@ -80,15 +85,26 @@ def test_span_just_past_the_code_space(workdir):
     assert files_under(workdir) == ["pta.tcl"]
 
 
+def test_budget_just_past_the_offset_limit(workdir):
+    # Twice the input current doubles V_I and puts (0, 63) above 8 mV
+    (workdir / "pta.tcl").write_text(edit("input_current", "17.6e-6"))
+
+    result = run_dewgm("size", "pta.tcl", cwd=workdir)
+
+    assert result.returncode != 0
+    assert "size: refused, the mirror budget misses offset mean + 3 sigma" in result.stderr
+    assert outputs(workdir) == ["pta.tcl"]
+
+
 def test_failed_run_leaves_previous_outputs(workdir):
     assert run_dewgm("size", "pta.tcl", cwd=workdir).returncode == 0
-    before = {path: (workdir / path).read_bytes() for path in files_under(workdir)}
+    before = {path: (workdir / path).read_bytes() for path in outputs(workdir)}
     (workdir / "pta.tcl").write_text(edit("fine_step", "1.0"))
 
     result = run_dewgm("size", "pta.tcl", cwd=workdir)
 
     assert result.returncode != 0
-    after = {path: (workdir / path).read_bytes() for path in files_under(workdir)
+    after = {path: (workdir / path).read_bytes() for path in outputs(workdir)
              if path != "pta.tcl"}
     before.pop("pta.tcl")
     assert after == before

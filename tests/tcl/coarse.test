@@ -55,35 +55,62 @@ test coarse-2.4 {a word out of range is refused} -body {
     lmap word {-1 16 abc} {catch {::dewgm::coarse::word_pattern $word}}
 } -result {1 1 1}
 
-# Finger plan
+# Two-bank plan
 
-test coarse-3.1 {Fibonacci plan against 987} -body {
-    set plan [::dewgm::coarse::finger_plan $r]
-    list [dict get $plan reference] [dict get $plan legs]
-} -result {987 {D6 8 D7 13 D8 34 D9 89 D10 233 D11 610}}
+set plan [::dewgm::coarse::bank_plan $r]
 
-test coarse-3.2 {plan keeps every word within 0.32 %} -body {
-    set plan [::dewgm::coarse::finger_plan $r]
-    expr {[dict get $plan error] < 0.0032}
+test coarse-3.1 {fewest-unit plan: main 89 with A4 to A6 and the feed, sub-bank 144} -body {
+    list [dict get $plan main] [dict get $plan sub] [dict get $plan units]
+} -result {{reference 89 legs {D9 8 D10 21 D11 55} feed 8} {reference 144 legs {D6 13 D7 21 D8 55}} 414}
+
+test coarse-3.2 {plan keeps every word within 0.5 %, worst 0.357 % at word 1} -body {
+    set error [dict get $plan error]
+    list [expr {$error <= 0.005}] [near 0.003573 $error 1e-3] \
+        [near $error [::dewgm::coarse::Worst $r [::dewgm::coarse::bank_weights $plan]] 1e-12]
+} -result {1 1 1}
+
+test coarse-3.3 {sub-bank weight is the feed ratio times the leg ratio} -body {
+    set weights [::dewgm::coarse::bank_weights $plan]
+    list [near [dict get $weights D6] [expr {8.0 / 89 * 13 / 144}]] \
+        [near [dict get $weights D9] [expr {8.0 / 89}]] [lsort [dict keys $weights]]
+} -result {1 1 {D10 D11 D6 D7 D8 D9}}
+
+test coarse-3.4 {every plan with fewer units misses 0.5 % somewhere} -body {
+    # 89/8/21/55 with a sub-bank of 89 is 359 units and misses word 0
+    set small {main {reference 89 legs {D9 8 D10 21 D11 55} feed 8} sub {reference 89 legs {D6 8 D7 13 D8 34}}}
+    expr {[::dewgm::coarse::Worst $r [::dewgm::coarse::bank_weights $small]] > 0.005}
 } -result 1
 
-test coarse-3.3 {plan error just past and just inside 1 % at word 0} -body {
-    set past {D6 8.11 D7 13 D8 34 D9 89 D10 233 D11 610}
-    set inside {D6 8.10 D7 13 D8 34 D9 89 D10 233 D11 610}
-    list [expr {[::dewgm::coarse::plan_error $r 987 $past] > 0.01}] \
-        [expr {[::dewgm::coarse::plan_error $r 987 $inside] < 0.01}]
+test coarse-3.5 {plan error just past and just inside 0.5 % at word 0} -body {
+    # Word 0 is -0.194 % at 13 units of D6, +0.497 % at 13.090 and +0.512 % at 13.092
+    set weights [::dewgm::coarse::bank_weights $plan]
+    set inside $weights
+    set past $weights
+    dict set inside D6 [expr {8.0 / 89 * 13.090 / 144}]
+    dict set past D6 [expr {8.0 / 89 * 13.092 / 144}]
+    list [expr {[::dewgm::coarse::Worst $r $inside] <= 0.005}] [expr {[::dewgm::coarse::Worst $r $past] > 0.005}]
 } -result {1 1}
 
-test coarse-3.4 {plan error takes the worst word in either order} -body {
+test coarse-3.6 {plan error takes the worst word in either order} -body {
     set first {D6 9 D7 13 D8 34 D9 89 D10 233 D11 611}
     set last {D6 8 D7 13 D8 34 D9 89 D10 233 D11 700}
     list [near [::dewgm::coarse::plan_error $r 987 $first] [expr {9.0 / 987 / pow($r, -10) - 1}] 1e-9] \
         [near [::dewgm::coarse::plan_error $r 987 $last] [expr {700.0 / 987 / pow($r, -1) - 1}] 1e-9]
 } -result {1 1}
 
-test coarse-3.5 {a ratio at or below one has no plan} -body {
-    catch {::dewgm::coarse::finger_plan -0.618} message
+test coarse-3.7 {a ratio at or below one has no plan} -body {
+    catch {::dewgm::coarse::bank_plan -0.618} message
     set message
 } -result {coarse: r = -0.618 gives no finger plan}
+
+test coarse-3.8 {a reference range too small for 0.5 % has no plan} -setup {
+    set saved $::dewgm::coarse::reference_range
+    set ::dewgm::coarse::reference_range {10 40}
+} -body {
+    catch {::dewgm::coarse::bank_plan $r} message
+    set message
+} -cleanup {
+    set ::dewgm::coarse::reference_range $saved
+} -result {coarse: no two-bank plan with references of 10 to 40 units meets 0.5 %}
 
 cleanupTests

@@ -1,0 +1,464 @@
+# Mirror budget
+
+package require Tcl 8.6
+package require dewgm::util
+package require dewgm::coarse
+package provide dewgm::budget 0.1
+
+namespace eval ::dewgm::budget {
+    namespace export requests units_of evaluate failures choose
+
+    # Kit mismatch constants per device, sw_mm_vth0 of the global model
+    # parameters, in V um
+    variable mismatch {nfet 8.2e-3 pfet 12e-3}
+
+    # Wiring on a gate line, hand estimate: a fixed part and a part per unit
+    variable wiring {fixed 50e-15 unit 0.5e-15}
+
+    # Limits of the budget
+    variable limits {offset_mv 8.0 phase_margin_deg 60.0 gain_pct 0.5 overlap_pct 5.0}
+
+    # Biquad integrators: 2 pi 100 kHz 10 pF at tt, and the factor that
+    # holds each corner's code against its passives and g_m
+    variable biquad {f0 100e3 gm 6.2832e-6 corners {tt 1.0 ss 1.43 ff 0.72}}
+
+    # Mirrors whose unit the budget chooses, with their device and the
+    # sweep request that gives their unit current
+    variable mirrors {
+        cm3_sub    {kind nfet request sub_n}
+        cm1_sub    {kind pfet request sub_p}
+        cm2        {kind pfet request main_p}
+        cm1_main   {kind pfet request main_p}
+        cm3_main   {kind nfet request main_n}
+        turnaround {kind nfet request main_n}
+    }
+
+    variable start {1 4}
+    variable softness 30.0
+    variable sweeps 8
+    variable bisections 40
+    variable pi 3.14159265358979
+}
+
+# Unit currents at f = 63 of each bank, as sweep requests. The turnaround
+# has as many units a side as the feed, so it runs at the main unit current.
+proc ::dewgm::budget::requests {design plan} {
+    set current [dict get $design input_current]
+    set main [expr {double($current) / [dict get $plan main reference]}]
+    set sub [expr {$main * [dict get $plan main feed] / [dict get $plan sub reference]}]
+    list [list main_n nfet $main] [list sub_n nfet $sub] [list main_p pfet $main] [list sub_p pfet $sub]
+}
+
+proc ::dewgm::budget::Table {tables corner request unit} {
+    if {![dict exists $tables $corner $request $unit]} {
+        ::dewgm::util::fail "budget: no sweep figure for $request, unit [join $unit /] um, at $corner"
+    }
+    dict get $tables $corner $request $unit
+}
+
+# Device groups of CM1, CM2, CM3 and the turnaround: name -> {mirror count}
+proc ::dewgm::budget::Groups {plan} {
+    set main [dict get $plan main]
+    set sub [dict get $plan sub]
+    set feed [dict get $main feed]
+    set groups [dict create \
+        cm1_ref [list cm1_main [dict get $main reference]] \
+        cm1_feed [list cm1_main $feed] \
+        t_ref [list turnaround $feed] \
+        t_out [list turnaround $feed] \
+        cm1_sref [list cm1_sub [dict get $sub reference]] \
+        cm2_ref [list cm2 [dict get $main reference]] \
+        cm2_out [list cm2 [dict get $main reference]] \
+        cm2_feed [list cm2 $feed] \
+        cm3_ref [list cm3_main [dict get $main reference]] \
+        cm3_sref [list cm3_sub [dict get $sub reference]]]
+    dict for {bit count} [dict get $main legs] {
+        dict set groups cm1_$bit [list cm1_main $count]
+        dict set groups cm3_$bit [list cm3_main $count]
+    }
+    dict for {bit count} [dict get $sub legs] {
+        dict set groups cm1_$bit [list cm1_sub $count]
+        dict set groups cm3_$bit [list cm3_sub $count]
+    }
+    return $groups
+}
+
+# Relative current sigma of every group at tt: (gm/Id) A / sqrt(n W L)
+proc ::dewgm::budget::Sigmas {plan tables units} {
+    variable mismatch
+    variable mirrors
+    set sigmas {}
+    dict for {group entry} [Groups $plan] {
+        lassign $entry mirror count
+        set unit [dict get $units $mirror]
+        set kind [dict get $mirrors $mirror kind]
+        set point [Table $tables tt [dict get $mirrors $mirror request] $unit]
+        lassign $unit w l
+        dict set sigmas $group [expr {[dict get $point gm_id] * [dict get $mismatch $kind] \
+            / sqrt($count * $w * $l)}]
+    }
+    return $sigmas
+}
+
+# Linear error of word c in CM1 and CM3 as group -> weight. A main leg
+# follows its reference; a sub leg follows its sub reference, the feed, and
+# in CM1 the turnaround. CM3 sees CM2 in every path.
+proc ::dewgm::budget::Paths {plan word} {
+    set weights [::dewgm::coarse::bank_weights $plan]
+    set bits [::dewgm::coarse::word_bits $word]
+    set gain [::dewgm::coarse::word_gain $weights $word]
+    set cm1 {}
+    set cm3 {}
+    dict for {bit on} $bits {
+        if {!$on} {
+            continue
+        }
+        set share [expr {[dict get $weights $bit] / $gain}]
+        if {[dict exists $plan main legs $bit]} {
+            set one [list cm1_$bit 1 cm1_ref -1]
+            set three [list cm3_$bit 1 cm3_ref -1 cm2_out 1 cm2_ref -1]
+        } else {
+            set one [list cm1_$bit 1 cm1_sref -1 t_out 1 t_ref -1 cm1_feed 1 cm1_ref -1]
+            set three [list cm3_$bit 1 cm3_sref -1 cm2_feed 1 cm2_ref -1]
+        }
+        foreach {group sign} $one {
+            dict set cm1 $group [expr {([dict exists $cm1 $group] ? [dict get $cm1 $group] : 0.0) + $sign * $share}]
+        }
+        foreach {group sign} $three {
+            dict set cm3 $group [expr {([dict exists $cm3 $group] ? [dict get $cm3 $group] : 0.0) + $sign * $share}]
+        }
+    }
+    list $cm1 $cm3
+}
+
+proc ::dewgm::budget::Variance {weights sigmas} {
+    set sum 0.0
+    dict for {group weight} $weights {
+        set sum [expr {$sum + ($weight * [dict get $sigmas $group]) ** 2}]
+    }
+    return $sum
+}
+
+proc ::dewgm::budget::Combine {args} {
+    set result {}
+    foreach {weights factor} $args {
+        dict for {group weight} $weights {
+            dict set result $group [expr {([dict exists $result $group] ? [dict get $result $group] : 0.0) + $factor * $weight}]
+        }
+    }
+    return $result
+}
+
+# Gate-line poles in Hz of every bank at a corner
+proc ::dewgm::budget::Poles {design plan tables units corner} {
+    variable mirrors
+    variable wiring
+    variable pi
+    set main [dict get $plan main]
+    set sub [dict get $plan sub]
+    set feed [dict get $main feed]
+    set main_legs [tcl::mathop::+ {*}[dict values [dict get $main legs]]]
+    set sub_legs [tcl::mathop::+ {*}[dict values [dict get $sub legs]]]
+    set requests {}
+    foreach request [requests $design $plan] {
+        dict set requests [lindex $request 0] [lindex $request 2]
+    }
+    set lines [dict create \
+        cm1_main [list [dict get $main reference] [expr {[dict get $main reference] + $main_legs + $feed}]] \
+        cm2 [list [dict get $main reference] [expr {2 * [dict get $main reference] + $feed}]] \
+        cm3_main [list [dict get $main reference] [expr {[dict get $main reference] + $main_legs}]] \
+        turnaround [list $feed [expr {2 * $feed}]] \
+        cm1_sub [list [dict get $sub reference] [expr {[dict get $sub reference] + $sub_legs}]] \
+        cm3_sub [list [dict get $sub reference] [expr {[dict get $sub reference] + $sub_legs}]]]
+    set poles {}
+    dict for {mirror line} $lines {
+        lassign $line reference units_on_line
+        set request [dict get $mirrors $mirror request]
+        set point [Table $tables $corner $request [dict get $units $mirror]]
+        set gm [expr {[dict get $point gm_id] * [dict get $requests $request] * $reference}]
+        set capacitance [expr {$units_on_line * [dict get $point cgg] \
+            + [dict get $wiring fixed] + $units_on_line * [dict get $wiring unit]}]
+        dict set poles $mirror [expr {$gm / (2 * $pi * $capacitance)}]
+    }
+    return $poles
+}
+
+# Complex helpers on {re im}
+proc ::dewgm::budget::Times {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc ::dewgm::budget::Pole {frequency pole} {
+    set x [expr {double($frequency) / $pole}]
+    set d [expr {1.0 + $x * $x}]
+    list [expr {1.0 / $d}] [expr {-$x / $d}]
+}
+
+# Current transfer of word c at a frequency: half the output through CM1,
+# half through CM2 and CM3, each leg through the poles of its path
+proc ::dewgm::budget::Transfer {plan poles word frequency} {
+    set weights [::dewgm::coarse::bank_weights $plan]
+    set gain [::dewgm::coarse::word_gain $weights $word]
+    foreach mirror [dict keys $poles] {
+        set p($mirror) [Pole $frequency [dict get $poles $mirror]]
+    }
+    set re 0.0
+    set im 0.0
+    dict for {bit on} [::dewgm::coarse::word_bits $word] {
+        if {!$on} {
+            continue
+        }
+        set share [expr {0.5 * [dict get $weights $bit] / $gain}]
+        if {[dict exists $plan main legs $bit]} {
+            set one $p(cm1_main)
+            set three [Times $p(cm2) $p(cm3_main)]
+        } else {
+            set one [Times [Times $p(cm1_main) $p(turnaround)] $p(cm1_sub)]
+            set three [Times $p(cm2) $p(cm3_sub)]
+        }
+        set re [expr {$re + $share * ([lindex $one 0] + [lindex $three 0])}]
+        set im [expr {$im + $share * ([lindex $one 1] + [lindex $three 1])}]
+    }
+    list $re $im
+}
+
+# Phase margin in degrees of the unity-feedback integrator at word c, f = 63
+proc ::dewgm::budget::Margin {design r plan poles word} {
+    variable bisections
+    variable pi
+    set gm [expr {[dict get $design gm_max] * pow($r, $word - 10)}]
+    set load [dict get $design load_cap]
+    set low 1e3
+    set high 1e10
+    for {set step 0} {$step < $bisections} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [Transfer $plan $poles $word $middle] re im
+        if {$gm * hypot($re, $im) / (2 * $pi * $middle * $load) > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [Transfer $plan $poles $word $low] re im
+    list [expr {90.0 + atan2($im, $re) * 180 / $pi}] $low
+}
+
+# Excess phase 2 w0 tau of word c at the biquad's f0, from the group delay
+proc ::dewgm::budget::Excess {plan poles word} {
+    variable biquad
+    set f0 [dict get $biquad f0]
+    set step 1e-3
+    lassign [Transfer $plan $poles $word [expr {$f0 * (1 + $step)}]] re im
+    set above [expr {atan2($im, $re)}]
+    lassign [Transfer $plan $poles $word [expr {$f0 * (1 - $step)}]] re im
+    set below [expr {atan2($im, $re)}]
+    expr {-($above - $below) / $step}
+}
+
+# Words whose fine range holds a transconductance
+proc ::dewgm::budget::Words {design r gm} {
+    set fine_range [expr {pow([dict get $design fine_step], 63)}]
+    set gm_min [dict get $design gm_min]
+    set words {}
+    foreach word {0 1 2 3 4 5 6 7 8 9 10} {
+        set low [expr {$gm_min * pow($r, $word)}]
+        if {$gm >= $low && $gm <= $low * $fine_range} {
+            lappend words $word
+        }
+    }
+    return $words
+}
+
+# Every figure of the budget for a choice of units
+proc ::dewgm::budget::evaluate {design r plan tables units} {
+    variable biquad
+    set sigmas [Sigmas $plan $tables $units]
+    set swing [expr {[dict get $design input_current] / [dict get $design gm_max]}]
+    set input [dict get $design input_offset_sigma]
+    set fine_range [expr {pow([dict get $design fine_step], 63)}]
+    set weights [::dewgm::coarse::bank_weights $plan]
+
+    # Word sigmas of CM1 and CM3
+    set words {}
+    foreach word {0 1 2 3 4 5 6 7 8 9 10} {
+        lassign [Paths $plan $word] cm1 cm3
+        set path($word) [list $cm1 $cm3]
+        dict set words $word [dict create \
+            cm1_sigma_pct [expr {100 * sqrt([Variance $cm1 $sigmas])}] \
+            cm3_sigma_pct [expr {100 * sqrt([Variance $cm3 $sigmas])}]]
+    }
+
+    # Offsets at (0, 63) and (10, 63); CM1 and CM3 share the counts, so the
+    # mean from the counts is their difference
+    set offsets {}
+    foreach word {0 10} {
+        lassign $path($word) cm1 cm3
+        set sigma [expr {sqrt($swing ** 2 * [Variance [Combine $cm1 1 $cm3 -1] $sigmas] + $input ** 2)}]
+        set mean 0.0
+        dict set offsets $word [dict create mean_mv [expr {1e3 * $mean}] sigma_mv [expr {1e3 * $sigma}] \
+            worst_mv [expr {1e3 * (abs($mean) + 3 * $sigma)}]]
+    }
+
+    # Overlap less 3 sigma of g_m(k, 63)/g_m(k + 1, 0) at every boundary
+    set overlaps {}
+    foreach word {0 1 2 3 4 5 6 7 8 9} {
+        set next [expr {$word + 1}]
+        lassign $path($word) cm1 cm3
+        lassign $path($next) cm1_next cm3_next
+        set ratio [Combine $cm1 0.5 $cm3 0.5 $cm1_next -0.5 $cm3_next -0.5]
+        set nominal [expr {100 * ($fine_range * [::dewgm::coarse::word_gain $weights $word] \
+            / [::dewgm::coarse::word_gain $weights $next] - 1)}]
+        set spread [expr {300 * sqrt([Variance $ratio $sigmas])}]
+        dict set overlaps $word [dict create nominal_pct $nominal three_sigma_pct $spread \
+            worst_pct [expr {$nominal - $spread}]]
+    }
+
+    # Poles at every corner, phase margin at ss
+    set poles {}
+    foreach corner {tt ss ff} {
+        dict set poles $corner [Poles $design $plan $tables $units $corner]
+    }
+    set margins {}
+    foreach word {0 1 2 3 4 5 6 7 8 9 10} {
+        lassign [Margin $design $r $plan [dict get $poles ss] $word] degrees crossover
+        dict set margins $word [dict create degrees $degrees crossover_hz $crossover]
+    }
+
+    # Excess phase at the biquad integrators' words
+    set excess {}
+    dict for {corner factor} [dict get $biquad corners] {
+        set gm [expr {[dict get $biquad gm] * $factor}]
+        foreach word [Words $design $r $gm] {
+            dict set excess $corner $word [Excess $plan [dict get $poles $corner] $word]
+        }
+    }
+
+    # Gain of every word from the counts
+    set gains {}
+    foreach word {0 1 2 3 4 5 6 7 8 9 10} {
+        dict set gains $word [expr {100 * ([::dewgm::coarse::word_gain $weights $word] \
+            / [::dewgm::coarse::nominal_gain $r $word] - 1)}]
+    }
+
+    dict create units $units sigmas $sigmas swing_v $swing words $words offsets $offsets \
+        overlaps $overlaps poles $poles margins $margins excess $excess gains $gains
+}
+
+# Limits that a budget misses, as {limit text}; worst of each kind first
+proc ::dewgm::budget::failures {figures} {
+    variable limits
+    set result {}
+    foreach key {offsets margins overlaps gains} {
+        if {![dict exists $figures $key] || ![dict size [dict get $figures $key]]} {
+            ::dewgm::util::fail "budget: no $key in the figures"
+        }
+    }
+
+    set worst [Worst [dict get $figures offsets] worst_mv max]
+    if {[lindex $worst 1] > [dict get $limits offset_mv]} {
+        lappend result [list offset [format "offset mean + 3 sigma %.2f mV at (%s, 63) is above %.1f mV" \
+            [lindex $worst 1] [lindex $worst 0] [dict get $limits offset_mv]]]
+    }
+    set worst [Worst [dict get $figures margins] degrees min]
+    if {[lindex $worst 1] < [dict get $limits phase_margin_deg]} {
+        lappend result [list phase_margin [format "phase margin %.2f degrees at word %s is below %.0f degrees" \
+            [lindex $worst 1] [lindex $worst 0] [dict get $limits phase_margin_deg]]]
+    }
+    set worst [Worst [dict get $figures overlaps] worst_pct min]
+    if {[lindex $worst 1] < [dict get $limits overlap_pct]} {
+        lappend result [list overlap [format "overlap less 3 sigma %.2f %% at boundary %s/%d is below %.1f %%" \
+            [lindex $worst 1] [lindex $worst 0] [expr {[lindex $worst 0] + 1}] [dict get $limits overlap_pct]]]
+    }
+    set worst [Worst [dict map {word error} [dict get $figures gains] {list error [expr {abs($error)}]}] error max]
+    if {[lindex $worst 1] > [dict get $limits gain_pct]} {
+        lappend result [list gain [format "gain of word %s from the counts is %.3f %% off, above %.1f %%" \
+            [lindex $worst 0] [lindex $worst 1] [dict get $limits gain_pct]]]
+    }
+    return $result
+}
+
+# Key and value of the largest or least field over a dict of dicts
+proc ::dewgm::budget::Worst {entries field sense} {
+    set best {}
+    dict for {key entry} $entries {
+        if {![dict exists $entry $field] || ![string is double -strict [dict get $entry $field]]} {
+            ::dewgm::util::fail "budget: entry $key has no number $field"
+        }
+        set value [dict get $entry $field]
+        if {![llength $best]
+            || ($sense eq "max" && $value > [lindex $best 1])
+            || ($sense eq "min" && $value < [lindex $best 1])} {
+            set best [list $key $value]
+        }
+    }
+    return $best
+}
+
+# Soft minimum of the relative margins of every offset, phase margin and
+# overlap, above zero when all are met. The soft minimum lets the search
+# move a bank that does not set the worst margin yet.
+proc ::dewgm::budget::Score {figures} {
+    variable limits
+    variable softness
+    set margins {}
+    dict for {word entry} [dict get $figures offsets] {
+        lappend margins [expr {1.0 - [dict get $entry worst_mv] / [dict get $limits offset_mv]}]
+    }
+    dict for {word entry} [dict get $figures margins] {
+        lappend margins [expr {[dict get $entry degrees] / [dict get $limits phase_margin_deg] - 1.0}]
+    }
+    dict for {word entry} [dict get $figures overlaps] {
+        lappend margins [expr {[dict get $entry worst_pct] / [dict get $limits overlap_pct] - 1.0}]
+    }
+    set least [tcl::mathfunc::min {*}$margins]
+    set sum 0.0
+    foreach margin $margins {
+        set sum [expr {$sum + exp(-$softness * ($margin - $least))}]
+    }
+    expr {$least - log($sum) / $softness}
+}
+
+# Units of the most margin on the tightest limit, by coordinate search over
+# the candidates from a fixed start; ties go to the smaller gate area
+proc ::dewgm::budget::choose {design r plan tables candidates} {
+    variable mirrors
+    variable start
+    variable sweeps
+
+    set units [dict map {mirror entry} $mirrors {set start}]
+    set figures [evaluate $design $r $plan $tables $units]
+    set score [Score $figures]
+    for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
+        set moved 0
+        foreach mirror [dict keys $mirrors] {
+            foreach candidate $candidates {
+                if {$candidate eq [dict get $units $mirror]} {
+                    continue
+                }
+                set trial $units
+                dict set trial $mirror $candidate
+                set trial_figures [evaluate $design $r $plan $tables $trial]
+                set trial_score [Score $trial_figures]
+                lassign $candidate w l
+                lassign [dict get $units $mirror] w_now l_now
+                if {$trial_score > $score + 1e-9
+                    || (abs($trial_score - $score) <= 1e-9 && $w * $l < $w_now * $l_now)} {
+                    set units $trial
+                    set figures $trial_figures
+                    set score $trial_score
+                    set moved 1
+                }
+            }
+        }
+        if {!$moved} {
+            break
+        }
+    }
+    dict set figures sweeps [expr {$sweep + 1}]
+    dict set figures score $score
+    dict set figures plan $plan
+    dict set figures tables $tables
+    return $figures
+}

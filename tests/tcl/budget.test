@@ -1,0 +1,171 @@
+# Mirror budget tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set auto_path [linsert $auto_path 0 [file join $root lib]]
+package require dewgm::coarse
+package require dewgm::units
+package require dewgm::budget
+
+proc near {expected actual {tolerance 1e-9}} {
+    expr {abs($expected - $actual) <= $tolerance * max(1.0, abs($expected))}
+}
+
+set r [::dewgm::coarse::ratio]
+set plan [::dewgm::coarse::bank_plan $r]
+set design {gm_min 0.35e-6 gm_max 80e-6 fine_step 1.01 coarse_settings 11 avdd 3.3 dvdd 1.8
+    corners {tt ss ff} input_current 8.8e-6 input_offset_sigma 1.0e-3 load_cap 10e-12}
+
+# Read the committed sweep of the reference design
+set cases [file join $root tests cases budget]
+set requests [::dewgm::budget::requests $design $plan]
+set tables {}
+foreach corner {tt ss ff} {
+    dict set tables $corner [::dewgm::units::parse [file join $cases $corner.out] $corner $requests]
+}
+set chosen {cm3_sub {4 4} cm1_sub {4 12} cm2 {0.5 12} cm1_main {0.5 12} cm3_main {2 1} turnaround {1 20}}
+
+# Figures that pass every limit, for the limit cases
+proc passing {} {
+    dict create \
+        offsets {0 {worst_mv 7.0} 10 {worst_mv 6.0}} \
+        margins {0 {degrees 80.0} 10 {degrees 65.0}} \
+        overlaps {0 {worst_pct 12.0} 4 {worst_pct 9.0}} \
+        gains {0 -0.2 1 -0.36}
+}
+
+# Unit currents
+
+test budget-1.1 {unit currents: I1 over the main reference, then the feed over the sub reference} -body {
+    lassign [lindex $requests 0] name kind main
+    lassign [lindex $requests 1] name kind sub
+    list [near [expr {8.8e-6 / 89}] $main] [near [expr {8.8e-6 / 89 * 8 / 144}] $sub] \
+        [lmap request $requests {lrange $request 0 1}]
+} -result {1 1 {{main_n nfet} {sub_n nfet} {main_p pfet} {sub_p pfet}}}
+
+# Sigma by hand from the sweep
+
+test budget-2.1 {group sigma is gm/Id A / sqrt(n W L)} -body {
+    set figures [::dewgm::budget::evaluate $design $r $plan $tables $chosen]
+    set gm_id [dict get $tables tt sub_n {4 4} gm_id]
+    set hand [expr {$gm_id * 8.2e-3 / sqrt(13 * 4 * 4)}]
+    set pfet [expr {[dict get $tables tt main_p {0.5 12} gm_id] * 12e-3 / sqrt(8 * 0.5 * 12)}]
+    list [near $hand [dict get $figures sigmas cm3_D6] 1e-12] [near $pfet [dict get $figures sigmas cm2_feed] 1e-12]
+} -result {1 1}
+
+test budget-2.2 {word 0 of CM3 follows its sub leg, the sub reference, the CM2 feed and CM2} -body {
+    lassign [::dewgm::budget::Paths $plan 0] cm1 cm3
+    list [lsort -stride 2 $cm3] [lsort -stride 2 $cm1]
+} -result {{cm2_feed 1.0 cm2_ref -1.0 cm3_D6 1.0 cm3_sref -1.0} {cm1_D6 1.0 cm1_feed 1.0 cm1_ref -1.0 cm1_sref -1.0 t_out 1.0 t_ref -1.0}}
+
+test budget-2.3 {offset at (0, 63) is 3 sigma of V_I times the CM1 - CM3 error with 1 mV of input} -body {
+    set figures [::dewgm::budget::evaluate $design $r $plan $tables $chosen]
+    set sigmas [dict get $figures sigmas]
+    set sum 0.0
+    foreach group {cm2_feed cm2_ref cm3_D6 cm3_sref cm1_D6 cm1_feed cm1_ref cm1_sref t_out t_ref} {
+        set sum [expr {$sum + [dict get $sigmas $group] ** 2}]
+    }
+    set hand [expr {3e3 * sqrt(0.11 ** 2 * $sum + 1e-6)}]
+    near $hand [dict get $figures offsets 0 worst_mv] 1e-9
+} -result 1
+
+# Phase margin and excess phase by hand
+
+test budget-3.1 {with every pole far out the margin is 90 degrees at g_m / 2 pi C} -body {
+    set poles {cm1_main 1e15 cm2 1e15 cm3_main 1e15 turnaround 1e15 cm1_sub 1e15 cm3_sub 1e15}
+    lassign [::dewgm::budget::Margin $design $r $plan $poles 10] degrees crossover
+    list [near 90.0 $degrees 1e-6] [near [expr {80e-6 / (2 * 3.14159265358979 * 10e-12)}] $crossover 1e-6]
+} -result {1 1}
+
+test budget-3.2 {one pole in the CM1 path of a main word: half the output lags atan(f/p)} -body {
+    set poles {cm1_main 2e6 cm2 1e15 cm3_main 1e15 turnaround 1e15 cm1_sub 1e15 cm3_sub 1e15}
+    lassign [::dewgm::budget::Margin $design $r $plan $poles 9] degrees crossover
+    set x [expr {$crossover / 2e6}]
+    set re [expr {0.5 / (1 + $x * $x) + 0.5}]
+    set im [expr {-0.5 * $x / (1 + $x * $x)}]
+    near [expr {90 + atan2($im, $re) * 180 / 3.14159265358979}] $degrees 1e-9
+} -result 1
+
+test budget-3.3 {equal poles give 2 w0 tau = 3 w0 / wp on a main word, case S1} -body {
+    set poles {cm1_main 10e6 cm2 10e6 cm3_main 10e6 turnaround 10e6 cm1_sub 10e6 cm3_sub 10e6}
+    near 0.03 [::dewgm::budget::Excess $plan $poles 9] 1e-3
+} -result 1
+
+# Limits: a case just past each, the worst in both orders, missing input
+
+test budget-4.1 {figures inside every limit pass} -body {
+    ::dewgm::budget::failures [passing]
+} -result {}
+
+test budget-4.2 {offset just past 8 mV fails, at 8 mV it passes} -body {
+    set past [passing]
+    dict set past offsets 0 worst_mv 8.001
+    set edge [passing]
+    dict set edge offsets 0 worst_mv 8.0
+    list [lindex [::dewgm::budget::failures $past] 0 0] [::dewgm::budget::failures $edge]
+} -result {offset {}}
+
+test budget-4.3 {phase margin just below 60 degrees fails} -body {
+    set past [passing]
+    dict set past margins 10 degrees 59.99
+    lindex [::dewgm::budget::failures $past] 0 1
+} -result {phase margin 59.99 degrees at word 10 is below 60 degrees}
+
+test budget-4.4 {overlap just below 5 % fails, gain just past 0.5 % fails} -body {
+    set past [passing]
+    dict set past overlaps 4 worst_pct 4.99
+    dict set past gains 1 0.501
+    lmap failure [::dewgm::budget::failures $past] {lindex $failure 0}
+} -result {overlap gain}
+
+test budget-4.5 {the worst offset is found in either order} -body {
+    set first [passing]
+    dict set first offsets {0 {worst_mv 8.5} 10 {worst_mv 7.0}}
+    set last [passing]
+    dict set last offsets {0 {worst_mv 7.0} 10 {worst_mv 8.5}}
+    list [lindex [::dewgm::budget::failures $first] 0 1] [lindex [::dewgm::budget::failures $last] 0 1]
+} -result {{offset mean + 3 sigma 8.50 mV at (0, 63) is above 8.0 mV} {offset mean + 3 sigma 8.50 mV at (10, 63) is above 8.0 mV}}
+
+test budget-4.6 {the least phase margin and overlap are found in either order} -body {
+    set first [passing]
+    dict set first margins {0 {degrees 55.0} 10 {degrees 65.0}}
+    dict set first overlaps {0 {worst_pct 4.0} 4 {worst_pct 9.0}}
+    set last [passing]
+    dict set last margins {0 {degrees 65.0} 10 {degrees 55.0}}
+    dict set last overlaps {0 {worst_pct 9.0} 4 {worst_pct 4.0}}
+    list [lmap failure [::dewgm::budget::failures $first] {lindex $failure 1}] \
+        [lmap failure [::dewgm::budget::failures $last] {lindex $failure 1}]
+} -result {{{phase margin 55.00 degrees at word 0 is below 60 degrees} {overlap less 3 sigma 4.00 % at boundary 0/1 is below 5.0 %}} {{phase margin 55.00 degrees at word 10 is below 60 degrees} {overlap less 3 sigma 4.00 % at boundary 4/5 is below 5.0 %}}}
+
+test budget-4.7 {missing figures fail} -body {
+    set missing [passing]
+    dict unset missing margins
+    set garbled [passing]
+    dict set garbled offsets 10 {sigma_mv 2.0}
+    list [catch {::dewgm::budget::failures $missing} one] $one [catch {::dewgm::budget::failures $garbled} two] $two
+} -result {1 {budget: no margins in the figures} 1 {budget: entry 10 has no number worst_mv}}
+
+test budget-4.8 {a unit with no sweep figure fails} -body {
+    set units $chosen
+    dict set units cm2 {3 7}
+    catch {::dewgm::budget::evaluate $design $r $plan $tables $units} message
+    set message
+} -result {budget: no sweep figure for main_p, unit 3/7 um, at tt}
+
+# Choice on the committed sweep
+
+test budget-5.1 {the search closes the reference design's budget} -body {
+    set figures [::dewgm::budget::choose $design $r $plan $tables $::dewgm::units::candidates]
+    list [dict get $figures units] [::dewgm::budget::failures $figures] [expr {[dict get $figures score] > 0}]
+} -result [list $chosen {} 1]
+
+test budget-5.2 {a design that needs twice the swing misses the offset} -body {
+    set wide $design
+    dict set wide input_current 17.6e-6
+    set figures [::dewgm::budget::evaluate $wide $r $plan $tables $chosen]
+    lmap failure [::dewgm::budget::failures $figures] {lindex $failure 0}
+} -result {offset}
+
+cleanupTests
