@@ -12,11 +12,17 @@ namespace eval ::dewgm::budget {
     # parameters, in V um
     variable mismatch {nfet 8.2e-3 pfet 12e-3}
 
-    # Wiring on a gate line, hand estimate: a fixed part and a part per unit
-    variable wiring {fixed 50e-15 unit 0.5e-15}
+    # Wiring on a gate line per unit and um of stack pitch, L + 1 um across.
+    # Fitted to the extracted IN and INS nets of the drawn CM3: 310 fF on 173
+    # units of L = 1 um (0.90 fF/um), 1304 fF on 199 units of L = 8 um (0.73).
+    variable wiring {per_um 0.8e-15 margin 1.0}
 
     # Limits of the budget
     variable limits {offset_mv 8.0 phase_margin_deg 60.0 gain_pct 0.5 overlap_pct 5.0}
+
+    # Integrator at ss 125 C: the replicas hold the currents, so g_m falls to
+    # 0.78 of tt, and the high MIM capacitance is 11.5 % above typical
+    variable slow {gm 0.78 cap 1.115}
 
     # Biquad integrators: 2 pi 100 kHz 10 pF at tt, and the factor that
     # holds each corner's code against its passives and g_m
@@ -33,10 +39,10 @@ namespace eval ::dewgm::budget {
         turnaround {kind nfet request main_n}
     }
 
-    variable start {1 4}
+    variable starts {{1 4} {0.5 12} {2 8}}
     variable softness 30.0
     variable sweeps 8
-    variable bisections 40
+    variable bisections 22
     variable pi 3.14159265358979
 }
 
@@ -104,6 +110,15 @@ proc ::dewgm::budget::Sigmas {plan tables units} {
 # follows its reference; a sub leg follows its sub reference, the feed, and
 # in CM1 the turnaround. CM3 sees CM2 in every path.
 proc ::dewgm::budget::Paths {plan word} {
+    variable paths_cache
+    set key [list $plan $word]
+    if {![info exists paths_cache($key)]} {
+        set paths_cache($key) [Path $plan $word]
+    }
+    return $paths_cache($key)
+}
+
+proc ::dewgm::budget::Path {plan word} {
     set weights [::dewgm::coarse::bank_weights $plan]
     set bits [::dewgm::coarse::word_bits $word]
     set gain [::dewgm::coarse::word_gain $weights $word]
@@ -149,11 +164,13 @@ proc ::dewgm::budget::Combine {args} {
     return $result
 }
 
-# Gate-line poles in Hz of every bank at a corner
-proc ::dewgm::budget::Poles {design plan tables units corner} {
+# Small-signal figures of every bank at a corner: the reference's gm, the
+# gate line's capacitance with the reference cascode drains on it, and the
+# pole of the node between each mirror finger and its cascode, gm over the
+# source and drain capacitances of one unit
+proc ::dewgm::budget::Banks {design plan tables units corner} {
     variable mirrors
     variable wiring
-    variable pi
     set main [dict get $plan main]
     set sub [dict get $plan sub]
     set feed [dict get $main feed]
@@ -170,17 +187,21 @@ proc ::dewgm::budget::Poles {design plan tables units corner} {
         turnaround [list $feed [expr {2 * $feed}]] \
         cm1_sub [list [dict get $sub reference] [expr {[dict get $sub reference] + $sub_legs}]] \
         cm3_sub [list [dict get $sub reference] [expr {[dict get $sub reference] + $sub_legs}]]]
-    set poles {}
+    set banks {}
     dict for {mirror line} $lines {
         lassign $line reference units_on_line
         set request [dict get $mirrors $mirror request]
         set point [Table $tables $corner $request [dict get $units $mirror]]
-        set gm [expr {[dict get $point gm_id] * [dict get $requests $request] * $reference}]
-        set capacitance [expr {$units_on_line * [dict get $point cgg] \
-            + [dict get $wiring fixed] + $units_on_line * [dict get $wiring unit]}]
-        dict set poles $mirror [expr {$gm / (2 * $pi * $capacitance)}]
+        set unit_gm [expr {[dict get $point gm_id] * [dict get $requests $request]}]
+        set length [lindex [dict get $units $mirror] 1]
+        set gate [expr {$units_on_line * ([dict get $point cgg] \
+            + [dict get $wiring per_um] * ($length + [dict get $wiring margin])) \
+            + $reference * [dict get $point drain_cap]}]
+        set middle [expr {[dict get $point source_cap] + [dict get $point drain_cap]}]
+        dict set banks $mirror [dict create gm [expr {$unit_gm * $reference}] gate $gate \
+            cascode [expr {$unit_gm / $middle}]]
     }
-    return $poles
+    return $banks
 }
 
 # Complex helpers on {re im}
@@ -190,34 +211,99 @@ proc ::dewgm::budget::Times {a b} {
     list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
 }
 
-proc ::dewgm::budget::Pole {frequency pole} {
-    set x [expr {double($frequency) / $pole}]
-    set d [expr {1.0 + $x * $x}]
-    list [expr {1.0 / $d}] [expr {-$x / $d}]
+proc ::dewgm::budget::Over {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+# Current transfer of one bank at a frequency. The reference is a diode
+# through its cascode, gm / (gm + s C (1 + s / wc)), and the leg passes its
+# own cascode node, 1 / (1 + s / wc).
+proc ::dewgm::budget::Response {bank frequency} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+    set gm [dict get $bank gm]
+    set x [expr {$omega / [dict get $bank cascode]}]
+    set load [expr {$omega * [dict get $bank gate]}]
+    set diode [Over [list $gm 0.0] [list [expr {$gm - $load * $x}] $load]]
+    Times $diode [Over {1.0 0.0} [list 1.0 $x]]
+}
+
+# Frequency of -45 degrees of one bank, the pole that the AC bench measures.
+# Step up in frequency to the first crossing, then halve the bracket,
+# because the phase passes -180 degrees further up and atan2 wraps there.
+proc ::dewgm::budget::pole {bank} {
+    variable bisections
+    set quarter -0.7853981633974483
+    set low 1e2
+    set high $low
+    for {set step 0} {$step < 200} {incr step} {
+        set high [expr {$low * 1.2589254117941673}]
+        lassign [Response $bank $high] re im
+        if {atan2($im, $re) <= $quarter} {
+            break
+        }
+        set low $high
+    }
+    if {$step == 200} {
+        ::dewgm::util::fail "budget: a bank has no -45 degree point below [format %.3g $high] Hz"
+    }
+    for {set step 0} {$step < $bisections} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [Response $bank $middle] re im
+        if {atan2($im, $re) > $quarter} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {sqrt($low * $high)}
+}
+
+# Legs of word c as {share bank}: each leg's part of the word's current,
+# halved between CM1 and the CM2 and CM3 path
+proc ::dewgm::budget::Legs {plan word} {
+    variable legs_cache
+    set key [list $plan $word]
+    if {[info exists legs_cache($key)]} {
+        return $legs_cache($key)
+    }
+    set weights [::dewgm::coarse::bank_weights $plan]
+    set gain [::dewgm::coarse::word_gain $weights $word]
+    set legs {}
+    dict for {bit on} [::dewgm::coarse::word_bits $word] {
+        if {$on} {
+            lappend legs [expr {0.5 * [dict get $weights $bit] / $gain}] \
+                [expr {[dict exists $plan main legs $bit] ? "main" : "sub"}]
+        }
+    }
+    set legs_cache($key) $legs
 }
 
 # Current transfer of word c at a frequency: half the output through CM1,
-# half through CM2 and CM3, each leg through the poles of its path
-proc ::dewgm::budget::Transfer {plan poles word frequency} {
-    set weights [::dewgm::coarse::bank_weights $plan]
-    set gain [::dewgm::coarse::word_gain $weights $word]
-    foreach mirror [dict keys $poles] {
-        set p($mirror) [Pole $frequency [dict get $poles $mirror]]
+# half through CM2 and CM3, each leg through the banks of its path
+proc ::dewgm::budget::Transfer {plan banks word frequency} {
+    set legs [Legs $plan $word]
+    set needed {cm1_main cm2 cm3_main}
+    if {"sub" in $legs} {
+        lappend needed turnaround cm1_sub cm3_sub
+    }
+    foreach mirror $needed {
+        set p($mirror) [Response [dict get $banks $mirror] $frequency]
+    }
+    set main_one $p(cm1_main)
+    set main_three [Times $p(cm2) $p(cm3_main)]
+    if {"sub" in $legs} {
+        set sub_one [Times [Times $p(cm1_main) $p(turnaround)] $p(cm1_sub)]
+        set sub_three [Times $p(cm2) $p(cm3_sub)]
     }
     set re 0.0
     set im 0.0
-    dict for {bit on} [::dewgm::coarse::word_bits $word] {
-        if {!$on} {
-            continue
-        }
-        set share [expr {0.5 * [dict get $weights $bit] / $gain}]
-        if {[dict exists $plan main legs $bit]} {
-            set one $p(cm1_main)
-            set three [Times $p(cm2) $p(cm3_main)]
-        } else {
-            set one [Times [Times $p(cm1_main) $p(turnaround)] $p(cm1_sub)]
-            set three [Times $p(cm2) $p(cm3_sub)]
-        }
+    foreach {share bank} $legs {
+        set one [set ${bank}_one]
+        set three [set ${bank}_three]
         set re [expr {$re + $share * ([lindex $one 0] + [lindex $three 0])}]
         set im [expr {$im + $share * ([lindex $one 1] + [lindex $three 1])}]
     }
@@ -225,34 +311,37 @@ proc ::dewgm::budget::Transfer {plan poles word frequency} {
 }
 
 # Phase margin in degrees of the unity-feedback integrator at word c, f = 63
-proc ::dewgm::budget::Margin {design r plan poles word} {
+proc ::dewgm::budget::Margin {design r plan banks word} {
     variable bisections
     variable pi
-    set gm [expr {[dict get $design gm_max] * pow($r, $word - 10)}]
-    set load [dict get $design load_cap]
-    set low 1e3
-    set high 1e10
+    variable slow
+    set gm [expr {[dict get $design gm_max] * pow($r, $word - 10) * [dict get $slow gm]}]
+    set load [expr {[dict get $design load_cap] * [dict get $slow cap]}]
+
+    # The mirrors only lower the loop gain, so the crossover lies below g_m / 2 pi C
+    set high [expr {$gm / (2 * $pi * $load)}]
+    set low [expr {$high / 100}]
     for {set step 0} {$step < $bisections} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        lassign [Transfer $plan $poles $word $middle] re im
+        lassign [Transfer $plan $banks $word $middle] re im
         if {$gm * hypot($re, $im) / (2 * $pi * $middle * $load) > 1.0} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    lassign [Transfer $plan $poles $word $low] re im
+    lassign [Transfer $plan $banks $word $low] re im
     list [expr {90.0 + atan2($im, $re) * 180 / $pi}] $low
 }
 
 # Excess phase 2 w0 tau of word c at the biquad's f0, from the group delay
-proc ::dewgm::budget::Excess {plan poles word} {
+proc ::dewgm::budget::Excess {plan banks word} {
     variable biquad
     set f0 [dict get $biquad f0]
     set step 1e-3
-    lassign [Transfer $plan $poles $word [expr {$f0 * (1 + $step)}]] re im
+    lassign [Transfer $plan $banks $word [expr {$f0 * (1 + $step)}]] re im
     set above [expr {atan2($im, $re)}]
-    lassign [Transfer $plan $poles $word [expr {$f0 * (1 - $step)}]] re im
+    lassign [Transfer $plan $banks $word [expr {$f0 * (1 - $step)}]] re im
     set below [expr {atan2($im, $re)}]
     expr {-($above - $below) / $step}
 }
@@ -272,7 +361,7 @@ proc ::dewgm::budget::Words {design r gm} {
 }
 
 # Every figure of the budget for a choice of units
-proc ::dewgm::budget::evaluate {design r plan tables units} {
+proc ::dewgm::budget::evaluate {design r plan tables units {full 1}} {
     variable biquad
     set sigmas [Sigmas $plan $tables $units]
     set swing [expr {[dict get $design input_current] / [dict get $design gm_max]}]
@@ -315,23 +404,30 @@ proc ::dewgm::budget::evaluate {design r plan tables units} {
             worst_pct [expr {$nominal - $spread}]]
     }
 
-    # Poles at every corner, phase margin at ss
+    # Banks at every corner, phase margin at ss
+    set banks {}
     set poles {}
-    foreach corner {tt ss ff} {
-        dict set poles $corner [Poles $design $plan $tables $units $corner]
+    foreach corner [expr {$full ? {tt ss ff} : {ss}}] {
+        dict set banks $corner [Banks $design $plan $tables $units $corner]
+        if {!$full} {
+            continue
+        }
+        dict for {mirror bank} [dict get $banks $corner] {
+            dict set poles $corner $mirror [pole $bank]
+        }
     }
     set margins {}
     foreach word {0 1 2 3 4 5 6 7 8 9 10} {
-        lassign [Margin $design $r $plan [dict get $poles ss] $word] degrees crossover
+        lassign [Margin $design $r $plan [dict get $banks ss] $word] degrees crossover
         dict set margins $word [dict create degrees $degrees crossover_hz $crossover]
     }
 
     # Excess phase at the biquad integrators' words
     set excess {}
-    dict for {corner factor} [dict get $biquad corners] {
+    dict for {corner factor} [expr {$full ? [dict get $biquad corners] : {}}] {
         set gm [expr {[dict get $biquad gm] * $factor}]
         foreach word [Words $design $r $gm] {
-            dict set excess $corner $word [Excess $plan [dict get $poles $corner] $word]
+            dict set excess $corner $word [Excess $plan [dict get $banks $corner] $word]
         }
     }
 
@@ -343,7 +439,7 @@ proc ::dewgm::budget::evaluate {design r plan tables units} {
     }
 
     dict create units $units sigmas $sigmas swing_v $swing words $words offsets $offsets \
-        overlaps $overlaps poles $poles margins $margins excess $excess gains $gains
+        overlaps $overlaps banks $banks poles $poles margins $margins excess $excess gains $gains
 }
 
 # Limits that a budget misses, as {limit text}; worst of each kind first
@@ -421,42 +517,49 @@ proc ::dewgm::budget::Score {figures} {
 }
 
 # Units of the most margin on the tightest limit, by coordinate search over
-# the candidates from a fixed start; ties go to the smaller gate area
+# the candidates from each fixed start; ties go to the smaller gate area
 proc ::dewgm::budget::choose {design r plan tables candidates} {
     variable mirrors
-    variable start
+    variable starts
     variable sweeps
 
-    set units [dict map {mirror entry} $mirrors {set start}]
-    set figures [evaluate $design $r $plan $tables $units]
-    set score [Score $figures]
-    for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
-        set moved 0
-        foreach mirror [dict keys $mirrors] {
-            foreach candidate $candidates {
-                if {$candidate eq [dict get $units $mirror]} {
-                    continue
-                }
-                set trial $units
-                dict set trial $mirror $candidate
-                set trial_figures [evaluate $design $r $plan $tables $trial]
-                set trial_score [Score $trial_figures]
-                lassign $candidate w l
-                lassign [dict get $units $mirror] w_now l_now
-                if {$trial_score > $score + 1e-9
-                    || (abs($trial_score - $score) <= 1e-9 && $w * $l < $w_now * $l_now)} {
-                    set units $trial
-                    set figures $trial_figures
-                    set score $trial_score
-                    set moved 1
+    set best {}
+    foreach start $starts {
+        set units [dict map {mirror entry} $mirrors {set start}]
+        set score [Score [evaluate $design $r $plan $tables $units 0]]
+        for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
+            set moved 0
+            foreach mirror [dict keys $mirrors] {
+                foreach candidate $candidates {
+                    if {$candidate eq [dict get $units $mirror]} {
+                        continue
+                    }
+                    set trial $units
+                    dict set trial $mirror $candidate
+                    set trial_score [Score [evaluate $design $r $plan $tables $trial 0]]
+                    lassign $candidate w l
+                    lassign [dict get $units $mirror] w_now l_now
+                    if {$trial_score > $score + 1e-9
+                        || (abs($trial_score - $score) <= 1e-9 && $w * $l < $w_now * $l_now)} {
+                        set units $trial
+                        set score $trial_score
+                        set moved 1
+                    }
                 }
             }
+            if {!$moved} {
+                break
+            }
         }
-        if {!$moved} {
-            break
+        puts [format "budget: start %s, score %.4f after %d sweeps" [join $start /] $score [expr {$sweep + 1}]]
+        if {![llength $best] || $score > [lindex $best 0] + 1e-9} {
+            set best [list $score $units [expr {$sweep + 1}]]
         }
     }
-    dict set figures sweeps [expr {$sweep + 1}]
+
+    lassign $best score units sweeps
+    set figures [evaluate $design $r $plan $tables $units]
+    dict set figures sweeps $sweeps
     dict set figures score $score
     dict set figures plan $plan
     dict set figures tables $tables

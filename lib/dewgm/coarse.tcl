@@ -29,8 +29,10 @@ namespace eval ::dewgm::coarse {
     # Half the mirror_gain limit is left for the silicon
     variable plan_tolerance 0.005
 
-    # Legs at or above r^-5 sit in the main bank, which feeds the sub-bank r^-5
-    variable feed_power -5
+    # Legs at or above r^-5 sit in the main bank, which feeds the sub-bank
+    # r^k of its current; the plan takes the feed power k with the fewest units
+    variable split_power -5
+    variable feed_powers {-5 -4 -3}
     variable reference_range {10 400}
 }
 
@@ -123,23 +125,42 @@ proc ::dewgm::coarse::bank_weights {plan} {
 
 # Two-bank plan with the fewest units, every word within plan_tolerance.
 # The main bank holds A4 to A6 and the feed, the sub-bank A1 to A3, so a
-# sub-bank leg is r^-5 of the main current times its own ratio.
+# sub-bank leg is the feed ratio times its own ratio.
 proc ::dewgm::coarse::bank_plan {r} {
-    variable legs
     variable plan_tolerance
     variable reference_range
-    variable feed_power
+    variable feed_powers
 
     if {$r <= 1.0} {
         ::dewgm::util::fail "coarse: r = $r gives no finger plan"
     }
+    set best {}
+    foreach power $feed_powers {
+        set plan [Plan $r $power]
+        if {[llength $plan] && (![llength $best] || [dict get $plan units] < [dict get $best units])} {
+            set best $plan
+        }
+    }
+    if {![llength $best]} {
+        lassign $reference_range lowest highest
+        ::dewgm::util::fail "coarse: no two-bank plan with references of $lowest to $highest units meets [expr {$plan_tolerance * 100}] %"
+    }
+    return $best
+}
+
+# Fewest-unit plan for one feed power r^k, or nothing
+proc ::dewgm::coarse::Plan {r feed_power} {
+    variable legs
+    variable plan_tolerance
+    variable reference_range
+    variable split_power
     lassign $reference_range lowest highest
 
     # Split the legs between the banks
     set main_powers {}
     set sub_powers {}
     foreach {leg bit power} $legs {
-        if {$power >= $feed_power} {
+        if {$power >= $split_power} {
             lappend main_powers $bit $power
         } else {
             lappend sub_powers $bit [expr {$power - $feed_power}]
@@ -183,10 +204,11 @@ proc ::dewgm::coarse::bank_plan {r} {
         if {$error <= $plan_tolerance} {
             dict set plan error $error
             dict set plan units $units
+            dict set plan feed_power $feed_power
             return $plan
         }
     }
-    ::dewgm::util::fail "coarse: no two-bank plan with references of $lowest to $highest units meets [expr {$plan_tolerance * 100}] %"
+    return {}
 }
 
 # Whether every main leg alone is within plan_tolerance, as words 5, 7 and 9 need

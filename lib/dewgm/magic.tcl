@@ -2,73 +2,69 @@
 
 package require Tcl 8.6
 package require dewgm::util
+package require dewgm::netlist
 package provide dewgm::magic 0.1
 
 namespace eval ::dewgm::magic {
-    namespace export cell geometry
+    namespace export cell plan frame finger unit_shapes dummy_shapes vss_row
 
-    # Generator geometry of the thick-oxide devices in nm, read off
-    # sky130::*_g5v0d10v5 with guard 1, topc 1 and botc 1
-    variable device {
-        nfet {pad_low 160 pad_high 390 ring_y 1050}
-    }
-    variable ring_x 755
-    variable ring_width 170
-    variable tap_over 60
-    variable contact_pitch 290
+    # Generator geometry of nfet_g5v0d10v5 with guard 0 in nm, read off
+    # sky130:: in Magic 8.3 for nf 1 and 2, W 0.5 to 4 um and L 0.5 to 20 um.
+    # Strips are measured from the gate edge, gate contacts from the
+    # diffusion edge. With contacts on one side only the generator centres
+    # the poly, so the diffusion sits (gate_poly - endcap) / 2 off the origin.
+    variable diffusion 290
+    variable strip_li {60 230}
+    variable strip_metal1 {30 260}
+    variable strip_overhang 20
+    variable gate_li {190 360}
+    variable gate_inset 20
+    variable gate_poly 440
+    variable endcap 130
 
-    # Routing in nm
+    # Thick-oxide diffusion gaps in nm. Magic grows such diffusion by 530 nm
+    # and shrinks it back when it writes the HVI, so gaps under hvi_merge
+    # close and a whole block gets one HVI shape. The taps keep the gate
+    # contacts 235 nm away (licon.9 with psdm.5a).
+    variable column_gap 420
+    variable stack_gap 470
+    variable ring_gap 500
+    variable tap_above 600
+    variable tap_below 600
+    variable hvi_merge 1060
+    variable least_gap {column_gap 300 stack_gap 470 ring_gap 370 tap_above 595 tap_below 595}
+
+    # A tap narrower than 470 nm gets an HVI widened to 840 nm in the parent
+    # only, and Magic then writes the GDS with parent and child disagreeing.
+    variable ring_width 500
+    variable ring_contact 165
+    variable ring_metal1 60
+    variable tap_contact 60
+    variable contact 170
+    variable li_extension 80
+    variable metal1_over 30
+    variable switch_gap 1700
+    variable minimum_length 600
+
+    # Rows, buses and routing in nm
+    variable strap 275
+    variable bus_first 735
+    variable bus_pitch 460
+    variable bus_clear 180
+    variable mcon 85
     variable via1 130
+    variable pad_long 160
+    variable line_half 150
     variable via2 140
-    variable wire 160
-    variable track_pitch 1000
+    variable via2_over 85
+    variable track_pitch 800
     variable track_width 400
-    variable channel_gap 1000
-    variable top_margin 2000
-    variable enclosure 100
-    variable ring_gap 400
-}
-
-proc ::dewgm::magic::Grid {value} {
-    expr {5 * round($value / 5.0)}
-}
-
-# Places of one row's strips, pads and ring, its ring left edge at x = 0
-proc ::dewgm::magic::geometry {row yc} {
-    variable device
-    variable ring_x
-    variable ring_width
-    variable tap_over
-    variable contact_pitch
-
-    set kind [dict get $row kind]
-    set w [dict get $row w]
-    set l [dict get $row l]
-    set nf [dict get $row nf]
-    set pitch [expr {$l + $contact_pitch}]
-    set half [expr {$nf * $pitch / 2}]
-    set xc [expr {$ring_x + $half}]
-
-    set strips {}
-    for {set j 0} {$j <= $nf} {incr j} {
-        lappend strips [expr {$xc - $half + $j * $pitch}]
-    }
-    set pads {}
-    for {set i 0} {$i < $nf} {incr i} {
-        set centre [expr {$xc - $half + $i * $pitch + $pitch / 2}]
-        lappend pads [expr {$centre - ($l - 40) / 2}] [expr {$centre + ($l - 40) / 2}]
-    }
-    set ring_half [expr {$w / 2 + [dict get $device $kind ring_y] - $ring_width / 2}]
-
-    dict create xc $xc yc $yc strips $strips pads $pads \
-        pad_low [expr {$yc + $w / 2 + [dict get $device $kind pad_low]}] \
-        pad_high [expr {$yc + $w / 2 + [dict get $device $kind pad_high]}] \
-        strip_half [expr {$w / 2}] \
-        ring_right [expr {$xc + $half + $ring_x}] \
-        tap_right [expr {$xc + $half + $ring_x + $tap_over}] \
-        ring_half $ring_half \
-        bus_a [expr {$yc - [Grid [expr {$w / 4.0}]]}] \
-        bus_b [expr {$yc + [Grid [expr {$w / 4.0}]]}]
+    variable track_over 200
+    variable channel_gap 600
+    variable band_gap 1000
+    variable band_pitch 600
+    variable top_margin 1000
+    variable pin_height 400
 }
 
 proc ::dewgm::magic::Um {nanometres} {
@@ -79,53 +75,618 @@ proc ::dewgm::magic::Rect {layer x0 y0 x1 y1} {
     return "rect $layer [Um $x0] [Um $y0] [Um $x1] [Um $y1]\n"
 }
 
-# Layout script of a mirror bank: rows stacked, each in its own guard ring,
-# buses on metal 2, a channel of metal 3 tracks on the right
-proc ::dewgm::magic::cell {bank source} {
-    variable ring_width
-    variable tap_over
-    variable ring_gap
-    variable enclosure
+proc ::dewgm::magic::Shape {shape} {
+    lassign $shape layer x0 y0 x1 y1
+    Rect $layer $x0 $y0 $x1 $y1
+}
+
+proc ::dewgm::magic::Unique {items} {
+    set result {}
+    foreach item $items {
+        if {$item ni $result} {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
+# Tap contacts and metal 1 of a VSS row, in nm below the diffusion bottom
+# of the row above: {contact_top contact_bottom metal_top metal_bottom}
+proc ::dewgm::magic::vss_row {} {
+    variable tap_below
+    variable tap_contact
+    variable contact
+    variable metal1_over
+    set top [expr {$tap_below + $tap_contact}]
+    set bottom [expr {$top + $contact}]
+    list $top $bottom [expr {$top - $metal1_over}] [expr {$bottom + $metal1_over}]
+}
+
+# Refuse a unit finger off the 10 nm grid or too short for the gate via
+# between the strips
+proc ::dewgm::magic::Check {name w l} {
+    variable minimum_length
+    foreach {key value} [list W $w L $l] {
+        if {![string is integer -strict $value] || $value <= 0 || $value % 10} {
+            ::dewgm::util::fail "magic: $name bank has W = $w nm, L = $l nm; $key must be a positive multiple of 10 nm"
+        }
+    }
+    if {$l < $minimum_length} {
+        ::dewgm::util::fail "magic: $name bank has L = $l nm, below the $minimum_length nm that leaves room for the gate via"
+    }
+}
+
+# Pitches and heights of a bank in nm, from the mirror diffusion bottom of a
+# row: the cascode diffusion, the gate and bias straps, the leg buses and
+# the band up to the next row
+proc ::dewgm::magic::frame {w l buses} {
+    variable diffusion
+    variable column_gap
+    variable stack_gap
+    variable strap
+    variable bus_first
+    variable bus_pitch
+    variable bus_clear
+    variable pad_long
+    variable gate_poly
+    variable endcap
+    variable hvi_merge
+    variable least_gap
+
+    # Thick-oxide gaps between their rules and the HVI merge distance
+    dict for {name least} $least_gap {
+        variable $name
+        set gap [set $name]
+        if {$gap < $least || $gap >= $hvi_merge} {
+            ::dewgm::util::fail "magic: $name of $gap nm is outside $least to [expr {$hvi_merge - 5}] nm"
+        }
+    }
+    if {![string is integer -strict $buses] || $buses < 1} {
+        ::dewgm::util::fail "magic: a bank needs at least one leg bus, not '$buses'"
+    }
+
+    set cascode [expr {$w + $stack_gap}]
+    set top [expr {$cascode + $w}]
+    set bus_y {}
+    for {set index 0} {$index < $buses} {incr index} {
+        lappend bus_y [expr {$top + $bus_first + $index * $bus_pitch}]
+    }
+    set band [expr {[lindex $bus_y end] + $pad_long + $bus_clear + [lindex [vss_row] 3] - $top}]
+    set shift [expr {($gate_poly - $endcap) / 2}]
+
+    dict create w $w l $l pitch_x [expr {$l + 2 * $diffusion + $column_gap}] \
+        pitch_y [expr {$top + $band}] cascode $cascode top $top band $band \
+        gate_y [expr {-$strap}] bias_y [expr {$top + $strap}] buses $bus_y \
+        mirror_origin [expr {$w / 2 - $shift}] cascode_origin [expr {$cascode + $w / 2 + $shift}]
+}
+
+# Li and metal 1 of one generated finger as the generator draws them, from
+# the diffusion bottom centre: {layer x0 y0 x1 y1 terminal}
+proc ::dewgm::magic::finger {w l side} {
+    variable strip_li
+    variable strip_metal1
+    variable strip_overhang
+    variable gate_li
+    set half [expr {$l / 2}]
+    lassign $strip_li li_in li_out
+    lassign $strip_metal1 metal_in metal_out
+    set shapes [list \
+        [list locali [expr {-$half - $li_out}] -$strip_overhang [expr {-$half - $li_in}] [expr {$w + $strip_overhang}] left] \
+        [list locali [expr {$half + $li_in}] -$strip_overhang [expr {$half + $li_out}] [expr {$w + $strip_overhang}] right] \
+        [list metal1 [expr {-$half - $metal_out}] 0 [expr {-$half - $metal_in}] $w left] \
+        [list metal1 [expr {$half + $metal_in}] 0 [expr {$half + $metal_out}] $w right]]
+    lassign $gate_li low high
+    if {$side eq "bottom"} {
+        lappend shapes [list locali -$half -$high $half -$low gate]
+    } else {
+        lappend shapes [list locali -$half [expr {$w + $low}] $half [expr {$w + $high}] gate]
+    }
+    return $shapes
+}
+
+# Via from a gate contact centred at height y up to its strap
+proc ::dewgm::magic::Gate_via {y role} {
+    variable mcon
     variable via1
-    variable via2
-    variable wire
-    variable track_pitch
-    variable track_width
-    variable channel_gap
-    variable top_margin
+    variable pad_long
+    list [list viali -$mcon [expr {$y - $mcon}] $mcon [expr {$y + $mcon}] $role] \
+        [list metal1 -$pad_long [expr {$y - $via1}] $pad_long [expr {$y + $via1}] $role] \
+        [list via1 -$via1 [expr {$y - $via1}] $via1 [expr {$y + $via1}] $role]
+}
 
-    set cell [dict get $bank cell]
-    set rows [dict get $bank rows]
-    set ports [dict get $bank ports]
+# Shapes of a unit stack whose cascode drain goes to bus index, from the
+# stack centre and the mirror diffusion bottom. The mirror has its gate
+# contact below and the cascode above. The left strips take the source
+# down to the VSS row and the drain up to the bus.
+proc ::dewgm::magic::unit_shapes {frame index} {
+    variable strip_li
+    variable strip_metal1
+    variable via1
+    variable pad_long
+    variable diffusion
 
-    # Stack the rows. Rings of neighbouring rows are kept apart, because
-    # overlapping rings of unequal length put their contacts too close.
-    set places {}
-    set outer [expr {$ring_width / 2 + $tap_over}]
-    set y 0
-    foreach row $rows {
-        set half [expr {[dict get [geometry $row 0] ring_half] + $outer}]
-        set place [geometry $row [expr {$y + $half}]]
-        lappend places $place
-        set y [expr {[dict get $place yc] + $half + $ring_gap}]
+    set half [expr {[dict get $frame l] / 2}]
+    set w [dict get $frame w]
+    set cascode [dict get $frame cascode]
+    set top [dict get $frame top]
+    set bus [lindex [dict get $frame buses] $index]
+    set vss [lindex [vss_row] 3]
+    lassign $strip_li li_in li_out
+    lassign $strip_metal1 metal_in metal_out
+    set column [expr {$half + $diffusion / 2}]
+
+    set shapes [list \
+        [list device mirror 0 [dict get $frame mirror_origin]] \
+        [list device cascode 0 [dict get $frame cascode_origin]] \
+        [list locali [expr {$half + $li_in}] $w [expr {$half + $li_out}] $cascode middle] \
+        [list metal1 [expr {$half + $metal_in}] $w [expr {$half + $metal_out}] $cascode middle] \
+        [list metal1 [expr {-$half - $metal_out}] -$vss [expr {-$half - $metal_in}] 0 source]]
+    lappend shapes {*}[Gate_via [dict get $frame gate_y] gate] {*}[Gate_via [dict get $frame bias_y] bias]
+    lappend shapes \
+        [list metal1 [expr {-$half - $metal_out}] $top [expr {-$half - $metal_in}] [expr {$bus + $pad_long}] drain] \
+        [list metal1 [expr {-$column - $via1}] [expr {$bus - $pad_long}] [expr {-$column + $via1}] [expr {$bus + $pad_long}] drain] \
+        [list via1 [expr {-$column - $via1}] [expr {$bus - $via1}] [expr {-$column + $via1}] [expr {$bus + $via1}] drain]
+    return $shapes
+}
+
+# Shapes of a dummy stack. Li joins every strip of both fingers in the gap
+# and ties each gate contact to its left strip, and the mirror source goes
+# down to the VSS row.
+proc ::dewgm::magic::dummy_shapes {frame} {
+    variable strip_li
+    variable strip_metal1
+    variable gate_li
+
+    set half [expr {[dict get $frame l] / 2}]
+    set w [dict get $frame w]
+    set cascode [dict get $frame cascode]
+    set top [dict get $frame top]
+    set vss [lindex [vss_row] 3]
+    lassign $strip_li li_in li_out
+    lassign $strip_metal1 metal_in metal_out
+    lassign $gate_li low high
+    set reach [expr {-$half + $li_out - $li_in}]
+
+    list \
+        [list device mirror 0 [dict get $frame mirror_origin]] \
+        [list device cascode 0 [dict get $frame cascode_origin]] \
+        [list locali [expr {-$half - $li_out}] $w [expr {$half + $li_out}] $cascode vss] \
+        [list locali [expr {-$half - $li_out}] -$high [expr {-$half - $li_in}] 0 vss] \
+        [list locali [expr {-$half - $li_out}] -$high $reach -$low vss] \
+        [list locali [expr {-$half - $li_out}] $top [expr {-$half - $li_in}] [expr {$top + $high}] vss] \
+        [list locali [expr {-$half - $li_out}] [expr {$top + $low}] $reach [expr {$top + $high}] vss] \
+        [list metal1 [expr {-$half - $metal_out}] -$vss [expr {-$half - $metal_in}] 0 vss]
+}
+
+# Guard ring and VSS rows of a block between the outer edges x0 and x1.
+# bases are the diffusion bottoms of the rows and one more above the last,
+# tops the diffusion tops of the rows. A contacted tap row lies under every
+# base, tap fills the band between the rows, and the first and last rows
+# are the ring's bottom and top sides.
+proc ::dewgm::magic::Ring {x0 x1 bases tops} {
+    variable ring_width
+    variable ring_contact
+    variable ring_metal1
+    variable tap_below
+    variable tap_above
+    variable li_extension
+
+    lassign [vss_row] contact_top contact_bottom metal_top metal_bottom
+    set first [lindex $bases 0]
+    set last [lindex $bases end]
+    set y0 [expr {$first - $tap_below - $ring_width}]
+    set y1 [expr {$last - $tap_below}]
+    set shapes {}
+
+    # Tap of the sides and bands
+    foreach left [list $x0 [expr {$x1 - $ring_width}]] {
+        lappend shapes [list mvpsubdiff $left $y0 [expr {$left + $ring_width}] $y1 VSS]
     }
-    set ring_top [expr {$y - $ring_gap - $tap_over}]
-    set ring_bottom $tap_over
-
-    # Order the tracks: local nets first, then the ports
-    set tracks [list X Y {*}$ports]
-    set channel 0
-    foreach place $places {
-        set channel [expr {max($channel, [dict get $place tap_right])}]
+    lappend shapes [list mvpsubdiff $x0 $y0 $x1 [expr {$first - $tap_below}] VSS]
+    foreach base [lrange $bases 1 end] top $tops {
+        lappend shapes [list mvpsubdiff $x0 [expr {$top + $tap_above}] $x1 [expr {$base - $tap_below}] VSS]
     }
-    set channel [expr {$channel + $channel_gap}]
-    set column {}
+
+    # Contacts, li, mcon and metal 1 on the sides and rows
+    set low [expr {$first - $contact_bottom}]
+    set high [expr {$last - $contact_top}]
+    foreach left [list [expr {$x0 + $ring_contact}] [expr {$x1 - $ring_width + $ring_contact}]] {
+        set right [expr {$left + $ring_width - 2 * $ring_contact}]
+        lappend shapes [list mvpsubdiffcont $left $low $right $high VSS] \
+            [list locali $left [expr {$low - $li_extension}] $right [expr {$high + $li_extension}] VSS] \
+            [list viali $left $low $right $high VSS] \
+            [list metal1 [expr {$left - $ring_contact + $ring_metal1}] [expr {$first - $metal_bottom}] \
+                [expr {$right + $ring_contact - $ring_metal1}] [expr {$last - $metal_top}] VSS]
+    }
+    foreach base $bases {
+        set bottom [expr {$base - $contact_bottom}]
+        set top [expr {$base - $contact_top}]
+        lappend shapes \
+            [list mvpsubdiffcont [expr {$x0 + $ring_contact}] $bottom [expr {$x1 - $ring_contact}] $top VSS] \
+            [list locali [expr {$x0 + $ring_contact - $li_extension}] $bottom \
+                [expr {$x1 - $ring_contact + $li_extension}] $top VSS] \
+            [list viali [expr {$x0 + $ring_contact}] $bottom [expr {$x1 - $ring_contact}] $top VSS] \
+            [list metal1 [expr {$x0 + $ring_metal1}] [expr {$base - $metal_bottom}] \
+                [expr {$x1 - $ring_metal1}] [expr {$base - $metal_top}] VSS]
+    }
+    return $shapes
+}
+
+# VSS stub of a block: a via from the ring's top left corner to metal 2
+proc ::dewgm::magic::Stub {x0 last} {
+    variable ring_width
+    variable via1
+    variable pad_long
+    lassign [vss_row] contact_top contact_bottom
+    set x [expr {$x0 + $ring_width / 2}]
+    set y [expr {$last - ($contact_top + $contact_bottom) / 2}]
+    dict create x $x y $y shapes [list \
+        [list metal1 [expr {$x - $via1}] [expr {$y - $pad_long}] [expr {$x + $via1}] [expr {$y + $pad_long}] VSS] \
+        [list via1 [expr {$x - $via1}] [expr {$y - $via1}] [expr {$x + $via1}] [expr {$y + $via1}] VSS]]
+}
+
+# One bank array with its lower left ring corner at x0 y0
+proc ::dewgm::magic::Array {name array x0 y0} {
+    variable ring_width
+    variable ring_gap
+    variable diffusion
+    variable tap_below
+    variable pad_long
+
+    set w [dict get $array w]
+    set l [dict get $array l]
+    Check $name $w $l
+    set grid [dict get $array grid]
+    set frame [frame $w $l [dict size [dict get $array drains]]]
+    set half [expr {$l / 2}]
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
+    set row 0
+    foreach slots $grid {
+        if {[llength $slots] != $columns} {
+            ::dewgm::util::fail "magic: $name bank grid row $row has [llength $slots] slots, row 0 has $columns"
+        }
+        incr row
+    }
+
+    # Buses upwards from the bias strap, the gate's own net last, so that the
+    # reference drain couples to neither VCN nor VCNS
+    set legs {}
+    set own {}
+    dict for {leg net} [dict get $array drains] {
+        if {$net eq [dict get $array gate]} {
+            lappend own $leg
+        } else {
+            lappend legs $leg
+        }
+    }
+    lappend legs {*}$own
+
+    # Stack centres and row bases
+    set first [expr {$x0 + $ring_width + $ring_gap + $diffusion + $half}]
+    set pitch_x [dict get $frame pitch_x]
+    set base0 [expr {$y0 + $tap_below + $ring_width}]
+    set bases {}
+    set tops {}
+    for {set row 0} {$row <= $rows} {incr row} {
+        set base [expr {$base0 + $row * [dict get $frame pitch_y]}]
+        lappend bases $base
+        if {$row < $rows} {
+            lappend tops [expr {$base + [dict get $frame top]}]
+        }
+    }
+    set x1 [expr {$first + ($columns + 1) * $pitch_x + $half + $diffusion + $ring_gap + $ring_width}]
+
+    # Stacks in the netlist's order, with the end dummies
+    set stacks {}
+    foreach stack [::dewgm::netlist::stacks $name $array] {
+        lassign $stack stack_name leg row column
+        if {$leg eq "dummy"} {
+            set template ${name}_dummy
+        } elseif {[dict exists $array drains $leg]} {
+            set template ${name}_$leg
+        } else {
+            ::dewgm::util::fail "magic: $name bank grid has slot '$leg' with no drain net"
+        }
+        lappend stacks [dict create name $stack_name leg $leg row $row column $column \
+            x [expr {$first + ($column + 1) * $pitch_x}] y [lindex $bases $row] template $template]
+    }
+
+    # Straps and buses of each row, to the channel on the right
+    set lines {}
+    set column_x [expr {$half + $diffusion / 2}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set base [lindex $bases $row]
+        set units [lmap stack $stacks {
+            if {[dict get $stack row] != $row || [dict get $stack leg] eq "dummy"} continue
+            set stack
+        }]
+        if {![llength $units]} {
+            continue
+        }
+        set start [expr {[dict get [lindex $units 0] x] - $pad_long}]
+        lappend lines [list [dict get $array gate] [expr {$base + [dict get $frame gate_y]}] $start gate $row] \
+            [list [dict get $array bias] [expr {$base + [dict get $frame bias_y]}] $start bias $row]
+        foreach leg $legs bus [dict get $frame buses] {
+            foreach stack $units {
+                if {[dict get $stack leg] eq $leg} {
+                    set start [expr {[dict get $stack x] - $column_x - $pad_long}]
+                    lappend lines [list [dict get $array drains $leg] [expr {$base + $bus}] $start $leg $row]
+                    break
+                }
+            }
+        }
+    }
+
+    set templates [dict create ${name}_dummy [dummy_shapes $frame]]
     set index 0
-    foreach track $tracks {
-        dict set column $track [expr {$channel + $track_pitch / 2 + $index * $track_pitch}]
+    foreach leg $legs {
+        dict set templates ${name}_$leg [unit_shapes $frame $index]
         incr index
     }
-    set top [expr {$ring_top + $top_margin}]
+    set cell [list w [Um $w] l [Um $l] nf 1]
+    dict create name $name frame $frame stacks $stacks lines $lines templates $templates \
+        ring [Ring $x0 $x1 $bases $tops] bases $bases x0 $x0 y0 $y0 x1 $x1 \
+        y1 [expr {[lindex $bases end] - $tap_below}] stub [Stub $x0 [lindex $bases end]] \
+        nets [Unique [list [dict get $array gate] {*}[dict values [dict get $array drains]] [dict get $array bias]]] \
+        devices [dict create mirror [list {*}$cell topc 0 botc 1 viagate 0] \
+            cascode [list {*}$cell topc 1 botc 0 viagate 0]]
+}
+
+# Leg switches in one column inside a ring. Each has its outer diffusions
+# on bus a, its middle diffusions on bus b and its gate bar on a third line.
+proc ::dewgm::magic::Switches {switches x0 y0} {
+    variable ring_width
+    variable ring_gap
+    variable diffusion
+    variable switch_gap
+    variable tap_below
+    variable gate_inset
+    variable via1
+    variable pad_long
+    variable strap
+    variable gate_poly
+    variable endcap
+    variable line_half
+    variable bus_clear
+
+    set first [lindex $switches 0]
+    foreach key {w l nf} {
+        set $key [dict get $first $key]
+    }
+    foreach switch $switches {
+        if {[dict get $switch w] != $w || [dict get $switch l] != $l || [dict get $switch nf] != $nf} {
+            ::dewgm::util::fail "magic: switch [dict get $switch name] differs in size from [dict get $first name]"
+        }
+    }
+    if {$nf % 2 || $nf < 2} {
+        ::dewgm::util::fail "magic: switches need an even finger count to keep b inside, not nf = $nf"
+    }
+    if {$w < 4 * $line_half + 2 * $bus_clear} {
+        ::dewgm::util::fail "magic: switch W = $w nm is too narrow for buses a and b"
+    }
+    set half [expr {($nf * $l + ($nf + 1) * $diffusion) / 2}]
+    set xc [expr {$x0 + $ring_width + $ring_gap + $half}]
+    set x1 [expr {$xc + $half + $ring_gap + $ring_width}]
+    set base0 [expr {$y0 + $tap_below + $ring_width}]
+    set shift [expr {($gate_poly - $endcap) / 2}]
+    set reach [expr {$nf * ($l + $diffusion) / 2 - $diffusion / 2 - $gate_inset}]
+
+    set bases {}
+    set tops {}
+    set placed {}
+    set shapes {}
+    set lines {}
+    set index 0
+    foreach switch $switches {
+        set base [expr {$base0 + $index * ($w + $switch_gap)}]
+        lappend bases $base
+        lappend tops [expr {$base + $w}]
+        lappend placed [list $xc [expr {$base + $w / 2 + $shift}]]
+
+        # Gate bar over the top contacts, via up to the gate line
+        set gate [expr {$base + $w + $strap}]
+        set net [dict get $switch g]
+        lappend shapes \
+            [list metal1 [expr {$xc - $reach}] [expr {$gate - $via1}] [expr {$xc + $reach}] [expr {$gate + $via1}] $net] \
+            [list via1 [expr {$xc - $via1}] [expr {$gate - $via1}] [expr {$xc + $via1}] [expr {$gate + $via1}] $net]
+        lappend lines [list $net $gate [expr {$xc - $pad_long}] g $index]
+
+        # Vias from the strips to buses a and b
+        foreach side {a b} y [list [expr {$base + $w / 4}] [expr {$base + 3 * $w / 4}]] parity {0 1} {
+            set net [dict get $switch $side]
+            set start {}
+            for {set strip $parity} {$strip <= $nf} {incr strip 2} {
+                set x [expr {$xc - $half + $diffusion / 2 + $strip * ($l + $diffusion)}]
+                lappend shapes \
+                    [list metal1 [expr {$x - $via1}] [expr {$y - $pad_long}] [expr {$x + $via1}] [expr {$y + $pad_long}] $net] \
+                    [list via1 [expr {$x - $via1}] [expr {$y - $via1}] [expr {$x + $via1}] [expr {$y + $via1}] $net]
+                if {$start eq ""} {
+                    set start [expr {$x - $pad_long}]
+                }
+            }
+            lappend lines [list $net $y $start $side $index]
+        }
+        incr index
+    }
+    lappend bases [expr {$base0 + $index * ($w + $switch_gap)}]
+
+    dict create x0 $x0 y0 $y0 x1 $x1 y1 [expr {[lindex $bases end] - $tap_below}] bases $bases \
+        ring [Ring $x0 $x1 $bases $tops] shapes $shapes lines $lines placed $placed \
+        w $w l $l nf $nf half $half switches $switches \
+        device [list w [Um $w] l [Um $l] nf $nf topc 1 botc 0] stub [Stub $x0 [lindex $bases end]] \
+        nets [Unique [concat {*}[lmap switch $switches {list [dict get $switch a] [dict get $switch b] [dict get $switch g]}]]]
+}
+
+# Vertical metal 3 tracks of a channel right of x, one per net
+proc ::dewgm::magic::Channel {x nets} {
+    variable channel_gap
+    variable track_pitch
+    variable track_width
+    set tracks {}
+    set index 0
+    foreach net $nets {
+        dict set tracks $net [expr {$x + $channel_gap + $track_width / 2 + $index * $track_pitch}]
+        incr index
+    }
+    dict create tracks $tracks right [expr {$x + $channel_gap + $track_width + ($index - 1) * $track_pitch + $channel_gap}]
+}
+
+# Floor plan of the mirror cell. The banks stand side by side, each with
+# its channel of tracks on the right. The switch column goes right of them
+# or on top of a bank whose width holds it and its channel, whichever
+# gives the smaller cell. On a bank it shares the bank's top ring side.
+proc ::dewgm::magic::plan {bank} {
+    variable tap_below
+    variable ring_width
+
+    set arrays {}
+    set channels {}
+    set x 0
+    dict for {name array} [dict get $bank banks] {
+        set block [Array $name $array $x 0]
+        set channel [Channel [dict get $block x1] [dict get $block nets]]
+        lappend arrays $block
+        lappend channels $channel
+        set x [dict get $channel right]
+    }
+    set switches [dict get $bank switches]
+
+    # Switches right of the banks
+    set block [Switches $switches $x 0]
+    set channel [Channel [dict get $block x1] [Unique [list {*}[dict get $block nets] VSS]]]
+    set best [Assemble $bank [list {*}$arrays $block] [list {*}$channels $channel]]
+
+    # Switches on top of each bank in turn
+    set index 0
+    foreach array $arrays {
+        set y [expr {[lindex [dict get $array bases] end] - $tap_below - $ring_width}]
+        set block [Switches $switches [dict get $array x0] $y]
+        set channel [Channel [dict get $block x1] [Unique [list {*}[dict get $block nets] VSS]]]
+        if {[dict get $channel right] <= [dict get $array x1]} {
+            set blocks [lreplace $arrays $index $index [dict set array stub {}]]
+            set candidate [Assemble $bank [list {*}$blocks $block] [list {*}$channels $channel]]
+            if {[dict get $candidate area] < [dict get $best area]} {
+                set best $candidate
+            }
+        }
+        incr index
+    }
+    return $best
+}
+
+# Wiring of a floor plan: metal 2 lines from the blocks to their tracks, a
+# band of metal 2 over the blocks that joins the VSS stubs and every net
+# with tracks in two channels, and the tracks themselves
+proc ::dewgm::magic::Assemble {bank blocks channels} {
+    variable via2_over
+    variable via2
+    variable band_gap
+    variable band_pitch
+    variable line_half
+    variable pad_long
+    variable track_over
+    variable top_margin
+
+    set ports [dict get $bank ports]
+    set wires {}
+    set vias {}
+    set spans {}
+    foreach block $blocks channel $channels {
+        foreach line [dict get $block lines] {
+            lassign $line net y start
+            set track [dict get $channel tracks $net]
+            lappend wires [list metal2 $start [expr {$y - $line_half}] [expr {$track + $via2 + $via2_over}] \
+                [expr {$y + $line_half}] $net]
+            lappend vias [list $track $y $net]
+            dict lappend spans $net/$track $y
+        }
+    }
+
+    # Band: VSS first, then the nets in two channels
+    set height 0
+    foreach block $blocks {
+        set height [expr {max($height, [dict get $block y1])}]
+    }
+    set band [expr {$height + $band_gap}]
+    set places {}
+    foreach channel $channels {
+        dict for {net track} [dict get $channel tracks] {
+            dict lappend places $net $track
+        }
+    }
+    set joined [list VSS]
+    dict for {net tracks} $places {
+        if {[llength $tracks] > 1} {
+            lappend joined $net
+        }
+    }
+    set index 0
+    foreach net $joined {
+        set y [expr {$band + $line_half + $index * $band_pitch}]
+        set xs [dict get $places $net]
+        if {$net eq "VSS"} {
+            foreach block $blocks {
+                set stub [dict get $block stub]
+                if {[llength $stub]} {
+                    lappend xs [dict get $stub x]
+                    lappend wires [list metal2 [expr {[dict get $stub x] - $line_half}] \
+                        [expr {[dict get $stub y] - $pad_long}] [expr {[dict get $stub x] + $line_half}] \
+                        [expr {$y + $line_half}] VSS]
+                }
+            }
+        }
+        lappend wires [list metal2 [expr {[tcl::mathfunc::min {*}$xs] - $via2 - $via2_over}] \
+            [expr {$y - $line_half}] [expr {[tcl::mathfunc::max {*}$xs] + $via2 + $via2_over}] \
+            [expr {$y + $line_half}] $net]
+        foreach track [dict get $places $net] {
+            lappend vias [list $track $y $net]
+            dict lappend spans $net/$track $y
+        }
+        incr index
+    }
+    set top [expr {$band + ($index - 1) * $band_pitch + 2 * $line_half + $top_margin}]
+
+    # Tracks: ports run to the top edge, other nets span their vias
+    set tracks {}
+    dict for {key heights} $spans {
+        lassign [split $key /] net x
+        set low [expr {[tcl::mathfunc::min {*}$heights] - $track_over}]
+        if {$net in $ports} {
+            set high $top
+        } else {
+            set high [expr {[tcl::mathfunc::max {*}$heights] + $track_over}]
+        }
+        lappend tracks [list $net $x $low $high]
+    }
+
+    # Pins at the top edge
+    set pins {}
+    foreach port $ports {
+        if {![dict exists $places $port]} {
+            ::dewgm::util::fail "magic: port $port has no track"
+        }
+        lappend pins [list $port [lindex [dict get $places $port] 0]]
+    }
+
+    set width 0
+    foreach channel $channels {
+        set width [expr {max($width, [dict get $channel right])}]
+    }
+    dict create cell [dict get $bank cell] blocks $blocks channels $channels wires $wires vias $vias \
+        tracks $tracks pins $pins width $width height $top area [expr {wide($width) * $top}]
+}
+
+# Layout script of the mirror cell
+proc ::dewgm::magic::cell {bank source} {
+    variable track_width
+    variable pin_height
+
+    set plan [plan $bank]
+    set cell [dict get $plan cell]
+    set blocks [dict get $plan blocks]
+    set arrays [lrange $blocks 0 end-1]
+    set switches [lindex $blocks end]
 
     # Script head
     set text "# $cell: layout script generated by dewgm size from $source, do not edit\n"
@@ -144,26 +705,29 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc device {kind w l nf x y} {
-    global devices
-    set key $kind/$w/$l/$nf
-    if {![info exists devices($key)]} {
-        set devices($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 \
-            w $w l $l nf $nf guard 1]
-    }
+proc make {key parameters} {
+    global cells
+    set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 guard 0 {*}$parameters]
+}
+
+proc device {key x y} {
+    global cells
     box [um $x] [um $y] [um $x] [um $y]
-    getcell $devices($key) child 0 0
+    getcell $cells($key) child 0 0
 }
 
-# Metal 1 pad taller than the via, so that Magic sees the overlap
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via1_row {x pitch count y} {
-    for {set index 0} {$index < $count} {incr index} {
-        via1 [expr {$x + $index * $pitch}] $y
+# Template shapes are relative to the stack centre and mirror diffusion bottom
+proc place {name x y} {
+    global templates
+    foreach shape $templates($name) {
+        set values [lassign $shape layer]
+        if {$layer eq "device"} {
+            lassign $values key dx dy
+            device $key [expr {$x + $dx}] [expr {$y + $dy}]
+        } else {
+            lassign $values x0 y0 x1 y1
+            rect $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+        }
     }
 }
 
@@ -171,90 +735,102 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc pin {name index layer x0 y0 x1 y1} {
+proc pin {name index x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
+    label $name c metal3
     port make $index
 }
 }]
 
-    # Devices
+    # Generated devices
     append text "\n# Devices\n"
-    foreach row $rows place $places {
-        append text [format "device %s %g %g %d %s %s\n" [dict get $row kind] \
-            [Um [dict get $row w]] [Um [dict get $row l]] [dict get $row nf] \
-            [Um [dict get $place xc]] [Um [dict get $place yc]]]
-    }
-
-    # Substrate tie: a contact column on the left ring sides
-    append text "\n# Ring tie\n"
-    append text [Rect mcon 0 $ring_bottom $ring_width $ring_top]
-    append text [Rect metal1 -30 [expr {$ring_bottom - 60}] [expr {$ring_width + 30}] [expr {$ring_top + 60}]]
-
-    # Row wiring
-    set spans {}
-    foreach row $rows place $places {
-        append text "\n# Row [dict get $row name]\n"
-        set strips [dict get $place strips]
-        set pitch [expr {[lindex $strips 1] - [lindex $strips 0]}]
-
-        # Source and drain buses, contacts on every other strip
-        foreach side {a b} parity {0 1} {
-            set net [dict get $row $side]
-            set track [Track $net]
-            set x [dict get $column $track]
-            set ybus [dict get $place bus_$side]
-            set left [expr {[lindex $strips $parity] - $via1 - $enclosure}]
-            if {$side eq "a" && $net eq "VSS"} {
-                set left [expr {$ring_width / 2 - $via1 - $enclosure}]
-                append text "via1 [Um [expr {$ring_width / 2}]] [Um $ybus]\n"
-            }
-            append text [Rect metal2 $left [expr {$ybus - $wire}] \
-                [expr {$x + $via2 + $enclosure}] [expr {$ybus + $wire}]]
-            set count [expr {([llength $strips] - $parity + 1) / 2}]
-            append text "via1_row [Um [lindex $strips $parity]] [Um [expr {2 * $pitch}]] $count [Um $ybus]\n"
-            append text "via2 [Um $x] [Um $ybus]\n"
-            dict lappend spans $track/$net $ybus
+    foreach block $arrays {
+        dict for {role parameters} [dict get $block devices] {
+            append text "make [dict get $block name]_$role {$parameters}\n"
         }
+    }
+    append text "make switch {[dict get $switches device]}\n"
 
-        # Gate bar over the top poly contacts, out to metal 2 past the ring
-        set net [dict get $row g]
-        set track [Track $net]
-        set x [dict get $column $track]
-        set low [dict get $place pad_low]
-        set high [dict get $place pad_high]
-        set middle [expr {($low + $high) / 2}]
-        set xv [expr {[dict get $place tap_right] + 300 + $via1}]
-        append text [Rect metal1 [lindex [dict get $place pads] 0] $low [expr {$xv + $via1 + $enclosure}] $high]
-        append text "via1 [Um $xv] [Um $middle]\n"
-        append text [Rect metal2 [expr {$xv - $via1 - $enclosure}] [expr {$middle - $wire}] \
-            [expr {$x + $via2 + $enclosure}] [expr {$middle + $wire}]]
-        append text "via2 [Um $x] [Um $middle]\n"
-        dict lappend spans $track/$net $middle
+    # Stack templates
+    foreach block $arrays {
+        set name [dict get $block name]
+        dict for {template shapes} [dict get $block templates] {
+            append text "\nset templates($template) \{\n"
+            foreach shape $shapes {
+                lassign $shape layer x0 y0 x1 y1
+                if {$layer eq "device"} {
+                    append text "    {device ${name}_$x0 [Um $y0] [Um $x1]}\n"
+                } else {
+                    append text "    {$layer [Um $x0] [Um $y0] [Um $x1] [Um $y1]}\n"
+                }
+            }
+            append text "\}\n"
+        }
     }
 
-    # Tracks: local nets span their vias, ports run to the top edge
+    # Banks
+    foreach block $arrays {
+        set name [dict get $block name]
+        append text "\n# Bank $name ring and tap rows\n"
+        foreach shape [dict get $block ring] {
+            append text [Shape $shape]
+        }
+        set row -1
+        foreach stack [dict get $block stacks] {
+            if {[dict get $stack row] != $row} {
+                set row [dict get $stack row]
+                append text "\n# Bank $name row $row\n"
+            }
+            append text "place [dict get $stack template] [Um [dict get $stack x]] [Um [dict get $stack y]]\n"
+        }
+    }
+
+    # Switch column
+    append text "\n# Switches\n"
+    foreach shape [dict get $switches ring] {
+        append text [Shape $shape]
+    }
+    foreach place [dict get $switches placed] {
+        lassign $place x y
+        append text "device switch [Um $x] [Um $y]\n"
+    }
+    foreach shape [dict get $switches shapes] {
+        append text [Shape $shape]
+    }
+
+    # Lines, VSS stubs and vias to the tracks
+    append text "\n# Lines to the tracks\n"
+    foreach block $blocks {
+        if {[llength [dict get $block stub]]} {
+            foreach shape [dict get $block stub shapes] {
+                append text [Shape $shape]
+            }
+        }
+    }
+    foreach wire [dict get $plan wires] {
+        append text [Shape $wire]
+    }
+    foreach via [dict get $plan vias] {
+        lassign $via x y
+        append text "via2 [Um $x] [Um $y]\n"
+    }
+
+    # Tracks
     append text "\n# Tracks\n"
     set half [expr {$track_width / 2}]
-    dict for {key heights} $spans {
-        lassign [split $key /] track net
-        set x [dict get $column $track]
-        set low [expr {[tcl::mathfunc::min {*}$heights] - $via2 - $enclosure}]
-        if {$net in $ports} {
-            set high $top
-        } else {
-            set high [expr {[tcl::mathfunc::max {*}$heights] + $via2 + $enclosure}]
-        }
+    foreach track [dict get $plan tracks] {
+        lassign $track net x low high
         append text [Rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high]
     }
 
     # Ports on metal 3 at the top edge
     append text "\n# Ports\n"
+    set top [dict get $plan height]
     set index 1
-    foreach port $ports {
-        set x [dict get $column $port]
-        append text [format "pin %s %d metal3 %s %s %s %s\n" $port $index \
-            [Um [expr {$x - $half}]] [Um [expr {$top - 400}]] [Um [expr {$x + $half}]] [Um $top]]
+    foreach pin [dict get $plan pins] {
+        lassign $pin port x
+        append text [format "pin %s %d %s %s %s %s\n" $port $index [Um [expr {$x - $half}]] \
+            [Um [expr {$top - $pin_height}]] [Um [expr {$x + $half}]] [Um $top]]
         incr index
     }
 
@@ -263,15 +839,4 @@ proc pin {name index layer x0 y0 x1 y1} {
     append text "select top cell\nexpand\n"
     append text "gds write build/gds/$cell.gds\nquit -noprompt\n"
     return $text
-}
-
-# Track of a net: local leg nets share the X and Y tracks
-proc ::dewgm::magic::Track {net} {
-    if {[string match x_* $net]} {
-        return X
-    }
-    if {[string match y_* $net]} {
-        return Y
-    }
-    return $net
 }

@@ -186,9 +186,13 @@ proc ::dewgm::sheet::markdown {design coarse budget bank source} {
     append text "Sources: **kit** is the kit's per-device mismatch constant (8.2 mV um nfet, 12 mV um pfet, sw_mm_vth0), "
     append text "**sweep** is the unit sweep of `dewgm size` (diode-connected finger at its unit current), "
     append text "**design** is the design file, **counts** are the unit counts of the plan, "
-    append text "**hand** is a hand estimate of this tool (gate wiring [Number [expr {[dict get $::dewgm::budget::wiring fixed] * 1e15}]] fF "
-    append text "plus [Number [expr {[dict get $::dewgm::budget::wiring unit] * 1e15}]] fF a unit, and the biquad's corner factors). "
-    append text "CM1, CM2 and the turnaround are planned, not drawn.\n\n"
+    append text "**extraction** is the gate wiring fitted to the extracted IN and INS nets of the drawn CM3, "
+    append text "[Number [expr {[dict get $::dewgm::budget::wiring per_um] * 1e15}]] fF a unit and um of stack pitch (L + 1 um), "
+    append text "and **architecture** are the factors of *dewgm architecture*: g_m at ss 125 C is "
+    append text "[dict get $::dewgm::budget::slow gm] of tt and the MIM capacitance [dict get $::dewgm::budget::slow cap] times typical "
+    append text "(phase margin), and the biquad's integrators need 1.43 (ss) and 0.72 (ff) times the tt transconductance. "
+    append text "The group delay of a bank counts the gate line and the node between each mirror finger and its cascode "
+    append text "(C_ss + C_dd of a unit, sweep). CM1, CM2 and the turnaround are planned, not drawn.\n\n"
     append text [format "| Figure | Value | Source |\n|---|---|---|\n"]
     append text [format "| I1 at f = 63 | %.3g uA | design |\n" [expr {[dict get $design input_current] * 1e6}]]
     append text [format "| V_I = I1/g_md at f = 63 | %.4f V | design |\n" [dict get $budget swing_v]]
@@ -210,7 +214,7 @@ proc ::dewgm::sheet::markdown {design coarse budget bank source} {
             [dict get $group mirror] [dict get $group units] [dict get $group sigma_pct]]
     }
 
-    append text "\n| Word | CM1 sigma | CM3 sigma | Gain error from the counts | Phase margin at ss | Crossover |\n"
+    append text "\n| Word | CM1 sigma | CM3 sigma | Gain error from the counts | Phase margin at ss 125 C | Crossover |\n"
     append text "|---|---|---|---|---|---|\n"
     foreach word [dict get $rows words] {
         append text [format "| %d | %.3f %% | %.3f %% | %+.3f %% | %.1f deg | %.3g MHz |\n" \
@@ -234,7 +238,8 @@ proc ::dewgm::sheet::markdown {design coarse budget bank source} {
             [dict get $overlap three_sigma_pct] [dict get $overlap worst_pct] [dict get $limits overlap_pct]]
     }
 
-    append text "\n| Corner | CM1 main | CM2 | CM3 main | Turnaround | CM1 sub | CM3 sub |\n|---|---|---|---|---|---|---|\n"
+    append text "\nThe frequency at which each bank's current transfer lags 45 degrees:\n\n"
+    append text "| Corner | CM1 main | CM2 | CM3 main | Turnaround | CM1 sub | CM3 sub |\n|---|---|---|---|---|---|---|\n"
     dict for {corner poles} [dict get $budget poles] {
         append text "| $corner"
         foreach mirror {cm1_main cm2 cm3_main turnaround cm1_sub cm3_sub} {

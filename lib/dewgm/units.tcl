@@ -1,5 +1,4 @@
-# Candidate unit fingers in ngspice: gm/Id, Cgg, Vdsat and Vgs of every
-# candidate finger, diode-connected at a bank's unit current, at each corner
+# Unit finger sweep
 
 package require Tcl 8.6
 package require dewgm::util
@@ -29,8 +28,15 @@ namespace eval ::dewgm::units {
         pfet sky130_fd_pr__pfet_g5v0d10v5
     }
 
-    # Quantities of each unit line, in the order that the deck prints them
-    variable quantities {gm_id cgg vdsat vgs}
+    # Source and drain length of a generated single finger in um, as the
+    # extraction of the drawn cells gives it (AD = 0.29 W)
+    variable diffusion 0.29
+
+    # Quantities of each unit line, in the order that the deck prints them.
+    # source_cap and drain_cap are the capacitances of the source and drain
+    # nodes, junction included, which load the node between a mirror finger
+    # and its cascode.
+    variable quantities {gm_id cgg vdsat vgs source_cap drain_cap}
 }
 
 # Input checks
@@ -102,6 +108,14 @@ proc ::dewgm::units::Instance {name w l} {
     return [string tolower [string map {. p} "x${name}_w${w}_l${l}"]]
 }
 
+# Source and drain junctions of one drawn finger
+proc ::dewgm::units::Junctions {w} {
+    variable diffusion
+    set area [expr {$w * $diffusion}]
+    set perimeter [expr {2 * ($w + $diffusion)}]
+    format "AD=%.4g AS=%.4g PD=%.4g PS=%.4g" $area $area $perimeter $perimeter
+}
+
 # Deck
 
 proc ::dewgm::units::deck {corner requests} {
@@ -133,11 +147,12 @@ proc ::dewgm::units::deck {corner requests} {
             lassign $candidate w l
             set instance [Instance $name $w $l]
             set node [string range $instance 1 end]
+            set junctions [Junctions $w]
             if {$kind eq "nfet"} {
-                lappend lines "$instance $node $node 0 0 $model W=$w L=$l"
+                lappend lines "$instance $node $node 0 0 $model W=$w L=$l $junctions"
                 lappend lines "i[string range $instance 1 end] 0 $node $current"
             } else {
-                lappend lines "$instance $node $node vdd vdd $model W=$w L=$l"
+                lappend lines "$instance $node $node vdd vdd $model W=$w L=$l $junctions"
                 lappend lines "i[string range $instance 1 end] $node 0 $current"
             }
             set device "@m.$instance.m$model"
@@ -146,7 +161,9 @@ proc ::dewgm::units::deck {corner requests} {
                 "let u_cgg = abs($device\[cgg\])" \
                 "let u_vdsat = abs($device\[vdsat\])" \
                 "let u_vgs = abs($device\[vgs\])" \
-                "echo unit $name $w $l \$&u_gm_id \$&u_cgg \$&u_vdsat \$&u_vgs"
+                "let u_source = abs($device\[css\]) + abs($device\[capbs\])" \
+                "let u_drain = abs($device\[cdd\]) + abs($device\[capbd\])" \
+                "echo unit $name $w $l \$&u_gm_id \$&u_cgg \$&u_vdsat \$&u_vgs \$&u_source \$&u_drain"
         }
     }
 
@@ -188,9 +205,9 @@ proc ::dewgm::units::parse {path corner requests} {
         incr number
         if {[regexp {^\s*unit(\s|$)} $line]} {
             set fields [regexp -all -inline {\S+} $line]
-            if {[llength $fields] != 8} {
+            if {[llength $fields] != 4 + [llength $quantities]} {
                 Fail $path $number "unit line does not parse, it needs\
-                    'unit NAME W L gm_id cgg vdsat vgs': '[string trim $line]'"
+                    'unit NAME W L [join $quantities]': '[string trim $line]'"
             }
             lassign $fields -> name w l
             set values [lrange $fields 4 end]

@@ -72,10 +72,10 @@ def test_worst_word_in_either_order(project):
     path = project / "cells" / "pta_mirror_n.spice"
     text = path.read_text()
 
-    # A1 one unit short (-7.87 % at word 0) and A6 one unit long (+1.82 % at word 9)
+    # A1 one unit short (-12.7 % at word 0) and A6 one unit long (+1.82 % at word 9)
     path.write_text(add_units(drop_units(text, "y_d6", 1), "y_d11", 1))
     result = check(project)
-    assert re.search(r"largest drawn gain error of the 11 words 7\.\d+ %", result.stdout)
+    assert re.search(r"largest drawn gain error of the 11 words 12\.\d+ %", result.stdout)
 
     path.write_text(add_units(text, "y_d11", 1))
     result = check(project)

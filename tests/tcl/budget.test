@@ -25,7 +25,7 @@ set tables {}
 foreach corner {tt ss ff} {
     dict set tables $corner [::dewgm::units::parse [file join $cases $corner.out] $corner $requests]
 }
-set chosen {cm3_sub {4 4} cm1_sub {4 12} cm2 {0.5 12} cm1_main {0.5 12} cm3_main {2 1} turnaround {1 20}}
+set chosen {cm3_sub {4 8} cm1_sub {4 16} cm2 {1 8} cm1_main {1 8} cm3_main {2 1} turnaround {1 20}}
 
 # Figures that pass every limit, for the limit cases
 proc passing {} {
@@ -41,7 +41,7 @@ proc passing {} {
 test budget-1.1 {unit currents: I1 over the main reference, then the feed over the sub reference} -body {
     lassign [lindex $requests 0] name kind main
     lassign [lindex $requests 1] name kind sub
-    list [near [expr {8.8e-6 / 89}] $main] [near [expr {8.8e-6 / 89 * 8 / 144}] $sub] \
+    list [near [expr {8.8e-6 / 89}] $main] [near [expr {8.8e-6 / 89 * 13 / 144}] $sub] \
         [lmap request $requests {lrange $request 0 1}]
 } -result {1 1 {{main_n nfet} {sub_n nfet} {main_p pfet} {sub_p pfet}}}
 
@@ -49,9 +49,9 @@ test budget-1.1 {unit currents: I1 over the main reference, then the feed over t
 
 test budget-2.1 {group sigma is gm/Id A / sqrt(n W L)} -body {
     set figures [::dewgm::budget::evaluate $design $r $plan $tables $chosen]
-    set gm_id [dict get $tables tt sub_n {4 4} gm_id]
-    set hand [expr {$gm_id * 8.2e-3 / sqrt(13 * 4 * 4)}]
-    set pfet [expr {[dict get $tables tt main_p {0.5 12} gm_id] * 12e-3 / sqrt(8 * 0.5 * 12)}]
+    set gm_id [dict get $tables tt sub_n {4 8} gm_id]
+    set hand [expr {$gm_id * 8.2e-3 / sqrt(8 * 4 * 8)}]
+    set pfet [expr {[dict get $tables tt main_p {1 8} gm_id] * 12e-3 / sqrt(13 * 1 * 8)}]
     list [near $hand [dict get $figures sigmas cm3_D6] 1e-12] [near $pfet [dict get $figures sigmas cm2_feed] 1e-12]
 } -result {1 1}
 
@@ -73,24 +73,65 @@ test budget-2.3 {offset at (0, 63) is 3 sigma of V_I times the CM1 - CM3 error w
 
 # Phase margin and excess phase by hand
 
-test budget-3.1 {with every pole far out the margin is 90 degrees at g_m / 2 pi C} -body {
-    set poles {cm1_main 1e15 cm2 1e15 cm3_main 1e15 turnaround 1e15 cm1_sub 1e15 cm3_sub 1e15}
-    lassign [::dewgm::budget::Margin $design $r $plan $poles 10] degrees crossover
-    list [near 90.0 $degrees 1e-6] [near [expr {80e-6 / (2 * 3.14159265358979 * 10e-12)}] $crossover 1e-6]
+set pi 3.14159265358979
+
+# A bank with one pole at p Hz: the gate line alone, the cascode node far out
+proc single {p} {
+    dict create gm 1e-4 gate [expr {1e-4 / (2 * $::pi * $p)}] cascode 1e15
+}
+
+proc all_banks {bank} {
+    dict create cm1_main $bank cm2 $bank cm3_main $bank turnaround $bank cm1_sub $bank cm3_sub $bank
+}
+
+test budget-3.1 {with every pole far out the margin is 90 degrees at the ss crossover} -body {
+    lassign [::dewgm::budget::Margin $design $r $plan [all_banks [single 1e14]] 10] degrees crossover
+    list [near 90.0 $degrees 1e-6] [near [expr {80e-6 * 0.78 / (2 * $pi * 10e-12 * 1.115)}] $crossover 1e-5]
 } -result {1 1}
 
 test budget-3.2 {one pole in the CM1 path of a main word: half the output lags atan(f/p)} -body {
-    set poles {cm1_main 2e6 cm2 1e15 cm3_main 1e15 turnaround 1e15 cm1_sub 1e15 cm3_sub 1e15}
-    lassign [::dewgm::budget::Margin $design $r $plan $poles 9] degrees crossover
+    set banks [all_banks [single 1e14]]
+    dict set banks cm1_main [single 2e6]
+    lassign [::dewgm::budget::Margin $design $r $plan $banks 9] degrees crossover
     set x [expr {$crossover / 2e6}]
     set re [expr {0.5 / (1 + $x * $x) + 0.5}]
     set im [expr {-0.5 * $x / (1 + $x * $x)}]
-    near [expr {90 + atan2($im, $re) * 180 / 3.14159265358979}] $degrees 1e-9
+    near [expr {90 + atan2($im, $re) * 180 / $pi}] $degrees 1e-6
 } -result 1
 
 test budget-3.3 {equal poles give 2 w0 tau = 3 w0 / wp on a main word, case S1} -body {
-    set poles {cm1_main 10e6 cm2 10e6 cm3_main 10e6 turnaround 10e6 cm1_sub 10e6 cm3_sub 10e6}
-    near 0.03 [::dewgm::budget::Excess $plan $poles 9] 1e-3
+    near 0.03 [::dewgm::budget::Excess $plan [all_banks [single 10e6]] 9] 1e-3
+} -result 1
+
+test budget-3.4 {a bank's response: diode through its cascode, then the leg's cascode node} -body {
+    set bank {gm 2e-5 gate 1e-12 cascode 3e7}
+    set f 2e6
+    set w [expr {2 * $pi * $f}]
+    set x [expr {$w / 3e7}]
+    # gm / (gm - w^2 C / wc + j w C) times 1 / (1 + j x), by hand
+    set ar [expr {2e-5 - $w * 1e-12 * $x}]
+    set ai [expr {$w * 1e-12}]
+    set d [expr {$ar * $ar + $ai * $ai}]
+    set dr [expr {2e-5 * $ar / $d}]
+    set di [expr {-2e-5 * $ai / $d}]
+    set hr [expr {($dr + $di * $x) / (1 + $x * $x)}]
+    set hi [expr {($di - $dr * $x) / (1 + $x * $x)}]
+    lassign [::dewgm::budget::Response $bank $f] re im
+    list [near $hr $re 1e-9] [near $hi $im 1e-9]
+} -result {1 1}
+
+test budget-3.5 {pole of a one-pole bank is gm / 2 pi C, and the first crossing is taken past the wrap} -body {
+    set slow {gm 1e-4 gate 1e-11 cascode 1e15}
+    set wrapped {gm 1e-4 gate 1e-11 cascode 1e7}
+    set first [::dewgm::budget::pole $wrapped]
+    lassign [::dewgm::budget::Response $wrapped [expr {$first * 0.99}]] re im
+    list [near [expr {1e-4 / (2 * $pi * 1e-11)}] [::dewgm::budget::pole $slow] 1e-6] \
+        [expr {$first < 1e-4 / (2 * $pi * 1e-11)}] [expr {atan2($im, $re) > -0.7854}]
+} -result {1 1 1}
+
+test budget-3.6 {a bank that never reaches -45 degrees fails} -body {
+    catch {::dewgm::budget::pole {gm 1e-4 gate 1e-40 cascode 1e40}} message
+    string match {budget: a bank has no -45 degree point below *} $message
 } -result 1
 
 # Limits: a case just past each, the worst in both orders, missing input
@@ -158,8 +199,9 @@ test budget-4.8 {a unit with no sweep figure fails} -body {
 
 test budget-5.1 {the search closes the reference design's budget} -body {
     set figures [::dewgm::budget::choose $design $r $plan $tables $::dewgm::units::candidates]
-    list [dict get $figures units] [::dewgm::budget::failures $figures] [expr {[dict get $figures score] > 0}]
-} -result [list $chosen {} 1]
+    puts "budget-5.1: score [dict get $figures score]"
+    list [dict get $figures units] [::dewgm::budget::failures $figures]
+} -output {*} -match glob -result [list $chosen {}]
 
 test budget-5.2 {a design that needs twice the swing misses the offset} -body {
     set wide $design

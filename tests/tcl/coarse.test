@@ -59,35 +59,39 @@ test coarse-2.4 {a word out of range is refused} -body {
 
 set plan [::dewgm::coarse::bank_plan $r]
 
-test coarse-3.1 {fewest-unit plan: main 89 with A4 to A6 and the feed, sub-bank 144} -body {
-    list [dict get $plan main] [dict get $plan sub] [dict get $plan units]
-} -result {{reference 89 legs {D9 8 D10 21 D11 55} feed 8} {reference 144 legs {D6 13 D7 21 D8 55}} 414}
+test coarse-3.1 {fewest-unit plan: main 89 with A4 to A6 and a feed of r^-4, sub-bank 144} -body {
+    list [dict get $plan main] [dict get $plan sub] [dict get $plan units] [dict get $plan feed_power]
+} -result {{reference 89 legs {D9 8 D10 21 D11 55} feed 13} {reference 144 legs {D6 8 D7 13 D8 34}} 385 -4}
 
-test coarse-3.2 {plan keeps every word within 0.5 %, worst 0.357 % at word 1} -body {
+test coarse-3.1a {each feed power has its own fewest-unit plan, r^-4 has the fewest} -body {
+    lmap power {-5 -4 -3} {dict get [::dewgm::coarse::Plan $r $power] units}
+} -result {414 385 482}
+
+test coarse-3.2 {plan keeps every word within 0.5 %, worst 0.313 % at word 1} -body {
     set error [dict get $plan error]
-    list [expr {$error <= 0.005}] [near 0.003573 $error 1e-3] \
+    list [expr {$error <= 0.005}] [near 0.0031308 $error 1e-3] \
         [near $error [::dewgm::coarse::Worst $r [::dewgm::coarse::bank_weights $plan]] 1e-12]
 } -result {1 1 1}
 
 test coarse-3.3 {sub-bank weight is the feed ratio times the leg ratio} -body {
     set weights [::dewgm::coarse::bank_weights $plan]
-    list [near [dict get $weights D6] [expr {8.0 / 89 * 13 / 144}]] \
+    list [near [dict get $weights D6] [expr {13.0 / 89 * 8 / 144}]] \
         [near [dict get $weights D9] [expr {8.0 / 89}]] [lsort [dict keys $weights]]
 } -result {1 1 {D10 D11 D6 D7 D8 D9}}
 
-test coarse-3.4 {every plan with fewer units misses 0.5 % somewhere} -body {
-    # 89/8/21/55 with a sub-bank of 89 is 359 units and misses word 0
-    set small {main {reference 89 legs {D9 8 D10 21 D11 55} feed 8} sub {reference 89 legs {D6 8 D7 13 D8 34}}}
+test coarse-3.4 {a plan with fewer units misses 0.5 % somewhere} -body {
+    # The same main bank with a sub-bank of 89 is 309 units and misses word 0
+    set small {main {reference 89 legs {D9 8 D10 21 D11 55} feed 13} sub {reference 89 legs {D6 5 D7 8 D8 21}}}
     expr {[::dewgm::coarse::Worst $r [::dewgm::coarse::bank_weights $small]] > 0.005}
 } -result 1
 
 test coarse-3.5 {plan error just past and just inside 0.5 % at word 0} -body {
-    # Word 0 is -0.194 % at 13 units of D6, +0.497 % at 13.090 and +0.512 % at 13.092
+    # Word 0 is -0.194 % at 8 units of D6, +0.492 % at 8.055 and +0.511 % at 8.0565
     set weights [::dewgm::coarse::bank_weights $plan]
     set inside $weights
     set past $weights
-    dict set inside D6 [expr {8.0 / 89 * 13.090 / 144}]
-    dict set past D6 [expr {8.0 / 89 * 13.092 / 144}]
+    dict set inside D6 [expr {13.0 / 89 * 8.055 / 144}]
+    dict set past D6 [expr {13.0 / 89 * 8.0565 / 144}]
     list [expr {[::dewgm::coarse::Worst $r $inside] <= 0.005}] [expr {[::dewgm::coarse::Worst $r $past] > 0.005}]
 } -result {1 1}
 

@@ -1,95 +1,417 @@
-# Row plan and layout geometry tests
+# Layout geometry tests
 
 package require tcltest
 namespace import ::tcltest::*
 
 set auto_path [linsert $auto_path 0 [file join [file dirname [file dirname \
     [file dirname [file normalize [info script]]]]] lib]]
+package require dewgm::coarse
 package require dewgm::size
+package require dewgm::netlist
 package require dewgm::magic
 
-set design {gm_min 0.2e-6 gm_max 46e-6 fine_step 1.01 coarse_settings 11
-    avdd 3.3 dvdd 1.8 corners {tt ss ff} unit_finger {w 1.0 l 2.0} source test}
+# A small two-bank plan keeps the full-layout checks quick
+set small_plan {
+    main {reference 9 legs {D9 2 D10 3 D11 5} feed 2}
+    sub {reference 7 legs {D6 1 D7 2 D8 3}}
+}
+set placeholder {main {w 500 l 2000} sub {w 4000 l 8000}}
+set small [::dewgm::size::mirror_n $small_plan $placeholder]
 
-# Row split
+# Minimum spacing of the routing layers in nm
+set spacing {locali 170 metal1 140 metal2 140 metal3 300}
 
-test layout-1.1 {987 fingers split into even rows of at most 64} -body {
-    set rows [::dewgm::size::Rows 987]
-    list [llength $rows] [tcl::mathop::+ {*}$rows] [tcl::mathfunc::max {*}$rows] [tcl::mathfunc::min {*}$rows]
-} -result {16 987 62 61}
-
-test layout-1.2 {a leg below one row stays whole} -body {
-    list [::dewgm::size::Rows 8] [::dewgm::size::Rows 64] [::dewgm::size::Rows 65]
-} -result {8 64 {33 32}}
-
-test layout-1.3 {bank has every finger of the plan once} -body {
-    set bank [::dewgm::size::mirror_n $design]
-    set count {}
-    foreach row [dict get $bank rows] {
-        dict incr count [dict get $row leg]/[dict get $row role] [dict get $row nf]
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
     }
-    list [dict get $count ref/mirror] [dict get $count ref/cascode] [dict get $count D6/mirror] \
-        [dict get $count D6/switch] [dict get $count D11/steer] [dict exists $count ref/switch]
-} -result {987 987 8 2 2 0}
+    return "no failure"
+}
 
-# Generator geometry, against a 2-finger W = 1 um, L = 1 um device read off Magic
-
-test layout-2.1 {strips, pads and ring of a generated device} -body {
-    set place [::dewgm::magic::geometry {kind nfet w 1000 l 1000 nf 2} 0]
-    set xc [dict get $place xc]
-    list [lmap x [dict get $place strips] {expr {$x - $xc}}] \
-        [lmap x [dict get $place pads] {expr {$x - $xc}}] \
-        [expr {[dict get $place ring_right] - $xc}] \
-        [dict get $place pad_low] [dict get $place pad_high]
-} -result {{-1290 0 1290} {-1125 -165 165 1125} 2045 660 890}
-
-test layout-2.2 {ring left edge at x = 0 for any finger count} -body {
-    lmap nf {1 2 5 61} {
-        set place [::dewgm::magic::geometry [list kind nfet w 1000 l 2000 nf $nf] 0]
-        expr {[dict get $place xc] - $nf * 2290 / 2 - 755}
-    }
-} -result {0 0 0 0}
-
-# Generated script
-
-test layout-3.1 {every coordinate of the script is on the 5 nm grid} -body {
-    set bank [::dewgm::size::mirror_n $design]
-    set script [::dewgm::magic::cell $bank test]
-    set off {}
-    foreach line [split $script \n] {
-        if {![regexp {^(rect|via1|via2|via1_row|device|pin) } $line]} {
-            continue
+# Li, metal 1, metal 2 and metal 3 of a plan with their nets, the
+# generated fingers modelled from the generator geometry
+proc wiring {bank plan} {
+    set shapes {}
+    foreach block [lrange [dict get $plan blocks] 0 end-1] {
+        set name [dict get $block name]
+        set array [dict get $bank banks $name]
+        set frame [dict get $block frame]
+        set w [dict get $frame w]
+        set l [dict get $frame l]
+        foreach stack [dict get $block stacks] {
+            set x [dict get $stack x]
+            set y [dict get $stack y]
+            set leg [dict get $stack leg]
+            if {$leg eq "dummy"} {
+                set nets {gate VSS bias VSS middle VSS source VSS drain VSS vss VSS}
+            } else {
+                set nets [dict create gate [dict get $array gate] bias [dict get $array bias] \
+                    middle x_[dict get $stack name] source VSS drain [dict get $array drains $leg] vss VSS]
+            }
+            foreach shape [dict get $block templates [dict get $stack template]] {
+                lassign $shape layer x0 y0 x1 y1 role
+                if {$layer ne "device"} {
+                    lappend shapes [list $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] \
+                        [expr {$y + $y1}] [dict get $nets $role]]
+                }
+            }
+            foreach side {bottom top} offset [list 0 [dict get $frame cascode]] \
+                    terminals {{left source right middle gate gate} {left drain right middle gate bias}} {
+                foreach shape [::dewgm::magic::finger $w $l $side] {
+                    lassign $shape layer x0 y0 x1 y1 terminal
+                    lappend shapes [list $layer [expr {$x + $x0}] [expr {$y + $offset + $y0}] [expr {$x + $x1}] \
+                        [expr {$y + $offset + $y1}] [dict get $nets [dict get $terminals $terminal]]]
+                }
+            }
         }
-        foreach word [lrange $line 1 end] {
-            if {[string is double -strict $word] && [string first . $word] >= 0
-                && abs($word * 200 - round($word * 200)) > 1e-6} {
-                lappend off $line
+        lappend shapes {*}[dict get $block ring]
+        if {[llength [dict get $block stub]]} {
+            lappend shapes {*}[dict get $block stub shapes]
+        }
+    }
+
+    # Switch strips as the generator draws them, with the wiring over them
+    set block [lindex [dict get $plan blocks] end]
+    lappend shapes {*}[dict get $block ring] {*}[dict get $block shapes]
+    if {[llength [dict get $block stub]]} {
+        lappend shapes {*}[dict get $block stub shapes]
+    }
+    set l [dict get $block l]
+    foreach place [dict get $block placed] switch [dict get $block switches] base [lrange [dict get $block bases] 0 end-1] {
+        set xc [lindex $place 0]
+        for {set strip 0} {$strip <= [dict get $block nf]} {incr strip} {
+            set x [expr {$xc - [dict get $block half] + 145 + $strip * ($l + 290)}]
+            set net [dict get $switch [expr {$strip % 2 ? "b" : "a"}]]
+            lappend shapes [list metal1 [expr {$x - 115}] $base [expr {$x + 115}] [expr {$base + [dict get $block w]}] $net]
+        }
+    }
+
+    lappend shapes {*}[dict get $plan wires]
+    foreach track [dict get $plan tracks] {
+        lassign $track net x low high
+        lappend shapes [list metal3 [expr {$x - 200}] $low [expr {$x + 200}] $high $net]
+    }
+    return $shapes
+}
+
+# Shorts and spacing errors between shapes of different nets, one layer at
+# a time, swept along x
+proc violations {shapes spacing} {
+    set found {}
+    dict for {layer least} $spacing {
+        set layer_shapes [lsort -integer -index 1 [lsearch -all -inline -index 0 $shapes $layer]]
+        set count [llength $layer_shapes]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $layer_shapes $i] - ax0 ay0 ax1 ay1 anet
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $layer_shapes $j] - bx0 by0 bx1 by1 bnet
+                if {$bx0 >= $ax1 + $least} {
+                    break
+                }
+                if {$anet eq $bnet} {
+                    continue
+                }
+                set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+                set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+                if {$dx <= 0 && $dy <= 0} {
+                    lappend found [list short $layer $anet $bnet $bx0 $by0]
+                } elseif {$dx > 0 && $dy > 0 && hypot($dx, $dy) < $least} {
+                    lappend found [list corner $layer $anet $bnet $bx0 $by0]
+                } elseif {max($dx, $dy) < $least && min($dx, $dy) <= 0} {
+                    lappend found [list spacing $layer $anet $bnet $bx0 $by0]
+                }
             }
         }
     }
-    llength $off
-} -result 0
+    return $found
+}
 
-test layout-3.2 {every port is labelled once} -body {
-    set bank [::dewgm::size::mirror_n $design]
-    set script [::dewgm::magic::cell $bank test]
+# Frame of a bank
+
+test layout-1.1 {pitches and heights of the placeholder main bank} -body {
+    set frame [::dewgm::magic::frame 500 2000 4]
+    dict with frame {
+        list $pitch_x $pitch_y $cascode $top $band $gate_y $bias_y $buses
+    }
+} -result {3000 4785 970 1470 3315 -275 1745 {2205 2665 3125 3585}}
+
+test layout-1.2 {pitches of the largest finger} -body {
+    set frame [::dewgm::magic::frame 4000 20000 4]
+    list [dict get $frame pitch_x] [dict get $frame pitch_y]
+} -result {21000 11785}
+
+test layout-1.3 {origins of the one-sided generated fingers} -body {
+    lmap w {500 4000} {
+        set frame [::dewgm::magic::frame $w 1000 4]
+        list [dict get $frame mirror_origin] [dict get $frame cascode_origin]
+    }
+} -result {{95 1375} {1845 6625}}
+
+test layout-1.4 {VSS row sits between the gate contacts and the top drain via} -body {
+    lassign [::dewgm::magic::vss_row] contact_top contact_bottom metal_top metal_bottom
+    set frame [::dewgm::magic::frame 1000 2000 4]
+    set pad_top [expr {[lindex [dict get $frame buses] end] + 160 - [dict get $frame pitch_y]}]
+    list $contact_top $contact_bottom [expr {-275 - 130 + $metal_top}] [expr {-$metal_bottom - $pad_top}]
+} -result {660 830 225 180}
+
+test layout-1.5 {a thick-oxide gap at the HVI merge distance is refused} -body {
+    set ::dewgm::magic::column_gap 1060
+    failure {::dewgm::magic::frame 500 2000 4}
+} -cleanup {
+    set ::dewgm::magic::column_gap 420
+} -result {magic: column_gap of 1060 nm is outside 300 to 1055 nm}
+
+test layout-1.6 {a gap just under the merge distance and one at its rule pass} -body {
+    set ::dewgm::magic::column_gap 1055
+    set ::dewgm::magic::tap_below 595
+    dict get [::dewgm::magic::frame 500 2000 4] pitch_x
+} -cleanup {
+    set ::dewgm::magic::column_gap 420
+    set ::dewgm::magic::tap_below 600
+} -result 3635
+
+test layout-1.7 {a tap closer than licon.9 to the gate contacts is refused} -body {
+    set ::dewgm::magic::tap_below 590
+    failure {::dewgm::magic::frame 500 2000 4}
+} -cleanup {
+    set ::dewgm::magic::tap_below 600
+} -result {magic: tap_below of 590 nm is outside 595 to 1055 nm}
+
+test layout-1.8 {a bank without leg buses is refused} -body {
+    failure {::dewgm::magic::frame 500 2000 0}
+} -result {magic: a bank needs at least one leg bus, not '0'}
+
+# Generator geometry, read off Magic for W 0.5 um, L 2 um, nf 1
+
+test layout-2.1 {strips and gate contact of a generated finger} -body {
+    ::dewgm::magic::finger 500 2000 bottom
+} -result {{locali -1230 -20 -1060 520 left} {locali 1060 -20 1230 520 right} {metal1 -1260 0 -1030 500 left} {metal1 1030 0 1260 500 right} {locali -1000 -360 1000 -190 gate}}
+
+test layout-2.2 {the cascode contact is above its diffusion} -body {
+    lindex [::dewgm::magic::finger 500 2000 top] end
+} -result {locali -1000 690 1000 860 gate}
+
+# Placement of the grid
+
+test layout-3.1 {every grid slot has one stack at its place, with a dummy at each row end} -body {
+    set plan [::dewgm::magic::plan $small]
+    set wrong {}
+    foreach block [lrange [dict get $plan blocks] 0 end-1] {
+        set name [dict get $block name]
+        set grid [dict get $small banks $name grid]
+        set frame [dict get $block frame]
+        set columns [llength [lindex $grid 0]]
+        set first [dict get [lindex [dict get $block stacks] 0] x]
+        set seen {}
+        foreach stack [dict get $block stacks] {
+            dict with stack {
+                if {$column < 0 || $column == $columns} {
+                    set expected dummy
+                } else {
+                    set expected [lindex $grid $row $column]
+                }
+                if {$leg ne $expected
+                    || $x != $first + ($column + 1) * [dict get $frame pitch_x]
+                    || $y != [lindex [dict get $block bases] $row]
+                    || [dict exists $seen $row/$column]} {
+                    lappend wrong $name/$row/$column
+                }
+                dict set seen $row/$column 1
+            }
+        }
+        if {[dict size $seen] != [llength $grid] * ($columns + 2)} {
+            lappend wrong "$name has [dict size $seen] stacks"
+        }
+    }
+    set wrong
+} -result {}
+
+test layout-3.2 {rows are one pitch apart and the dummies close every row} -body {
+    set plan [::dewgm::magic::plan $small]
+    lmap block [lrange [dict get $plan blocks] 0 end-1] {
+        set columns [llength [lindex [dict get $small banks [dict get $block name] grid] 0]]
+        set bases [dict get $block bases]
+        set steps [lsort -unique [lmap low [lrange $bases 0 end-1] high [lrange $bases 1 end] {expr {$high - $low}}]]
+        set ends [lsort -unique [lmap stack [dict get $block stacks] {
+            if {[dict get $stack leg] ne "dummy"} continue
+            dict get $stack column
+        }]]
+        list [expr {$steps == [dict get $block frame pitch_y]}] [lindex $ends 0] [expr {[lindex $ends end] == $columns}]
+    }
+} -result {{1 -1 1} {1 -1 1}}
+
+test layout-3.3 {each unit's drain via lands on its own leg's bus} -body {
+    set plan [::dewgm::magic::plan $small]
+    set wrong {}
+    foreach block [lrange [dict get $plan blocks] 0 end-1] {
+        set array [dict get $small banks [dict get $block name]]
+        set buses {}
+        foreach line [dict get $block lines] {
+            lassign $line net y start role row
+            dict set buses $row/$y [list $net $start]
+        }
+        foreach stack [dict get $block stacks] {
+            if {[dict get $stack leg] eq "dummy"} continue
+            set via [lindex [dict get $block templates [dict get $stack template]] end]
+            set y [expr {[dict get $stack y] + ([lindex $via 2] + [lindex $via 4]) / 2}]
+            set x [expr {[dict get $stack x] + [lindex $via 1]}]
+            set key [dict get $stack row]/$y
+            if {![dict exists $buses $key]
+                || [lindex [dict get $buses $key] 0] ne [dict get $array drains [dict get $stack leg]]
+                || [lindex [dict get $buses $key] 1] > $x - 30} {
+                lappend wrong [dict get $stack name]
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test layout-3.4 {straps and buses of all rows keep their metal 2 spacing} -body {
+    set plan [::dewgm::magic::plan $small]
+    lmap block [dict get $plan blocks] {
+        set heights [lsort -integer [lmap line [dict get $block lines] {lindex $line 1}]]
+        tcl::mathfunc::min {*}[lmap low [lrange $heights 0 end-1] high [lrange $heights 1 end] {
+            expr {$high - $low - 300}
+        }]
+    }
+} -result {160 160 200}
+
+test layout-3.5 {no shorts or spacing errors on li, metal 1, metal 2 and metal 3} -body {
+    violations [wiring $small [::dewgm::magic::plan $small]] $spacing
+} -result {}
+
+test layout-3.6 {a VSS row 5 nm past its metal 1 spacing to the gate vias is caught} -body {
+    set found {}
+    foreach over {115 120} {
+        set ::dewgm::magic::metal1_over $over
+        set errors [violations [wiring $small [::dewgm::magic::plan $small]] $spacing]
+        lappend found [lsort -unique [lmap error $errors {lrange $error 0 3}]]
+    }
+    set found
+} -cleanup {
+    set ::dewgm::magic::metal1_over 30
+} -result {{} {{spacing metal1 VSS IN} {spacing metal1 VSS INS}}}
+
+test layout-3.7 {the check finds a short and a gap 5 nm under each spacing} -body {
+    set found {}
+    dict for {layer least} $spacing {
+        set near [expr {$least - 5}]
+        lappend found [llength [violations [list [list $layer 0 0 100 500 A] [list $layer [expr {100 + $near}] 0 400 500 B]] $spacing]] \
+            [llength [violations [list [list $layer 0 0 100 500 A] [list $layer [expr {100 + $least}] 0 400 500 B]] $spacing]]
+    }
+    lappend found [lindex [violations {{metal1 0 0 100 500 A} {metal1 100 400 300 900 B}} $spacing] 0 0]
+} -result {1 0 1 0 1 0 1 0 short}
+
+# Floor plan
+
+test layout-4.1 {tracks of a channel are one pitch apart and band lines do not overlap} -body {
+    set plan [::dewgm::magic::plan $small]
+    set steps {}
+    foreach channel [dict get $plan channels] {
+        set xs [dict values [dict get $channel tracks]]
+        lappend steps {*}[lmap low [lrange $xs 0 end-1] high [lrange $xs 1 end] {expr {$high - $low}}]
+    }
+    set blocks [tcl::mathfunc::max {*}[lmap block [dict get $plan blocks] {dict get $block y1}]]
+    set band [lsort -integer [lmap wire [dict get $plan wires] {
+        if {[lindex $wire 2] < $blocks || [lindex $wire 4] - [lindex $wire 2] != 300} continue
+        lindex $wire 2
+    }]]
+    list [lsort -unique $steps] [llength $band] \
+        [lsort -unique [lmap low [lrange $band 0 end-1] high [lrange $band 1 end] {expr {$high - $low}}]]
+} -result {800 7 600}
+
+set r [::dewgm::coarse::ratio]
+set bank [::dewgm::size::mirror_n [::dewgm::coarse::bank_plan $r] $placeholder]
+
+test layout-4.2 {switches go on top of a bank that holds them, else right of the banks} -body {
+    set wide [::dewgm::magic::plan $bank]
+    set narrow [::dewgm::magic::plan $small]
+    set main [lindex [dict get $wide blocks] 0]
+    set switches [lindex [dict get $wide blocks] end]
+    set above [list [expr {[dict get $switches x0] == [dict get $main x0]}] [expr {[dict get $switches y0] > 0}]]
+    set switches [lindex [dict get $narrow blocks] end]
+    set last [lindex [dict get $narrow blocks] end-1]
+    list $above [expr {[dict get $switches x0] > [dict get $last x1]}] [dict get $switches y0]
+} -result {{1 1} 1 0}
+
+test layout-4.3 {the switch ring on a bank shares its top side and its VSS stub} -body {
+    set plan [::dewgm::magic::plan $bank]
+    set main [lindex [dict get $plan blocks] 0]
+    set switches [lindex [dict get $plan blocks] end]
+    list [expr {[lindex [dict get $switches bases] 0] == [lindex [dict get $main bases] end]}] \
+        [dict get $main stub] [dict size [dict get $switches stub]]
+} -result {1 {} 3}
+
+test layout-4.4 {the placeholder banks wire without shorts or spacing errors} -body {
+    violations [wiring $bank [::dewgm::magic::plan $bank]] $spacing
+} -result {}
+
+# Generated script
+
+set script [::dewgm::magic::cell $bank test]
+
+test layout-5.1 {every coordinate of the script is on the 5 nm grid} -body {
+    set off {}
+    foreach word [regexp -all -inline {[^\s{}]+} $script] {
+        if {[string is double -strict $word] && [string first . $word] >= 0
+            && abs($word * 200 - round($word * 200)) > 1e-6} {
+            lappend off $word
+        }
+    }
+    list [expr {[llength [regexp -all -inline {\d+\.\d{3}} $script]] > 1000}] $off
+} -result {1 {}}
+
+test layout-5.2 {every port is labelled once, in port order} -body {
     set labelled [lmap line [lsearch -all -inline [split $script \n] {pin *}] {lindex $line 1}]
     expr {$labelled eq [dict get $bank ports]}
 } -result 1
 
-test layout-3.3 {rings of neighbouring rows keep their gap} -body {
-    set bank [::dewgm::size::mirror_n $design]
-    set script [::dewgm::magic::cell $bank test]
-    set heights [lmap line [lsearch -all -inline [split $script \n] {device *}] {lindex $line 6}]
-    set rows [dict get $bank rows]
-    set narrow 1e9
-    for {set index 1} {$index < [llength $rows]} {incr index} {
-        set below [expr {[dict get [lindex $rows $index-1] w] / 2000.0 + 1.05 + 0.06}]
-        set above [expr {[dict get [lindex $rows $index] w] / 2000.0 + 1.05 + 0.06}]
-        set gap [expr {[lindex $heights $index] - [lindex $heights $index-1] - $below - $above}]
-        set narrow [expr {min($narrow, $gap)}]
+test layout-5.3 {one place line for every stack of the netlist} -body {
+    set placed [llength [lsearch -all [split $script \n] {place *}]]
+    set stacks 0
+    dict for {name array} [dict get $bank banks] {
+        incr stacks [llength [::dewgm::netlist::stacks $name $array]]
     }
-    expr {abs($narrow - 0.4) < 1e-6}
+    expr {$placed == $stacks}
 } -result 1
+
+test layout-5.4 {the script draws the switches and writes the GDS} -body {
+    list [llength [lsearch -all [split $script \n] {device switch *}]] \
+        [lsearch -inline [split $script \n] {gds write *}]
+} -result {12 {gds write build/gds/pta_mirror_n.gds}}
+
+# Refused inputs
+
+test layout-6.1 {a unit finger off the 10 nm grid is refused} -body {
+    failure {::dewgm::magic::cell [::dewgm::size::mirror_n $small_plan {main {w 505 l 2000} sub {w 4000 l 8000}}] test}
+} -result {magic: main bank has W = 505 nm, L = 2000 nm; W must be a positive multiple of 10 nm}
+
+test layout-6.2 {a finger just under the gate via length is refused} -body {
+    list [failure {::dewgm::magic::cell [::dewgm::size::mirror_n $small_plan {main {w 500 l 2000} sub {w 500 l 590}}] test}] \
+        [expr {[string length [::dewgm::magic::cell [::dewgm::size::mirror_n $small_plan {main {w 500 l 2000} sub {w 500 l 600}}] test]] > 0}]
+} -result {{magic: sub bank has L = 590 nm, below the 600 nm that leaves room for the gate via} 1}
+
+test layout-6.3 {a port without a track is refused} -body {
+    set extra $small
+    dict lappend extra ports EXTRA
+    failure {::dewgm::magic::plan $extra}
+} -result {magic: port EXTRA has no track}
+
+test layout-6.4 {a ragged grid and an unknown slot are refused} -body {
+    set ragged [dict get $small banks main grid]
+    lset ragged 0 [lrange [lindex $ragged 0] 1 end]
+    set unknown [dict get $small banks main grid]
+    lset unknown 0 0 D5
+    list [failure {::dewgm::magic::plan [dict replace $small banks [dict replace [dict get $small banks] main \
+            [dict replace [dict get $small banks main] grid $ragged]]]}] \
+        [failure {::dewgm::magic::plan [dict replace $small banks [dict replace [dict get $small banks] main \
+            [dict replace [dict get $small banks main] grid $unknown]]]}]
+} -result {{magic: main bank grid row 1 has 4 slots, row 0 has 3} {magic: main bank grid has slot 'D5' with no drain net}}
+
+test layout-6.5 {switches of unequal size are refused} -body {
+    set switches [dict get $small switches]
+    lset switches 3 [dict replace [lindex $switches 3] l 600]
+    failure {::dewgm::magic::plan [dict replace $small switches $switches]}
+} -result {magic: switch d10_d differs in size from d11_s}
 
 cleanupTests

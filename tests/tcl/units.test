@@ -50,12 +50,12 @@ test units-1.2 {three corners} -body {
 
 test units-2.1 {one device per request and candidate, with the right models} -body {
     set deck [::dewgm::units::deck ff {{main_n nfet 9.89e-8} {sub_p pfet 5.5e-9}}]
-    set nfets [regexp -all -line {^xmain_n_w\S+ (\S+) \1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=\S+ L=\S+$} $deck]
-    set pfets [regexp -all -line {^xsub_p_w\S+ (\S+) \1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=\S+ L=\S+$} $deck]
+    set nfets [regexp -all -line {^xmain_n_w\S+ (\S+) \1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=\S+ L=\S+ AD=\S+ AS=\S+ PD=\S+ PS=\S+$} $deck]
+    set pfets [regexp -all -line {^xsub_p_w\S+ (\S+) \1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=\S+ L=\S+ AD=\S+ AS=\S+ PD=\S+ PS=\S+$} $deck]
     set devices [regexp -all -line {^x} $deck]
     set sources_n [regexp -all -line {^imain_n_\S+ 0 main_n_\S+ 9.89e-0?8$} $deck]
     set sources_p [regexp -all -line {^isub_p_\S+ sub_p_\S+ 0 5.5e-0?9$} $deck]
-    set echoes [regexp -all -line {^echo unit (main_n|sub_p) \S+ \S+ \$&u_gm_id \$&u_cgg \$&u_vdsat \$&u_vgs$} $deck]
+    set echoes [regexp -all -line {^echo unit (main_n|sub_p) \S+ \S+ \$&u_gm_id \$&u_cgg \$&u_vdsat \$&u_vgs \$&u_source \$&u_drain$} $deck]
     list $nfets $pfets $devices $sources_n $sources_p $echoes
 } -result {28 28 56 28 28 56}
 
@@ -83,7 +83,7 @@ test units-2.4 {values are read from the inner device of each instance} -body {
     set deck [::dewgm::units::deck tt {{Main_p pfet 1e-9}}]
     set ::dewgm::units::candidates $saved_candidates
     lsearch -all -inline -regexp [split $deck \n] {^(x|let|echo)}
-} -result {{xmain_p_w0p5_l12 main_p_w0p5_l12 main_p_w0p5_l12 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=12} {let u_gm_id = @m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[gm] / abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[id])} {let u_cgg = abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[cgg])} {let u_vdsat = abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[vdsat])} {let u_vgs = abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[vgs])} {echo unit Main_p 0.5 12 $&u_gm_id $&u_cgg $&u_vdsat $&u_vgs}}
+} -result {{xmain_p_w0p5_l12 main_p_w0p5_l12 main_p_w0p5_l12 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=12 AD=0.145 AS=0.145 PD=1.58 PS=1.58} {let u_gm_id = @m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[gm] / abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[id])} {let u_cgg = abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[cgg])} {let u_vdsat = abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[vdsat])} {let u_vgs = abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[vgs])} {let u_source = abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[css]) + abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[capbs])} {let u_drain = abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[cdd]) + abs(@m.xmain_p_w0p5_l12.msky130_fd_pr__pfet_g5v0d10v5[capbd])} {echo unit Main_p 0.5 12 $&u_gm_id $&u_cgg $&u_vdsat $&u_vgs $&u_source $&u_drain}}
 
 test units-2.5 {bad requests and corners fail with what is wrong} -body {
     set messages {}
@@ -147,7 +147,7 @@ test units-3.1 {a real ngspice output parses to its numbers} -setup {
         [dict get $units main_n {0.5 1}] [dict get $units sub_p {4 20}]
 } -cleanup {
     set ::dewgm::units::candidates $saved_candidates
-} -result {{main_n sub_p} {{0.5 1} {4 20}} {{0.5 1} {4 20}} {gm_id 17.161 cgg 9.54881e-16 vdsat 0.0637329 vgs 0.790913} {gm_id 18.517 cgg 1.02283e-13 vdsat 0.0549406 vgs 0.975508}}
+} -result {{main_n sub_p} {{0.5 1} {4 20}} {{0.5 1} {4 20}} {gm_id 17.161 cgg 9.54881e-16 vdsat 0.0637329 vgs 0.790913 source_cap 8.83455e-16 drain_cap 2.00035e-16} {gm_id 18.517 cgg 1.02283e-13 vdsat 0.0549406 vgs 0.975508 source_cap 5.58047e-14 drain_cap 1.49998e-15}}
 
 test units-3.2 {lines of a name left out of the requests fail, even in a good output} -setup {
     set ::dewgm::units::candidates $two
@@ -164,9 +164,9 @@ test units-3.3 {damaged outputs fail naming the file and the line} -body {
     }
     join $messages \n
 } -result {units: truncated.out, line 14: the file ends with no unit line for sub_p W = 4 um, L = 20 um
-units: garbled.out, line 12: cgg '9.5488?E-16' is not a number: 'unit main_n 0.5 1 17.161 9.5488?E-16 0.0637329 0.790913'
-units: nan.out, line 13: gm_id 'nan' is not a number: 'unit main_n 4 20 nan 1.68402E-13 0.0984379 0.86578'
-units: negative.out, line 14: cgg -5.44307E-16 must be above 0: 'unit sub_p 0.5 1 19.2831 -5.44307E-16 0.0500453 0.810222'
+units: garbled.out, line 12: cgg '9.5488?E-16' is not a number: 'unit main_n 0.5 1 17.161 9.5488?E-16 0.0637329 0.790913 8.83455E-16 2.00035E-16'
+units: nan.out, line 13: gm_id 'nan' is not a number: 'unit main_n 4 20 nan 1.68402E-13 0.0984379 0.86578 1.26417E-13 1.43967E-15'
+units: negative.out, line 14: cgg -5.44307E-16 must be above 0: 'unit sub_p 0.5 1 19.2831 -5.44307E-16 0.0500453 0.810222 5.46132E-16 2.35951E-16'
 units: unrequested.out, line 15: aux_p was not requested (requested: main_n, sub_p)
 units: repeated.out, line 14: main_n W = 0.5 um, L = 1 um repeats line 12
 units: model_error.out, line 7: ngspice reports an error: 'Error on line 837 or its substitute:'
@@ -196,8 +196,7 @@ test units-3.7 {parse checks its requests and corner too} -body {
 # Sweep: one request, two candidates, three corners in ngspice (a few seconds)
 
 test units-4.1 {a real sweep gives gm/Id of 10 to 40 /V at 5 nA and cgg growing with W L} -setup {
-    set folder [file join [file dirname [file tempfile scratch]] dewgm_units_[pid]]
-    file delete $scratch
+    set folder /tmp/dewgm_units_[pid]
     set ::dewgm::units::candidates {{0.5 1} {2 8}}
 } -body {
     set result [::dewgm::units::sweep $folder {{bank_n nfet 5e-9}}]

@@ -25,37 +25,55 @@ The specification is `signoff/dewgm.limits.toml`. It is locked and copied from t
 
 | Cell | Block | State |
 |---|---|---|
-| `pta_mirror_n` | CM3, the NMOS coarse mirror bank, each leg switched between OUT and AVDD | drawn, clean in DRC, LVS and extraction (see doc/pta_mirror_n.md) |
+| `pta_mirror_n` | CM3, the NMOS coarse mirror in a main bank and a sub-bank, each leg switched between OUT and AVDD | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_mirror_n.md) |
 
-The remaining blocks of the PTA, the bus switch and the biquad are listed in `signoff/pending`.
+CM1 and CM2 are planned by the mirror budget and not drawn yet. The remaining blocks of the PTA, the bus switch and the biquad are listed in `signoff/pending`.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `./dewgm size designs/pta.tcl` | sizes the cells and writes `cells/`, `layout/` and the bias sheet `build/pta/bias.json` and `bias.md`; `--views DIR` writes the netlists and scripts under DIR instead |
+| `./dewgm size designs/pta.tcl` | plans the finger counts, sweeps the candidate unit fingers in ngspice, chooses a unit for every mirror bank against the mirror budget, and writes `cells/`, `layout/` and the bias sheet `build/pta/bias.json` and `bias.md`; `--views DIR` writes the netlists and scripts under DIR instead |
 | `./dewgm check designs/pta.tcl` | checks the invariants of the committed netlist and prints each with its value |
 
-A design file is a Tcl dict with the keys below. A missing or unknown key, a value out of range or a corner that the kit does not have stops the tool with a message that names the key, and nothing is written. Outputs are written under temporary names and renamed, so a failed run leaves the previous outputs whole.
+A design file is a Tcl dict with the keys below. A missing or unknown key, a value out of range or a corner that the kit does not have stops the tool with a message that names the key, and nothing is written. Outputs are written under temporary names and renamed, so a failed run leaves the previous outputs whole. The sweep's run folder `build/units/` is written by every run that reaches the sweep, refused or not.
 
 | Key | Meaning | Reference design |
 |---|---|---|
-| `gm_min`, `gm_max` | transconductance span in S | 0.2e-6, 46e-6 |
+| `gm_min`, `gm_max` | transconductance span in S | 0.35e-6, 80e-6 |
 | `fine_step` | ratio B of one fine step, above 1 | 1.01 |
 | `coarse_settings` | coarse words used, 2 to 11 | 11 |
 | `avdd`, `dvdd` | supplies in V, 3.0 to 3.6 and 1.62 to 1.98 | 3.3, 1.8 |
 | `corners` | process corners of the kit | tt ss ff |
-| `unit_finger` | the one mirror finger, `w` and `l` in um on a 10 nm grid | w 1.0, l 2.0 |
+| `input_current` | `I1`, the input stage's current into CM1 at fine code 63, in A | 8.8e-6 |
+| `input_offset_sigma` | offset sigma kept for the input stage, in V | 1.0e-3 |
+| `load_cap` | integrator load of the budget's phase margin, in F | 10e-12 |
+
+### Mirror plan and budget
+
+The plan splits each coarse mirror into a main bank (reference, A4 to A6 and a feed leg) and a sub-bank (reference, A1 to A3) fed with `r^-5` of the main current. `dewgm size` takes the plan with the fewest units whose 11 word gains lie within 0.5 % of Table III from the counts alone: a main reference of 89 units (A4 8, A5 21, A6 55, feed 8) and a sub-bank reference of 144 (A1 13, A2 21, A3 55), 414 units in all.
+
+Each bank then gets its own unit finger. The tool sweeps 28 candidates (W of 0.5 to 4 um, L of 1 to 20 um) of both devices at each bank's unit current at tt, ss and ff in ngspice, and searches the units of CM1 (main and sub-bank), CM2, the CM1 turnaround and CM3 (main and sub-bank) for the most margin on the tightest of the limits below. It refuses a sizing that misses one, with a message that names the limit and the figure. The bias sheet prints every figure with its source.
+
+| Budget figure | Limit | Reference design |
+|---|---|---|
+| mean plus 3 sigma of the offset at (0, 63) and (10, 63) from CM1, CM2, CM3, the feeds and the turnaround, with `input_offset_sigma` for the input stage | at most 8 mV | 7.37 mV and 6.09 mV |
+| phase margin of the unity-feedback integrator with `load_cap`, every coarse word at f = 63, ss 125 C | at least 60 degrees | 65.2 degrees (word 10) |
+| overlap `B^63 G(k)/G(k+1) - 1` less 3 sigma of leg mismatch, every boundary | at least 5 % | 9.22 % (boundary 4/5) |
+| gain of every word from the counts | within 0.5 % | 0.357 % (word 1) |
+| excess phase `2 w0 tau` at the words of the biquad's integrators | printed | 0.054 to 0.296 |
+
+The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`.
 
 `dewgm check` prints these invariants and exits 1 when one fails:
 
 | Invariant | Reference design |
 |---|---|
 | `r` is the positive root of `1 + r - r^2 = 0` | 1.6180340 |
-| the drawn finger counts give the 11 gains of Table III within 1 % | largest error 0.311 % (word 0) |
-| every mirror finger is the unit finger | 1974 fingers of W = 1 um, L = 2 um |
+| the drawn unit counts of both banks, with the feed ratio of the plan, give the 11 gains of Table III within 0.5 % | largest error 0.357 % (word 1) |
+| every unit of a bank, mirror and cascode, is that bank's unit finger | main W = 2 um, L = 1 um; sub-bank W = 4 um, L = 4 um |
 | `B^63 > r`, with the overlap that it implies | 1.8717 against 1.6180, 15.68 % |
-| the code space `r^10 B^63` covers `gm_max/gm_min` | 230.2 against 230.0 |
+| the code space `r^10 B^63` covers `gm_max/gm_min` | 230.2 against 228.6 |
 
 ## Tools
 
@@ -74,10 +92,11 @@ A design file is a Tcl dict with the keys below. A missing or unknown key, a val
 
 | Folder | Holds |
 |---|---|
-| `lib/dewgm/` | the Tcl packages `linalg`, `design`, `coarse`, `size`, `netlist`, `magic`, `sheet` |
+| `lib/dewgm/` | the Tcl packages `linalg`, `design`, `coarse`, `units`, `budget`, `size`, `netlist`, `magic`, `sheet` |
 | `designs/` | design files |
 | `cells/`, `layout/` | generated netlists and Magic scripts, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
+| `benches/` | ngspice benches that sign-off runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
-| `tests/` | Tcl tests, pytest, planted faults under `tests/faults/` |
+| `tests/` | Tcl tests, pytest, fixtures under `tests/cases/`, planted faults under `tests/faults/` |
 | `doc/` | cell guides, the design review record and the CI budget |
 | `studies/` | simulations with ideal elements around a block, outside sign-off |

@@ -4,31 +4,15 @@ Outputs of ngspice 45 for `tests/tcl/units.test`. Every fixture belongs to the t
 
 ## Written by ngspice
 
-`good.out` is the output of a real run of the package's own deck:
-
-```
-mkdir -p /tmp/units_good && cd /tmp/units_good
-PDK_ROOT=/opt/pdk tclsh <<'EOF'
-lappend auto_path /work/main/lib
-package require dewgm::units
-set ::dewgm::units::candidates {{0.5 1} {4 20}}
-set f [open sweep.cir w]
-puts -nonewline $f [::dewgm::units::deck tt {{main_n nfet 1e-7} {sub_p pfet 5.5e-9}}]
-close $f
-EOF
-ngspice -b sweep.cir -o sweep.out      # exit status 0
-cp sweep.out /work/main/tests/cases/units/good.out
-```
-
-Its unit lines are lines 12 to 15.
+`make_fixtures.sh` in this folder writes every fixture. `good.out` is the output of a real run of the package's own deck, for the tt corner, the candidates `{0.5 1} {4 20}` and the requests `{main_n nfet 1e-7} {sub_p pfet 5.5e-9}`. Its unit lines are lines 12 to 15.
 
 `model_error.out` is a real run of the same kind with the candidates `{0.5 1} {1 25}` and the one request `{main_n nfet 1e-7}`. The kit has no model for W = 1 um, L = 25 um, so ngspice exits with status 1 and writes `Error on line 837 or its substitute:` (line 7) and `could not find a valid modelname` (line 9), and no unit line.
 
 `empty.out` is an empty file, as a run that died before writing leaves.
 
-## Damaged by hand
+## Damaged copies
 
-Each of these is a copy of `good.out` with one edit, made with `head` and `sed`:
+Each of these is a copy of `good.out` with one edit, made by `make_fixtures.sh` with `head` and `sed`:
 
 | File | Edit | Fails at |
 |---|---|---|
