@@ -8,7 +8,7 @@ PYTHON ?= python3
 DESIGN := designs/pta.tcl
 CELLS := pta_mirror_n
 
-.PHONY: all deps views layouts test signoff clean
+.PHONY: all deps views layouts test signoff compare clean
 
 all: deps views layouts
 
@@ -41,6 +41,10 @@ signoff:
 		echo; echo "Open rows of signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 		if tail -1 build/signoff.log | grep -q 'SIGNOFF \(FAIL\|ERROR\)'; then exit 1; fi; \
 		exit $$status
+
+# Predictions of the bias sheet against the figures of the last sign-off run
+compare:
+	$(PYTHON) tools/second_method.py build/signoff/dewgm build/pta/bias.json
 
 clean:
 	rm -rf build

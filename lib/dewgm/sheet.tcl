@@ -261,5 +261,27 @@ proc ::dewgm::sheet::markdown {design coarse budget bank source} {
         append text [format "| %s | %s / %s um | %d | %d |\n" $name [expr {[dict get $array w] / 1000.0}] \
             [expr {[dict get $array l] / 1000.0}] [llength $grid] [expr {[llength [lindex $grid 0]] + 2}]]
     }
+    append text [placement_maps $bank]
+    return $text
+}
+
+# Placement map of each bank, row 0 at the bottom as drawn: R is a
+# reference unit, 1 to 6 are the units of A1 to A6, a dot is a dummy
+proc ::dewgm::sheet::placement_maps {bank} {
+    set symbols {ref R D6 1 D7 2 D8 3 D9 4 D10 5 D11 6 dummy .}
+    set text ""
+    dict for {name array} [dict get $bank banks] {
+        append text "\nPlacement of the $name bank:\n\n```\n"
+        foreach row [lreverse [dict get $array grid]] {
+            append text ". [join [lmap slot $row {dict get $symbols $slot}]] .\n"
+        }
+        append text "```\n\n| Leg | Units | Centroid from the centre, columns | rows |\n|---|---|---|---|\n"
+        dict for {leg centroid} [::dewgm::size::centroids [dict get $array grid]] {
+            if {$leg ne "dummy"} {
+                lassign $centroid x y count
+                append text [format "| %s | %d | %+.3f | %+.3f |\n" $leg $count $x $y]
+            }
+        }
+    }
     return $text
 }

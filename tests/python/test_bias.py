@@ -1,6 +1,7 @@
 # Coarse invariants and the mirror budget re-checked from the bias sheet
 
 import json
+import re
 
 import numpy as np
 import pytest
@@ -122,3 +123,14 @@ def test_excess_phase_at_every_corner(budget):
     corners = {entry["corner"] for entry in budget["excess"]}
     assert corners == {"tt", "ss", "ff"}
     assert all(entry["two_w0_tau"] > 0 for entry in budget["excess"])
+
+
+@pytest.mark.parametrize("bench", ["mirrorgain", "mirrorsigma", "mirrorpole"])
+def test_benches_feed_the_planned_currents(coarse, budget, bench):
+    # The benches hold the feed ratio and I2 as numbers; they must follow the plan
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    feed = re.search(r"^fins 0 ins vfeed \{(\d+)/(\d+)\}$", text, flags=re.M)
+    current = re.search(r"^\.param iref=(\S+)u$", text, flags=re.M)
+    assert feed and current, f"{bench}: no feed source or iref"
+    assert (int(feed.group(1)), int(feed.group(2))) == (coarse["feed"], coarse["main_reference"])
+    assert float(current.group(1)) * 1e-6 == pytest.approx(budget["swing_v"] * coarse["gm_max"], rel=1e-9)
