@@ -6,7 +6,7 @@ This is the project's record of the design review of the plan and of a second re
 Findings of the plan review
 ---------------------------
 
-The twelve findings, their failing cases and their severities are those of *Design review of the dewgm plan*. The steps are those of *dewgm architecture*, section Order of work. Step 1 is half done. The NMOS mirror bank CM3 (``pta_mirror_n``) is drawn, and the PMOS mirror bank CM1, the mirrorgain bench and the fault ``d9_half`` come in the second half of step 1.
+The twelve findings, their failing cases and their severities are those of *Design review of the dewgm plan*. The steps are those of *dewgm architecture*, section Order of work. Step 1 is half done. The mirror budget is in the tool, and the NMOS mirror CM3 (``pta_mirror_n``) is drawn in two banks with the units that the budget chose and benched in sign-off. The PMOS mirrors CM1 and CM2 and the fault ``d9_half`` come in the second half of step 1.
 
 .. list-table::
    :header-rows: 1
@@ -53,25 +53,25 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - A 0.8 um pfet finger carries 32 % to 128 % more current per micron than a 5 um finger. Word 0 then has 1.32 to 1.86 times its nominal gain and 37 to 82 mV of offset, while a drawn-width check passes.
      - serious
      - Every mirror device is one unit finger, and the legs have the Fibonacci counts 8, 13, 34, 89, 233 and 610 against 987, which give all 11 gains within 0.32 %. The current ratios are simulated at every corner.
-     - Now, the tool draws every device of CM3 (``pta_mirror_n``) from one unit finger with these counts, and ``dewgm check designs/pta.tcl`` prints the 11 gains from the drawn finger counts within 1 % (largest 0.311 %). The study *CM3 mirror study* simulates the current ratios of CM3 alone at tt, ss and ff, see its section Word gains. CM1 and the signed-off ratios at every corner (mirrorgain bench, row ``mirror_gain``) come in the second half of step 1.
+     - Now, for CM3. Every unit of a bank of ``pta_mirror_n`` is that bank's unit finger, and ``dewgm check designs/pta.tcl`` prints the 11 gains from the drawn counts of both banks (largest 0.313 %). The locked row ``mirror_gain`` is measured by the ``mirrorgain`` bench on the extracted cell: 0.268 % at tt, 0.262 % at ss and 0.268 % at ff. CM1 comes in the second half of step 1.
    * - R7
      - Bottom-word offset against mirror pole
      - A1 has 1/987 of the matching area of the reference. Meeting ``offset_bottom`` needs about 18,000 um2 of gate, which puts the mirror pole near 0.25 MHz, below the 0.39 to 0.73 MHz integrator crossover.
      - serious
-     - Two budget limits are checked before drawing. The predicted mean plus 3 sigma at (0, 63) is at most 8 mV, and every mirror pole is at least twice the crossover at (10, 63), ss 125 C. A pre-scaled sub-mirror for A1 to A3 is the first option. The pole limit is too weak for the biquad, see case S1.
-     - Step 2, with the budget in the bias sheet and its pytest check. Step 4 runs the AC of the mirror at (10, 63), and step 5 the offset bench. The study *CM3 mirror study* already shows the conflict on the drawn CM3. Its unit fingers (W = 1 um, L = 2 um) run in weak inversion at 2 to 10 nA each, where gm/Id is 17 /V at tt, so the 8-finger A1 leg has a current sigma of 2.97 % (40 samples at tt and 5 uA on the revision before the steering switches, with the same mirror fingers, Pelgrom estimate 3.53 %). With ``I1/g_md`` of 0.11 V that alone is 9.8 mV of 3-sigma offset from CM3, above the 8 mV budget before CM1 adds its share. The unit finger has to change when the budget is built.
+     - Each coarse mirror is split into a main bank (A4 to A6 and a feed leg) and a sub-bank (A1 to A3), and each bank gets its own unit finger from a sweep at its own unit current. ``dewgm size`` checks the budget before it draws: mean plus 3 sigma of the offset at (0, 63) and (10, 63) at most 8 mV, phase margin of the integrator at least 60 degrees at every word at ss 125 C, overlap less 3 sigma at least 5 %. The study *CM3 mirror study* had shown the conflict on the one-bank CM3 (2.97 % A1 sigma, 9.8 mV from CM3 alone, a pole near 1 MHz).
+     - Now. The budget of the reference design gives 7.62 mV at (0, 63), 6.36 mV at (10, 63), 63.9 degrees at word 4 and 9.50 % at boundary 4/5 (``build/pta/bias.md``). ``tests/tcl/budget.test`` covers the budget code with a case just past each limit, the worst picked in both orders and missing inputs, ``tests/python/test_bias.py`` recomputes the (0, 63) sigma and every group sigma from the bias sheet, and ``make compare`` checks the predicted word-0 sigma and bank poles against the extracted cell (rows M2 and M3).
    * - R8
      - Off legs leak at 125 C
      - About 1.3 nA flows from the off drains, 11 % of the A1 current at fine code 0, which gives 3.5 mV of offset at (0, 63). The mismatch rows run at tt and do not see it.
      - serious
      - A series switch cuts each off leg from OUT. The nominal offset is recorded at every corner.
-     - Now, in part. The series switch alone did not close the finding: an off CM3 leg still conducts, pulls its switch source to VSS and leaves the switch at ``V_GS = 0`` with AVDD/2 across it. The study *CM3 mirror study* measured 1.50 nA into OUT at ss with every leg off, and word 0 at +7.47 % with 2 uA. Each CM3 leg of ``pta_mirror_n`` is therefore cut from OUT by its series switch and steered to AVDD by a second switch on the complement bit, with OUT on the shared middle diffusion of the series switch. The same study then gives 28 pA into OUT at ss on the extracted netlist, and a largest word error of 0.43 % there. The switches of CM1 come with the PMOS mirror in the second half of step 1, and the offset bench without samples at every corner comes in step 5.
+     - Now, in part. The series switch alone did not close the finding: an off CM3 leg still conducts, pulls its switch source to VSS and leaves the switch at ``V_GS = 0`` with AVDD/2 across it. The study *CM3 mirror study* measured 1.50 nA into OUT at ss with every leg off, and word 0 at +7.47 % with 2 uA, on the one-bank cell. Each CM3 leg of ``pta_mirror_n`` is therefore cut from OUT by its series switch and steered to AVDD by a second switch on the complement bit, with OUT on the shared middle diffusion of the series switch, as in the two-bank cell. The study then gave 28 pA into OUT at ss on the extracted one-bank netlist. The leakage of the two-bank cell is not measured on its own yet; its ``mirrorgain`` run at ss (0.262 %) shows no sign of it. The switches of CM1 come with the PMOS mirror, and the offset bench without samples at every corner comes in step 5.
    * - R9
      - The builds of ``d9_half`` and ``negative_root``
      - ``dewgm size`` refuses the halved leg, so a fault build that resizes fails, and a failed build is no catch.
      - serious
      - ``d9_half`` patches the committed netlist and Magic script and only redraws and extracts. ``negative_root`` has no build step and runs ``dewgm check``.
-     - Now, ``negative_root`` is a patch under ``tests/faults/`` with no build step. ``./dewgm check designs/pta.tcl`` catches it, prints "positive root" and exits non-zero. It is a ``[[fault]]`` entry of ``signoff/dewgm.toml`` that ``signoff run`` runs. ``d9_half`` comes with the PMOS mirror in the second half of step 1.
+     - Now, ``negative_root`` is a patch under ``tests/faults/`` with no build step. ``./dewgm check designs/pta.tcl`` catches it, prints "positive root" and exits non-zero before it reads the plan. It is a ``[[fault]]`` entry of ``signoff/dewgm.toml`` that ``signoff run`` runs. ``d9_half`` comes with the PMOS mirror in the second half of step 1.
    * - R10
      - The settle bench steps a harmless pair
      - Word 5 to 6 toggles three decoder outputs, and all stay on.
@@ -94,7 +94,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
 Second review of cases
 ----------------------
 
-A second reading of the plan found two more cases. Nothing was simulated when they were found. Case S1 has since been run as a study with ideal elements, and case S2 in part on the drawn CM3.
+A second reading of the plan found two more cases. Case S1 has been run as a study with ideal elements, and both are now figures of the mirror budget.
 
 .. list-table::
    :header-rows: 1
@@ -110,14 +110,56 @@ A second reading of the plan found two more cases. Nothing was simulated when th
      - The mirror-pole limit of R7 lets the Q = 10 biquad oscillate
      - Half the current of each PTA passes one mirror (CM1) and half passes two (CM2 and CM3), so the mean excess delay is ``tau = 1.5/(2 pi p)``. Two integrators in the loop lower the damping by ``2 w0 tau``. At the allowed ``p = 1.46`` MHz the hand formula gives ``1/Q_eff = 0.1 - 3 (0.1/1.46) = -0.105``.
      - The study *Biquad Q with mirror delay* gives ``Q_eff = -9.80`` at 1.46 MHz, and the ring grows. Q stays within 10 % of 10 only above 32.9 MHz and within 0.5 % only above 602 MHz. The hand formula matches the simulated deficit within 1.7 %.
-     - The mirror-delay rule belongs to the mirror budget of the second half of step 1 and to the biquad of step 8. Neither is built yet. The drawn CM3 is far from the rule: the study *CM3 mirror study*, section Small-signal response, gives a delay of 155 ns at 100 kHz on the extracted netlist at tt and word 10 with 5 uA (a delay-equivalent pole of 1.03 MHz), against about 4.8 ns for each mirror that Q within 10 % would need.
-     - The tool limits the total mirror delay at the codes the biquad uses, so that ``2 w0 tau`` stays well below ``1/Q``. Twice the integrator crossover is not enough.
+     - Printed by the budget, not met. ``build/pta/bias.md`` gives ``2 w0 tau`` of 0.085 at word 5 and 0.55 at word 6 at tt, 0.61 at word 6 at ss and 0.072 at word 5 at ff, against ``1/Q`` = 0.1. Word 6 takes 38 % of its current through the sub-banks, whose -45 degree points lie near 0.1 MHz (0.127 MHz measured on the extracted CM3 sub-bank at ss). ``tests/tcl/budget.test`` checks the figure against the hand formula ``3 w0/wp`` for equal poles. The biquad (step 8) is not built.
+     - The biquad must hold ``2 w0 tau`` well below ``1/Q`` at the words that its integrators reach, with a phase-lead resistor at each integrating capacitor, a choice of capacitors that keeps the integrators off word 6, and the tuning.
    * - S2
      - B is chosen from the nominal overlap, so leg mismatch can open a gap in the gm range
      - The offset budget lets the A1 legs of CM1 and CM3 differ by 7.3 %. Then ``gm(0, 63)/gm(1, 0)`` varies by about 6.5 % at 3 sigma, and a design with 5 % nominal overlap leaves a 3-sigma chip at -1.5 %.
-     - Run on CM3 alone in the study *CM3 mirror study*, section Mismatch. The ratio of word 1 to word 0 has a sigma of 4.37 % and a 3-sigma spread of 13.1 % (40 samples at tt and 5 uA on the revision before the steering switches), twice the 6.5 % of the case, because the drawn unit finger does not meet the offset budget (see R7). CM1 and the whole cell are not simulated yet.
-     - The overlap row with mismatch samples and its bench belong to step 5. Neither is built yet.
+     - The one-bank CM3 gave a 3-sigma spread of 13.1 % of word 1 over word 0 (study *CM3 mirror study*, section Mismatch).
+     - Now, as a budget figure. The tool predicts the overlap less 3 sigma of ``g_m(k, 63)/g_m(k+1, 0)`` at every boundary from the leg mismatch of CM1, CM2 and CM3 and refuses a sizing below 5 %. The reference design has 9.50 % at boundary 4/5, where the path changes from the sub-banks to the main banks. The corner spread of the fine range is not in the figure yet, because the DAC (step 2) is not built, and the project row with mismatch samples belongs to step 5.
      - Choose B so that the worst-corner overlap less 3 sigma of leg mismatch is at least 5 %. A row runs ``gm(0, 63)/gm(1, 0)`` with mismatch samples.
+
+Review of the two-bank mirror revision
+--------------------------------------
+
+The four findings are those of *Design review of the dewgm plan*, section Review of the two-bank mirror revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 25 8 22 25
+
+   * - Row
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - M1
+     - Feed leg of the wrong polarity
+     - A PMOS feed leg into a PMOS sub-bank diode sources into a sourcing node, so words 0 to 4 carry nothing. A feed from the other mirror gives ``a (I2 - I1)``, the wrong sign.
+     - serious
+     - CM3's sub-bank reference is the port INS, fed by a feed leg of CM2 that sources ``13/89`` of ``I2``. CM1's sub-bank is planned through a cascoded NMOS 1:1 turnaround, which is in the budget with its own unit.
+     - For CM3, now. The ``mirrorgain`` bench feeds INS as CM2's feed leg will and measures words 0 to 4 within 0.26 % at tt, ss and ff on the extracted cell. CM1 and its turnaround come with the PMOS mirror.
+   * - M2
+     - Sub-bank in weak inversion
+     - The sub-bank unit carries a few nA, at ``g_m/I_D`` of about 15 /V rather than 8.5, so the word-0 sigma and the offset at (0, 63) are far above a hand sizing.
+     - serious
+     - Each bank is sized from an ngspice sweep of 28 candidate fingers at its own unit current (``dewgm::units``), and the sigma of a word sums every device of its path at its own ``g_m/I_D``.
+     - Now. The CM3 sub-bank runs at 8.93 nA a unit and 17.6 /V. The project row ``mirror_sigma`` measures the word-0 sigma of the extracted CM3 over 40 samples: 1.008 % against its limit of 1.59 %, and ``make compare`` finds the prediction of 0.927 % 8.7 % below it, within the 25 % bound.
+   * - M3
+     - Main-bank pole below three times the crossover
+     - A 293-unit pfet main bank lags 45 degrees at 2.0 to 2.4 MHz against a 1.27 MHz crossover, and the phase margin falls to 56 to 60 degrees with CM2 and wiring.
+     - serious
+     - The budget takes every bank's transfer at its real unit current at ss 125 C, with the gate line, the cascode nodes (source and drain capacitances with their junctions), the wiring fitted to the extracted CM3, CM2 and the turnaround, and refuses a phase margin below 60 degrees at any word. A first version of the model, with the gate line alone, put the CM3 main bank at 25.8 MHz where the schematic AC gave 14.6 MHz at ss, and was replaced.
+     - Now. The predicted -45 degree points lie within 25 % of the ``mirrorpole`` bench at every corner (main bank 15 % to 18 % above, sub-bank 13 % to 15 % below, ``make compare``). The budget closes at 63.9 degrees (word 4) and 66.5 degrees (word 10). CM1 and CM2 are planned, not drawn, so their poles are predictions only.
+   * - M4
+     - Biquad integrators leave word 5
+     - The ss codes need 1.43 times the tt transconductance and the ff codes 0.72 times, so at ss the integrators land on word 6, which takes 38 % of its current through the sub-banks.
+     - serious (stretch rows)
+     - ``2 w0 tau`` is printed at every word that the integrators reach at any corner.
+     - Now, as a printed figure (see S1). The biquad (step 8) is not built.
+
+The budget itself took three attempts to close, each recorded here. With a feed of ``r^-5`` and the gate-line model alone it closed at 65.2 degrees. With the cascode nodes, the junctions and the fitted wiring (0.85 fF a unit and um, fitted to the first extraction) it missed by a hair, 8.05 mV at (0, 63) and 59.98 degrees at word 10, and a search over every pair of units of four pairs of mirrors (CM1 main with CM2, with the turnaround and with the CM1 sub-bank, and CM2 with the CM3 sub-bank) found no better than 8.00 mV with 60.2 degrees. With the same model and a feed of ``r^-4``, whose feed legs have 13 units rather than 8 and whose plan has the fewest units of all, it closed with 7.62 mV and 63.8 degrees, and a feed of ``r^-3`` with more margin (7.21 mV, 66.6 degrees) but 482 units. The plan takes the fewest units, so the feed is ``r^-4``. After the second extraction the wiring fit is 0.8 fF, and the budget closes with 7.62 mV and 63.9 degrees.
 
 Mirror delay in the biquad
 --------------------------

@@ -216,61 +216,56 @@ set templates(sub_ref) {
 }
 
 # Bank main ring and tap rows
-rect mvpsubdiff 0.000 0.000 0.500 62.780
-rect mvpsubdiff 49.080 0.000 49.580 62.780
-rect mvpsubdiff 0.000 0.000 49.580 0.500
-rect mvpsubdiff 0.000 6.170 49.580 8.285
-rect mvpsubdiff 0.000 13.955 49.580 16.070
-rect mvpsubdiff 0.000 21.740 49.580 23.855
-rect mvpsubdiff 0.000 29.525 49.580 31.640
-rect mvpsubdiff 0.000 37.310 49.580 39.425
-rect mvpsubdiff 0.000 45.095 49.580 47.210
-rect mvpsubdiff 0.000 52.880 49.580 54.995
-rect mvpsubdiff 0.000 60.665 49.580 62.780
-rect mvpsubdiffcont 0.165 0.270 0.335 62.720
-rect locali 0.165 0.190 0.335 62.800
-rect viali 0.165 0.270 0.335 62.720
-rect metal1 0.060 0.240 0.440 62.750
-rect mvpsubdiffcont 49.245 0.270 49.415 62.720
-rect locali 49.245 0.190 49.415 62.800
-rect viali 49.245 0.270 49.415 62.720
-rect metal1 49.140 0.240 49.520 62.750
-rect mvpsubdiffcont 0.165 0.270 49.415 0.440
-rect locali 0.085 0.270 49.495 0.440
-rect viali 0.165 0.270 49.415 0.440
-rect metal1 0.060 0.240 49.520 0.470
-rect mvpsubdiffcont 0.165 8.055 49.415 8.225
-rect locali 0.085 8.055 49.495 8.225
-rect viali 0.165 8.055 49.415 8.225
-rect metal1 0.060 8.025 49.520 8.255
-rect mvpsubdiffcont 0.165 15.840 49.415 16.010
-rect locali 0.085 15.840 49.495 16.010
-rect viali 0.165 15.840 49.415 16.010
-rect metal1 0.060 15.810 49.520 16.040
-rect mvpsubdiffcont 0.165 23.625 49.415 23.795
-rect locali 0.085 23.625 49.495 23.795
-rect viali 0.165 23.625 49.415 23.795
-rect metal1 0.060 23.595 49.520 23.825
-rect mvpsubdiffcont 0.165 31.410 49.415 31.580
-rect locali 0.085 31.410 49.495 31.580
-rect viali 0.165 31.410 49.415 31.580
-rect metal1 0.060 31.380 49.520 31.610
-rect mvpsubdiffcont 0.165 39.195 49.415 39.365
-rect locali 0.085 39.195 49.495 39.365
-rect viali 0.165 39.195 49.415 39.365
-rect metal1 0.060 39.165 49.520 39.395
-rect mvpsubdiffcont 0.165 46.980 49.415 47.150
-rect locali 0.085 46.980 49.495 47.150
-rect viali 0.165 46.980 49.415 47.150
-rect metal1 0.060 46.950 49.520 47.180
-rect mvpsubdiffcont 0.165 54.765 49.415 54.935
-rect locali 0.085 54.765 49.495 54.935
-rect viali 0.165 54.765 49.415 54.935
-rect metal1 0.060 54.735 49.520 54.965
-rect mvpsubdiffcont 0.165 62.550 49.415 62.720
-rect locali 0.085 62.550 49.495 62.720
-rect viali 0.165 62.550 49.415 62.720
-rect metal1 0.060 62.520 49.520 62.750
+rect mvpsubdiff 0.000 0.000 0.500 54.995
+rect mvpsubdiff 55.080 0.000 55.580 54.995
+rect mvpsubdiff 0.000 0.000 55.580 0.500
+rect mvpsubdiff 0.000 6.170 55.580 8.285
+rect mvpsubdiff 0.000 13.955 55.580 16.070
+rect mvpsubdiff 0.000 21.740 55.580 23.855
+rect mvpsubdiff 0.000 29.525 55.580 31.640
+rect mvpsubdiff 0.000 37.310 55.580 39.425
+rect mvpsubdiff 0.000 45.095 55.580 47.210
+rect mvpsubdiff 0.000 52.880 55.580 54.995
+rect mvpsubdiffcont 0.165 0.270 0.335 54.935
+rect locali 0.165 0.190 0.335 55.015
+rect viali 0.165 0.270 0.335 54.935
+rect metal1 0.060 0.240 0.440 54.965
+rect mvpsubdiffcont 55.245 0.270 55.415 54.935
+rect locali 55.245 0.190 55.415 55.015
+rect viali 55.245 0.270 55.415 54.935
+rect metal1 55.140 0.240 55.520 54.965
+rect mvpsubdiffcont 0.165 0.270 55.415 0.440
+rect locali 0.085 0.270 55.495 0.440
+rect viali 0.165 0.270 55.415 0.440
+rect metal1 0.060 0.240 55.520 0.470
+rect mvpsubdiffcont 0.165 8.055 55.415 8.225
+rect locali 0.085 8.055 55.495 8.225
+rect viali 0.165 8.055 55.415 8.225
+rect metal1 0.060 8.025 55.520 8.255
+rect mvpsubdiffcont 0.165 15.840 55.415 16.010
+rect locali 0.085 15.840 55.495 16.010
+rect viali 0.165 15.840 55.415 16.010
+rect metal1 0.060 15.810 55.520 16.040
+rect mvpsubdiffcont 0.165 23.625 55.415 23.795
+rect locali 0.085 23.625 55.495 23.795
+rect viali 0.165 23.625 55.415 23.795
+rect metal1 0.060 23.595 55.520 23.825
+rect mvpsubdiffcont 0.165 31.410 55.415 31.580
+rect locali 0.085 31.410 55.495 31.580
+rect viali 0.165 31.410 55.415 31.580
+rect metal1 0.060 31.380 55.520 31.610
+rect mvpsubdiffcont 0.165 39.195 55.415 39.365
+rect locali 0.085 39.195 55.495 39.365
+rect viali 0.165 39.195 55.415 39.365
+rect metal1 0.060 39.165 55.520 39.395
+rect mvpsubdiffcont 0.165 46.980 55.415 47.150
+rect locali 0.085 46.980 55.495 47.150
+rect viali 0.165 46.980 55.415 47.150
+rect metal1 0.060 46.950 55.520 47.180
+rect mvpsubdiffcont 0.165 54.765 55.415 54.935
+rect locali 0.085 54.765 55.495 54.935
+rect viali 0.165 54.765 55.415 54.935
+rect metal1 0.060 54.735 55.520 54.965
 
 # Bank main row 0
 place main_dummy 1.790 1.100
@@ -296,59 +291,68 @@ place main_ref 39.790 1.100
 place main_D10 41.790 1.100
 place main_ref 43.790 1.100
 place main_D11 45.790 1.100
-place main_dummy 47.790 1.100
+place main_ref 47.790 1.100
+place main_D11 49.790 1.100
+place main_ref 51.790 1.100
+place main_dummy 53.790 1.100
 
 # Bank main row 1
 place main_dummy 1.790 8.885
 place main_D11 3.790 8.885
 place main_ref 5.790 8.885
-place main_D11 7.790 8.885
-place main_ref 9.790 8.885
-place main_D10 11.790 8.885
+place main_D10 7.790 8.885
+place main_D11 9.790 8.885
+place main_ref 11.790 8.885
 place main_ref 13.790 8.885
-place main_dummy 15.790 8.885
-place main_D11 17.790 8.885
-place main_ref 19.790 8.885
+place main_D11 15.790 8.885
+place main_ref 17.790 8.885
+place main_D11 19.790 8.885
 place main_ref 21.790 8.885
-place main_D11 23.790 8.885
+place main_D10 23.790 8.885
 place main_ref 25.790 8.885
-place main_D9 27.790 8.885
-place main_ref 29.790 8.885
-place main_D11 31.790 8.885
-place main_D10 33.790 8.885
-place main_ref 35.790 8.885
-place main_D11 37.790 8.885
-place main_ref 39.790 8.885
+place main_dummy 27.790 8.885
+place main_D11 29.790 8.885
+place main_ref 31.790 8.885
+place main_ref 33.790 8.885
+place main_D11 35.790 8.885
+place main_ref 37.790 8.885
+place main_D9 39.790 8.885
 place main_ref 41.790 8.885
 place main_D11 43.790 8.885
-place main_ref 45.790 8.885
-place main_dummy 47.790 8.885
+place main_D10 45.790 8.885
+place main_ref 47.790 8.885
+place main_D11 49.790 8.885
+place main_ref 51.790 8.885
+place main_dummy 53.790 8.885
 
 # Bank main row 2
 place main_dummy 1.790 16.670
 place main_ref 3.790 16.670
 place main_ref 5.790 16.670
 place main_D11 7.790 16.670
-place main_D10 9.790 16.670
-place main_ref 11.790 16.670
-place main_D11 13.790 16.670
-place main_ref 15.790 16.670
-place main_ref 17.790 16.670
-place main_D11 19.790 16.670
-place main_ref 21.790 16.670
-place main_D9 23.790 16.670
+place main_ref 9.790 16.670
+place main_D9 11.790 16.670
+place main_ref 13.790 16.670
+place main_D11 15.790 16.670
+place main_D10 17.790 16.670
+place main_ref 19.790 16.670
+place main_D11 21.790 16.670
+place main_ref 23.790 16.670
 place main_ref 25.790 16.670
-place main_D11 27.790 16.670
-place main_D10 29.790 16.670
+place main_D10 27.790 16.670
+place main_D11 29.790 16.670
 place main_ref 31.790 16.670
-place main_D11 33.790 16.670
+place main_D10 33.790 16.670
 place main_ref 35.790 16.670
-place main_ref 37.790 16.670
-place main_D11 39.790 16.670
-place main_ref 41.790 16.670
-place main_D10 43.790 16.670
+place main_D11 37.790 16.670
+place main_ref 39.790 16.670
+place main_D11 41.790 16.670
+place main_ref 43.790 16.670
 place main_ref 45.790 16.670
-place main_dummy 47.790 16.670
+place main_D11 47.790 16.670
+place main_D10 49.790 16.670
+place main_ref 51.790 16.670
+place main_dummy 53.790 16.670
 
 # Bank main row 3
 place main_dummy 1.790 24.455
@@ -362,1009 +366,983 @@ place main_ref 15.790 24.455
 place main_D11 17.790 24.455
 place main_ref 19.790 24.455
 place main_D9 21.790 24.455
-place main_D11 23.790 24.455
-place main_ref 25.790 24.455
+place main_ref 23.790 24.455
+place main_D11 25.790 24.455
 place main_ref 27.790 24.455
 place main_D11 29.790 24.455
 place main_ref 31.790 24.455
-place main_D10 33.790 24.455
-place main_D11 35.790 24.455
-place main_ref 37.790 24.455
+place main_D9 33.790 24.455
+place main_ref 35.790 24.455
+place main_D11 37.790 24.455
 place main_ref 39.790 24.455
-place main_D11 41.790 24.455
-place main_ref 43.790 24.455
-place main_D11 45.790 24.455
-place main_dummy 47.790 24.455
+place main_ref 41.790 24.455
+place main_D11 43.790 24.455
+place main_D10 45.790 24.455
+place main_ref 47.790 24.455
+place main_D11 49.790 24.455
+place main_ref 51.790 24.455
+place main_dummy 53.790 24.455
 
 # Bank main row 4
 place main_dummy 1.790 32.240
-place main_D11 3.790 32.240
-place main_ref 5.790 32.240
+place main_ref 3.790 32.240
+place main_D10 5.790 32.240
 place main_D11 7.790 32.240
 place main_ref 9.790 32.240
 place main_ref 11.790 32.240
 place main_D11 13.790 32.240
-place main_D10 15.790 32.240
-place main_ref 17.790 32.240
-place main_D11 19.790 32.240
-place main_ref 21.790 32.240
-place main_D10 23.790 32.240
-place main_dummy 25.790 32.240
-place main_D9 27.790 32.240
+place main_ref 15.790 32.240
+place main_D11 17.790 32.240
+place main_ref 19.790 32.240
+place main_D10 21.790 32.240
+place main_ref 23.790 32.240
+place main_D11 25.790 32.240
+place main_D11 27.790 32.240
 place main_ref 29.790 32.240
-place main_D11 31.790 32.240
-place main_ref 33.790 32.240
+place main_ref 31.790 32.240
+place main_D11 33.790 32.240
 place main_ref 35.790 32.240
-place main_D11 37.790 32.240
-place main_D10 39.790 32.240
+place main_D10 37.790 32.240
+place main_D11 39.790 32.240
 place main_ref 41.790 32.240
-place main_D11 43.790 32.240
+place main_D9 43.790 32.240
 place main_ref 45.790 32.240
-place main_dummy 47.790 32.240
+place main_D11 47.790 32.240
+place main_ref 49.790 32.240
+place main_ref 51.790 32.240
+place main_dummy 53.790 32.240
 
 # Bank main row 5
 place main_dummy 1.790 40.025
 place main_ref 3.790 40.025
-place main_D10 5.790 40.025
+place main_D11 5.790 40.025
 place main_ref 7.790 40.025
-place main_D11 9.790 40.025
-place main_ref 11.790 40.025
+place main_D10 9.790 40.025
+place main_D11 11.790 40.025
 place main_ref 13.790 40.025
-place main_D11 15.790 40.025
+place main_D9 15.790 40.025
 place main_ref 17.790 40.025
-place main_D10 19.790 40.025
-place main_D11 21.790 40.025
+place main_D11 19.790 40.025
+place main_ref 21.790 40.025
 place main_ref 23.790 40.025
-place main_D9 25.790 40.025
-place main_ref 27.790 40.025
-place main_D11 29.790 40.025
-place main_ref 31.790 40.025
+place main_D11 25.790 40.025
+place main_dummy 27.790 40.025
+place main_ref 29.790 40.025
+place main_D10 31.790 40.025
 place main_ref 33.790 40.025
 place main_D11 35.790 40.025
 place main_ref 37.790 40.025
-place main_D10 39.790 40.025
-place main_D11 41.790 40.025
+place main_D11 39.790 40.025
+place main_ref 41.790 40.025
 place main_ref 43.790 40.025
-place main_ref 45.790 40.025
-place main_dummy 47.790 40.025
+place main_D11 45.790 40.025
+place main_D10 47.790 40.025
+place main_ref 49.790 40.025
+place main_D11 51.790 40.025
+place main_dummy 53.790 40.025
 
 # Bank main row 6
 place main_dummy 1.790 47.810
 place main_ref 3.790 47.810
 place main_D11 5.790 47.810
 place main_ref 7.790 47.810
-place main_ref 9.790 47.810
-place main_D11 11.790 47.810
-place main_ref 13.790 47.810
-place main_D10 15.790 47.810
+place main_D11 9.790 47.810
+place main_ref 11.790 47.810
+place main_D10 13.790 47.810
+place main_ref 15.790 47.810
 place main_D11 17.790 47.810
 place main_ref 19.790 47.810
-place main_D9 21.790 47.810
-place main_ref 23.790 47.810
-place main_D11 25.790 47.810
+place main_ref 21.790 47.810
+place main_D11 23.790 47.810
+place main_D10 25.790 47.810
 place main_ref 27.790 47.810
-place main_ref 29.790 47.810
-place main_D11 31.790 47.810
-place main_dummy 33.790 47.810
+place main_D11 29.790 47.810
+place main_ref 31.790 47.810
+place main_D9 33.790 47.810
 place main_ref 35.790 47.810
-place main_D10 37.790 47.810
+place main_D11 37.790 47.810
 place main_ref 39.790 47.810
-place main_D11 41.790 47.810
-place main_ref 43.790 47.810
-place main_D11 45.790 47.810
-place main_dummy 47.790 47.810
-
-# Bank main row 7
-place main_dummy 1.790 55.595
-place main_D11 3.790 55.595
-place main_ref 5.790 55.595
-place main_D10 7.790 55.595
-place main_ref 9.790 55.595
-place main_D11 11.790 55.595
-place main_ref 13.790 55.595
-place main_ref 15.790 55.595
-place main_D11 17.790 55.595
-place main_D10 19.790 55.595
-place main_ref 21.790 55.595
-place main_D11 23.790 55.595
-place main_ref 25.790 55.595
-place main_D9 27.790 55.595
-place main_ref 29.790 55.595
-place main_D11 31.790 55.595
-place main_ref 33.790 55.595
-place main_ref 35.790 55.595
-place main_D11 37.790 55.595
-place main_D10 39.790 55.595
-place main_ref 41.790 55.595
-place main_D11 43.790 55.595
-place main_ref 45.790 55.595
-place main_dummy 47.790 55.595
+place main_ref 41.790 47.810
+place main_D11 43.790 47.810
+place main_D10 45.790 47.810
+place main_ref 47.790 47.810
+place main_D11 49.790 47.810
+place main_ref 51.790 47.810
+place main_dummy 53.790 47.810
 
 # Bank sub ring and tap rows
-rect mvpsubdiff 54.380 0.000 54.880 141.920
-rect mvpsubdiff 226.460 0.000 226.960 141.920
-rect mvpsubdiff 54.380 0.000 226.960 0.500
-rect mvpsubdiff 54.380 10.170 226.960 12.285
-rect mvpsubdiff 54.380 21.955 226.960 24.070
-rect mvpsubdiff 54.380 33.740 226.960 35.855
-rect mvpsubdiff 54.380 45.525 226.960 47.640
-rect mvpsubdiff 54.380 57.310 226.960 59.425
-rect mvpsubdiff 54.380 69.095 226.960 71.210
-rect mvpsubdiff 54.380 80.880 226.960 82.995
-rect mvpsubdiff 54.380 92.665 226.960 94.780
-rect mvpsubdiff 54.380 104.450 226.960 106.565
-rect mvpsubdiff 54.380 116.235 226.960 118.350
-rect mvpsubdiff 54.380 128.020 226.960 130.135
-rect mvpsubdiff 54.380 139.805 226.960 141.920
-rect mvpsubdiffcont 54.545 0.270 54.715 141.860
-rect locali 54.545 0.190 54.715 141.940
-rect viali 54.545 0.270 54.715 141.860
-rect metal1 54.440 0.240 54.820 141.890
-rect mvpsubdiffcont 226.625 0.270 226.795 141.860
-rect locali 226.625 0.190 226.795 141.940
-rect viali 226.625 0.270 226.795 141.860
-rect metal1 226.520 0.240 226.900 141.890
-rect mvpsubdiffcont 54.545 0.270 226.795 0.440
-rect locali 54.465 0.270 226.875 0.440
-rect viali 54.545 0.270 226.795 0.440
-rect metal1 54.440 0.240 226.900 0.470
-rect mvpsubdiffcont 54.545 12.055 226.795 12.225
-rect locali 54.465 12.055 226.875 12.225
-rect viali 54.545 12.055 226.795 12.225
-rect metal1 54.440 12.025 226.900 12.255
-rect mvpsubdiffcont 54.545 23.840 226.795 24.010
-rect locali 54.465 23.840 226.875 24.010
-rect viali 54.545 23.840 226.795 24.010
-rect metal1 54.440 23.810 226.900 24.040
-rect mvpsubdiffcont 54.545 35.625 226.795 35.795
-rect locali 54.465 35.625 226.875 35.795
-rect viali 54.545 35.625 226.795 35.795
-rect metal1 54.440 35.595 226.900 35.825
-rect mvpsubdiffcont 54.545 47.410 226.795 47.580
-rect locali 54.465 47.410 226.875 47.580
-rect viali 54.545 47.410 226.795 47.580
-rect metal1 54.440 47.380 226.900 47.610
-rect mvpsubdiffcont 54.545 59.195 226.795 59.365
-rect locali 54.465 59.195 226.875 59.365
-rect viali 54.545 59.195 226.795 59.365
-rect metal1 54.440 59.165 226.900 59.395
-rect mvpsubdiffcont 54.545 70.980 226.795 71.150
-rect locali 54.465 70.980 226.875 71.150
-rect viali 54.545 70.980 226.795 71.150
-rect metal1 54.440 70.950 226.900 71.180
-rect mvpsubdiffcont 54.545 82.765 226.795 82.935
-rect locali 54.465 82.765 226.875 82.935
-rect viali 54.545 82.765 226.795 82.935
-rect metal1 54.440 82.735 226.900 82.965
-rect mvpsubdiffcont 54.545 94.550 226.795 94.720
-rect locali 54.465 94.550 226.875 94.720
-rect viali 54.545 94.550 226.795 94.720
-rect metal1 54.440 94.520 226.900 94.750
-rect mvpsubdiffcont 54.545 106.335 226.795 106.505
-rect locali 54.465 106.335 226.875 106.505
-rect viali 54.545 106.335 226.795 106.505
-rect metal1 54.440 106.305 226.900 106.535
-rect mvpsubdiffcont 54.545 118.120 226.795 118.290
-rect locali 54.465 118.120 226.875 118.290
-rect viali 54.545 118.120 226.795 118.290
-rect metal1 54.440 118.090 226.900 118.320
-rect mvpsubdiffcont 54.545 129.905 226.795 130.075
-rect locali 54.465 129.905 226.875 130.075
-rect viali 54.545 129.905 226.795 130.075
-rect metal1 54.440 129.875 226.900 130.105
-rect mvpsubdiffcont 54.545 141.690 226.795 141.860
-rect locali 54.465 141.690 226.875 141.860
-rect viali 54.545 141.690 226.795 141.860
-rect metal1 54.440 141.660 226.900 141.890
+rect mvpsubdiff 60.380 0.000 60.880 141.920
+rect mvpsubdiff 232.460 0.000 232.960 141.920
+rect mvpsubdiff 60.380 0.000 232.960 0.500
+rect mvpsubdiff 60.380 10.170 232.960 12.285
+rect mvpsubdiff 60.380 21.955 232.960 24.070
+rect mvpsubdiff 60.380 33.740 232.960 35.855
+rect mvpsubdiff 60.380 45.525 232.960 47.640
+rect mvpsubdiff 60.380 57.310 232.960 59.425
+rect mvpsubdiff 60.380 69.095 232.960 71.210
+rect mvpsubdiff 60.380 80.880 232.960 82.995
+rect mvpsubdiff 60.380 92.665 232.960 94.780
+rect mvpsubdiff 60.380 104.450 232.960 106.565
+rect mvpsubdiff 60.380 116.235 232.960 118.350
+rect mvpsubdiff 60.380 128.020 232.960 130.135
+rect mvpsubdiff 60.380 139.805 232.960 141.920
+rect mvpsubdiffcont 60.545 0.270 60.715 141.860
+rect locali 60.545 0.190 60.715 141.940
+rect viali 60.545 0.270 60.715 141.860
+rect metal1 60.440 0.240 60.820 141.890
+rect mvpsubdiffcont 232.625 0.270 232.795 141.860
+rect locali 232.625 0.190 232.795 141.940
+rect viali 232.625 0.270 232.795 141.860
+rect metal1 232.520 0.240 232.900 141.890
+rect mvpsubdiffcont 60.545 0.270 232.795 0.440
+rect locali 60.465 0.270 232.875 0.440
+rect viali 60.545 0.270 232.795 0.440
+rect metal1 60.440 0.240 232.900 0.470
+rect mvpsubdiffcont 60.545 12.055 232.795 12.225
+rect locali 60.465 12.055 232.875 12.225
+rect viali 60.545 12.055 232.795 12.225
+rect metal1 60.440 12.025 232.900 12.255
+rect mvpsubdiffcont 60.545 23.840 232.795 24.010
+rect locali 60.465 23.840 232.875 24.010
+rect viali 60.545 23.840 232.795 24.010
+rect metal1 60.440 23.810 232.900 24.040
+rect mvpsubdiffcont 60.545 35.625 232.795 35.795
+rect locali 60.465 35.625 232.875 35.795
+rect viali 60.545 35.625 232.795 35.795
+rect metal1 60.440 35.595 232.900 35.825
+rect mvpsubdiffcont 60.545 47.410 232.795 47.580
+rect locali 60.465 47.410 232.875 47.580
+rect viali 60.545 47.410 232.795 47.580
+rect metal1 60.440 47.380 232.900 47.610
+rect mvpsubdiffcont 60.545 59.195 232.795 59.365
+rect locali 60.465 59.195 232.875 59.365
+rect viali 60.545 59.195 232.795 59.365
+rect metal1 60.440 59.165 232.900 59.395
+rect mvpsubdiffcont 60.545 70.980 232.795 71.150
+rect locali 60.465 70.980 232.875 71.150
+rect viali 60.545 70.980 232.795 71.150
+rect metal1 60.440 70.950 232.900 71.180
+rect mvpsubdiffcont 60.545 82.765 232.795 82.935
+rect locali 60.465 82.765 232.875 82.935
+rect viali 60.545 82.765 232.795 82.935
+rect metal1 60.440 82.735 232.900 82.965
+rect mvpsubdiffcont 60.545 94.550 232.795 94.720
+rect locali 60.465 94.550 232.875 94.720
+rect viali 60.545 94.550 232.795 94.720
+rect metal1 60.440 94.520 232.900 94.750
+rect mvpsubdiffcont 60.545 106.335 232.795 106.505
+rect locali 60.465 106.335 232.875 106.505
+rect viali 60.545 106.335 232.795 106.505
+rect metal1 60.440 106.305 232.900 106.535
+rect mvpsubdiffcont 60.545 118.120 232.795 118.290
+rect locali 60.465 118.120 232.875 118.290
+rect viali 60.545 118.120 232.795 118.290
+rect metal1 60.440 118.090 232.900 118.320
+rect mvpsubdiffcont 60.545 129.905 232.795 130.075
+rect locali 60.465 129.905 232.875 130.075
+rect viali 60.545 129.905 232.795 130.075
+rect metal1 60.440 129.875 232.900 130.105
+rect mvpsubdiffcont 60.545 141.690 232.795 141.860
+rect locali 60.465 141.690 232.875 141.860
+rect viali 60.545 141.690 232.795 141.860
+rect metal1 60.440 141.660 232.900 141.890
 
 # Bank sub row 0
-place sub_dummy 59.670 1.100
-place sub_ref 68.670 1.100
-place sub_ref 77.670 1.100
-place sub_D8 86.670 1.100
-place sub_ref 95.670 1.100
-place sub_ref 104.670 1.100
-place sub_D7 113.670 1.100
-place sub_ref 122.670 1.100
-place sub_ref 131.670 1.100
-place sub_D8 140.670 1.100
-place sub_ref 149.670 1.100
-place sub_ref 158.670 1.100
-place sub_ref 167.670 1.100
-place sub_D6 176.670 1.100
-place sub_ref 185.670 1.100
-place sub_ref 194.670 1.100
-place sub_D8 203.670 1.100
-place sub_ref 212.670 1.100
-place sub_dummy 221.670 1.100
+place sub_dummy 65.670 1.100
+place sub_ref 74.670 1.100
+place sub_ref 83.670 1.100
+place sub_D8 92.670 1.100
+place sub_ref 101.670 1.100
+place sub_ref 110.670 1.100
+place sub_D7 119.670 1.100
+place sub_ref 128.670 1.100
+place sub_ref 137.670 1.100
+place sub_D8 146.670 1.100
+place sub_ref 155.670 1.100
+place sub_ref 164.670 1.100
+place sub_ref 173.670 1.100
+place sub_D6 182.670 1.100
+place sub_ref 191.670 1.100
+place sub_ref 200.670 1.100
+place sub_D8 209.670 1.100
+place sub_ref 218.670 1.100
+place sub_dummy 227.670 1.100
 
 # Bank sub row 1
-place sub_dummy 59.670 12.885
-place sub_ref 68.670 12.885
-place sub_D8 77.670 12.885
-place sub_ref 86.670 12.885
-place sub_ref 95.670 12.885
-place sub_ref 104.670 12.885
-place sub_D8 113.670 12.885
-place sub_ref 122.670 12.885
-place sub_ref 131.670 12.885
-place sub_D7 140.670 12.885
-place sub_ref 149.670 12.885
-place sub_ref 158.670 12.885
-place sub_ref 167.670 12.885
-place sub_D8 176.670 12.885
-place sub_ref 185.670 12.885
-place sub_dummy 194.670 12.885
-place sub_ref 203.670 12.885
-place sub_ref 212.670 12.885
-place sub_dummy 221.670 12.885
+place sub_dummy 65.670 12.885
+place sub_ref 74.670 12.885
+place sub_D8 83.670 12.885
+place sub_ref 92.670 12.885
+place sub_ref 101.670 12.885
+place sub_ref 110.670 12.885
+place sub_D8 119.670 12.885
+place sub_ref 128.670 12.885
+place sub_ref 137.670 12.885
+place sub_D7 146.670 12.885
+place sub_ref 155.670 12.885
+place sub_ref 164.670 12.885
+place sub_ref 173.670 12.885
+place sub_D8 182.670 12.885
+place sub_ref 191.670 12.885
+place sub_dummy 200.670 12.885
+place sub_ref 209.670 12.885
+place sub_ref 218.670 12.885
+place sub_dummy 227.670 12.885
 
 # Bank sub row 2
-place sub_dummy 59.670 24.670
-place sub_ref 68.670 24.670
-place sub_ref 77.670 24.670
-place sub_D6 86.670 24.670
-place sub_ref 95.670 24.670
-place sub_ref 104.670 24.670
-place sub_D8 113.670 24.670
-place sub_ref 122.670 24.670
-place sub_ref 131.670 24.670
-place sub_ref 140.670 24.670
-place sub_D7 149.670 24.670
-place sub_ref 158.670 24.670
-place sub_ref 167.670 24.670
-place sub_D8 176.670 24.670
-place sub_ref 185.670 24.670
-place sub_ref 194.670 24.670
-place sub_ref 203.670 24.670
-place sub_D8 212.670 24.670
-place sub_dummy 221.670 24.670
+place sub_dummy 65.670 24.670
+place sub_ref 74.670 24.670
+place sub_ref 83.670 24.670
+place sub_D6 92.670 24.670
+place sub_ref 101.670 24.670
+place sub_ref 110.670 24.670
+place sub_D8 119.670 24.670
+place sub_ref 128.670 24.670
+place sub_ref 137.670 24.670
+place sub_ref 146.670 24.670
+place sub_D7 155.670 24.670
+place sub_ref 164.670 24.670
+place sub_ref 173.670 24.670
+place sub_D8 182.670 24.670
+place sub_ref 191.670 24.670
+place sub_ref 200.670 24.670
+place sub_ref 209.670 24.670
+place sub_D8 218.670 24.670
+place sub_dummy 227.670 24.670
 
 # Bank sub row 3
-place sub_dummy 59.670 36.455
-place sub_ref 68.670 36.455
-place sub_ref 77.670 36.455
-place sub_ref 86.670 36.455
-place sub_ref 95.670 36.455
-place sub_D8 104.670 36.455
-place sub_ref 113.670 36.455
-place sub_D6 122.670 36.455
-place sub_ref 131.670 36.455
-place sub_ref 140.670 36.455
-place sub_ref 149.670 36.455
-place sub_D8 158.670 36.455
-place sub_ref 167.670 36.455
-place sub_ref 176.670 36.455
-place sub_D7 185.670 36.455
-place sub_ref 194.670 36.455
-place sub_ref 203.670 36.455
-place sub_ref 212.670 36.455
-place sub_dummy 221.670 36.455
+place sub_dummy 65.670 36.455
+place sub_ref 74.670 36.455
+place sub_ref 83.670 36.455
+place sub_ref 92.670 36.455
+place sub_ref 101.670 36.455
+place sub_D8 110.670 36.455
+place sub_ref 119.670 36.455
+place sub_D6 128.670 36.455
+place sub_ref 137.670 36.455
+place sub_ref 146.670 36.455
+place sub_ref 155.670 36.455
+place sub_D8 164.670 36.455
+place sub_ref 173.670 36.455
+place sub_ref 182.670 36.455
+place sub_D7 191.670 36.455
+place sub_ref 200.670 36.455
+place sub_ref 209.670 36.455
+place sub_ref 218.670 36.455
+place sub_dummy 227.670 36.455
 
 # Bank sub row 4
-place sub_dummy 59.670 48.240
-place sub_D8 68.670 48.240
-place sub_ref 77.670 48.240
-place sub_ref 86.670 48.240
-place sub_dummy 95.670 48.240
-place sub_ref 104.670 48.240
-place sub_ref 113.670 48.240
-place sub_D8 122.670 48.240
-place sub_ref 131.670 48.240
-place sub_ref 140.670 48.240
-place sub_D7 149.670 48.240
-place sub_ref 158.670 48.240
-place sub_ref 167.670 48.240
-place sub_ref 176.670 48.240
-place sub_D8 185.670 48.240
-place sub_ref 194.670 48.240
-place sub_ref 203.670 48.240
-place sub_ref 212.670 48.240
-place sub_dummy 221.670 48.240
+place sub_dummy 65.670 48.240
+place sub_D8 74.670 48.240
+place sub_ref 83.670 48.240
+place sub_ref 92.670 48.240
+place sub_dummy 101.670 48.240
+place sub_ref 110.670 48.240
+place sub_ref 119.670 48.240
+place sub_D8 128.670 48.240
+place sub_ref 137.670 48.240
+place sub_ref 146.670 48.240
+place sub_D7 155.670 48.240
+place sub_ref 164.670 48.240
+place sub_ref 173.670 48.240
+place sub_ref 182.670 48.240
+place sub_D8 191.670 48.240
+place sub_ref 200.670 48.240
+place sub_ref 209.670 48.240
+place sub_ref 218.670 48.240
+place sub_dummy 227.670 48.240
 
 # Bank sub row 5
-place sub_dummy 59.670 60.025
-place sub_ref 68.670 60.025
-place sub_ref 77.670 60.025
-place sub_D8 86.670 60.025
-place sub_ref 95.670 60.025
-place sub_ref 104.670 60.025
-place sub_D7 113.670 60.025
-place sub_ref 122.670 60.025
-place sub_ref 131.670 60.025
-place sub_D7 140.670 60.025
-place sub_D8 149.670 60.025
-place sub_ref 158.670 60.025
-place sub_ref 167.670 60.025
-place sub_ref 176.670 60.025
-place sub_D6 185.670 60.025
-place sub_ref 194.670 60.025
-place sub_ref 203.670 60.025
-place sub_D8 212.670 60.025
-place sub_dummy 221.670 60.025
+place sub_dummy 65.670 60.025
+place sub_ref 74.670 60.025
+place sub_ref 83.670 60.025
+place sub_D8 92.670 60.025
+place sub_ref 101.670 60.025
+place sub_ref 110.670 60.025
+place sub_D7 119.670 60.025
+place sub_ref 128.670 60.025
+place sub_ref 137.670 60.025
+place sub_D7 146.670 60.025
+place sub_D8 155.670 60.025
+place sub_ref 164.670 60.025
+place sub_ref 173.670 60.025
+place sub_ref 182.670 60.025
+place sub_D6 191.670 60.025
+place sub_ref 200.670 60.025
+place sub_ref 209.670 60.025
+place sub_D8 218.670 60.025
+place sub_dummy 227.670 60.025
 
 # Bank sub row 6
-place sub_dummy 59.670 71.810
-place sub_D8 68.670 71.810
-place sub_ref 77.670 71.810
-place sub_ref 86.670 71.810
-place sub_D6 95.670 71.810
-place sub_ref 104.670 71.810
-place sub_ref 113.670 71.810
-place sub_ref 122.670 71.810
-place sub_D8 131.670 71.810
-place sub_dummy 140.670 71.810
-place sub_ref 149.670 71.810
-place sub_ref 158.670 71.810
-place sub_D7 167.670 71.810
-place sub_ref 176.670 71.810
-place sub_ref 185.670 71.810
-place sub_D8 194.670 71.810
-place sub_ref 203.670 71.810
-place sub_ref 212.670 71.810
-place sub_dummy 221.670 71.810
+place sub_dummy 65.670 71.810
+place sub_D8 74.670 71.810
+place sub_ref 83.670 71.810
+place sub_ref 92.670 71.810
+place sub_D6 101.670 71.810
+place sub_ref 110.670 71.810
+place sub_ref 119.670 71.810
+place sub_ref 128.670 71.810
+place sub_D8 137.670 71.810
+place sub_dummy 146.670 71.810
+place sub_ref 155.670 71.810
+place sub_ref 164.670 71.810
+place sub_D7 173.670 71.810
+place sub_ref 182.670 71.810
+place sub_ref 191.670 71.810
+place sub_D8 200.670 71.810
+place sub_ref 209.670 71.810
+place sub_ref 218.670 71.810
+place sub_dummy 227.670 71.810
 
 # Bank sub row 7
-place sub_dummy 59.670 83.595
-place sub_ref 68.670 83.595
-place sub_ref 77.670 83.595
-place sub_ref 86.670 83.595
-place sub_D8 95.670 83.595
-place sub_ref 104.670 83.595
-place sub_ref 113.670 83.595
-place sub_ref 122.670 83.595
-place sub_D7 131.670 83.595
-place sub_ref 140.670 83.595
-place sub_ref 149.670 83.595
-place sub_D8 158.670 83.595
-place sub_ref 167.670 83.595
-place sub_ref 176.670 83.595
-place sub_dummy 185.670 83.595
-place sub_ref 194.670 83.595
-place sub_ref 203.670 83.595
-place sub_D8 212.670 83.595
-place sub_dummy 221.670 83.595
+place sub_dummy 65.670 83.595
+place sub_ref 74.670 83.595
+place sub_ref 83.670 83.595
+place sub_ref 92.670 83.595
+place sub_D8 101.670 83.595
+place sub_ref 110.670 83.595
+place sub_ref 119.670 83.595
+place sub_ref 128.670 83.595
+place sub_D7 137.670 83.595
+place sub_ref 146.670 83.595
+place sub_ref 155.670 83.595
+place sub_D8 164.670 83.595
+place sub_ref 173.670 83.595
+place sub_ref 182.670 83.595
+place sub_dummy 191.670 83.595
+place sub_ref 200.670 83.595
+place sub_ref 209.670 83.595
+place sub_D8 218.670 83.595
+place sub_dummy 227.670 83.595
 
 # Bank sub row 8
-place sub_dummy 59.670 95.380
-place sub_ref 68.670 95.380
-place sub_ref 77.670 95.380
-place sub_ref 86.670 95.380
-place sub_D7 95.670 95.380
-place sub_ref 104.670 95.380
-place sub_ref 113.670 95.380
-place sub_D8 122.670 95.380
-place sub_ref 131.670 95.380
-place sub_ref 140.670 95.380
-place sub_ref 149.670 95.380
-place sub_D6 158.670 95.380
-place sub_ref 167.670 95.380
-place sub_D8 176.670 95.380
-place sub_ref 185.670 95.380
-place sub_ref 194.670 95.380
-place sub_ref 203.670 95.380
-place sub_ref 212.670 95.380
-place sub_dummy 221.670 95.380
+place sub_dummy 65.670 95.380
+place sub_ref 74.670 95.380
+place sub_ref 83.670 95.380
+place sub_ref 92.670 95.380
+place sub_D7 101.670 95.380
+place sub_ref 110.670 95.380
+place sub_ref 119.670 95.380
+place sub_D8 128.670 95.380
+place sub_ref 137.670 95.380
+place sub_ref 146.670 95.380
+place sub_ref 155.670 95.380
+place sub_D6 164.670 95.380
+place sub_ref 173.670 95.380
+place sub_D8 182.670 95.380
+place sub_ref 191.670 95.380
+place sub_ref 200.670 95.380
+place sub_ref 209.670 95.380
+place sub_ref 218.670 95.380
+place sub_dummy 227.670 95.380
 
 # Bank sub row 9
-place sub_dummy 59.670 107.165
-place sub_D8 68.670 107.165
-place sub_ref 77.670 107.165
-place sub_ref 86.670 107.165
-place sub_ref 95.670 107.165
-place sub_D8 104.670 107.165
-place sub_ref 113.670 107.165
-place sub_ref 122.670 107.165
-place sub_D7 131.670 107.165
-place sub_ref 140.670 107.165
-place sub_ref 149.670 107.165
-place sub_ref 158.670 107.165
-place sub_D8 167.670 107.165
-place sub_ref 176.670 107.165
-place sub_ref 185.670 107.165
-place sub_D6 194.670 107.165
-place sub_ref 203.670 107.165
-place sub_ref 212.670 107.165
-place sub_dummy 221.670 107.165
+place sub_dummy 65.670 107.165
+place sub_D8 74.670 107.165
+place sub_ref 83.670 107.165
+place sub_ref 92.670 107.165
+place sub_ref 101.670 107.165
+place sub_D8 110.670 107.165
+place sub_ref 119.670 107.165
+place sub_ref 128.670 107.165
+place sub_D7 137.670 107.165
+place sub_ref 146.670 107.165
+place sub_ref 155.670 107.165
+place sub_ref 164.670 107.165
+place sub_D8 173.670 107.165
+place sub_ref 182.670 107.165
+place sub_ref 191.670 107.165
+place sub_D6 200.670 107.165
+place sub_ref 209.670 107.165
+place sub_ref 218.670 107.165
+place sub_dummy 227.670 107.165
 
 # Bank sub row 10
-place sub_dummy 59.670 118.950
-place sub_ref 68.670 118.950
-place sub_ref 77.670 118.950
-place sub_dummy 86.670 118.950
-place sub_ref 95.670 118.950
-place sub_D8 104.670 118.950
-place sub_ref 113.670 118.950
-place sub_ref 122.670 118.950
-place sub_ref 131.670 118.950
-place sub_D7 140.670 118.950
-place sub_ref 149.670 118.950
-place sub_ref 158.670 118.950
-place sub_D8 167.670 118.950
-place sub_ref 176.670 118.950
-place sub_ref 185.670 118.950
-place sub_ref 194.670 118.950
-place sub_D8 203.670 118.950
-place sub_ref 212.670 118.950
-place sub_dummy 221.670 118.950
+place sub_dummy 65.670 118.950
+place sub_ref 74.670 118.950
+place sub_ref 83.670 118.950
+place sub_dummy 92.670 118.950
+place sub_ref 101.670 118.950
+place sub_D8 110.670 118.950
+place sub_ref 119.670 118.950
+place sub_ref 128.670 118.950
+place sub_ref 137.670 118.950
+place sub_D7 146.670 118.950
+place sub_ref 155.670 118.950
+place sub_ref 164.670 118.950
+place sub_D8 173.670 118.950
+place sub_ref 182.670 118.950
+place sub_ref 191.670 118.950
+place sub_ref 200.670 118.950
+place sub_D8 209.670 118.950
+place sub_ref 218.670 118.950
+place sub_dummy 227.670 118.950
 
 # Bank sub row 11
-place sub_dummy 59.670 130.735
-place sub_ref 68.670 130.735
-place sub_D8 77.670 130.735
-place sub_ref 86.670 130.735
-place sub_ref 95.670 130.735
-place sub_D6 104.670 130.735
-place sub_ref 113.670 130.735
-place sub_ref 122.670 130.735
-place sub_ref 131.670 130.735
-place sub_D8 140.670 130.735
-place sub_ref 149.670 130.735
-place sub_ref 158.670 130.735
-place sub_D7 167.670 130.735
-place sub_ref 176.670 130.735
-place sub_ref 185.670 130.735
-place sub_D8 194.670 130.735
-place sub_ref 203.670 130.735
-place sub_ref 212.670 130.735
-place sub_dummy 221.670 130.735
+place sub_dummy 65.670 130.735
+place sub_ref 74.670 130.735
+place sub_D8 83.670 130.735
+place sub_ref 92.670 130.735
+place sub_ref 101.670 130.735
+place sub_D6 110.670 130.735
+place sub_ref 119.670 130.735
+place sub_ref 128.670 130.735
+place sub_ref 137.670 130.735
+place sub_D8 146.670 130.735
+place sub_ref 155.670 130.735
+place sub_ref 164.670 130.735
+place sub_D7 173.670 130.735
+place sub_ref 182.670 130.735
+place sub_ref 191.670 130.735
+place sub_D8 200.670 130.735
+place sub_ref 209.670 130.735
+place sub_ref 218.670 130.735
+place sub_dummy 227.670 130.735
 
 # Switches
-rect mvpsubdiff 0.000 62.280 0.500 95.180
-rect mvpsubdiff 3.370 62.280 3.870 95.180
-rect mvpsubdiff 0.000 62.280 3.870 62.780
-rect mvpsubdiff 0.000 64.980 3.870 65.480
-rect mvpsubdiff 0.000 67.680 3.870 68.180
-rect mvpsubdiff 0.000 70.380 3.870 70.880
-rect mvpsubdiff 0.000 73.080 3.870 73.580
-rect mvpsubdiff 0.000 75.780 3.870 76.280
-rect mvpsubdiff 0.000 78.480 3.870 78.980
-rect mvpsubdiff 0.000 81.180 3.870 81.680
-rect mvpsubdiff 0.000 83.880 3.870 84.380
-rect mvpsubdiff 0.000 86.580 3.870 87.080
-rect mvpsubdiff 0.000 89.280 3.870 89.780
-rect mvpsubdiff 0.000 91.980 3.870 92.480
-rect mvpsubdiff 0.000 94.680 3.870 95.180
-rect mvpsubdiffcont 0.165 62.550 0.335 95.120
-rect locali 0.165 62.470 0.335 95.200
-rect viali 0.165 62.550 0.335 95.120
-rect metal1 0.060 62.520 0.440 95.150
-rect mvpsubdiffcont 3.535 62.550 3.705 95.120
-rect locali 3.535 62.470 3.705 95.200
-rect viali 3.535 62.550 3.705 95.120
-rect metal1 3.430 62.520 3.810 95.150
-rect mvpsubdiffcont 0.165 62.550 3.705 62.720
-rect locali 0.085 62.550 3.785 62.720
-rect viali 0.165 62.550 3.705 62.720
-rect metal1 0.060 62.520 3.810 62.750
-rect mvpsubdiffcont 0.165 65.250 3.705 65.420
-rect locali 0.085 65.250 3.785 65.420
-rect viali 0.165 65.250 3.705 65.420
-rect metal1 0.060 65.220 3.810 65.450
-rect mvpsubdiffcont 0.165 67.950 3.705 68.120
-rect locali 0.085 67.950 3.785 68.120
-rect viali 0.165 67.950 3.705 68.120
-rect metal1 0.060 67.920 3.810 68.150
-rect mvpsubdiffcont 0.165 70.650 3.705 70.820
-rect locali 0.085 70.650 3.785 70.820
-rect viali 0.165 70.650 3.705 70.820
-rect metal1 0.060 70.620 3.810 70.850
-rect mvpsubdiffcont 0.165 73.350 3.705 73.520
-rect locali 0.085 73.350 3.785 73.520
-rect viali 0.165 73.350 3.705 73.520
-rect metal1 0.060 73.320 3.810 73.550
-rect mvpsubdiffcont 0.165 76.050 3.705 76.220
-rect locali 0.085 76.050 3.785 76.220
-rect viali 0.165 76.050 3.705 76.220
-rect metal1 0.060 76.020 3.810 76.250
-rect mvpsubdiffcont 0.165 78.750 3.705 78.920
-rect locali 0.085 78.750 3.785 78.920
-rect viali 0.165 78.750 3.705 78.920
-rect metal1 0.060 78.720 3.810 78.950
-rect mvpsubdiffcont 0.165 81.450 3.705 81.620
-rect locali 0.085 81.450 3.785 81.620
-rect viali 0.165 81.450 3.705 81.620
-rect metal1 0.060 81.420 3.810 81.650
-rect mvpsubdiffcont 0.165 84.150 3.705 84.320
-rect locali 0.085 84.150 3.785 84.320
-rect viali 0.165 84.150 3.705 84.320
-rect metal1 0.060 84.120 3.810 84.350
-rect mvpsubdiffcont 0.165 86.850 3.705 87.020
-rect locali 0.085 86.850 3.785 87.020
-rect viali 0.165 86.850 3.705 87.020
-rect metal1 0.060 86.820 3.810 87.050
-rect mvpsubdiffcont 0.165 89.550 3.705 89.720
-rect locali 0.085 89.550 3.785 89.720
-rect viali 0.165 89.550 3.705 89.720
-rect metal1 0.060 89.520 3.810 89.750
-rect mvpsubdiffcont 0.165 92.250 3.705 92.420
-rect locali 0.085 92.250 3.785 92.420
-rect viali 0.165 92.250 3.705 92.420
-rect metal1 0.060 92.220 3.810 92.450
-rect mvpsubdiffcont 0.165 94.950 3.705 95.120
-rect locali 0.085 94.950 3.785 95.120
-rect viali 0.165 94.950 3.705 95.120
-rect metal1 0.060 94.920 3.810 95.150
-device switch 1.935 64.035
-device switch 1.935 66.735
-device switch 1.935 69.435
-device switch 1.935 72.135
-device switch 1.935 74.835
-device switch 1.935 77.535
-device switch 1.935 80.235
-device switch 1.935 82.935
-device switch 1.935 85.635
-device switch 1.935 88.335
-device switch 1.935 91.035
-device switch 1.935 93.735
-rect metal1 1.310 64.525 2.560 64.785
-rect via1 1.805 64.525 2.065 64.785
-rect metal1 1.015 63.470 1.275 63.790
-rect via1 1.015 63.500 1.275 63.760
-rect metal1 2.595 63.470 2.855 63.790
-rect via1 2.595 63.500 2.855 63.760
-rect metal1 1.805 63.970 2.065 64.290
-rect via1 1.805 64.000 2.065 64.260
-rect metal1 1.310 67.225 2.560 67.485
-rect via1 1.805 67.225 2.065 67.485
-rect metal1 1.015 66.170 1.275 66.490
-rect via1 1.015 66.200 1.275 66.460
-rect metal1 2.595 66.170 2.855 66.490
-rect via1 2.595 66.200 2.855 66.460
-rect metal1 1.805 66.670 2.065 66.990
-rect via1 1.805 66.700 2.065 66.960
-rect metal1 1.310 69.925 2.560 70.185
-rect via1 1.805 69.925 2.065 70.185
-rect metal1 1.015 68.870 1.275 69.190
-rect via1 1.015 68.900 1.275 69.160
-rect metal1 2.595 68.870 2.855 69.190
-rect via1 2.595 68.900 2.855 69.160
-rect metal1 1.805 69.370 2.065 69.690
-rect via1 1.805 69.400 2.065 69.660
-rect metal1 1.310 72.625 2.560 72.885
-rect via1 1.805 72.625 2.065 72.885
-rect metal1 1.015 71.570 1.275 71.890
-rect via1 1.015 71.600 1.275 71.860
-rect metal1 2.595 71.570 2.855 71.890
-rect via1 2.595 71.600 2.855 71.860
-rect metal1 1.805 72.070 2.065 72.390
-rect via1 1.805 72.100 2.065 72.360
-rect metal1 1.310 75.325 2.560 75.585
-rect via1 1.805 75.325 2.065 75.585
-rect metal1 1.015 74.270 1.275 74.590
-rect via1 1.015 74.300 1.275 74.560
-rect metal1 2.595 74.270 2.855 74.590
-rect via1 2.595 74.300 2.855 74.560
-rect metal1 1.805 74.770 2.065 75.090
-rect via1 1.805 74.800 2.065 75.060
-rect metal1 1.310 78.025 2.560 78.285
-rect via1 1.805 78.025 2.065 78.285
-rect metal1 1.015 76.970 1.275 77.290
-rect via1 1.015 77.000 1.275 77.260
-rect metal1 2.595 76.970 2.855 77.290
-rect via1 2.595 77.000 2.855 77.260
-rect metal1 1.805 77.470 2.065 77.790
-rect via1 1.805 77.500 2.065 77.760
-rect metal1 1.310 80.725 2.560 80.985
-rect via1 1.805 80.725 2.065 80.985
-rect metal1 1.015 79.670 1.275 79.990
-rect via1 1.015 79.700 1.275 79.960
-rect metal1 2.595 79.670 2.855 79.990
-rect via1 2.595 79.700 2.855 79.960
-rect metal1 1.805 80.170 2.065 80.490
-rect via1 1.805 80.200 2.065 80.460
-rect metal1 1.310 83.425 2.560 83.685
-rect via1 1.805 83.425 2.065 83.685
-rect metal1 1.015 82.370 1.275 82.690
-rect via1 1.015 82.400 1.275 82.660
-rect metal1 2.595 82.370 2.855 82.690
-rect via1 2.595 82.400 2.855 82.660
-rect metal1 1.805 82.870 2.065 83.190
-rect via1 1.805 82.900 2.065 83.160
-rect metal1 1.310 86.125 2.560 86.385
-rect via1 1.805 86.125 2.065 86.385
-rect metal1 1.015 85.070 1.275 85.390
-rect via1 1.015 85.100 1.275 85.360
-rect metal1 2.595 85.070 2.855 85.390
-rect via1 2.595 85.100 2.855 85.360
-rect metal1 1.805 85.570 2.065 85.890
-rect via1 1.805 85.600 2.065 85.860
-rect metal1 1.310 88.825 2.560 89.085
-rect via1 1.805 88.825 2.065 89.085
-rect metal1 1.015 87.770 1.275 88.090
-rect via1 1.015 87.800 1.275 88.060
-rect metal1 2.595 87.770 2.855 88.090
-rect via1 2.595 87.800 2.855 88.060
-rect metal1 1.805 88.270 2.065 88.590
-rect via1 1.805 88.300 2.065 88.560
-rect metal1 1.310 91.525 2.560 91.785
-rect via1 1.805 91.525 2.065 91.785
-rect metal1 1.015 90.470 1.275 90.790
-rect via1 1.015 90.500 1.275 90.760
-rect metal1 2.595 90.470 2.855 90.790
-rect via1 2.595 90.500 2.855 90.760
-rect metal1 1.805 90.970 2.065 91.290
-rect via1 1.805 91.000 2.065 91.260
-rect metal1 1.310 94.225 2.560 94.485
-rect via1 1.805 94.225 2.065 94.485
-rect metal1 1.015 93.170 1.275 93.490
-rect via1 1.015 93.200 1.275 93.460
-rect metal1 2.595 93.170 2.855 93.490
-rect via1 2.595 93.200 2.855 93.460
-rect metal1 1.805 93.670 2.065 93.990
-rect via1 1.805 93.700 2.065 93.960
+rect mvpsubdiff 0.000 54.495 0.500 87.395
+rect mvpsubdiff 3.370 54.495 3.870 87.395
+rect mvpsubdiff 0.000 54.495 3.870 54.995
+rect mvpsubdiff 0.000 57.195 3.870 57.695
+rect mvpsubdiff 0.000 59.895 3.870 60.395
+rect mvpsubdiff 0.000 62.595 3.870 63.095
+rect mvpsubdiff 0.000 65.295 3.870 65.795
+rect mvpsubdiff 0.000 67.995 3.870 68.495
+rect mvpsubdiff 0.000 70.695 3.870 71.195
+rect mvpsubdiff 0.000 73.395 3.870 73.895
+rect mvpsubdiff 0.000 76.095 3.870 76.595
+rect mvpsubdiff 0.000 78.795 3.870 79.295
+rect mvpsubdiff 0.000 81.495 3.870 81.995
+rect mvpsubdiff 0.000 84.195 3.870 84.695
+rect mvpsubdiff 0.000 86.895 3.870 87.395
+rect mvpsubdiffcont 0.165 54.765 0.335 87.335
+rect locali 0.165 54.685 0.335 87.415
+rect viali 0.165 54.765 0.335 87.335
+rect metal1 0.060 54.735 0.440 87.365
+rect mvpsubdiffcont 3.535 54.765 3.705 87.335
+rect locali 3.535 54.685 3.705 87.415
+rect viali 3.535 54.765 3.705 87.335
+rect metal1 3.430 54.735 3.810 87.365
+rect mvpsubdiffcont 0.165 54.765 3.705 54.935
+rect locali 0.085 54.765 3.785 54.935
+rect viali 0.165 54.765 3.705 54.935
+rect metal1 0.060 54.735 3.810 54.965
+rect mvpsubdiffcont 0.165 57.465 3.705 57.635
+rect locali 0.085 57.465 3.785 57.635
+rect viali 0.165 57.465 3.705 57.635
+rect metal1 0.060 57.435 3.810 57.665
+rect mvpsubdiffcont 0.165 60.165 3.705 60.335
+rect locali 0.085 60.165 3.785 60.335
+rect viali 0.165 60.165 3.705 60.335
+rect metal1 0.060 60.135 3.810 60.365
+rect mvpsubdiffcont 0.165 62.865 3.705 63.035
+rect locali 0.085 62.865 3.785 63.035
+rect viali 0.165 62.865 3.705 63.035
+rect metal1 0.060 62.835 3.810 63.065
+rect mvpsubdiffcont 0.165 65.565 3.705 65.735
+rect locali 0.085 65.565 3.785 65.735
+rect viali 0.165 65.565 3.705 65.735
+rect metal1 0.060 65.535 3.810 65.765
+rect mvpsubdiffcont 0.165 68.265 3.705 68.435
+rect locali 0.085 68.265 3.785 68.435
+rect viali 0.165 68.265 3.705 68.435
+rect metal1 0.060 68.235 3.810 68.465
+rect mvpsubdiffcont 0.165 70.965 3.705 71.135
+rect locali 0.085 70.965 3.785 71.135
+rect viali 0.165 70.965 3.705 71.135
+rect metal1 0.060 70.935 3.810 71.165
+rect mvpsubdiffcont 0.165 73.665 3.705 73.835
+rect locali 0.085 73.665 3.785 73.835
+rect viali 0.165 73.665 3.705 73.835
+rect metal1 0.060 73.635 3.810 73.865
+rect mvpsubdiffcont 0.165 76.365 3.705 76.535
+rect locali 0.085 76.365 3.785 76.535
+rect viali 0.165 76.365 3.705 76.535
+rect metal1 0.060 76.335 3.810 76.565
+rect mvpsubdiffcont 0.165 79.065 3.705 79.235
+rect locali 0.085 79.065 3.785 79.235
+rect viali 0.165 79.065 3.705 79.235
+rect metal1 0.060 79.035 3.810 79.265
+rect mvpsubdiffcont 0.165 81.765 3.705 81.935
+rect locali 0.085 81.765 3.785 81.935
+rect viali 0.165 81.765 3.705 81.935
+rect metal1 0.060 81.735 3.810 81.965
+rect mvpsubdiffcont 0.165 84.465 3.705 84.635
+rect locali 0.085 84.465 3.785 84.635
+rect viali 0.165 84.465 3.705 84.635
+rect metal1 0.060 84.435 3.810 84.665
+rect mvpsubdiffcont 0.165 87.165 3.705 87.335
+rect locali 0.085 87.165 3.785 87.335
+rect viali 0.165 87.165 3.705 87.335
+rect metal1 0.060 87.135 3.810 87.365
+device switch 1.935 56.250
+device switch 1.935 58.950
+device switch 1.935 61.650
+device switch 1.935 64.350
+device switch 1.935 67.050
+device switch 1.935 69.750
+device switch 1.935 72.450
+device switch 1.935 75.150
+device switch 1.935 77.850
+device switch 1.935 80.550
+device switch 1.935 83.250
+device switch 1.935 85.950
+rect metal1 1.310 56.740 2.560 57.000
+rect via1 1.805 56.740 2.065 57.000
+rect metal1 1.015 55.685 1.275 56.005
+rect via1 1.015 55.715 1.275 55.975
+rect metal1 2.595 55.685 2.855 56.005
+rect via1 2.595 55.715 2.855 55.975
+rect metal1 1.805 56.185 2.065 56.505
+rect via1 1.805 56.215 2.065 56.475
+rect metal1 1.310 59.440 2.560 59.700
+rect via1 1.805 59.440 2.065 59.700
+rect metal1 1.015 58.385 1.275 58.705
+rect via1 1.015 58.415 1.275 58.675
+rect metal1 2.595 58.385 2.855 58.705
+rect via1 2.595 58.415 2.855 58.675
+rect metal1 1.805 58.885 2.065 59.205
+rect via1 1.805 58.915 2.065 59.175
+rect metal1 1.310 62.140 2.560 62.400
+rect via1 1.805 62.140 2.065 62.400
+rect metal1 1.015 61.085 1.275 61.405
+rect via1 1.015 61.115 1.275 61.375
+rect metal1 2.595 61.085 2.855 61.405
+rect via1 2.595 61.115 2.855 61.375
+rect metal1 1.805 61.585 2.065 61.905
+rect via1 1.805 61.615 2.065 61.875
+rect metal1 1.310 64.840 2.560 65.100
+rect via1 1.805 64.840 2.065 65.100
+rect metal1 1.015 63.785 1.275 64.105
+rect via1 1.015 63.815 1.275 64.075
+rect metal1 2.595 63.785 2.855 64.105
+rect via1 2.595 63.815 2.855 64.075
+rect metal1 1.805 64.285 2.065 64.605
+rect via1 1.805 64.315 2.065 64.575
+rect metal1 1.310 67.540 2.560 67.800
+rect via1 1.805 67.540 2.065 67.800
+rect metal1 1.015 66.485 1.275 66.805
+rect via1 1.015 66.515 1.275 66.775
+rect metal1 2.595 66.485 2.855 66.805
+rect via1 2.595 66.515 2.855 66.775
+rect metal1 1.805 66.985 2.065 67.305
+rect via1 1.805 67.015 2.065 67.275
+rect metal1 1.310 70.240 2.560 70.500
+rect via1 1.805 70.240 2.065 70.500
+rect metal1 1.015 69.185 1.275 69.505
+rect via1 1.015 69.215 1.275 69.475
+rect metal1 2.595 69.185 2.855 69.505
+rect via1 2.595 69.215 2.855 69.475
+rect metal1 1.805 69.685 2.065 70.005
+rect via1 1.805 69.715 2.065 69.975
+rect metal1 1.310 72.940 2.560 73.200
+rect via1 1.805 72.940 2.065 73.200
+rect metal1 1.015 71.885 1.275 72.205
+rect via1 1.015 71.915 1.275 72.175
+rect metal1 2.595 71.885 2.855 72.205
+rect via1 2.595 71.915 2.855 72.175
+rect metal1 1.805 72.385 2.065 72.705
+rect via1 1.805 72.415 2.065 72.675
+rect metal1 1.310 75.640 2.560 75.900
+rect via1 1.805 75.640 2.065 75.900
+rect metal1 1.015 74.585 1.275 74.905
+rect via1 1.015 74.615 1.275 74.875
+rect metal1 2.595 74.585 2.855 74.905
+rect via1 2.595 74.615 2.855 74.875
+rect metal1 1.805 75.085 2.065 75.405
+rect via1 1.805 75.115 2.065 75.375
+rect metal1 1.310 78.340 2.560 78.600
+rect via1 1.805 78.340 2.065 78.600
+rect metal1 1.015 77.285 1.275 77.605
+rect via1 1.015 77.315 1.275 77.575
+rect metal1 2.595 77.285 2.855 77.605
+rect via1 2.595 77.315 2.855 77.575
+rect metal1 1.805 77.785 2.065 78.105
+rect via1 1.805 77.815 2.065 78.075
+rect metal1 1.310 81.040 2.560 81.300
+rect via1 1.805 81.040 2.065 81.300
+rect metal1 1.015 79.985 1.275 80.305
+rect via1 1.015 80.015 1.275 80.275
+rect metal1 2.595 79.985 2.855 80.305
+rect via1 2.595 80.015 2.855 80.275
+rect metal1 1.805 80.485 2.065 80.805
+rect via1 1.805 80.515 2.065 80.775
+rect metal1 1.310 83.740 2.560 84.000
+rect via1 1.805 83.740 2.065 84.000
+rect metal1 1.015 82.685 1.275 83.005
+rect via1 1.015 82.715 1.275 82.975
+rect metal1 2.595 82.685 2.855 83.005
+rect via1 2.595 82.715 2.855 82.975
+rect metal1 1.805 83.185 2.065 83.505
+rect via1 1.805 83.215 2.065 83.475
+rect metal1 1.310 86.440 2.560 86.700
+rect via1 1.805 86.440 2.065 86.700
+rect metal1 1.015 85.385 1.275 85.705
+rect via1 1.015 85.415 1.275 85.675
+rect metal1 2.595 85.385 2.855 85.705
+rect via1 2.595 85.415 2.855 85.675
+rect metal1 1.805 85.885 2.065 86.205
+rect via1 1.805 85.915 2.065 86.175
 
 # Lines to the tracks
-rect metal1 54.500 141.615 54.760 141.935
-rect via1 54.500 141.645 54.760 141.905
-rect metal1 0.120 94.875 0.380 95.195
-rect via1 0.120 94.905 0.380 95.165
-rect metal2 3.630 0.675 50.605 0.975
-rect metal2 3.630 5.695 53.805 5.995
-rect metal2 20.985 6.155 51.405 6.455
-rect metal2 8.985 6.615 52.205 6.915
-rect metal2 4.985 7.075 53.005 7.375
-rect metal2 2.985 7.535 50.605 7.835
-rect metal2 3.630 8.460 50.605 8.760
-rect metal2 3.630 13.480 53.805 13.780
-rect metal2 26.985 13.940 51.405 14.240
-rect metal2 10.985 14.400 52.205 14.700
-rect metal2 2.985 14.860 53.005 15.160
-rect metal2 4.985 15.320 50.605 15.620
-rect metal2 3.630 16.245 50.605 16.545
-rect metal2 3.630 21.265 53.805 21.565
-rect metal2 22.985 21.725 51.405 22.025
-rect metal2 8.985 22.185 52.205 22.485
-rect metal2 6.985 22.645 53.005 22.945
-rect metal2 2.985 23.105 50.605 23.405
-rect metal2 3.630 24.030 50.605 24.330
-rect metal2 3.630 29.050 53.805 29.350
-rect metal2 20.985 29.510 51.405 29.810
-rect metal2 8.985 29.970 52.205 30.270
-rect metal2 4.985 30.430 53.005 30.730
-rect metal2 2.985 30.890 50.605 31.190
-rect metal2 3.630 31.815 50.605 32.115
-rect metal2 3.630 36.835 53.805 37.135
-rect metal2 26.985 37.295 51.405 37.595
-rect metal2 14.985 37.755 52.205 38.055
-rect metal2 2.985 38.215 53.005 38.515
-rect metal2 4.985 38.675 50.605 38.975
-rect metal2 3.630 39.600 50.605 39.900
-rect metal2 3.630 44.620 53.805 44.920
-rect metal2 24.985 45.080 51.405 45.380
-rect metal2 4.985 45.540 52.205 45.840
-rect metal2 8.985 46.000 53.005 46.300
-rect metal2 2.985 46.460 50.605 46.760
-rect metal2 3.630 47.385 50.605 47.685
-rect metal2 3.630 52.405 53.805 52.705
-rect metal2 20.985 52.865 51.405 53.165
-rect metal2 14.985 53.325 52.205 53.625
-rect metal2 4.985 53.785 53.005 54.085
-rect metal2 2.985 54.245 50.605 54.545
-rect metal2 3.630 55.170 50.605 55.470
-rect metal2 3.630 60.190 53.805 60.490
-rect metal2 26.985 60.650 51.405 60.950
-rect metal2 6.985 61.110 52.205 61.410
-rect metal2 2.985 61.570 53.005 61.870
-rect metal2 4.985 62.030 50.605 62.330
-rect metal2 68.510 0.675 227.985 0.975
-rect metal2 68.510 9.695 231.185 9.995
-rect metal2 172.365 10.155 228.785 10.455
-rect metal2 109.365 10.615 229.585 10.915
-rect metal2 82.365 11.075 230.385 11.375
-rect metal2 64.365 11.535 227.985 11.835
-rect metal2 68.510 12.460 227.985 12.760
-rect metal2 68.510 21.480 231.185 21.780
-rect metal2 136.365 22.400 229.585 22.700
-rect metal2 73.365 22.860 230.385 23.160
-rect metal2 64.365 23.320 227.985 23.620
-rect metal2 68.510 24.245 227.985 24.545
-rect metal2 68.510 33.265 231.185 33.565
-rect metal2 82.365 33.725 228.785 34.025
-rect metal2 145.365 34.185 229.585 34.485
-rect metal2 109.365 34.645 230.385 34.945
-rect metal2 64.365 35.105 227.985 35.405
-rect metal2 68.510 36.030 227.985 36.330
-rect metal2 68.510 45.050 231.185 45.350
-rect metal2 118.365 45.510 228.785 45.810
-rect metal2 181.365 45.970 229.585 46.270
-rect metal2 100.365 46.430 230.385 46.730
-rect metal2 64.365 46.890 227.985 47.190
-rect metal2 68.510 47.815 227.985 48.115
-rect metal2 68.510 56.835 231.185 57.135
-rect metal2 145.365 57.755 229.585 58.055
-rect metal2 64.365 58.215 230.385 58.515
-rect metal2 73.365 58.675 227.985 58.975
-rect metal2 68.510 59.600 227.985 59.900
-rect metal2 68.510 68.620 231.185 68.920
-rect metal2 181.365 69.080 228.785 69.380
-rect metal2 109.365 69.540 229.585 69.840
-rect metal2 82.365 70.000 230.385 70.300
-rect metal2 64.365 70.460 227.985 70.760
-rect metal2 68.510 71.385 227.985 71.685
-rect metal2 68.510 80.405 231.185 80.705
-rect metal2 91.365 80.865 228.785 81.165
-rect metal2 163.365 81.325 229.585 81.625
-rect metal2 64.365 81.785 230.385 82.085
-rect metal2 73.365 82.245 227.985 82.545
-rect metal2 68.510 83.170 227.985 83.470
-rect metal2 68.510 92.190 231.185 92.490
-rect metal2 127.365 93.110 229.585 93.410
-rect metal2 91.365 93.570 230.385 93.870
-rect metal2 64.365 94.030 227.985 94.330
-rect metal2 68.510 94.955 227.985 95.255
-rect metal2 68.510 103.975 231.185 104.275
-rect metal2 154.365 104.435 228.785 104.735
-rect metal2 91.365 104.895 229.585 105.195
-rect metal2 118.365 105.355 230.385 105.655
-rect metal2 64.365 105.815 227.985 106.115
-rect metal2 68.510 106.740 227.985 107.040
-rect metal2 68.510 115.760 231.185 116.060
-rect metal2 190.365 116.220 228.785 116.520
-rect metal2 127.365 116.680 229.585 116.980
-rect metal2 64.365 117.140 230.385 117.440
-rect metal2 73.365 117.600 227.985 117.900
-rect metal2 68.510 118.525 227.985 118.825
-rect metal2 68.510 127.545 231.185 127.845
-rect metal2 136.365 128.465 229.585 128.765
-rect metal2 100.365 128.925 230.385 129.225
-rect metal2 64.365 129.385 227.985 129.685
-rect metal2 68.510 130.310 227.985 130.610
-rect metal2 68.510 139.330 231.185 139.630
-rect metal2 100.365 139.790 228.785 140.090
-rect metal2 163.365 140.250 229.585 140.550
-rect metal2 73.365 140.710 230.385 141.010
-rect metal2 64.365 141.170 227.985 141.470
-rect metal2 1.775 64.505 6.495 64.805
-rect metal2 0.985 63.480 4.895 63.780
-rect metal2 1.775 63.980 5.695 64.280
-rect metal2 1.775 67.205 8.095 67.505
-rect metal2 0.985 66.180 7.295 66.480
-rect metal2 1.775 66.680 4.895 66.980
-rect metal2 1.775 69.905 9.695 70.205
-rect metal2 0.985 68.880 8.895 69.180
-rect metal2 1.775 69.380 5.695 69.680
-rect metal2 1.775 72.605 10.495 72.905
-rect metal2 0.985 71.580 7.295 71.880
-rect metal2 1.775 72.080 8.895 72.380
-rect metal2 1.775 75.305 12.095 75.605
-rect metal2 0.985 74.280 11.295 74.580
-rect metal2 1.775 74.780 5.695 75.080
-rect metal2 1.775 78.005 12.895 78.305
-rect metal2 0.985 76.980 7.295 77.280
-rect metal2 1.775 77.480 11.295 77.780
-rect metal2 1.775 80.705 14.495 81.005
-rect metal2 0.985 79.680 13.695 79.980
-rect metal2 1.775 80.180 5.695 80.480
-rect metal2 1.775 83.405 15.295 83.705
-rect metal2 0.985 82.380 7.295 82.680
-rect metal2 1.775 82.880 13.695 83.180
-rect metal2 1.775 86.105 16.895 86.405
-rect metal2 0.985 85.080 16.095 85.380
-rect metal2 1.775 85.580 5.695 85.880
-rect metal2 1.775 88.805 17.695 89.105
-rect metal2 0.985 87.780 7.295 88.080
-rect metal2 1.775 88.280 16.095 88.580
-rect metal2 1.775 91.505 19.295 91.805
-rect metal2 0.985 90.480 18.495 90.780
-rect metal2 1.775 90.980 5.695 91.280
-rect metal2 1.775 94.205 20.095 94.505
-rect metal2 0.985 93.180 7.295 93.480
-rect metal2 1.775 93.680 18.495 93.980
-rect metal2 54.480 141.615 54.780 143.220
-rect metal2 0.100 94.875 0.400 143.220
-rect metal2 0.025 142.920 54.855 143.220
-rect metal2 10.845 143.520 51.405 143.820
-rect metal2 8.445 144.120 52.205 144.420
-rect metal2 4.445 144.720 53.005 145.020
-rect metal2 18.045 145.320 228.785 145.620
-rect metal2 15.645 145.920 229.585 146.220
-rect metal2 13.245 146.520 230.385 146.820
-via2 50.380 0.825
-via2 53.580 5.845
-via2 51.180 6.305
-via2 51.980 6.765
-via2 52.780 7.225
-via2 50.380 7.685
-via2 50.380 8.610
-via2 53.580 13.630
-via2 51.180 14.090
-via2 51.980 14.550
-via2 52.780 15.010
-via2 50.380 15.470
-via2 50.380 16.395
-via2 53.580 21.415
-via2 51.180 21.875
-via2 51.980 22.335
-via2 52.780 22.795
-via2 50.380 23.255
-via2 50.380 24.180
-via2 53.580 29.200
-via2 51.180 29.660
-via2 51.980 30.120
-via2 52.780 30.580
-via2 50.380 31.040
-via2 50.380 31.965
-via2 53.580 36.985
-via2 51.180 37.445
-via2 51.980 37.905
-via2 52.780 38.365
-via2 50.380 38.825
-via2 50.380 39.750
-via2 53.580 44.770
-via2 51.180 45.230
-via2 51.980 45.690
-via2 52.780 46.150
-via2 50.380 46.610
-via2 50.380 47.535
-via2 53.580 52.555
-via2 51.180 53.015
-via2 51.980 53.475
-via2 52.780 53.935
-via2 50.380 54.395
-via2 50.380 55.320
-via2 53.580 60.340
-via2 51.180 60.800
-via2 51.980 61.260
-via2 52.780 61.720
-via2 50.380 62.180
-via2 227.760 0.825
-via2 230.960 9.845
-via2 228.560 10.305
-via2 229.360 10.765
-via2 230.160 11.225
-via2 227.760 11.685
-via2 227.760 12.610
-via2 230.960 21.630
-via2 229.360 22.550
-via2 230.160 23.010
-via2 227.760 23.470
-via2 227.760 24.395
-via2 230.960 33.415
-via2 228.560 33.875
-via2 229.360 34.335
-via2 230.160 34.795
-via2 227.760 35.255
-via2 227.760 36.180
-via2 230.960 45.200
-via2 228.560 45.660
-via2 229.360 46.120
-via2 230.160 46.580
-via2 227.760 47.040
-via2 227.760 47.965
-via2 230.960 56.985
-via2 229.360 57.905
-via2 230.160 58.365
-via2 227.760 58.825
-via2 227.760 59.750
-via2 230.960 68.770
-via2 228.560 69.230
-via2 229.360 69.690
-via2 230.160 70.150
-via2 227.760 70.610
-via2 227.760 71.535
-via2 230.960 80.555
-via2 228.560 81.015
-via2 229.360 81.475
-via2 230.160 81.935
-via2 227.760 82.395
-via2 227.760 83.320
-via2 230.960 92.340
-via2 229.360 93.260
-via2 230.160 93.720
-via2 227.760 94.180
-via2 227.760 95.105
-via2 230.960 104.125
-via2 228.560 104.585
-via2 229.360 105.045
-via2 230.160 105.505
-via2 227.760 105.965
-via2 227.760 106.890
-via2 230.960 115.910
-via2 228.560 116.370
-via2 229.360 116.830
-via2 230.160 117.290
-via2 227.760 117.750
-via2 227.760 118.675
-via2 230.960 127.695
-via2 229.360 128.615
-via2 230.160 129.075
-via2 227.760 129.535
-via2 227.760 130.460
-via2 230.960 139.480
-via2 228.560 139.940
-via2 229.360 140.400
-via2 230.160 140.860
-via2 227.760 141.320
-via2 6.270 64.655
-via2 4.670 63.630
-via2 5.470 64.130
-via2 7.870 67.355
-via2 7.070 66.330
-via2 4.670 66.830
-via2 9.470 70.055
-via2 8.670 69.030
-via2 5.470 69.530
-via2 10.270 72.755
-via2 7.070 71.730
-via2 8.670 72.230
-via2 11.870 75.455
-via2 11.070 74.430
-via2 5.470 74.930
-via2 12.670 78.155
-via2 7.070 77.130
-via2 11.070 77.630
-via2 14.270 80.855
-via2 13.470 79.830
-via2 5.470 80.330
-via2 15.070 83.555
-via2 7.070 82.530
-via2 13.470 83.030
-via2 16.670 86.255
-via2 15.870 85.230
-via2 5.470 85.730
-via2 17.470 88.955
-via2 7.070 87.930
-via2 15.870 88.430
-via2 19.070 91.655
-via2 18.270 90.630
-via2 5.470 91.130
-via2 19.870 94.355
-via2 7.070 93.330
-via2 18.270 93.830
+rect metal1 60.500 141.615 60.760 141.935
+rect via1 60.500 141.645 60.760 141.905
+rect metal1 0.120 87.090 0.380 87.410
+rect via1 0.120 87.120 0.380 87.380
+rect metal2 3.630 0.675 56.605 0.975
+rect metal2 3.630 5.695 59.805 5.995
+rect metal2 20.985 6.155 57.405 6.455
+rect metal2 8.985 6.615 58.205 6.915
+rect metal2 4.985 7.075 59.005 7.375
+rect metal2 2.985 7.535 56.605 7.835
+rect metal2 3.630 8.460 56.605 8.760
+rect metal2 3.630 13.480 59.805 13.780
+rect metal2 38.985 13.940 57.405 14.240
+rect metal2 6.985 14.400 58.205 14.700
+rect metal2 2.985 14.860 59.005 15.160
+rect metal2 4.985 15.320 56.605 15.620
+rect metal2 3.630 16.245 56.605 16.545
+rect metal2 3.630 21.265 59.805 21.565
+rect metal2 10.985 21.725 57.405 22.025
+rect metal2 16.985 22.185 58.205 22.485
+rect metal2 6.985 22.645 59.005 22.945
+rect metal2 2.985 23.105 56.605 23.405
+rect metal2 3.630 24.030 56.605 24.330
+rect metal2 3.630 29.050 59.805 29.350
+rect metal2 20.985 29.510 57.405 29.810
+rect metal2 8.985 29.970 58.205 30.270
+rect metal2 4.985 30.430 59.005 30.730
+rect metal2 2.985 30.890 56.605 31.190
+rect metal2 3.630 31.815 56.605 32.115
+rect metal2 3.630 36.835 59.805 37.135
+rect metal2 42.985 37.295 57.405 37.595
+rect metal2 4.985 37.755 58.205 38.055
+rect metal2 6.985 38.215 59.005 38.515
+rect metal2 2.985 38.675 56.605 38.975
+rect metal2 3.630 39.600 56.605 39.900
+rect metal2 3.630 44.620 59.805 44.920
+rect metal2 14.985 45.080 57.405 45.380
+rect metal2 8.985 45.540 58.205 45.840
+rect metal2 4.985 46.000 59.005 46.300
+rect metal2 2.985 46.460 56.605 46.760
+rect metal2 3.630 47.385 56.605 47.685
+rect metal2 3.630 52.405 59.805 52.705
+rect metal2 32.985 52.865 57.405 53.165
+rect metal2 12.985 53.325 58.205 53.625
+rect metal2 4.985 53.785 59.005 54.085
+rect metal2 2.985 54.245 56.605 54.545
+rect metal2 74.510 0.675 233.985 0.975
+rect metal2 74.510 9.695 237.185 9.995
+rect metal2 178.365 10.155 234.785 10.455
+rect metal2 115.365 10.615 235.585 10.915
+rect metal2 88.365 11.075 236.385 11.375
+rect metal2 70.365 11.535 233.985 11.835
+rect metal2 74.510 12.460 233.985 12.760
+rect metal2 74.510 21.480 237.185 21.780
+rect metal2 142.365 22.400 235.585 22.700
+rect metal2 79.365 22.860 236.385 23.160
+rect metal2 70.365 23.320 233.985 23.620
+rect metal2 74.510 24.245 233.985 24.545
+rect metal2 74.510 33.265 237.185 33.565
+rect metal2 88.365 33.725 234.785 34.025
+rect metal2 151.365 34.185 235.585 34.485
+rect metal2 115.365 34.645 236.385 34.945
+rect metal2 70.365 35.105 233.985 35.405
+rect metal2 74.510 36.030 233.985 36.330
+rect metal2 74.510 45.050 237.185 45.350
+rect metal2 124.365 45.510 234.785 45.810
+rect metal2 187.365 45.970 235.585 46.270
+rect metal2 106.365 46.430 236.385 46.730
+rect metal2 70.365 46.890 233.985 47.190
+rect metal2 74.510 47.815 233.985 48.115
+rect metal2 74.510 56.835 237.185 57.135
+rect metal2 151.365 57.755 235.585 58.055
+rect metal2 70.365 58.215 236.385 58.515
+rect metal2 79.365 58.675 233.985 58.975
+rect metal2 74.510 59.600 233.985 59.900
+rect metal2 74.510 68.620 237.185 68.920
+rect metal2 187.365 69.080 234.785 69.380
+rect metal2 115.365 69.540 235.585 69.840
+rect metal2 88.365 70.000 236.385 70.300
+rect metal2 70.365 70.460 233.985 70.760
+rect metal2 74.510 71.385 233.985 71.685
+rect metal2 74.510 80.405 237.185 80.705
+rect metal2 97.365 80.865 234.785 81.165
+rect metal2 169.365 81.325 235.585 81.625
+rect metal2 70.365 81.785 236.385 82.085
+rect metal2 79.365 82.245 233.985 82.545
+rect metal2 74.510 83.170 233.985 83.470
+rect metal2 74.510 92.190 237.185 92.490
+rect metal2 133.365 93.110 235.585 93.410
+rect metal2 97.365 93.570 236.385 93.870
+rect metal2 70.365 94.030 233.985 94.330
+rect metal2 74.510 94.955 233.985 95.255
+rect metal2 74.510 103.975 237.185 104.275
+rect metal2 160.365 104.435 234.785 104.735
+rect metal2 97.365 104.895 235.585 105.195
+rect metal2 124.365 105.355 236.385 105.655
+rect metal2 70.365 105.815 233.985 106.115
+rect metal2 74.510 106.740 233.985 107.040
+rect metal2 74.510 115.760 237.185 116.060
+rect metal2 196.365 116.220 234.785 116.520
+rect metal2 133.365 116.680 235.585 116.980
+rect metal2 70.365 117.140 236.385 117.440
+rect metal2 79.365 117.600 233.985 117.900
+rect metal2 74.510 118.525 233.985 118.825
+rect metal2 74.510 127.545 237.185 127.845
+rect metal2 142.365 128.465 235.585 128.765
+rect metal2 106.365 128.925 236.385 129.225
+rect metal2 70.365 129.385 233.985 129.685
+rect metal2 74.510 130.310 233.985 130.610
+rect metal2 74.510 139.330 237.185 139.630
+rect metal2 106.365 139.790 234.785 140.090
+rect metal2 169.365 140.250 235.585 140.550
+rect metal2 79.365 140.710 236.385 141.010
+rect metal2 70.365 141.170 233.985 141.470
+rect metal2 1.775 56.720 6.495 57.020
+rect metal2 0.985 55.695 4.895 55.995
+rect metal2 1.775 56.195 5.695 56.495
+rect metal2 1.775 59.420 8.095 59.720
+rect metal2 0.985 58.395 7.295 58.695
+rect metal2 1.775 58.895 4.895 59.195
+rect metal2 1.775 62.120 9.695 62.420
+rect metal2 0.985 61.095 8.895 61.395
+rect metal2 1.775 61.595 5.695 61.895
+rect metal2 1.775 64.820 10.495 65.120
+rect metal2 0.985 63.795 7.295 64.095
+rect metal2 1.775 64.295 8.895 64.595
+rect metal2 1.775 67.520 12.095 67.820
+rect metal2 0.985 66.495 11.295 66.795
+rect metal2 1.775 66.995 5.695 67.295
+rect metal2 1.775 70.220 12.895 70.520
+rect metal2 0.985 69.195 7.295 69.495
+rect metal2 1.775 69.695 11.295 69.995
+rect metal2 1.775 72.920 14.495 73.220
+rect metal2 0.985 71.895 13.695 72.195
+rect metal2 1.775 72.395 5.695 72.695
+rect metal2 1.775 75.620 15.295 75.920
+rect metal2 0.985 74.595 7.295 74.895
+rect metal2 1.775 75.095 13.695 75.395
+rect metal2 1.775 78.320 16.895 78.620
+rect metal2 0.985 77.295 16.095 77.595
+rect metal2 1.775 77.795 5.695 78.095
+rect metal2 1.775 81.020 17.695 81.320
+rect metal2 0.985 79.995 7.295 80.295
+rect metal2 1.775 80.495 16.095 80.795
+rect metal2 1.775 83.720 19.295 84.020
+rect metal2 0.985 82.695 18.495 82.995
+rect metal2 1.775 83.195 5.695 83.495
+rect metal2 1.775 86.420 20.095 86.720
+rect metal2 0.985 85.395 7.295 85.695
+rect metal2 1.775 85.895 18.495 86.195
+rect metal2 60.480 141.615 60.780 143.220
+rect metal2 0.100 87.090 0.400 143.220
+rect metal2 0.025 142.920 60.855 143.220
+rect metal2 10.845 143.520 57.405 143.820
+rect metal2 8.445 144.120 58.205 144.420
+rect metal2 4.445 144.720 59.005 145.020
+rect metal2 18.045 145.320 234.785 145.620
+rect metal2 15.645 145.920 235.585 146.220
+rect metal2 13.245 146.520 236.385 146.820
+via2 56.380 0.825
+via2 59.580 5.845
+via2 57.180 6.305
+via2 57.980 6.765
+via2 58.780 7.225
+via2 56.380 7.685
+via2 56.380 8.610
+via2 59.580 13.630
+via2 57.180 14.090
+via2 57.980 14.550
+via2 58.780 15.010
+via2 56.380 15.470
+via2 56.380 16.395
+via2 59.580 21.415
+via2 57.180 21.875
+via2 57.980 22.335
+via2 58.780 22.795
+via2 56.380 23.255
+via2 56.380 24.180
+via2 59.580 29.200
+via2 57.180 29.660
+via2 57.980 30.120
+via2 58.780 30.580
+via2 56.380 31.040
+via2 56.380 31.965
+via2 59.580 36.985
+via2 57.180 37.445
+via2 57.980 37.905
+via2 58.780 38.365
+via2 56.380 38.825
+via2 56.380 39.750
+via2 59.580 44.770
+via2 57.180 45.230
+via2 57.980 45.690
+via2 58.780 46.150
+via2 56.380 46.610
+via2 56.380 47.535
+via2 59.580 52.555
+via2 57.180 53.015
+via2 57.980 53.475
+via2 58.780 53.935
+via2 56.380 54.395
+via2 233.760 0.825
+via2 236.960 9.845
+via2 234.560 10.305
+via2 235.360 10.765
+via2 236.160 11.225
+via2 233.760 11.685
+via2 233.760 12.610
+via2 236.960 21.630
+via2 235.360 22.550
+via2 236.160 23.010
+via2 233.760 23.470
+via2 233.760 24.395
+via2 236.960 33.415
+via2 234.560 33.875
+via2 235.360 34.335
+via2 236.160 34.795
+via2 233.760 35.255
+via2 233.760 36.180
+via2 236.960 45.200
+via2 234.560 45.660
+via2 235.360 46.120
+via2 236.160 46.580
+via2 233.760 47.040
+via2 233.760 47.965
+via2 236.960 56.985
+via2 235.360 57.905
+via2 236.160 58.365
+via2 233.760 58.825
+via2 233.760 59.750
+via2 236.960 68.770
+via2 234.560 69.230
+via2 235.360 69.690
+via2 236.160 70.150
+via2 233.760 70.610
+via2 233.760 71.535
+via2 236.960 80.555
+via2 234.560 81.015
+via2 235.360 81.475
+via2 236.160 81.935
+via2 233.760 82.395
+via2 233.760 83.320
+via2 236.960 92.340
+via2 235.360 93.260
+via2 236.160 93.720
+via2 233.760 94.180
+via2 233.760 95.105
+via2 236.960 104.125
+via2 234.560 104.585
+via2 235.360 105.045
+via2 236.160 105.505
+via2 233.760 105.965
+via2 233.760 106.890
+via2 236.960 115.910
+via2 234.560 116.370
+via2 235.360 116.830
+via2 236.160 117.290
+via2 233.760 117.750
+via2 233.760 118.675
+via2 236.960 127.695
+via2 235.360 128.615
+via2 236.160 129.075
+via2 233.760 129.535
+via2 233.760 130.460
+via2 236.960 139.480
+via2 234.560 139.940
+via2 235.360 140.400
+via2 236.160 140.860
+via2 233.760 141.320
+via2 6.270 56.870
+via2 4.670 55.845
+via2 5.470 56.345
+via2 7.870 59.570
+via2 7.070 58.545
+via2 4.670 59.045
+via2 9.470 62.270
+via2 8.670 61.245
+via2 5.470 61.745
+via2 10.270 64.970
+via2 7.070 63.945
+via2 8.670 64.445
+via2 11.870 67.670
+via2 11.070 66.645
+via2 5.470 67.145
+via2 12.670 70.370
+via2 7.070 69.345
+via2 11.070 69.845
+via2 14.270 73.070
+via2 13.470 72.045
+via2 5.470 72.545
+via2 15.070 75.770
+via2 7.070 74.745
+via2 13.470 75.245
+via2 16.670 78.470
+via2 15.870 77.445
+via2 5.470 77.945
+via2 17.470 81.170
+via2 7.070 80.145
+via2 15.870 80.645
+via2 19.070 83.870
+via2 18.270 82.845
+via2 5.470 83.345
+via2 19.870 86.570
+via2 7.070 85.545
+via2 18.270 86.045
 via2 20.670 143.070
-via2 51.180 143.670
+via2 57.180 143.670
 via2 11.070 143.670
-via2 51.980 144.270
+via2 57.980 144.270
 via2 8.670 144.270
-via2 52.780 144.870
+via2 58.780 144.870
 via2 4.670 144.870
-via2 228.560 145.470
+via2 234.560 145.470
 via2 18.270 145.470
-via2 229.360 146.070
+via2 235.360 146.070
 via2 15.870 146.070
-via2 230.160 146.670
+via2 236.160 146.670
 via2 13.470 146.670
 
 # Tracks
-rect metal3 50.180 0.625 50.580 147.820
-rect metal3 53.380 5.645 53.780 147.820
-rect metal3 50.980 6.105 51.380 143.870
-rect metal3 51.780 6.565 52.180 144.470
-rect metal3 52.580 7.025 52.980 145.070
-rect metal3 227.560 0.625 227.960 147.820
-rect metal3 230.760 9.645 231.160 147.820
-rect metal3 228.360 10.105 228.760 145.670
-rect metal3 229.160 10.565 229.560 146.270
-rect metal3 229.960 11.025 230.360 146.870
-rect metal3 6.070 64.455 6.470 147.820
-rect metal3 4.470 63.430 4.870 145.070
-rect metal3 5.270 63.930 5.670 147.820
-rect metal3 7.670 67.155 8.070 147.820
-rect metal3 6.870 66.130 7.270 147.820
-rect metal3 9.270 69.855 9.670 147.820
-rect metal3 8.470 68.830 8.870 144.470
-rect metal3 10.070 72.555 10.470 147.820
-rect metal3 11.670 75.255 12.070 147.820
-rect metal3 10.870 74.230 11.270 143.870
-rect metal3 12.470 77.955 12.870 147.820
-rect metal3 14.070 80.655 14.470 147.820
-rect metal3 13.270 79.630 13.670 146.870
-rect metal3 14.870 83.355 15.270 147.820
-rect metal3 16.470 86.055 16.870 147.820
-rect metal3 15.670 85.030 16.070 146.270
-rect metal3 17.270 88.755 17.670 147.820
-rect metal3 18.870 91.455 19.270 147.820
-rect metal3 18.070 90.430 18.470 145.670
-rect metal3 19.670 94.155 20.070 147.820
+rect metal3 56.180 0.625 56.580 147.820
+rect metal3 59.380 5.645 59.780 147.820
+rect metal3 56.980 6.105 57.380 143.870
+rect metal3 57.780 6.565 58.180 144.470
+rect metal3 58.580 7.025 58.980 145.070
+rect metal3 233.560 0.625 233.960 147.820
+rect metal3 236.760 9.645 237.160 147.820
+rect metal3 234.360 10.105 234.760 145.670
+rect metal3 235.160 10.565 235.560 146.270
+rect metal3 235.960 11.025 236.360 146.870
+rect metal3 6.070 56.670 6.470 147.820
+rect metal3 4.470 55.645 4.870 145.070
+rect metal3 5.270 56.145 5.670 147.820
+rect metal3 7.670 59.370 8.070 147.820
+rect metal3 6.870 58.345 7.270 147.820
+rect metal3 9.270 62.070 9.670 147.820
+rect metal3 8.470 61.045 8.870 144.470
+rect metal3 10.070 64.770 10.470 147.820
+rect metal3 11.670 67.470 12.070 147.820
+rect metal3 10.870 66.445 11.270 143.870
+rect metal3 12.470 70.170 12.870 147.820
+rect metal3 14.070 72.870 14.470 147.820
+rect metal3 13.270 71.845 13.670 146.870
+rect metal3 14.870 75.570 15.270 147.820
+rect metal3 16.470 78.270 16.870 147.820
+rect metal3 15.670 77.245 16.070 146.270
+rect metal3 17.270 80.970 17.670 147.820
+rect metal3 18.870 83.670 19.270 147.820
+rect metal3 18.070 82.645 18.470 145.670
+rect metal3 19.670 86.370 20.070 147.820
 rect metal3 20.470 142.870 20.870 147.820
 
 # Ports
-pin IN 1 50.180 147.420 50.580 147.820
-pin INS 2 227.560 147.420 227.960 147.820
+pin IN 1 56.180 147.420 56.580 147.820
+pin INS 2 233.560 147.420 233.960 147.820
 pin OUT 3 5.270 147.420 5.670 147.820
-pin VCN 4 53.380 147.420 53.780 147.820
-pin VCNS 5 230.760 147.420 231.160 147.820
+pin VCN 4 59.380 147.420 59.780 147.820
+pin VCNS 5 236.760 147.420 237.160 147.820
 pin D6 6 18.870 147.420 19.270 147.820
 pin D7 7 16.470 147.420 16.870 147.820
 pin D8 8 14.070 147.420 14.470 147.820

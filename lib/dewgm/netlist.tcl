@@ -18,7 +18,7 @@ proc ::dewgm::netlist::Device {name drain gate source kind w l} {
 }
 
 # Stacks of a bank in drawing order, a row at a time with a dummy at each
-# row end: {name leg column} where column -1 and the row length are the ends
+# row end: {name leg row column} where column -1 and the row length are the ends
 proc ::dewgm::netlist::stacks {name bank} {
     set result {}
     set row 0

@@ -14,8 +14,9 @@ namespace eval ::dewgm::size {
     # raises the cascode drain.
     variable switch {w 1000 l 500 nf 2}
 
-    # Rough pitch of one mirror and cascode stack in nm, for the aspect only
-    variable stack_margin {x 1700 y 3600}
+    # Pitch of one mirror and cascode stack over L and 2 W in nm, as drawn
+    # with four buses a row, for the aspect of the grid
+    variable stack_margin {x 1000 y 3785}
 }
 
 # Grid of a bank: rows and inner columns for the units, close to square,
@@ -62,9 +63,7 @@ proc ::dewgm::size::placement {counts rows columns} {
             set order [lreverse $order]
         }
         foreach column $order {
-            if {$row * $columns + $column < ($slots - 1) / 2} {
-                lappend half [list $row $column]
-            } elseif {$row * $columns + $column < $slots / 2} {
+            if {$row * $columns + $column < $slots / 2} {
                 lappend half [list $row $column]
             }
         }

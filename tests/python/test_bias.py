@@ -134,3 +134,10 @@ def test_benches_feed_the_planned_currents(coarse, budget, bench):
     assert feed and current, f"{bench}: no feed source or iref"
     assert (int(feed.group(1)), int(feed.group(2))) == (coarse["feed"], coarse["main_reference"])
     assert float(current.group(1)) * 1e-6 == pytest.approx(budget["swing_v"] * coarse["gm_max"], rel=1e-9)
+
+
+def test_cell_guide_shows_the_sheets_placement():
+    markdown = (ROOT / "build" / "pta" / "bias.md").read_text()
+    guide = (ROOT / "doc" / "pta_mirror_n.md").read_text()
+    maps = markdown[markdown.index("Placement of the main bank"):].strip()
+    assert maps in guide, "doc/pta_mirror_n.md holds an old placement map; copy it from build/pta/bias.md"

@@ -13,7 +13,7 @@ make        # installs what is missing, sizes designs/pta.tcl, draws every layou
 make test   # Tcl tests, pytest and dewgm check
 ```
 
-`make signoff` then runs `signoff run signoff/dewgm.toml` and prints the open rows of `signoff/pending`. `.ci/run` runs all three.
+`make signoff` then runs `signoff run signoff/dewgm.toml` and prints the open rows of `signoff/pending`, and `make compare` checks the tool's predictions against that run. `.ci/run` runs all four.
 
 ## Sign-off
 
@@ -51,27 +51,27 @@ A design file is a Tcl dict with the keys below. A missing or unknown key, a val
 
 ### Mirror plan and budget
 
-The plan splits each coarse mirror into a main bank (reference, A4 to A6 and a feed leg) and a sub-bank (reference, A1 to A3) fed with `r^-5` of the main current. `dewgm size` takes the plan with the fewest units whose 11 word gains lie within 0.5 % of Table III from the counts alone: a main reference of 89 units (A4 8, A5 21, A6 55, feed 8) and a sub-bank reference of 144 (A1 13, A2 21, A3 55), 414 units in all.
+The plan splits each coarse mirror into a main bank (reference, A4 to A6 and a feed leg) and a sub-bank (reference, A1 to A3) fed with `r^k` of the main current. For each feed power `k` of -5, -4 and -3, `dewgm size` finds the plan with the fewest units whose 11 word gains lie within 0.5 % of Table III from the counts alone, and it takes the one with the fewest units of all. For the reference design that is `k` = -4: a main reference of 89 units (A4 8, A5 21, A6 55, feed 13) and a sub-bank reference of 144 (A1 8, A2 13, A3 34), 385 units in all, against 414 for a feed of `r^-5` and 482 for `r^-3`.
 
 Each bank then gets its own unit finger. The tool sweeps 28 candidates (W of 0.5 to 4 um, L of 1 to 20 um) of both devices at each bank's unit current at tt, ss and ff in ngspice, and searches the units of CM1 (main and sub-bank), CM2, the CM1 turnaround and CM3 (main and sub-bank) for the most margin on the tightest of the limits below. It refuses a sizing that misses one, with a message that names the limit and the figure. The bias sheet prints every figure with its source.
 
 | Budget figure | Limit | Reference design |
 |---|---|---|
-| mean plus 3 sigma of the offset at (0, 63) and (10, 63) from CM1, CM2, CM3, the feeds and the turnaround, with `input_offset_sigma` for the input stage | at most 8 mV | 7.37 mV and 6.09 mV |
-| phase margin of the unity-feedback integrator with `load_cap`, every coarse word at f = 63, ss 125 C | at least 60 degrees | 65.2 degrees (word 10) |
-| overlap `B^63 G(k)/G(k+1) - 1` less 3 sigma of leg mismatch, every boundary | at least 5 % | 9.22 % (boundary 4/5) |
-| gain of every word from the counts | within 0.5 % | 0.357 % (word 1) |
-| excess phase `2 w0 tau` at the words of the biquad's integrators | printed | 0.054 to 0.296 |
+| mean plus 3 sigma of the offset at (0, 63) and (10, 63) from CM1, CM2, CM3, the feeds and the turnaround, with `input_offset_sigma` for the input stage | at most 8 mV | 7.62 mV and 6.36 mV |
+| phase margin of the unity-feedback integrator with `load_cap`, every coarse word at f = 63, ss 125 C | at least 60 degrees | 63.9 degrees (word 4) |
+| overlap `B^63 G(k)/G(k+1) - 1` less 3 sigma of leg mismatch, every boundary | at least 5 % | 9.50 % (boundary 4/5) |
+| gain of every word from the counts | within 0.5 % | 0.313 % (word 5) |
+| excess phase `2 w0 tau` at the words of the biquad's integrators | printed | 0.072 to 0.610 |
 
-The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`.
+The budget predicts every figure from the sweep with the kit's mismatch constants (8.2 mV um nfet, 12 mV um pfet), the gate-line and cascode-node capacitances of each bank, and wiring fitted to the extracted CM3. The phase margin takes the integrator at ss 125 C, where `g_m` is 0.78 of tt and the MIM capacitance 1.115 times typical (*dewgm architecture*, section Code space). The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`. `make compare` checks the predictions of the drawn CM3 against the last sign-off run: the word-0 sigma against 40 mismatch samples (within 25 %), each bank's -45 degree point against the AC bench at every corner (within 25 %), and the word ratios against the tt `mirrorgain` run (within 0.3 points).
 
 `dewgm check` prints these invariants and exits 1 when one fails:
 
 | Invariant | Reference design |
 |---|---|
 | `r` is the positive root of `1 + r - r^2 = 0` | 1.6180340 |
-| the drawn unit counts of both banks, with the feed ratio of the plan, give the 11 gains of Table III within 0.5 % | largest error 0.357 % (word 1) |
-| every unit of a bank, mirror and cascode, is that bank's unit finger | main W = 2 um, L = 1 um; sub-bank W = 4 um, L = 4 um |
+| the drawn unit counts of both banks, with the feed ratio of the plan, give the 11 gains of Table III within 0.5 % | largest error 0.313 % (word 5) |
+| every unit of a bank, mirror and cascode, is that bank's unit finger | main W = 2 um, L = 1 um; sub-bank W = 4 um, L = 8 um |
 | `B^63 > r`, with the overlap that it implies | 1.8717 against 1.6180, 15.68 % |
 | the code space `r^10 B^63` covers `gm_max/gm_min` | 230.2 against 228.6 |
 
@@ -98,5 +98,6 @@ The reference design's figures are those of `dewgm size designs/pta.tcl`, which 
 | `benches/` | ngspice benches that sign-off runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | Tcl tests, pytest, fixtures under `tests/cases/`, planted faults under `tests/faults/` |
+| `tools/` | the install script and the second-method comparison `second_method.py` |
 | `doc/` | cell guides, the design review record and the CI budget |
 | `studies/` | simulations with ideal elements around a block, outside sign-off |

@@ -1,75 +1,129 @@
-# pta_mirror_n: NMOS coarse mirror bank (CM3)
+# pta_mirror_n: NMOS coarse mirror (CM3)
 
-`pta_mirror_n` is CM3 of the PTA, the NMOS mirror that takes the current `I2` from the PMOS 1:1 mirror CM2 and sets the coarse gain of the NMOS half of the output. It is a low-voltage cascode mirror with a reference and six legs. When its bit is low, a leg is cut from OUT by a series switch and its current is steered to AVDD by a second switch, so that an off leg neither conducts into OUT nor leaks into it.
+`pta_mirror_n` is CM3 of the PTA, the NMOS mirror that takes the current `I2` from the PMOS mirror CM2 and sets the coarse gain of the NMOS half of the output. It has two banks. The main bank mirrors `I2` at IN into the legs A4 to A6. The sub-bank mirrors the feed current at INS, which a feed leg of CM2 supplies at `r^-4` of `I2`, into the legs A1 to A3. Every leg is a low-voltage cascode mirror. When its bit is low, a leg is cut from OUT by a series switch and its current is steered to AVDD by a second switch, so that an off leg neither conducts into OUT nor leaks into it.
 
 ## Circuit
 
-Every transistor of the reference and the legs, mirror and cascode alike, is the same unit finger of `nfet_g5v0d10v5`, and the leg gains are set by finger count alone. The binned models give fingers of other widths a different current per micron, so a drawn-width ratio with unequal fingers would not be a current ratio.
+Every unit is a mirror finger under its own cascode finger, both of the bank's unit finger of `nfet_g5v0d10v5`, and the leg gains are set by unit count alone. The unit counts are the two-bank plan of `dewgm size`, and each bank's unit finger is the one that the mirror budget chose (see the README, section Mirror plan and budget, and the bias sheet `build/pta/bias.md`).
 
-| Branch | Bit | Mirror fingers | Cascode fingers | Gain | Error of the count |
-|---|---|---|---|---|---|
-| reference | | 987 | 987 | 1 | |
-| A1 | D6 | 8 | 8 | r^-10 = 0.008131 | -0.311 % |
-| A2 | D7 | 13 | 13 | r^-9 = 0.013156 | +0.119 % |
-| A3 | D8 | 34 | 34 | r^-7 = 0.034442 | +0.017 % |
-| A4 | D9 | 89 | 89 | r^-5 = 0.090170 | +0.003 % |
-| A5 | D10 | 233 | 233 | r^-3 = 0.236068 | +0.000 % |
-| A6 | D11 | 610 | 610 | r^-1 = 0.618034 | +0.000 % |
+| Bank | Unit W / L | Reference | Legs | Gate, cascode gate |
+|---|---|---|---|---|
+| main | 2 um / 1 um | 89 units, diode through its cascode at IN | A4 (D9) 8, A5 (D10) 21, A6 (D11) 55 | IN, VCN |
+| sub | 4 um / 8 um | 144 units, diode through its cascode at INS | A1 (D6) 8, A2 (D7) 13, A3 (D8) 34 | INS, VCNS |
 
-The counts are the smallest Fibonacci reference (987) whose rounded leg counts keep every one of the 11 coarse words within 0.5 % of `r^(c-10)`, half of the `mirror_gain` limit. `dewgm size` finds them from `r`, the positive root of `1 + r - r^2 = 0`. The largest error of a word from the counts alone is 0.311 % at word 0.
+The gain of a main leg is its count over 89. The gain of a sub-bank leg is the feed ratio 13/89 of CM2 times its count over 144, so A1 is `(13/89)(8/144)` = 0.0081148 against `r^-10` = 0.0081306. From the counts alone every one of the 11 words lies within 0.313 % of `r^(c-10)`, and `dewgm check` prints each word.
 
-The unit finger is W = 1 um, L = 2 um (`unit_finger` in `designs/pta.tcl`). The reference mirror fingers are diode-connected through their cascode: their gates and the reference cascode drain are IN, so the drain of every mirror finger sits at `VCN - V_GS` of its cascode.
-
-Each leg has two switches of two fingers of W = 1 um, L = 0.5 um at its cascode drain. The series switch goes to OUT with its gate on the bit, and the steering switch goes to AVDD with its gate on the complement bit. OUT sits on the shared middle diffusion of each series switch, so that the least junction area of the off switches leaks into OUT at 125 C. The steering switch is there because an off leg still conducts: its mirror gates stay on IN, so a leg that is only cut from OUT pulls its series switch source to VSS. That switch then holds AVDD/2 at `V_GS = 0` and leaks about 125 pA per finger at ss and 125 C, 1.5 nA into OUT in all, which put word 0 at +7.5 % at `I2` = 2 uA in the study *CM3 mirror study*. With the off leg steered to AVDD, its cascode drain rises to 1.77 to 1.89 V at ss, the series switch sees a negative `V_GS` and a few hundred millivolts across it, and the same study gives word 0 at -0.22 % on the schematic and +0.11 % on the extracted netlist at ss with 2 uA. The steered current keeps every leg conducting, so the current that CM3 draws does not depend on the word, and the mirror drains keep their voltage when the word changes.
+Each leg has two switches of two fingers of W = 1 um, L = 0.5 um at its cascode drain. The series switch goes to OUT with its gate on the bit, and the steering switch goes to AVDD with its gate on the complement bit. OUT sits on the shared middle diffusion of each series switch, so that the least junction area of the off switches leaks into OUT at 125 C. The steering switch keeps an off leg conducting into AVDD, so the current that CM3 draws does not depend on the word, and the series switch of an off leg sees a negative `V_GS` (see the study *CM3 mirror study*, which measured 1.50 nA of leakage into OUT at ss without it).
 
 ## Ports
 
 | Port | Direction | Level | Use |
 |---|---|---|---|
-| IN | input | about one V_GS above VSS | reference current `I2`, sunk by the diode-connected reference |
+| IN | input | about one V_GS above VSS | `I2`, sunk by the main reference |
+| INS | input | about one V_GS above VSS | feed current, `13/89` of `I2` from CM2's feed leg, sunk by the sub-bank reference |
 | OUT | output | AVDD/2 nominal | sum of the leg currents of the selected word |
-| VCN | input | bias | cascode gate bias |
+| VCN, VCNS | input | bias | cascode gate biases of the main and the sub-bank |
 | D6 to D11 | input | AVDD logic | leg selects, high connects a leg to OUT |
 | D6B to D11B | input | AVDD logic | complements of the leg selects, high steers a leg to AVDD |
 | AVDD | supply | 3.0 to 3.6 V | source of the steered leg currents |
-| VSS | ground | 0 V | sources, body and substrate ring |
+| VSS | ground | 0 V | sources, body and substrate taps |
 
 The selects and their complements take AVDD levels, and a select must never be high together with its complement for longer than a switching edge. The level shifters of the PTA drive both from the 1.8 V decoder.
 
+## Biasing
+
+Hold VCN at V(IN) + 0.40 V and VCNS at V(INS) + 0.28 V. With these shifts every reference and leg finger keeps `V_DS - V_DSAT` of at least 0.1 V at tt, ss and ff, at the design current of 8.8 uA into IN and at 2.9 uA (about fine code 0). An operating-point run of the schematic with word 0 selected gave these smallest margins, reference fingers being the tightest:
+
+| Finger | tt | ss | ff |
+|---|---|---|---|
+| main mirror | 0.244 V | 0.225 V | 0.257 V |
+| main cascode | 0.347 V | 0.205 V | 0.432 V |
+| sub-bank mirror | 0.153 V | 0.138 V | 0.163 V |
+| sub-bank cascode | 0.375 V | 0.196 V | 0.495 V |
+
+The sub-bank shift is below the main one because at a third of the current its cascode margin at ss falls fastest.
+
 ## Layout
 
-`layout/pta_mirror_n.tcl` is written by `dewgm size` and draws the cell in Magic. It calls Magic's `sky130::` generator once for every device row and places and wires the rows itself.
+`layout/pta_mirror_n.tcl` is written by `dewgm size` and draws the cell in Magic. It calls Magic's `sky130::` generator once for every single-finger device and places and wires the devices itself.
+
+Each bank is one array of unit stacks, a mirror finger with its cascode finger above it, joined directly between the two. A dummy stack closes each row end, and a few spare slots inside the array hold dummies too. Every dummy has its gate, source and drain on VSS. The stacks of a bank take a common-centroid order. Every slot is paired with its image through the array centre, and both slots of a pair take the same leg, so a leg of even count has its centroid on the centre. An odd leg takes the centre slot or shares the pair nearest to it. The pairs are dealt out along a serpentine walk, each to the leg furthest behind its share, so that every leg spreads over the whole array.
+
+Placement of the main bank:
+
+```
+. R 6 R 6 R 5 R 6 R R 6 5 R 6 R 4 R 6 R R 6 5 R 6 R .
+. R 6 R 5 6 R 4 R 6 R R 6 . R 5 R 6 R 6 R R 6 5 R 6 .
+. R 5 6 R R 6 R 6 R 5 R 6 6 R R 6 R 5 6 R 4 R 6 R R .
+. R 6 R 5 6 R R 6 R 4 R 6 R 6 R 4 R 6 R R 6 5 R 6 R .
+. R R 6 R 4 R 6 5 R 6 R R 5 6 R 5 R 6 R 6 R R 6 5 R .
+. 6 R 5 6 R R 6 R 6 R 5 R . 6 R R 6 R 4 R 6 5 R 6 R .
+. R 6 R 5 6 R R 6 R 4 R 6 R 5 6 R R 6 R 5 R 6 R 6 R .
+```
+
+| Leg | Units | Centroid from the centre, columns | rows |
+|---|---|---|---|
+| ref | 89 | +0.000 | +0.000 |
+| D11 | 55 | +0.000 | +0.018 |
+| D10 | 21 | +0.000 | -0.048 |
+| D9 | 8 | +0.000 | +0.000 |
+
+Placement of the sub bank:
+
+```
+. R 3 R R 1 R R R 3 R R 2 R R 3 R R .
+. R R . R 3 R R R 2 R R 3 R R R 3 R .
+. 3 R R R 3 R R 2 R R R 3 R R 1 R R .
+. R R R 2 R R 3 R R R 1 R 3 R R R R .
+. R R R 3 R R R 2 R R 3 R R . R R 3 .
+. 3 R R 1 R R R 3 . R R 2 R R 3 R R .
+. R R 3 R R 2 R R 2 3 R R R 1 R R 3 .
+. 3 R R . R R 3 R R 2 R R R 3 R R R .
+. R R R R 3 R 1 R R R 3 R R 2 R R R .
+. R R 1 R R 3 R R R 2 R R 3 R R R 3 .
+. R 3 R R R 3 R R 2 R R R 3 R . R R .
+. R R 3 R R 2 R R 3 R R R 1 R R 3 R .
+```
+
+| Leg | Units | Centroid from the centre, columns | rows |
+|---|---|---|---|
+| ref | 144 | +0.000 | +0.000 |
+| D8 | 34 | +0.000 | +0.000 |
+| D7 | 13 | +0.000 | -0.038 |
+| D6 | 8 | +0.000 | +0.000 |
+
+The maps are those of the bias sheet, which `dewgm size` writes, with row 0 at the bottom. R is a reference unit, 1 to 6 are the units of A1 to A6, and a dot is a dummy.
+
+Under every row lies a contacted tap row on VSS. Metal 2 over each row carries the gate strap, the cascode gate strap and one bus for each drain net of that bank, and metal 3 tracks beside each bank join the rows. The switches form one column in a ring of their own. Every port is labelled on a metal 3 pin at the top edge. The thick-oxide marker covers each whole block as one shape.
 
 | Figure | Value |
 |---|---|
-| size | 163.5 um by 298.6 um |
-| area | 48,826 um2 (`signoff run`, figure `pta_mirror_n.area_um2`) |
-| wiring capacitance | 7,028 fF in all nets (`signoff run`, figure `pta_mirror_n.wiring_fF`) |
-| transistors | 1974 mirror and 1974 cascode fingers, 12 series and 12 steering switch fingers |
-| rows | 82, of at most 64 fingers |
+| size | 237.4 um by 148.0 um |
+| area | 35,132 um2 (figure `pta_mirror_n.area_um2`) |
+| gate area | 15,360 um2 with the dummies, 44 % of the cell (13,440 um2 without them) |
+| wiring capacitance | 3,338 fF in all nets (figure `pta_mirror_n.wiring_fF`) |
+| wiring on IN and INS | 309 fF and 1,304 fF |
+| transistors | 858, of which 90 are dummies |
 
-The rows are stacked from the reference upwards, leg by leg (reference, A6 down to A1). Each leg has its mirror rows, then its cascode rows, then its series switch row and its steering switch row. Each row is one generated multi-finger device inside its own p-tap guard ring. The rings of neighbouring rows are 0.4 um apart, because overlapping rings of unequal length put their contacts closer than `licon.2` allows. A column of li-to-metal-1 contacts along the left ring sides ties every ring to VSS, and the source bus of every mirror row joins that column.
+The figures come from the `signoff run` of this revision, except the size, which is the bounding box of its GDS, and the gate area, which is the sum of `W L` in `cells/pta_mirror_n.spice`. The one-bank cell before it had 48,826 um2 and 7,028 fF of wiring.
 
-Inside a row, the sources and drains alternate, and two metal 2 buses over the fingers collect them. A metal 1 bar joins the top poly contacts and leaves the row on metal 2. A channel of metal 3 tracks on the right side carries every port, and two shared tracks carry the internal nets of one leg at a time (the mirror drain and the cascode drain). Every port is labelled on its metal 3 track at the top edge. The thick-oxide marker covers the whole array as one shape.
+## Measured behaviour
 
-## Biasing and measured behaviour
+`signoff run signoff/dewgm.toml` simulates three benches on the extracted cell. `mirrorgain` feeds IN with 8.8 uA and INS with 13/89 of it, holds OUT at AVDD/2 and prints the error of each word's current ratio to word 10 against `r^(c-10)`. `mirrorsigma` runs word 0 with the kit's mismatch models over 40 fixed seeds, with INS fed exactly, so it holds CM3's own mismatch. `mirrorpole` runs AC and prints the frequency at which `I(OUT)/I(IN)` lags 45 degrees, at word 9 for the main bank and at word 3 for the sub-bank.
 
-Hold VCN at V(IN) + 0.35 V. The study *CM3 mirror study* ran the cell with ideal sources around it at 2, 5 and 10 uA of reference current, and that shift kept every mirror and cascode finger at least 0.1 V above its saturation voltage at every corner. The figures below come from its `gain.cir` and `ac.cir` runs on the schematic and on the netlist that `signoff extract` writes, except the mismatch, which it ran on an earlier revision of the cell with the same mirror and cascode fingers.
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| largest word-ratio error (row `mirror_gain`) | 0.268 % | 0.262 % | 0.268 % | 1 % |
+| sigma of the word-0 gain, 40 samples (row `mirror_sigma`) | 1.008 % | | | 1.59 % |
+| main-bank -45 degree point | 12.7 MHz | 9.33 MHz | 16.5 MHz | none |
+| sub-bank -45 degree point | 0.151 MHz | 0.127 MHz | 0.182 MHz | none |
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| smallest `V_DS - V_DSAT`, mirror finger | 0.207 V | 0.190 V | 0.218 V |
-| smallest `V_DS - V_DSAT`, cascode finger | 0.309 V | 0.137 V | 0.415 V |
-| largest word error against `r^(c-10)`, schematic | 0.27 % | 0.25 % | 0.27 % |
-| largest word error against `r^(c-10)`, extracted | 0.27 % | 0.43 % | 0.27 % |
-| current into OUT with every leg off, extracted | 0.02 pA | 28 pA | 0.02 pA |
-| delay of `I(OUT)/I(IN)` at 100 kHz, word 10, 5 uA, extracted | 155 ns | 198 ns | not run |
-| gm/Id of a reference finger | 17 /V | 13 /V | 22 /V |
+The limit of `mirror_sigma` is CM3's half of the mirror part of the 8 mV offset budget at (0, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`.
 
-The fingers run in weak inversion, at 2 to 10 nA each. That sets two limits of the present unit finger, which the mirror budget of the next step must resolve. The 8-finger A1 leg has a current sigma of 2.97 % at tt (40 samples with fixed seeds, against 3.53 % from the kit's 8.2 mV um), which is 9.8 mV of 3-sigma offset at (0, 63) from CM3 alone against a budget of 8 mV for the whole cell. The delay of 155 ns is about 30 times what the biquad can take, see case S1 of the design review.
+`make compare` checks each kind of figure against the tool's own prediction, with the bounds of the mirror budget. On this revision the predicted word-0 sigma was 0.927 %, 8.7 % below the measured (a sigma from 40 samples is itself uncertain by about 11 %), the predicted -45 degree points were 15 % to 18 % above the measured on the main bank and 13 % to 15 % below on the sub-bank, and the predicted word ratios from the counts were within 0.091 points of the tt run.
+
+The sub-bank is slow. Its -45 degree point lies near 0.13 MHz at ss, and it carries every word up to 4 and part of words 6, 8 and 10. The budget counts it as a doublet in the phase margin of every word, but it sets the excess phase `2 w0 tau` of the biquad's integrators at word 6 (0.55 at tt and 0.61 at ss), which the biquad must compensate (case S1 of the design review).
 
 ## Sign-off
 
-`signoff run signoff/dewgm.toml` runs KLayout and Magic DRC, LVS against `cells/pta_mirror_n.spice` and extraction on the GDS that `make` draws. The committed netlist and script are compared with the ones `make` regenerates in `build/rebuilt/`. `dewgm check designs/pta.tcl` reads the committed netlist and checks that every mirror finger is the unit finger and that the finger counts give the 11 gains within 1 %.
-
-The simulated current ratios at every corner (row `mirror_gain`), the mismatch budget at (0, 63) and the mirror pole at (10, 63) come with the PMOS mirror bank and the mirror-gain bench. They stand in `signoff/pending` until then.
+`signoff run signoff/dewgm.toml` runs KLayout and Magic DRC, LVS against `cells/pta_mirror_n.spice` and extraction on the GDS that `make` draws, and the three benches on the extracted netlist at tt, ss and ff. The committed netlist and script are compared with the ones that `make` regenerates in `build/rebuilt/`. `dewgm check designs/pta.tcl` reads the committed netlist and checks that every unit of a bank is that bank's unit finger and that the counts of both banks give the 11 gains within 0.5 %.

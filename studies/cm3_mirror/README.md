@@ -1,6 +1,6 @@
 # CM3 mirror study
 
-This study measures CM3, the NMOS coarse mirror bank `pta_mirror_n`, on its own with ideal sources around it. It covers the 11 word gains at three corners, the saturation margins for three cascode gate levels, the off-state leakage, the inversion level, the small-signal delay and the mismatch of the two smallest words. It is not a signed-off block, and no bench or row depends on it.
+This study measures the one-bank revision of CM3, the NMOS coarse mirror `pta_mirror_n`, on its own with ideal sources around it. It covers the 11 word gains at three corners, the saturation margins for three cascode gate levels, the off-state leakage, the inversion level, the small-signal delay and the mismatch of the two smallest words. It is not a signed-off block, and no bench or row depends on it.
 
 ## The design under study
 
@@ -30,6 +30,8 @@ The decks set only D6 to D11, and the complements follow them. With every bit of
 On the extracted netlist the probed fingers are `X50` (a reference mirror finger) and `X2` (a reference cascode finger). Magic writes drain and source in either order, so a probed finger must have its drain on the upper node (`x_ref` for the mirror, IN for the cascode), or its `V_DS` reads negative. These instance numbers come from the current extraction and must be looked up again after the layout changes.
 
 ## Running it
+
+The decks drive the one-bank cell, whose ports were `IN OUT VCN D6 ... D11 D6B ... D11B AVDD VSS`. The cell is now drawn in two banks with other ports (see the cell guide *pta_mirror_n*), so you rerun the study on the one-bank revision, commit 00bab97, with `git worktree add /tmp/cm3_one_bank 00bab97`.
 
 You run everything from this folder with ngspice 45. The extracted netlist comes from `signoff extract`, which you run once from the project root.
 
