@@ -325,7 +325,12 @@ set bank [::dewgm::size::mirror_n [::dewgm::coarse::bank_plan $r] $placeholder]
 
 test layout-4.2 {switches go on top of a bank that holds them, else right of the banks} -body {
     set wide [::dewgm::magic::plan $bank]
-    set narrow [::dewgm::magic::plan $small]
+    # Banks too narrow to hold the switch column on top
+    set tiny [::dewgm::size::mirror_n {
+        main {reference 3 legs {D9 1 D10 1 D11 1} feed 1}
+        sub {reference 4 legs {D6 1 D7 1 D8 1}}
+    } $placeholder]
+    set narrow [::dewgm::magic::plan $tiny]
     set main [lindex [dict get $wide blocks] 0]
     set switches [lindex [dict get $wide blocks] end]
     set above [list [expr {[dict get $switches x0] == [dict get $main x0]}] [expr {[dict get $switches y0] > 0}]]
@@ -406,7 +411,7 @@ test layout-6.4 {a ragged grid and an unknown slot are refused} -body {
             [dict replace [dict get $small banks main] grid $ragged]]]}] \
         [failure {::dewgm::magic::plan [dict replace $small banks [dict replace [dict get $small banks] main \
             [dict replace [dict get $small banks main] grid $unknown]]]}]
-} -result {{magic: main bank grid row 1 has 4 slots, row 0 has 3} {magic: main bank grid has slot 'D5' with no drain net}}
+} -result {{magic: main bank grid row 1 has 5 slots, row 0 has 4} {magic: main bank grid has slot 'D5' with no drain net}}
 
 test layout-6.5 {switches of unequal size are refused} -body {
     set switches [dict get $small switches]
