@@ -6,7 +6,7 @@ package require dewgm::coarse
 package provide dewgm::budget 0.1
 
 namespace eval ::dewgm::budget {
-    namespace export requests units_of evaluate failures choose
+    namespace export requests currents evaluate failures choose pole
 
     # Kit mismatch constants per device, sw_mm_vth0 of the global model
     # parameters, in V um
@@ -53,6 +53,15 @@ proc ::dewgm::budget::requests {design plan} {
     set main [expr {double($current) / [dict get $plan main reference]}]
     set sub [expr {$main * [dict get $plan main feed] / [dict get $plan sub reference]}]
     list [list main_n nfet $main] [list sub_n nfet $sub] [list main_p pfet $main] [list sub_p pfet $sub]
+}
+
+# Unit current of every request, as request -> A
+proc ::dewgm::budget::currents {design plan} {
+    set result {}
+    foreach request [requests $design $plan] {
+        dict set result [lindex $request 0] [lindex $request 2]
+    }
+    return $result
 }
 
 proc ::dewgm::budget::Table {tables corner request unit} {
@@ -136,12 +145,8 @@ proc ::dewgm::budget::Path {plan word} {
             set one [list cm1_$bit 1 cm1_sref -1 t_out 1 t_ref -1 cm1_feed 1 cm1_ref -1]
             set three [list cm3_$bit 1 cm3_sref -1 cm2_feed 1 cm2_ref -1]
         }
-        foreach {group sign} $one {
-            dict set cm1 $group [expr {([dict exists $cm1 $group] ? [dict get $cm1 $group] : 0.0) + $sign * $share}]
-        }
-        foreach {group sign} $three {
-            dict set cm3 $group [expr {([dict exists $cm3 $group] ? [dict get $cm3 $group] : 0.0) + $sign * $share}]
-        }
+        set cm1 [Combine $cm1 1 $one $share]
+        set cm3 [Combine $cm3 1 $three $share]
     }
     list $cm1 $cm3
 }
@@ -176,10 +181,7 @@ proc ::dewgm::budget::Banks {design plan tables units corner} {
     set feed [dict get $main feed]
     set main_legs [tcl::mathop::+ {*}[dict values [dict get $main legs]]]
     set sub_legs [tcl::mathop::+ {*}[dict values [dict get $sub legs]]]
-    set requests {}
-    foreach request [requests $design $plan] {
-        dict set requests [lindex $request 0] [lindex $request 2]
-    }
+    set requests [currents $design $plan]
     set lines [dict create \
         cm1_main [list [dict get $main reference] [expr {[dict get $main reference] + $main_legs + $feed}]] \
         cm2 [list [dict get $main reference] [expr {2 * [dict get $main reference] + $feed}]] \

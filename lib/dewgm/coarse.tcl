@@ -6,7 +6,7 @@ package require dewgm::linalg
 package provide dewgm::coarse 0.1
 
 namespace eval ::dewgm::coarse {
-    namespace export ratio legs word_pattern word_gain bank_plan bank_weights plan_error
+    namespace export ratio legs word_pattern word_gain bank_plan bank_weights
 
     # Legs A1 to A6: bit and power of r, equation (24) of the filter paper
     variable legs {
@@ -92,12 +92,7 @@ proc ::dewgm::coarse::word_gain {weights word} {
     return $gain
 }
 
-# Largest relative error of the 11 words for leg counts against a reference
-proc ::dewgm::coarse::plan_error {r reference counts} {
-    set weights [dict map {bit count} $counts {expr {double($count) / $reference}}]
-    Worst $r $weights
-}
-
+# Largest relative error of the 11 words for leg weights
 proc ::dewgm::coarse::Worst {r weights} {
     set worst 0.0
     foreach word {0 1 2 3 4 5 6 7 8 9 10} {

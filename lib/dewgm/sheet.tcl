@@ -62,10 +62,7 @@ proc ::dewgm::sheet::Object {values {strings {leg bit pattern bank mirror kind r
 
 # Rows of the budget that both views print
 proc ::dewgm::sheet::Budget {design budget} {
-    set requests {}
-    foreach request [::dewgm::budget::requests $design [dict get $budget plan]] {
-        dict set requests [lindex $request 0] [lindex $request 2]
-    }
+    set requests [::dewgm::budget::currents $design [dict get $budget plan]]
     set units {}
     dict for {mirror entry} $::dewgm::budget::mirrors {
         lassign [dict get $budget units $mirror] w l

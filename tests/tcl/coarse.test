@@ -96,10 +96,11 @@ test coarse-3.5 {plan error just past and just inside 0.5 % at word 0} -body {
 } -result {1 1}
 
 test coarse-3.6 {plan error takes the worst word in either order} -body {
-    set first {D6 9 D7 13 D8 34 D9 89 D10 233 D11 611}
-    set last {D6 8 D7 13 D8 34 D9 89 D10 233 D11 700}
-    list [near [::dewgm::coarse::plan_error $r 987 $first] [expr {9.0 / 987 / pow($r, -10) - 1}] 1e-9] \
-        [near [::dewgm::coarse::plan_error $r 987 $last] [expr {700.0 / 987 / pow($r, -1) - 1}] 1e-9]
+    # A1 one unit long is word 0 at +12.3 %, A6 ten units long is word 9 at +18.2 %
+    set first [::dewgm::coarse::bank_weights [dict replace $plan sub [dict replace [dict get $plan sub] legs {D6 9 D7 13 D8 34}]]]
+    set last [::dewgm::coarse::bank_weights [dict replace $plan main [dict replace [dict get $plan main] legs {D9 8 D10 21 D11 65}]]]
+    list [near [::dewgm::coarse::Worst $r $first] [expr {13.0 / 89 * 9 / 144 / pow($r, -10) - 1}] 1e-9] \
+        [near [::dewgm::coarse::Worst $r $last] [expr {65.0 / 89 / pow($r, -1) - 1}] 1e-9]
 } -result {1 1}
 
 test coarse-3.7 {a ratio at or below one has no plan} -body {
