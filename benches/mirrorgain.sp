@@ -1,34 +1,56 @@
-CM3 word gains against Table III
+CM1 and CM3 word gains against Table III
 
-* Reference current at code (10, 63)
+* Input currents I1 and I2 at code (10, 63)
 .param iref=8.8u
 
-* Cascode gate shifts above IN and INS
-* They keep every finger at least 0.1 V out of triode at tt, ss and ff.
-.param shift_main=0.4 shift_sub=0.28
+* Cascode gate shifts from each diode
+* They keep every mirror and cascode finger at least 0.1 V out of triode at tt, ss and ff, at 8.8 uA and 2.9 uA.
+.param shift_cm3_main=0.4 shift_cm3_sub=0.28 shift_turnaround=0.6
+.param shift_cm1_main=0.65 shift_cm1_sub=0.55 shift_cm2=0.65
 
 * Resolve the nA leg currents
 .options reltol=1e-5 abstol=1e-15 gmin=1e-15
 
-* Mirror under test
-xdut in ins out vcn vcns d6 d7 d8 d9 d10 d11 d6b d7b d8b d9b d10b d11b avdd 0 pta_mirror_n
+* Mirrors under test
+* Each cell keeps its own OUT, so CM1 and CM3 are read apart.
+* FEED1, TOUT, OUT2 and FEED2 join TIN, IN1S, IN and INS as in the PTA.
+xp in1 in1s in2 outp tin in ins vcp vcps vcp2 d6 d7 d8 d9 d10 d11 d6b d7b d8b d9b d10b d11b avdd 0 pta_mirror_p
+xn in ins outn vcn vcns tin in1s vcnt d6 d7 d8 d9 d10 d11 d6b d7b d8b d9b d10b d11b avdd 0 pta_mirror_n
 vavdd avdd 0 {vdd}
-vout out 0 {vdd/2}
+voutp outp 0 {vdd/2}
+voutn outn 0 {vdd/2}
 
-* Feed the sub-bank with 13/89 of IN, as the CM2 feed leg does
-iin 0 feed dc {iref}
-vfeed feed in 0
-fins 0 ins vfeed {13/89}
+* Sink I1 and I2 as the input pair does
+i1 in1 0 dc {iref}
+i2 in2 0 dc {iref}
 
-* Follow each reference with its cascode gate at DC
-ecn vcn shmain inmain 0 1
-rmain in inmain 1g
-cmain inmain 0 1
-vshmain shmain 0 {shift_main}
-ecns vcns shsub insub 0 1
-rsub ins insub 1g
-csub insub 0 1
-vshsub shsub 0 {shift_sub}
+* Follow each NMOS reference with its cascode gate at DC
+ecn vcn shiftvcn sensein 0 1
+rsensein in sensein 1g
+csensein sensein 0 1
+vshiftvcn shiftvcn 0 {shift_cm3_main}
+ecns vcns shiftvcns senseins 0 1
+rsenseins ins senseins 1g
+csenseins senseins 0 1
+vshiftvcns shiftvcns 0 {shift_cm3_sub}
+ecnt vcnt shiftvcnt sensetin 0 1
+rsensetin tin sensetin 1g
+csensetin sensetin 0 1
+vshiftvcnt shiftvcnt 0 {shift_turnaround}
+
+* Follow each PMOS reference with its cascode gate below it
+ecp vcp shiftvcp sensein1 0 1
+rsensein1 in1 sensein1 1g
+csensein1 sensein1 0 1
+vshiftvcp 0 shiftvcp {shift_cm1_main}
+ecps vcps shiftvcps sensein1s 0 1
+rsensein1s in1s sensein1s 1g
+csensein1s sensein1s 0 1
+vshiftvcps 0 shiftvcps {shift_cm1_sub}
+ecp2 vcp2 shiftvcp2 sensein2 0 1
+rsensein2 in2 sensein2 1g
+csensein2 sensein2 0 1
+vshiftvcp2 0 shiftvcp2 {shift_cm2}
 
 * Leg selects, stepped below
 vd6 d6 0 0
@@ -57,7 +79,8 @@ set avdd = "$&supply"
 
 * Step through the words of Table III, patterns D11..D6
 * Each op opens a new plot, so the currents are kept in the first one.
-let current = vector(11)
+let cm1 = vector(11)
+let cm3 = vector(11)
 set table = $curplot
 set word = 0
 foreach pattern 1 2 3 4 7 8 15 16 31 32 63
@@ -66,7 +89,9 @@ foreach pattern 1 2 3 4 7 8 15 16 31 32 63
     alter vd{$bit} dc = $&level
   end
   op
-  let {$table}.current[$word] = -i(vout)
+  let {$table}.cm1[$word] = i(voutp)
+  let {$table}.cm3[$word] = -i(voutn)
+  echo "word $word done"
   let next = $word + 1
   set word = "$&next"
 end
@@ -74,12 +99,19 @@ end
 * Compare each word with word 10
 setplot $table
 let r = (1 + sqrt(5))/2
-let error = 100*((current/current[10])/r^(vector(11) - 10) - 1)
+let target = r^(vector(11) - 10)
+let cm1_error = 100*((cm1/cm1[10])/target - 1)
+let cm3_error = 100*((cm3/cm3[10])/target - 1)
 foreach word 0 1 2 3 4 5 6 7 8 9
-  let value = error[$word]
-  echo "w{$word}_error_pct = $&value"
+  let value = cm1_error[$word]
+  echo "cm1_w{$word}_error_pct = $&value"
+  let value = cm3_error[$word]
+  echo "cm3_w{$word}_error_pct = $&value"
 end
-let worst = vecmax(abs(error[0,9]))
+let worst = vecmax(abs(cm1_error[0,9]))
+if vecmax(abs(cm3_error[0,9])) > worst
+  let worst = vecmax(abs(cm3_error[0,9]))
+end
 echo "gain_error_max_pct = $&worst"
 .endc
 

@@ -1,37 +1,82 @@
-CM3 poles of the main and sub paths
+Poles of every bank of CM1, CM2, CM3 and the turnaround
 
-* Reference current at code (10, 63)
+* Input currents I1 and I2 at code (10, 63)
 .param iref=8.8u
 
-* Cascode gate shifts above IN and INS
-* They keep every finger at least 0.1 V out of triode at tt, ss and ff.
-.param shift_main=0.4 shift_sub=0.28
+* Cascode gate shifts from each diode
+* They keep every mirror and cascode finger at least 0.1 V out of triode at tt, ss and ff, at 8.8 uA and 2.9 uA.
+.param shift_cm3_main=0.4 shift_cm3_sub=0.28 shift_turnaround=0.6
+.param shift_cm1_main=0.65 shift_cm1_sub=0.55 shift_cm2=0.65
 
 * Resolve the nA leg currents
 .options reltol=1e-5 abstol=1e-15 gmin=1e-15
 
-* Mirror under test, OUT held as an AC ground
-xdut in ins out vcn vcns d6 d7 d8 d9 d10 d11 d6b d7b d8b d9b d10b d11b avdd 0 pta_mirror_n
+* Mirrors under test, OUT held as an AC ground
+xp in1 in1s in2 outp feed1 out2 feed2 vcp vcps vcp2 d6 d7 d8 d9 d10 d11 d6b d7b d8b d9b d10b d11b avdd 0 pta_mirror_p
+xn in ins outn vcn vcns tin tout vcnt d6 d7 d8 d9 d10 d11 d6b d7b d8b d9b d10b d11b avdd 0 pta_mirror_n
 vavdd avdd 0 {vdd}
-vout out 0 {vdd/2}
+voutp outp 0 {vdd/2}
+voutn outn 0 {vdd/2}
 
-* Feed both references with the same AC, the sub-bank with 13/89 of IN
-iin 0 feed dc {iref} ac 1
-vfeed feed in 0
-fins 0 ins vfeed {13/89}
+* Sink I1 and I2, also the AC drives of CM1's main bank and of CM2
+vsense1 in1 sink1 0
+i1 sink1 0 dc {iref} ac 0
+vsense2 in2 sink2 0
+i2 sink2 0 dc {iref} ac 0
 
-* Follow each reference with its cascode gate at DC
-* The 1 F sense capacitor holds VCN and VCNS at AC ground, as a bias line would.
-ecn vcn shmain inmain 0 1
-rmain in inmain 1g
-cmain inmain 0 1
-vshmain shmain 0 {shift_main}
-ecns vcns shsub insub 0 1
-rsub ins insub 1g
-csub insub 0 1
-vshsub shsub 0 {shift_sub}
+* Sense both ports of every joint between the cells
+* Each bank's gain is taken against the current at its own input port, so the drain
+* capacitance of the bank that feeds the joint is left out, as in the mirror budget.
+vtin feed1 tin 0
+vtout turnjoint tout 0
+vin1s in1s turnjoint 0
+vout2 out2 cm3joint 0
+vin cm3joint in 0
+vins feed2 ins 0
 
-* Leg selects, stepped below
+* AC drives at the joints
+iturn 0 feed1 dc 0 ac 0
+icm1sub turnjoint 0 dc 0 ac 0
+icm3main 0 cm3joint dc 0 ac 0
+icm3sub 0 feed2 dc 0 ac 0
+
+* AC grounds of the joints, switched in by shorting the resistor
+* The 1 F capacitor leaves the DC point alone.
+choldturn turnjoint holdturn 1
+rholdturn holdturn 0 1e12
+choldcm2 cm3joint holdcm2 1
+rholdcm2 holdcm2 0 1e12
+
+* Follow each NMOS reference with its cascode gate at DC
+* The 1 F sense capacitor holds every cascode gate at AC ground, as a bias line would.
+ecn vcn shiftvcn sensein 0 1
+rsensein in sensein 1g
+csensein sensein 0 1
+vshiftvcn shiftvcn 0 {shift_cm3_main}
+ecns vcns shiftvcns senseins 0 1
+rsenseins ins senseins 1g
+csenseins senseins 0 1
+vshiftvcns shiftvcns 0 {shift_cm3_sub}
+ecnt vcnt shiftvcnt sensetin 0 1
+rsensetin tin sensetin 1g
+csensetin sensetin 0 1
+vshiftvcnt shiftvcnt 0 {shift_turnaround}
+
+* Follow each PMOS reference with its cascode gate below it
+ecp vcp shiftvcp sensein1 0 1
+rsensein1 in1 sensein1 1g
+csensein1 sensein1 0 1
+vshiftvcp 0 shiftvcp {shift_cm1_main}
+ecps vcps shiftvcps sensein1s 0 1
+rsensein1s in1s sensein1s 1g
+csensein1s sensein1s 0 1
+vshiftvcps 0 shiftvcps {shift_cm1_sub}
+ecp2 vcp2 shiftvcp2 sensein2 0 1
+rsensein2 in2 sensein2 1g
+csensein2 sensein2 0 1
+vshiftvcp2 0 shiftvcp2 {shift_cm2}
+
+* Leg selects, set below
 vd6 d6 0 0
 vd7 d7 0 0
 vd8 d8 0 0
@@ -56,44 +101,73 @@ op
 let supply = v(avdd)
 set avdd = "$&supply"
 
-* Sweep word 9, D11 alone
-alter vd11 dc = $avdd
-ac dec 50 1k 1g
-let gain = -i(vout)/i(vfeed)
-let phase = 180/pi*cph(gain)
-let size = abs(gain)
+* Sweep each pair of banks
+* The two banks of a sweep share only ideal sources, so each sees its own drive alone.
+foreach sweep 1 2 3
 
-* Refuse a path that passes no signal
-* Its phase is numerical noise and can cross -45 degrees anywhere.
-meas ac main_gain find size at=1k
-if abs(main_gain*((1 + sqrt(5))/2)^1 - 1) > 0.05
-  echo "Error: word 9 passes $&main_gain of IN at 1 kHz, not r^-1"
+  * Drive both main banks at word 9, D11 alone
+  if $sweep = 1
+    alter vd11 dc = $avdd
+    alter i1 acmag = 1
+    alter icm3main acmag = 1
+    ac dec 50 1k 1g
+    let cm1_main = i(voutp)/i(vsense1)
+    let main = -i(voutn)/i(vin)
+    let expected = 55/89
+    set paths = ( cm1_main main )
+  end
+
+  * Drive both sub-banks at word 3, D8 alone
+  if $sweep = 2
+    alter vd11 dc = 0
+    alter vd8 dc = $avdd
+    alter i1 acmag = 0
+    alter icm3main acmag = 0
+    alter icm1sub acmag = 1
+    alter icm3sub acmag = 1
+    ac dec 50 1k 1g
+    let cm1_sub = i(voutp)/i(vin1s)
+    let sub = -i(voutn)/i(vins)
+    let expected = 34/144
+    set paths = ( cm1_sub sub )
+  end
+
+  * Drive CM2 and the turnaround into held joints
+  if $sweep = 3
+    alter icm1sub acmag = 0
+    alter icm3sub acmag = 0
+    alter i2 acmag = 1
+    alter iturn acmag = 1
+    alter rholdcm2 r = 1m
+    alter rholdturn r = 1m
+    ac dec 50 1k 1g
+    let cm2 = i(vout2)/i(vsense2)
+    let turn = i(vtout)/i(vtin)
+    let expected = 1
+    set paths = ( cm2 turn )
+  end
+
+  * Measure each path of the sweep
+  foreach path $paths
+    let phase = 180/pi*cph({$path})
+    let size = abs({$path})
+
+    * Refuse a path that passes no signal
+    * Its phase is numerical noise and can cross -45 degrees anywhere.
+    meas ac {$path}_gain find size at=1k
+    let low = {$path}_gain
+    if abs(low/expected - 1) > 0.05
+      echo "Error: $path passes $&low of its input at 1 kHz, not $&expected"
+    end
+
+    * Find -45 degrees
+    * A sweep without the crossing leaves the measure undefined, so the figure is never printed.
+    meas ac {$path}_pole_hz when phase=-45 fall=1
+    let {$path}_pole_mhz = {$path}_pole_hz/1e6
+    print {$path}_pole_mhz
+  end
+  echo "sweep $sweep done"
 end
-
-* Find -45 degrees
-* A sweep without the crossing leaves main_pole_hz undefined, and the run fails.
-meas ac main_pole_hz when phase=-45 fall=1
-let pole = main_pole_hz/1e6
-echo "main_pole_mhz = $&pole"
-
-* Sweep word 3, D8 alone
-alter vd11 dc = 0
-alter vd8 dc = $avdd
-ac dec 50 1k 1g
-let gain = -i(vout)/i(vfeed)
-let phase = 180/pi*cph(gain)
-let size = abs(gain)
-
-* Refuse a path that passes no signal
-meas ac sub_gain find size at=1k
-if abs(sub_gain*((1 + sqrt(5))/2)^7 - 1) > 0.05
-  echo "Error: word 3 passes $&sub_gain of IN at 1 kHz, not r^-7"
-end
-
-* Find -45 degrees
-meas ac sub_pole_hz when phase=-45 fall=1
-let pole = sub_pole_hz/1e6
-echo "sub_pole_mhz = $&pole"
 .endc
 
 .end

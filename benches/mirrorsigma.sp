@@ -1,34 +1,61 @@
-CM3 word 0 gain under mismatch
+CM1 and CM3 word 0 gains and the CM2 ratio under mismatch
 
-* Reference current at code (10, 63)
+* Input currents I1 and I2 at code (10, 63)
 .param iref=8.8u
 
-* Cascode gate shifts above IN and INS
-* They keep every finger at least 0.1 V out of triode at tt, ss and ff.
-.param shift_main=0.4 shift_sub=0.28
+* Cascode gate shifts from each diode
+* They keep every mirror and cascode finger at least 0.1 V out of triode at tt, ss and ff, at 8.8 uA and 2.9 uA.
+.param shift_cm3_main=0.4 shift_cm3_sub=0.28 shift_turnaround=0.6
+.param shift_cm1_main=0.65 shift_cm1_sub=0.55 shift_cm2=0.65
 
 * Resolve the nA leg currents
 .options reltol=1e-5 abstol=1e-15 gmin=1e-15
 
-* Mirror under test
-xdut in ins out vcn vcns d6 d7 d8 d9 d10 d11 d6b d7b d8b d9b d10b d11b avdd 0 pta_mirror_n
+* Mirrors under test
+* Each cell keeps its own OUT, so CM1 and CM3 are read apart.
+* FEED1, TOUT, OUT2 and FEED2 join TIN, IN1S, IN and INS as in the PTA.
+xp in1 in1s in2 outp tin out2 ins vcp vcps vcp2 d6 d7 d8 d9 d10 d11 d6b d7b d8b d9b d10b d11b avdd 0 pta_mirror_p
+xn in ins outn vcn vcns tin in1s vcnt d6 d7 d8 d9 d10 d11 d6b d7b d8b d9b d10b d11b avdd 0 pta_mirror_n
 vavdd avdd 0 {vdd}
-vout out 0 {vdd/2}
+voutp outp 0 {vdd/2}
+voutn outn 0 {vdd/2}
 
-* Feed the sub-bank from an ideal 13/89 copy of IN, so only CM3 mismatches
-iin 0 feed dc {iref}
-vfeed feed in 0
-fins 0 ins vfeed {13/89}
+* Sink I1 and I2 as the input pair does
+vsense1 in1 sink1 0
+i1 sink1 0 dc {iref}
+vsense2 in2 sink2 0
+i2 sink2 0 dc {iref}
 
-* Follow each reference with its cascode gate at DC
-ecn vcn shmain inmain 0 1
-rmain in inmain 1g
-cmain inmain 0 1
-vshmain shmain 0 {shift_main}
-ecns vcns shsub insub 0 1
-rsub ins insub 1g
-csub insub 0 1
-vshsub shsub 0 {shift_sub}
+* Read CM2's output on its way into CM3
+vout2 out2 in 0
+
+* Follow each NMOS reference with its cascode gate at DC
+ecn vcn shiftvcn sensein 0 1
+rsensein in sensein 1g
+csensein sensein 0 1
+vshiftvcn shiftvcn 0 {shift_cm3_main}
+ecns vcns shiftvcns senseins 0 1
+rsenseins ins senseins 1g
+csenseins senseins 0 1
+vshiftvcns shiftvcns 0 {shift_cm3_sub}
+ecnt vcnt shiftvcnt sensetin 0 1
+rsensetin tin sensetin 1g
+csensetin sensetin 0 1
+vshiftvcnt shiftvcnt 0 {shift_turnaround}
+
+* Follow each PMOS reference with its cascode gate below it
+ecp vcp shiftvcp sensein1 0 1
+rsensein1 in1 sensein1 1g
+csensein1 sensein1 0 1
+vshiftvcp 0 shiftvcp {shift_cm1_main}
+ecps vcps shiftvcps sensein1s 0 1
+rsensein1s in1s sensein1s 1g
+csensein1s sensein1s 0 1
+vshiftvcps 0 shiftvcps {shift_cm1_sub}
+ecp2 vcp2 shiftvcp2 sensein2 0 1
+rsensein2 in2 sensein2 1g
+csensein2 sensein2 0 1
+vshiftvcp2 0 shiftvcp2 {shift_cm2}
 
 * Select word 0, D6 alone
 vd6 d6 0 {vdd}
@@ -49,12 +76,19 @@ ed11b d11b 0 avdd d11 1
 .control
 set num_threads=1
 
-* Compare word 0 with r^-10 of IN
+* Compare word 0 of each path with r^-10 of its input
 op
 let r = (1 + sqrt(5))/2
-let gain = -i(vout)/i(vfeed)
-let error = 100*(gain/r^(-10) - 1)
-echo "w0_gain_pct = $&error"
+let cm1_gain = i(voutp)/i(vsense1)
+let cm3_gain = -i(voutn)/i(vsense2)
+let cm1_error = 100*(cm1_gain/r^(-10) - 1)
+let cm3_error = 100*(cm3_gain/r^(-10) - 1)
+echo "cm1_w0_gain_pct = $&cm1_error"
+echo "w0_gain_pct = $&cm3_error"
+
+* Compare CM2's output with its input
+let ratio = 100*i(vout2)/i(vsense2)
+echo "cm2_ratio_pct = $&ratio"
 .endc
 
 .end

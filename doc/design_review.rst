@@ -6,7 +6,7 @@ This is the project's record of the design review of the plan and of a second re
 Findings of the plan review
 ---------------------------
 
-The twelve findings, their failing cases and their severities are those of *Design review of the dewgm plan*. The steps are those of *dewgm architecture*, section Order of work. Step 1 is half done. The mirror budget is in the tool, and the NMOS mirror CM3 (``pta_mirror_n``) is drawn in two banks with the units that the budget chose and benched in sign-off. The PMOS mirrors CM1 and CM2 and the fault ``d9_half`` come in the second half of step 1.
+The twelve findings, their failing cases and their severities are those of *Design review of the dewgm plan*. The steps are those of *dewgm architecture*, section Order of work. Step 1 is done. The mirror budget is in the tool, and all three coarse mirrors are drawn with the units that the budget chose and benched in sign-off: CM3 with the NMOS turnaround in ``pta_mirror_n``, and CM1 and CM2 in one n-well in ``pta_mirror_p``. The fault ``d9_half`` is planted and caught.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - Without the CM1 output cascode a 2 to 4 um pfet leg still gives 44 to 53 dB at (10, 63), and an uncascoded CM2 would cancel much of the CM1 term.
      - serious
      - CM2 is cascoded. The bias sheet predicts the PSRR with and without the CM1 output cascode at every corner, and the row ``psrr_design`` sits between the two. The fault is listed as a miss if the gap is too small.
-     - Step 5, with the prediction checked against the psrr bench and the fault entry.
+     - CM2 is drawn cascoded in ``pta_mirror_p``, and every CM1 leg has its cascode. The PSRR prediction, the psrr bench, the row ``psrr_design`` and the fault come in step 5.
    * - R4
      - The tail leaves saturation at ss 125 C
      - The replicas hold the tail current, so code 63 needs 0.73 V of overdrive and 0.52 V of saturation voltage against 0.35 V of room under the pair. The tail loses 17 % of its current, the overlap falls to 3.5 to 7.9 % and the tail follows the input common mode.
@@ -53,7 +53,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - A 0.8 um pfet finger carries 32 % to 128 % more current per micron than a 5 um finger. Word 0 then has 1.32 to 1.86 times its nominal gain and 37 to 82 mV of offset, while a drawn-width check passes.
      - serious
      - Every mirror device is one unit finger, and the legs have the Fibonacci counts 8, 13, 34, 89, 233 and 610 against 987, which give all 11 gains within 0.32 %. The current ratios are simulated at every corner.
-     - Now, for CM3. Every unit of a bank of ``pta_mirror_n`` is that bank's unit finger, and ``dewgm check designs/pta.tcl`` prints the 11 gains from the drawn counts of both banks (largest 0.313 %). The locked row ``mirror_gain`` is measured by the ``mirrorgain`` bench on the extracted cell: 0.268 % at tt, 0.262 % at ss and 0.268 % at ff. CM1 comes in the second half of step 1.
+     - Now, for CM1 and CM3. Every unit of a bank of ``pta_mirror_n`` and ``pta_mirror_p`` is that bank's unit finger, and ``dewgm check designs/pta.tcl`` prints the 11 gains of each mirror from the drawn counts, with the turnaround in CM1's sub path and CM2's output and feed legs in CM3's (largest 0.313 % in both). The locked row ``mirror_gain`` is measured by the ``mirrorgain`` bench on both extracted cells, CM1 and CM3 apart: 0.299 % at tt, 0.303 % at ss and 0.304 % at ff, set by CM1's word 1 (CM3 alone 0.268 %, 0.262 % and 0.268 %).
    * - R7
      - Bottom-word offset against mirror pole
      - A1 has 1/987 of the matching area of the reference. Meeting ``offset_bottom`` needs about 18,000 um2 of gate, which puts the mirror pole near 0.25 MHz, below the 0.39 to 0.73 MHz integrator crossover.
@@ -65,13 +65,13 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - About 1.3 nA flows from the off drains, 11 % of the A1 current at fine code 0, which gives 3.5 mV of offset at (0, 63). The mismatch rows run at tt and do not see it.
      - serious
      - A series switch cuts each off leg from OUT. The nominal offset is recorded at every corner.
-     - Now, in part. The series switch alone did not close the finding: an off CM3 leg still conducts, pulls its switch source to VSS and leaves the switch at ``V_GS = 0`` with AVDD/2 across it. The study *CM3 mirror study* measured 1.50 nA into OUT at ss with every leg off, and word 0 at +7.47 % with 2 uA, on the one-bank cell. Each CM3 leg of ``pta_mirror_n`` is therefore cut from OUT by its series switch and steered to AVDD by a second switch on the complement bit, with OUT on the shared middle diffusion of the series switch, as in the two-bank cell. The study then gave 28 pA into OUT at ss on the extracted one-bank netlist. The leakage of the two-bank cell is not measured on its own yet; its ``mirrorgain`` run at ss (0.262 %) shows no sign of it. The switches of CM1 come with the PMOS mirror, and the offset bench without samples at every corner comes in step 5.
+     - Now, in part. The series switch alone did not close the finding: an off CM3 leg still conducts, pulls its switch source to VSS and leaves the switch at ``V_GS = 0`` with AVDD/2 across it. The study *CM3 mirror study* measured 1.50 nA into OUT at ss with every leg off, and word 0 at +7.47 % with 2 uA, on the one-bank cell. Each CM3 leg of ``pta_mirror_n`` is therefore cut from OUT by its series switch and steered to AVDD by a second switch on the complement bit, with OUT on the shared middle diffusion of the series switch, as in the two-bank cell. The study then gave 28 pA into OUT at ss on the extracted one-bank netlist. Each CM1 leg of ``pta_mirror_p`` has the same pair in pfets: the series switch to OUT on the complement bit and the steering switch to VSS on the bit. The leakage of the two-bank cells is not measured on its own yet; the ``mirrorgain`` runs at ss (CM3 0.262 %, CM1 0.303 %) show no sign of it. The offset bench without samples at every corner comes in step 5.
    * - R9
      - The builds of ``d9_half`` and ``negative_root``
      - ``dewgm size`` refuses the halved leg, so a fault build that resizes fails, and a failed build is no catch.
      - serious
      - ``d9_half`` patches the committed netlist and Magic script and only redraws and extracts. ``negative_root`` has no build step and runs ``dewgm check``.
-     - Now, ``negative_root`` is a patch under ``tests/faults/`` with no build step. ``./dewgm check designs/pta.tcl`` catches it, prints "positive root" and exits non-zero before it reads the plan. It is a ``[[fault]]`` entry of ``signoff/dewgm.toml`` that ``signoff run`` runs. ``d9_half`` comes with the PMOS mirror in the second half of step 1.
+     - Now. ``negative_root`` is a patch under ``tests/faults/`` with no build step. ``./dewgm check designs/pta.tcl`` catches it, prints "positive root" and exits non-zero before it reads the plan. ``d9_half`` is a patch that turns four of the eight D9 stacks of CM1 and of CM3 into dummy stacks in both committed netlists and layout scripts. Its build is ``make layouts``, which only redraws, and sign-off extracts the redrawn cells and fails the row ``mirror_gain`` on them. ``tests/faults/d9_half.py`` writes the patch from the committed views, and ``tests/python/test_faults.py`` fails when the committed patch differs from what it would write, so a change of the views cannot leave a patch that no longer applies. The same test applies the patch to a copy, where ``dewgm check`` gives word 5 of both mirrors at -50.2 %. Both are ``[[fault]]`` entries of ``signoff/dewgm.toml``, and ``signoff run`` caught both. The catch of ``d9_half`` by ``spec:overlap`` comes with the whole cell.
    * - R10
      - The settle bench steps a harmless pair
      - Word 5 to 6 toggles three decoder outputs, and all stay on.
@@ -110,7 +110,7 @@ A second reading of the plan found two more cases. Case S1 has been run as a stu
      - The mirror-pole limit of R7 lets the Q = 10 biquad oscillate
      - Half the current of each PTA passes one mirror (CM1) and half passes two (CM2 and CM3), so the mean excess delay is ``tau = 1.5/(2 pi p)``. Two integrators in the loop lower the damping by ``2 w0 tau``. At the allowed ``p = 1.46`` MHz the hand formula gives ``1/Q_eff = 0.1 - 3 (0.1/1.46) = -0.105``.
      - The study *Biquad Q with mirror delay* gives ``Q_eff = -9.80`` at 1.46 MHz, and the ring grows. Q stays within 10 % of 10 only above 32.9 MHz and within 0.5 % only above 602 MHz. The hand formula matches the simulated deficit within 1.7 %.
-     - Printed by the budget, not met. ``build/pta/bias.md`` gives ``2 w0 tau`` of 0.085 at word 5 and 0.55 at word 6 at tt, 0.61 at word 6 at ss and 0.072 at word 5 at ff, against ``1/Q`` = 0.1. Word 6 takes 38 % of its current through the sub-banks, whose -45 degree points lie near 0.1 MHz (0.127 MHz measured on the extracted CM3 sub-bank at ss). ``tests/tcl/budget.test`` checks the figure against the hand formula ``3 w0/wp`` for equal poles. The biquad (step 8) is not built.
+     - Printed by the budget, not met. ``build/pta/bias.md`` gives ``2 w0 tau`` of 0.082 at word 5 and 0.55 at word 6 at tt, 0.61 at word 6 at ss and 0.069 at word 5 at ff, against ``1/Q`` = 0.1. The study *Mirror pair study* measured 0.072, 0.56, 0.71 and 0.060 on the extracted mirror cells, the ss figure 16 % above the budget's. Word 6 takes 38 % of its current through the sub-banks, whose -45 degree points lie near 0.1 MHz (0.127 MHz measured on the extracted CM3 sub-bank at ss). ``tests/tcl/budget.test`` checks the figure against the hand formula ``3 w0/wp`` for equal poles. The biquad (step 8) is not built.
      - The biquad must hold ``2 w0 tau`` well below ``1/Q`` at the words that its integrators reach, with a phase-lead resistor at each integrating capacitor, a choice of capacitors that keeps the integrators off word 6, and the tuning.
    * - S2
      - B is chosen from the nominal overlap, so leg mismatch can open a gap in the gm range
@@ -139,19 +139,19 @@ The four findings are those of *Design review of the dewgm plan*, section Review
      - A PMOS feed leg into a PMOS sub-bank diode sources into a sourcing node, so words 0 to 4 carry nothing. A feed from the other mirror gives ``a (I2 - I1)``, the wrong sign.
      - serious
      - CM3's sub-bank reference is the port INS, fed by a feed leg of CM2 that sources ``13/89`` of ``I2``. CM1's sub-bank is planned through a cascoded NMOS 1:1 turnaround, which is in the budget with its own unit.
-     - For CM3, now. The ``mirrorgain`` bench feeds INS as CM2's feed leg will and measures words 0 to 4 within 0.26 % at tt, ss and ff on the extracted cell. CM1 and its turnaround come with the PMOS mirror.
+     - Now. CM2's feed leg FEED2 (13 units of CM2's bank) feeds CM3's INS, and CM1's feed leg FEED1 drives the cascoded NMOS turnaround of ``pta_mirror_n`` (13 units a side), whose output TOUT sinks CM1's sub-bank reference IN1S. The ``mirrorgain`` bench joins the two cells so and measures words 0 to 4 of both mirrors within 0.31 % at tt, ss and ff on the extracted cells.
    * - M2
      - Sub-bank in weak inversion
      - The sub-bank unit carries a few nA, at ``g_m/I_D`` of about 15 /V rather than 8.5, so the word-0 sigma and the offset at (0, 63) are far above a hand sizing.
      - serious
      - Each bank is sized from an ngspice sweep of 28 candidate fingers at its own unit current (``dewgm::units``), and the sigma of a word sums every device of its path at its own ``g_m/I_D``.
-     - Now. The CM3 sub-bank runs at 8.93 nA a unit and 17.6 /V. The project row ``mirror_sigma`` measures the word-0 sigma of the extracted CM3 over 40 samples: 1.008 % against its limit of 1.59 %, and ``make compare`` finds the prediction of 0.927 % 8.7 % below it, within the 25 % bound.
+     - Now. The sub-bank units run at 8.93 nA at f = 63. Over 40 samples on the extracted cells, the project row ``mirror_sigma`` gives 1.308 % for CM3's word 0 through CM2's feed, ``mirror_sigma_cm1`` 1.518 % for CM1's word 0 through the turnaround (both against 1.59 %), and the stretch row ``mirror_sigma_cm2`` 0.490 % for CM2's ratio. ``make compare`` finds the predictions (1.417 %, 1.579 % and 0.541 %) 4 % to 10 % above the measured, within the 25 % bound. CM1's word 0 has only 4.5 % of room.
    * - M3
      - Main-bank pole below three times the crossover
      - A 293-unit pfet main bank lags 45 degrees at 2.0 to 2.4 MHz against a 1.27 MHz crossover, and the phase margin falls to 56 to 60 degrees with CM2 and wiring.
      - serious
      - The budget takes every bank's transfer at its real unit current at ss 125 C, with the gate line, the cascode nodes (source and drain capacitances with their junctions), the wiring fitted to the extracted CM3, CM2 and the turnaround, and refuses a phase margin below 60 degrees at any word. A first version of the model, with the gate line alone, put the CM3 main bank at 25.8 MHz where the schematic AC gave 14.6 MHz at ss, and was replaced.
-     - Now. The predicted -45 degree points lie within 25 % of the ``mirrorpole`` bench at every corner (main bank 15 % to 18 % above, sub-bank 13 % to 15 % below, ``make compare``). The budget closes at 63.9 degrees (word 4) and 66.5 degrees (word 10). CM1 and CM2 are planned, not drawn, so their poles are predictions only.
+     - Now. The predicted -45 degree points of all six banks lie within 25 % of the ``mirrorpole`` bench at every corner (``make compare``): CM3 main 13 % to 16 % above, CM3 sub 12 % to 14 % below, CM1 main 10 % to 12 % below, CM1 sub 21 % to 22 % below, CM2 14 % below and the turnaround 3 % to 12 % below. The budget closes at 64.4 degrees (word 4) at ss. The study *Mirror pair study* closes the integrator around both extracted cells and measures phase margins within 7.6 degrees of the budget's at words 0, 5, 6, 8 and 10 at tt and ss, checked within 10 degrees by ``tests/python/test_mirror_pair.py``.
    * - M4
      - Biquad integrators leave word 5
      - The ss codes need 1.43 times the tt transconductance and the ff codes 0.72 times, so at ss the integrators land on word 6, which takes 38 % of its current through the sub-banks.
@@ -159,7 +159,9 @@ The four findings are those of *Design review of the dewgm plan*, section Review
      - ``2 w0 tau`` is printed at every word that the integrators reach at any corner.
      - Now, as a printed figure (see S1). The biquad (step 8) is not built.
 
-The budget itself took three attempts to close, each recorded here. With a feed of ``r^-5`` and the gate-line model alone it closed at 65.2 degrees. With the cascode nodes, the junctions and the fitted wiring (0.85 fF a unit and um, fitted to the first extraction) it missed by a hair, 8.05 mV at (0, 63) and 59.98 degrees at word 10, and a search over every pair of units of four pairs of mirrors (CM1 main with CM2, with the turnaround and with the CM1 sub-bank, and CM2 with the CM3 sub-bank) found no better than 8.00 mV with 60.2 degrees. With the same model and a feed of ``r^-4``, whose feed legs have 13 units rather than 8 and whose plan has the fewest units of all, it closed with 7.62 mV and 63.8 degrees, and a feed of ``r^-3`` with more margin (7.21 mV, 66.6 degrees) but 482 units. The plan takes the fewest units, so the feed is ``r^-4``. After the second extraction the wiring fit is 0.8 fF, and the budget closes with 7.62 mV and 63.9 degrees.
+The budget itself took three attempts to close, each recorded here. With a feed of ``r^-5`` and the gate-line model alone it closed at 65.2 degrees. With the cascode nodes, the junctions and the fitted wiring (0.85 fF a unit and um, fitted to the first extraction) it missed by a hair, 8.05 mV at (0, 63) and 59.98 degrees at word 10, and a search over every pair of units of four pairs of mirrors (CM1 main with CM2, with the turnaround and with the CM1 sub-bank, and CM2 with the CM3 sub-bank) found no better than 8.00 mV with 60.2 degrees. With the same model and a feed of ``r^-4``, whose feed legs have 13 units rather than 8 and whose plan has the fewest units of all, it closed with 7.62 mV and 63.8 degrees, and a feed of ``r^-3`` with more margin (7.21 mV, 66.6 degrees) but 482 units. The plan takes the fewest units, so the feed is ``r^-4``. After the second extraction the wiring fit was 0.8 fF, and the budget closed with 7.62 mV and 63.9 degrees.
+
+With CM1 and CM2 drawn, the bias sheet takes their wiring from the drawn cells. The 0.8 fF fit over-predicted the extracted gate lines of ``pta_mirror_p`` by 20 % (IN1 and IN2) and 14 % (IN1S) and under-predicted IN by 9 %, because a unit of short L carries a larger fixed share of wire. The model is now ``0.62 fF (L + 1.9 um)`` a unit, the least worst-case fit to the six extracted gate lines of both cells, all within 7 %. The budget chose the same units with it. No prediction moved by more than its bound: the phase margin rose from 63.9 to 64.4 degrees, the predicted -45 degree points moved by 4 % at most, and the offsets, sigmas and overlaps, which do not depend on wiring, stayed the same.
 
 Mirror delay in the biquad
 --------------------------

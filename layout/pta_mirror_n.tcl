@@ -14,9 +14,9 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc make {key parameters} {
+proc make {key device parameters} {
     global cells
-    set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 guard 0 {*}$parameters]
+    set cells($key) [magic::gencell_makecell sky130::$device guard 0 {*}$parameters]
 }
 
 proc device {key x y} {
@@ -51,11 +51,13 @@ proc pin {name index x0 y0 x1 y1} {
 }
 
 # Devices
-make main_mirror {w 2.000 l 1.000 nf 1 topc 0 botc 1 viagate 0}
-make main_cascode {w 2.000 l 1.000 nf 1 topc 1 botc 0 viagate 0}
-make sub_mirror {w 4.000 l 8.000 nf 1 topc 0 botc 1 viagate 0}
-make sub_cascode {w 4.000 l 8.000 nf 1 topc 1 botc 0 viagate 0}
-make switch {w 1.000 l 0.500 nf 2 topc 1 botc 0}
+make main_mirror sky130_fd_pr__nfet_g5v0d10v5 {w 2.000 l 1.000 nf 1 topc 0 botc 1 viagate 0}
+make main_cascode sky130_fd_pr__nfet_g5v0d10v5 {w 2.000 l 1.000 nf 1 topc 1 botc 0 viagate 0}
+make sub_mirror sky130_fd_pr__nfet_g5v0d10v5 {w 4.000 l 8.000 nf 1 topc 0 botc 1 viagate 0}
+make sub_cascode sky130_fd_pr__nfet_g5v0d10v5 {w 4.000 l 8.000 nf 1 topc 1 botc 0 viagate 0}
+make turn_mirror sky130_fd_pr__nfet_g5v0d10v5 {w 1.000 l 20.000 nf 1 topc 0 botc 1 viagate 0}
+make turn_cascode sky130_fd_pr__nfet_g5v0d10v5 {w 1.000 l 20.000 nf 1 topc 1 botc 0 viagate 0}
+make switch sky130_fd_pr__nfet_g5v0d10v5 {w 1.000 l 0.500 nf 2 topc 1 botc 0}
 
 set templates(main_dummy) {
     {device main_mirror 0.000 0.845}
@@ -215,1148 +217,1463 @@ set templates(sub_ref) {
     {via1 -4.275 10.455 -4.015 10.715}
 }
 
+set templates(turn_dummy) {
+    {device turn_mirror 0.000 0.345}
+    {device turn_cascode 0.000 2.125}
+    {locali -10.230 1.000 10.230 1.470}
+    {locali -10.230 -0.360 -10.060 0.000}
+    {locali -10.230 -0.360 -9.830 -0.190}
+    {locali -10.230 2.470 -10.060 2.830}
+    {locali -10.230 2.660 -9.830 2.830}
+    {metal1 -10.260 -0.860 -10.030 0.000}
+}
+
+set templates(turn_out) {
+    {device turn_mirror 0.000 0.345}
+    {device turn_cascode 0.000 2.125}
+    {locali 10.060 1.000 10.230 1.470}
+    {metal1 10.030 1.000 10.260 1.470}
+    {metal1 -10.260 -0.860 -10.030 0.000}
+    {viali -0.085 -0.360 0.085 -0.190}
+    {metal1 -0.160 -0.405 0.160 -0.145}
+    {via1 -0.130 -0.405 0.130 -0.145}
+    {viali -0.085 2.660 0.085 2.830}
+    {metal1 -0.160 2.615 0.160 2.875}
+    {via1 -0.130 2.615 0.130 2.875}
+    {metal1 -10.260 2.470 -10.030 3.365}
+    {metal1 -10.275 3.045 -10.015 3.365}
+    {via1 -10.275 3.075 -10.015 3.335}
+}
+
+set templates(turn_ref) {
+    {device turn_mirror 0.000 0.345}
+    {device turn_cascode 0.000 2.125}
+    {locali 10.060 1.000 10.230 1.470}
+    {metal1 10.030 1.000 10.260 1.470}
+    {metal1 -10.260 -0.860 -10.030 0.000}
+    {viali -0.085 -0.360 0.085 -0.190}
+    {metal1 -0.160 -0.405 0.160 -0.145}
+    {via1 -0.130 -0.405 0.130 -0.145}
+    {viali -0.085 2.660 0.085 2.830}
+    {metal1 -0.160 2.615 0.160 2.875}
+    {via1 -0.130 2.615 0.130 2.875}
+    {metal1 -10.260 2.470 -10.030 3.825}
+    {metal1 -10.275 3.505 -10.015 3.825}
+    {via1 -10.275 3.535 -10.015 3.795}
+}
+
 # Bank main ring and tap rows
-rect mvpsubdiff 0.000 0.000 0.500 54.995
-rect mvpsubdiff 55.080 0.000 55.580 54.995
-rect mvpsubdiff 0.000 0.000 55.580 0.500
-rect mvpsubdiff 0.000 6.170 55.580 8.285
-rect mvpsubdiff 0.000 13.955 55.580 16.070
-rect mvpsubdiff 0.000 21.740 55.580 23.855
-rect mvpsubdiff 0.000 29.525 55.580 31.640
-rect mvpsubdiff 0.000 37.310 55.580 39.425
-rect mvpsubdiff 0.000 45.095 55.580 47.210
-rect mvpsubdiff 0.000 52.880 55.580 54.995
-rect mvpsubdiffcont 0.165 0.270 0.335 54.935
-rect locali 0.165 0.190 0.335 55.015
-rect viali 0.165 0.270 0.335 54.935
-rect metal1 0.060 0.240 0.440 54.965
-rect mvpsubdiffcont 55.245 0.270 55.415 54.935
-rect locali 55.245 0.190 55.415 55.015
-rect viali 55.245 0.270 55.415 54.935
-rect metal1 55.140 0.240 55.520 54.965
-rect mvpsubdiffcont 0.165 0.270 55.415 0.440
-rect locali 0.085 0.270 55.495 0.440
-rect viali 0.165 0.270 55.415 0.440
-rect metal1 0.060 0.240 55.520 0.470
-rect mvpsubdiffcont 0.165 8.055 55.415 8.225
-rect locali 0.085 8.055 55.495 8.225
-rect viali 0.165 8.055 55.415 8.225
-rect metal1 0.060 8.025 55.520 8.255
-rect mvpsubdiffcont 0.165 15.840 55.415 16.010
-rect locali 0.085 15.840 55.495 16.010
-rect viali 0.165 15.840 55.415 16.010
-rect metal1 0.060 15.810 55.520 16.040
-rect mvpsubdiffcont 0.165 23.625 55.415 23.795
-rect locali 0.085 23.625 55.495 23.795
-rect viali 0.165 23.625 55.415 23.795
-rect metal1 0.060 23.595 55.520 23.825
-rect mvpsubdiffcont 0.165 31.410 55.415 31.580
-rect locali 0.085 31.410 55.495 31.580
-rect viali 0.165 31.410 55.415 31.580
-rect metal1 0.060 31.380 55.520 31.610
-rect mvpsubdiffcont 0.165 39.195 55.415 39.365
-rect locali 0.085 39.195 55.495 39.365
-rect viali 0.165 39.195 55.415 39.365
-rect metal1 0.060 39.165 55.520 39.395
-rect mvpsubdiffcont 0.165 46.980 55.415 47.150
-rect locali 0.085 46.980 55.495 47.150
-rect viali 0.165 46.980 55.415 47.150
-rect metal1 0.060 46.950 55.520 47.180
-rect mvpsubdiffcont 0.165 54.765 55.415 54.935
-rect locali 0.085 54.765 55.495 54.935
-rect viali 0.165 54.765 55.415 54.935
-rect metal1 0.060 54.735 55.520 54.965
+rect mvpsubdiff 0.000 63.245 0.500 118.240
+rect mvpsubdiff 55.080 63.245 55.580 118.240
+rect mvpsubdiff 0.000 63.245 55.580 63.745
+rect mvpsubdiff 0.000 69.415 55.580 71.530
+rect mvpsubdiff 0.000 77.200 55.580 79.315
+rect mvpsubdiff 0.000 84.985 55.580 87.100
+rect mvpsubdiff 0.000 92.770 55.580 94.885
+rect mvpsubdiff 0.000 100.555 55.580 102.670
+rect mvpsubdiff 0.000 108.340 55.580 110.455
+rect mvpsubdiff 0.000 116.125 55.580 118.240
+rect mvpsubdiffcont 0.165 63.515 0.335 118.180
+rect locali 0.165 63.435 0.335 118.260
+rect viali 0.165 63.515 0.335 118.180
+rect metal1 0.060 63.485 0.440 118.210
+rect mvpsubdiffcont 55.245 63.515 55.415 118.180
+rect locali 55.245 63.435 55.415 118.260
+rect viali 55.245 63.515 55.415 118.180
+rect metal1 55.140 63.485 55.520 118.210
+rect mvpsubdiffcont 0.165 63.515 55.415 63.685
+rect locali 0.085 63.515 55.495 63.685
+rect viali 0.165 63.515 55.415 63.685
+rect metal1 0.060 63.485 55.520 63.715
+rect mvpsubdiffcont 0.165 71.300 55.415 71.470
+rect locali 0.085 71.300 55.495 71.470
+rect viali 0.165 71.300 55.415 71.470
+rect metal1 0.060 71.270 55.520 71.500
+rect mvpsubdiffcont 0.165 79.085 55.415 79.255
+rect locali 0.085 79.085 55.495 79.255
+rect viali 0.165 79.085 55.415 79.255
+rect metal1 0.060 79.055 55.520 79.285
+rect mvpsubdiffcont 0.165 86.870 55.415 87.040
+rect locali 0.085 86.870 55.495 87.040
+rect viali 0.165 86.870 55.415 87.040
+rect metal1 0.060 86.840 55.520 87.070
+rect mvpsubdiffcont 0.165 94.655 55.415 94.825
+rect locali 0.085 94.655 55.495 94.825
+rect viali 0.165 94.655 55.415 94.825
+rect metal1 0.060 94.625 55.520 94.855
+rect mvpsubdiffcont 0.165 102.440 55.415 102.610
+rect locali 0.085 102.440 55.495 102.610
+rect viali 0.165 102.440 55.415 102.610
+rect metal1 0.060 102.410 55.520 102.640
+rect mvpsubdiffcont 0.165 110.225 55.415 110.395
+rect locali 0.085 110.225 55.495 110.395
+rect viali 0.165 110.225 55.415 110.395
+rect metal1 0.060 110.195 55.520 110.425
+rect mvpsubdiffcont 0.165 118.010 55.415 118.180
+rect locali 0.085 118.010 55.495 118.180
+rect viali 0.165 118.010 55.415 118.180
+rect metal1 0.060 117.980 55.520 118.210
 
 # Bank main row 0
-place main_dummy 1.790 1.100
-place main_ref 3.790 1.100
-place main_D11 5.790 1.100
-place main_ref 7.790 1.100
-place main_D10 9.790 1.100
-place main_D11 11.790 1.100
-place main_ref 13.790 1.100
-place main_ref 15.790 1.100
-place main_D11 17.790 1.100
-place main_ref 19.790 1.100
-place main_D9 21.790 1.100
-place main_ref 23.790 1.100
-place main_D11 25.790 1.100
-place main_ref 27.790 1.100
-place main_D10 29.790 1.100
-place main_D11 31.790 1.100
-place main_ref 33.790 1.100
-place main_ref 35.790 1.100
-place main_D11 37.790 1.100
-place main_ref 39.790 1.100
-place main_D10 41.790 1.100
-place main_ref 43.790 1.100
-place main_D11 45.790 1.100
-place main_ref 47.790 1.100
-place main_D11 49.790 1.100
-place main_ref 51.790 1.100
-place main_dummy 53.790 1.100
+place main_dummy 1.790 64.345
+place main_ref 3.790 64.345
+place main_D11 5.790 64.345
+place main_ref 7.790 64.345
+place main_D10 9.790 64.345
+place main_D11 11.790 64.345
+place main_ref 13.790 64.345
+place main_ref 15.790 64.345
+place main_D11 17.790 64.345
+place main_ref 19.790 64.345
+place main_D9 21.790 64.345
+place main_ref 23.790 64.345
+place main_D11 25.790 64.345
+place main_ref 27.790 64.345
+place main_D10 29.790 64.345
+place main_D11 31.790 64.345
+place main_ref 33.790 64.345
+place main_ref 35.790 64.345
+place main_D11 37.790 64.345
+place main_ref 39.790 64.345
+place main_D10 41.790 64.345
+place main_ref 43.790 64.345
+place main_D11 45.790 64.345
+place main_ref 47.790 64.345
+place main_D11 49.790 64.345
+place main_ref 51.790 64.345
+place main_dummy 53.790 64.345
 
 # Bank main row 1
-place main_dummy 1.790 8.885
-place main_D11 3.790 8.885
-place main_ref 5.790 8.885
-place main_D10 7.790 8.885
-place main_D11 9.790 8.885
-place main_ref 11.790 8.885
-place main_ref 13.790 8.885
-place main_D11 15.790 8.885
-place main_ref 17.790 8.885
-place main_D11 19.790 8.885
-place main_ref 21.790 8.885
-place main_D10 23.790 8.885
-place main_ref 25.790 8.885
-place main_dummy 27.790 8.885
-place main_D11 29.790 8.885
-place main_ref 31.790 8.885
-place main_ref 33.790 8.885
-place main_D11 35.790 8.885
-place main_ref 37.790 8.885
-place main_D9 39.790 8.885
-place main_ref 41.790 8.885
-place main_D11 43.790 8.885
-place main_D10 45.790 8.885
-place main_ref 47.790 8.885
-place main_D11 49.790 8.885
-place main_ref 51.790 8.885
-place main_dummy 53.790 8.885
+place main_dummy 1.790 72.130
+place main_D11 3.790 72.130
+place main_ref 5.790 72.130
+place main_D10 7.790 72.130
+place main_D11 9.790 72.130
+place main_ref 11.790 72.130
+place main_ref 13.790 72.130
+place main_D11 15.790 72.130
+place main_ref 17.790 72.130
+place main_D11 19.790 72.130
+place main_ref 21.790 72.130
+place main_D10 23.790 72.130
+place main_ref 25.790 72.130
+place main_dummy 27.790 72.130
+place main_D11 29.790 72.130
+place main_ref 31.790 72.130
+place main_ref 33.790 72.130
+place main_D11 35.790 72.130
+place main_ref 37.790 72.130
+place main_D9 39.790 72.130
+place main_ref 41.790 72.130
+place main_D11 43.790 72.130
+place main_D10 45.790 72.130
+place main_ref 47.790 72.130
+place main_D11 49.790 72.130
+place main_ref 51.790 72.130
+place main_dummy 53.790 72.130
 
 # Bank main row 2
-place main_dummy 1.790 16.670
-place main_ref 3.790 16.670
-place main_ref 5.790 16.670
-place main_D11 7.790 16.670
-place main_ref 9.790 16.670
-place main_D9 11.790 16.670
-place main_ref 13.790 16.670
-place main_D11 15.790 16.670
-place main_D10 17.790 16.670
-place main_ref 19.790 16.670
-place main_D11 21.790 16.670
-place main_ref 23.790 16.670
-place main_ref 25.790 16.670
-place main_D10 27.790 16.670
-place main_D11 29.790 16.670
-place main_ref 31.790 16.670
-place main_D10 33.790 16.670
-place main_ref 35.790 16.670
-place main_D11 37.790 16.670
-place main_ref 39.790 16.670
-place main_D11 41.790 16.670
-place main_ref 43.790 16.670
-place main_ref 45.790 16.670
-place main_D11 47.790 16.670
-place main_D10 49.790 16.670
-place main_ref 51.790 16.670
-place main_dummy 53.790 16.670
+place main_dummy 1.790 79.915
+place main_ref 3.790 79.915
+place main_ref 5.790 79.915
+place main_D11 7.790 79.915
+place main_ref 9.790 79.915
+place main_D9 11.790 79.915
+place main_ref 13.790 79.915
+place main_D11 15.790 79.915
+place main_D10 17.790 79.915
+place main_ref 19.790 79.915
+place main_D11 21.790 79.915
+place main_ref 23.790 79.915
+place main_ref 25.790 79.915
+place main_D10 27.790 79.915
+place main_D11 29.790 79.915
+place main_ref 31.790 79.915
+place main_D10 33.790 79.915
+place main_ref 35.790 79.915
+place main_D11 37.790 79.915
+place main_ref 39.790 79.915
+place main_D11 41.790 79.915
+place main_ref 43.790 79.915
+place main_ref 45.790 79.915
+place main_D11 47.790 79.915
+place main_D10 49.790 79.915
+place main_ref 51.790 79.915
+place main_dummy 53.790 79.915
 
 # Bank main row 3
-place main_dummy 1.790 24.455
-place main_ref 3.790 24.455
-place main_D11 5.790 24.455
-place main_ref 7.790 24.455
-place main_D10 9.790 24.455
-place main_D11 11.790 24.455
-place main_ref 13.790 24.455
-place main_ref 15.790 24.455
-place main_D11 17.790 24.455
-place main_ref 19.790 24.455
-place main_D9 21.790 24.455
-place main_ref 23.790 24.455
-place main_D11 25.790 24.455
-place main_ref 27.790 24.455
-place main_D11 29.790 24.455
-place main_ref 31.790 24.455
-place main_D9 33.790 24.455
-place main_ref 35.790 24.455
-place main_D11 37.790 24.455
-place main_ref 39.790 24.455
-place main_ref 41.790 24.455
-place main_D11 43.790 24.455
-place main_D10 45.790 24.455
-place main_ref 47.790 24.455
-place main_D11 49.790 24.455
-place main_ref 51.790 24.455
-place main_dummy 53.790 24.455
+place main_dummy 1.790 87.700
+place main_ref 3.790 87.700
+place main_D11 5.790 87.700
+place main_ref 7.790 87.700
+place main_D10 9.790 87.700
+place main_D11 11.790 87.700
+place main_ref 13.790 87.700
+place main_ref 15.790 87.700
+place main_D11 17.790 87.700
+place main_ref 19.790 87.700
+place main_D9 21.790 87.700
+place main_ref 23.790 87.700
+place main_D11 25.790 87.700
+place main_ref 27.790 87.700
+place main_D11 29.790 87.700
+place main_ref 31.790 87.700
+place main_D9 33.790 87.700
+place main_ref 35.790 87.700
+place main_D11 37.790 87.700
+place main_ref 39.790 87.700
+place main_ref 41.790 87.700
+place main_D11 43.790 87.700
+place main_D10 45.790 87.700
+place main_ref 47.790 87.700
+place main_D11 49.790 87.700
+place main_ref 51.790 87.700
+place main_dummy 53.790 87.700
 
 # Bank main row 4
-place main_dummy 1.790 32.240
-place main_ref 3.790 32.240
-place main_D10 5.790 32.240
-place main_D11 7.790 32.240
-place main_ref 9.790 32.240
-place main_ref 11.790 32.240
-place main_D11 13.790 32.240
-place main_ref 15.790 32.240
-place main_D11 17.790 32.240
-place main_ref 19.790 32.240
-place main_D10 21.790 32.240
-place main_ref 23.790 32.240
-place main_D11 25.790 32.240
-place main_D11 27.790 32.240
-place main_ref 29.790 32.240
-place main_ref 31.790 32.240
-place main_D11 33.790 32.240
-place main_ref 35.790 32.240
-place main_D10 37.790 32.240
-place main_D11 39.790 32.240
-place main_ref 41.790 32.240
-place main_D9 43.790 32.240
-place main_ref 45.790 32.240
-place main_D11 47.790 32.240
-place main_ref 49.790 32.240
-place main_ref 51.790 32.240
-place main_dummy 53.790 32.240
+place main_dummy 1.790 95.485
+place main_ref 3.790 95.485
+place main_D10 5.790 95.485
+place main_D11 7.790 95.485
+place main_ref 9.790 95.485
+place main_ref 11.790 95.485
+place main_D11 13.790 95.485
+place main_ref 15.790 95.485
+place main_D11 17.790 95.485
+place main_ref 19.790 95.485
+place main_D10 21.790 95.485
+place main_ref 23.790 95.485
+place main_D11 25.790 95.485
+place main_D11 27.790 95.485
+place main_ref 29.790 95.485
+place main_ref 31.790 95.485
+place main_D11 33.790 95.485
+place main_ref 35.790 95.485
+place main_D10 37.790 95.485
+place main_D11 39.790 95.485
+place main_ref 41.790 95.485
+place main_D9 43.790 95.485
+place main_ref 45.790 95.485
+place main_D11 47.790 95.485
+place main_ref 49.790 95.485
+place main_ref 51.790 95.485
+place main_dummy 53.790 95.485
 
 # Bank main row 5
-place main_dummy 1.790 40.025
-place main_ref 3.790 40.025
-place main_D11 5.790 40.025
-place main_ref 7.790 40.025
-place main_D10 9.790 40.025
-place main_D11 11.790 40.025
-place main_ref 13.790 40.025
-place main_D9 15.790 40.025
-place main_ref 17.790 40.025
-place main_D11 19.790 40.025
-place main_ref 21.790 40.025
-place main_ref 23.790 40.025
-place main_D11 25.790 40.025
-place main_dummy 27.790 40.025
-place main_ref 29.790 40.025
-place main_D10 31.790 40.025
-place main_ref 33.790 40.025
-place main_D11 35.790 40.025
-place main_ref 37.790 40.025
-place main_D11 39.790 40.025
-place main_ref 41.790 40.025
-place main_ref 43.790 40.025
-place main_D11 45.790 40.025
-place main_D10 47.790 40.025
-place main_ref 49.790 40.025
-place main_D11 51.790 40.025
-place main_dummy 53.790 40.025
+place main_dummy 1.790 103.270
+place main_ref 3.790 103.270
+place main_D11 5.790 103.270
+place main_ref 7.790 103.270
+place main_D10 9.790 103.270
+place main_D11 11.790 103.270
+place main_ref 13.790 103.270
+place main_D9 15.790 103.270
+place main_ref 17.790 103.270
+place main_D11 19.790 103.270
+place main_ref 21.790 103.270
+place main_ref 23.790 103.270
+place main_D11 25.790 103.270
+place main_dummy 27.790 103.270
+place main_ref 29.790 103.270
+place main_D10 31.790 103.270
+place main_ref 33.790 103.270
+place main_D11 35.790 103.270
+place main_ref 37.790 103.270
+place main_D11 39.790 103.270
+place main_ref 41.790 103.270
+place main_ref 43.790 103.270
+place main_D11 45.790 103.270
+place main_D10 47.790 103.270
+place main_ref 49.790 103.270
+place main_D11 51.790 103.270
+place main_dummy 53.790 103.270
 
 # Bank main row 6
-place main_dummy 1.790 47.810
-place main_ref 3.790 47.810
-place main_D11 5.790 47.810
-place main_ref 7.790 47.810
-place main_D11 9.790 47.810
-place main_ref 11.790 47.810
-place main_D10 13.790 47.810
-place main_ref 15.790 47.810
-place main_D11 17.790 47.810
-place main_ref 19.790 47.810
-place main_ref 21.790 47.810
-place main_D11 23.790 47.810
-place main_D10 25.790 47.810
-place main_ref 27.790 47.810
-place main_D11 29.790 47.810
-place main_ref 31.790 47.810
-place main_D9 33.790 47.810
-place main_ref 35.790 47.810
-place main_D11 37.790 47.810
-place main_ref 39.790 47.810
-place main_ref 41.790 47.810
-place main_D11 43.790 47.810
-place main_D10 45.790 47.810
-place main_ref 47.790 47.810
-place main_D11 49.790 47.810
-place main_ref 51.790 47.810
-place main_dummy 53.790 47.810
+place main_dummy 1.790 111.055
+place main_ref 3.790 111.055
+place main_D11 5.790 111.055
+place main_ref 7.790 111.055
+place main_D11 9.790 111.055
+place main_ref 11.790 111.055
+place main_D10 13.790 111.055
+place main_ref 15.790 111.055
+place main_D11 17.790 111.055
+place main_ref 19.790 111.055
+place main_ref 21.790 111.055
+place main_D11 23.790 111.055
+place main_D10 25.790 111.055
+place main_ref 27.790 111.055
+place main_D11 29.790 111.055
+place main_ref 31.790 111.055
+place main_D9 33.790 111.055
+place main_ref 35.790 111.055
+place main_D11 37.790 111.055
+place main_ref 39.790 111.055
+place main_ref 41.790 111.055
+place main_D11 43.790 111.055
+place main_D10 45.790 111.055
+place main_ref 47.790 111.055
+place main_D11 49.790 111.055
+place main_ref 51.790 111.055
+place main_dummy 53.790 111.055
 
 # Bank sub ring and tap rows
-rect mvpsubdiff 60.380 0.000 60.880 141.920
-rect mvpsubdiff 232.460 0.000 232.960 141.920
-rect mvpsubdiff 60.380 0.000 232.960 0.500
-rect mvpsubdiff 60.380 10.170 232.960 12.285
-rect mvpsubdiff 60.380 21.955 232.960 24.070
-rect mvpsubdiff 60.380 33.740 232.960 35.855
-rect mvpsubdiff 60.380 45.525 232.960 47.640
-rect mvpsubdiff 60.380 57.310 232.960 59.425
-rect mvpsubdiff 60.380 69.095 232.960 71.210
-rect mvpsubdiff 60.380 80.880 232.960 82.995
-rect mvpsubdiff 60.380 92.665 232.960 94.780
-rect mvpsubdiff 60.380 104.450 232.960 106.565
-rect mvpsubdiff 60.380 116.235 232.960 118.350
-rect mvpsubdiff 60.380 128.020 232.960 130.135
-rect mvpsubdiff 60.380 139.805 232.960 141.920
-rect mvpsubdiffcont 60.545 0.270 60.715 141.860
-rect locali 60.545 0.190 60.715 141.940
-rect viali 60.545 0.270 60.715 141.860
-rect metal1 60.440 0.240 60.820 141.890
-rect mvpsubdiffcont 232.625 0.270 232.795 141.860
-rect locali 232.625 0.190 232.795 141.940
-rect viali 232.625 0.270 232.795 141.860
-rect metal1 232.520 0.240 232.900 141.890
-rect mvpsubdiffcont 60.545 0.270 232.795 0.440
-rect locali 60.465 0.270 232.875 0.440
-rect viali 60.545 0.270 232.795 0.440
-rect metal1 60.440 0.240 232.900 0.470
-rect mvpsubdiffcont 60.545 12.055 232.795 12.225
-rect locali 60.465 12.055 232.875 12.225
-rect viali 60.545 12.055 232.795 12.225
-rect metal1 60.440 12.025 232.900 12.255
-rect mvpsubdiffcont 60.545 23.840 232.795 24.010
-rect locali 60.465 23.840 232.875 24.010
-rect viali 60.545 23.840 232.795 24.010
-rect metal1 60.440 23.810 232.900 24.040
-rect mvpsubdiffcont 60.545 35.625 232.795 35.795
-rect locali 60.465 35.625 232.875 35.795
-rect viali 60.545 35.625 232.795 35.795
-rect metal1 60.440 35.595 232.900 35.825
-rect mvpsubdiffcont 60.545 47.410 232.795 47.580
-rect locali 60.465 47.410 232.875 47.580
-rect viali 60.545 47.410 232.795 47.580
-rect metal1 60.440 47.380 232.900 47.610
-rect mvpsubdiffcont 60.545 59.195 232.795 59.365
-rect locali 60.465 59.195 232.875 59.365
-rect viali 60.545 59.195 232.795 59.365
-rect metal1 60.440 59.165 232.900 59.395
-rect mvpsubdiffcont 60.545 70.980 232.795 71.150
-rect locali 60.465 70.980 232.875 71.150
-rect viali 60.545 70.980 232.795 71.150
-rect metal1 60.440 70.950 232.900 71.180
-rect mvpsubdiffcont 60.545 82.765 232.795 82.935
-rect locali 60.465 82.765 232.875 82.935
-rect viali 60.545 82.765 232.795 82.935
-rect metal1 60.440 82.735 232.900 82.965
-rect mvpsubdiffcont 60.545 94.550 232.795 94.720
-rect locali 60.465 94.550 232.875 94.720
-rect viali 60.545 94.550 232.795 94.720
-rect metal1 60.440 94.520 232.900 94.750
-rect mvpsubdiffcont 60.545 106.335 232.795 106.505
-rect locali 60.465 106.335 232.875 106.505
-rect viali 60.545 106.335 232.795 106.505
-rect metal1 60.440 106.305 232.900 106.535
-rect mvpsubdiffcont 60.545 118.120 232.795 118.290
-rect locali 60.465 118.120 232.875 118.290
-rect viali 60.545 118.120 232.795 118.290
-rect metal1 60.440 118.090 232.900 118.320
-rect mvpsubdiffcont 60.545 129.905 232.795 130.075
-rect locali 60.465 129.905 232.875 130.075
-rect viali 60.545 129.905 232.795 130.075
-rect metal1 60.440 129.875 232.900 130.105
-rect mvpsubdiffcont 60.545 141.690 232.795 141.860
-rect locali 60.465 141.690 232.875 141.860
-rect viali 60.545 141.690 232.795 141.860
-rect metal1 60.440 141.660 232.900 141.890
+rect mvpsubdiff 88.780 0.000 89.280 141.920
+rect mvpsubdiff 260.860 0.000 261.360 141.920
+rect mvpsubdiff 88.780 0.000 261.360 0.500
+rect mvpsubdiff 88.780 10.170 261.360 12.285
+rect mvpsubdiff 88.780 21.955 261.360 24.070
+rect mvpsubdiff 88.780 33.740 261.360 35.855
+rect mvpsubdiff 88.780 45.525 261.360 47.640
+rect mvpsubdiff 88.780 57.310 261.360 59.425
+rect mvpsubdiff 88.780 69.095 261.360 71.210
+rect mvpsubdiff 88.780 80.880 261.360 82.995
+rect mvpsubdiff 88.780 92.665 261.360 94.780
+rect mvpsubdiff 88.780 104.450 261.360 106.565
+rect mvpsubdiff 88.780 116.235 261.360 118.350
+rect mvpsubdiff 88.780 128.020 261.360 130.135
+rect mvpsubdiff 88.780 139.805 261.360 141.920
+rect mvpsubdiffcont 88.945 0.270 89.115 141.860
+rect locali 88.945 0.190 89.115 141.940
+rect viali 88.945 0.270 89.115 141.860
+rect metal1 88.840 0.240 89.220 141.890
+rect mvpsubdiffcont 261.025 0.270 261.195 141.860
+rect locali 261.025 0.190 261.195 141.940
+rect viali 261.025 0.270 261.195 141.860
+rect metal1 260.920 0.240 261.300 141.890
+rect mvpsubdiffcont 88.945 0.270 261.195 0.440
+rect locali 88.865 0.270 261.275 0.440
+rect viali 88.945 0.270 261.195 0.440
+rect metal1 88.840 0.240 261.300 0.470
+rect mvpsubdiffcont 88.945 12.055 261.195 12.225
+rect locali 88.865 12.055 261.275 12.225
+rect viali 88.945 12.055 261.195 12.225
+rect metal1 88.840 12.025 261.300 12.255
+rect mvpsubdiffcont 88.945 23.840 261.195 24.010
+rect locali 88.865 23.840 261.275 24.010
+rect viali 88.945 23.840 261.195 24.010
+rect metal1 88.840 23.810 261.300 24.040
+rect mvpsubdiffcont 88.945 35.625 261.195 35.795
+rect locali 88.865 35.625 261.275 35.795
+rect viali 88.945 35.625 261.195 35.795
+rect metal1 88.840 35.595 261.300 35.825
+rect mvpsubdiffcont 88.945 47.410 261.195 47.580
+rect locali 88.865 47.410 261.275 47.580
+rect viali 88.945 47.410 261.195 47.580
+rect metal1 88.840 47.380 261.300 47.610
+rect mvpsubdiffcont 88.945 59.195 261.195 59.365
+rect locali 88.865 59.195 261.275 59.365
+rect viali 88.945 59.195 261.195 59.365
+rect metal1 88.840 59.165 261.300 59.395
+rect mvpsubdiffcont 88.945 70.980 261.195 71.150
+rect locali 88.865 70.980 261.275 71.150
+rect viali 88.945 70.980 261.195 71.150
+rect metal1 88.840 70.950 261.300 71.180
+rect mvpsubdiffcont 88.945 82.765 261.195 82.935
+rect locali 88.865 82.765 261.275 82.935
+rect viali 88.945 82.765 261.195 82.935
+rect metal1 88.840 82.735 261.300 82.965
+rect mvpsubdiffcont 88.945 94.550 261.195 94.720
+rect locali 88.865 94.550 261.275 94.720
+rect viali 88.945 94.550 261.195 94.720
+rect metal1 88.840 94.520 261.300 94.750
+rect mvpsubdiffcont 88.945 106.335 261.195 106.505
+rect locali 88.865 106.335 261.275 106.505
+rect viali 88.945 106.335 261.195 106.505
+rect metal1 88.840 106.305 261.300 106.535
+rect mvpsubdiffcont 88.945 118.120 261.195 118.290
+rect locali 88.865 118.120 261.275 118.290
+rect viali 88.945 118.120 261.195 118.290
+rect metal1 88.840 118.090 261.300 118.320
+rect mvpsubdiffcont 88.945 129.905 261.195 130.075
+rect locali 88.865 129.905 261.275 130.075
+rect viali 88.945 129.905 261.195 130.075
+rect metal1 88.840 129.875 261.300 130.105
+rect mvpsubdiffcont 88.945 141.690 261.195 141.860
+rect locali 88.865 141.690 261.275 141.860
+rect viali 88.945 141.690 261.195 141.860
+rect metal1 88.840 141.660 261.300 141.890
 
 # Bank sub row 0
-place sub_dummy 65.670 1.100
-place sub_ref 74.670 1.100
-place sub_ref 83.670 1.100
-place sub_D8 92.670 1.100
-place sub_ref 101.670 1.100
-place sub_ref 110.670 1.100
-place sub_D7 119.670 1.100
-place sub_ref 128.670 1.100
-place sub_ref 137.670 1.100
-place sub_D8 146.670 1.100
-place sub_ref 155.670 1.100
-place sub_ref 164.670 1.100
-place sub_ref 173.670 1.100
-place sub_D6 182.670 1.100
-place sub_ref 191.670 1.100
-place sub_ref 200.670 1.100
-place sub_D8 209.670 1.100
-place sub_ref 218.670 1.100
-place sub_dummy 227.670 1.100
+place sub_dummy 94.070 1.100
+place sub_ref 103.070 1.100
+place sub_ref 112.070 1.100
+place sub_D8 121.070 1.100
+place sub_ref 130.070 1.100
+place sub_ref 139.070 1.100
+place sub_D7 148.070 1.100
+place sub_ref 157.070 1.100
+place sub_ref 166.070 1.100
+place sub_D8 175.070 1.100
+place sub_ref 184.070 1.100
+place sub_ref 193.070 1.100
+place sub_ref 202.070 1.100
+place sub_D6 211.070 1.100
+place sub_ref 220.070 1.100
+place sub_ref 229.070 1.100
+place sub_D8 238.070 1.100
+place sub_ref 247.070 1.100
+place sub_dummy 256.070 1.100
 
 # Bank sub row 1
-place sub_dummy 65.670 12.885
-place sub_ref 74.670 12.885
-place sub_D8 83.670 12.885
-place sub_ref 92.670 12.885
-place sub_ref 101.670 12.885
-place sub_ref 110.670 12.885
-place sub_D8 119.670 12.885
-place sub_ref 128.670 12.885
-place sub_ref 137.670 12.885
-place sub_D7 146.670 12.885
-place sub_ref 155.670 12.885
-place sub_ref 164.670 12.885
-place sub_ref 173.670 12.885
-place sub_D8 182.670 12.885
-place sub_ref 191.670 12.885
-place sub_dummy 200.670 12.885
-place sub_ref 209.670 12.885
-place sub_ref 218.670 12.885
-place sub_dummy 227.670 12.885
+place sub_dummy 94.070 12.885
+place sub_ref 103.070 12.885
+place sub_D8 112.070 12.885
+place sub_ref 121.070 12.885
+place sub_ref 130.070 12.885
+place sub_ref 139.070 12.885
+place sub_D8 148.070 12.885
+place sub_ref 157.070 12.885
+place sub_ref 166.070 12.885
+place sub_D7 175.070 12.885
+place sub_ref 184.070 12.885
+place sub_ref 193.070 12.885
+place sub_ref 202.070 12.885
+place sub_D8 211.070 12.885
+place sub_ref 220.070 12.885
+place sub_dummy 229.070 12.885
+place sub_ref 238.070 12.885
+place sub_ref 247.070 12.885
+place sub_dummy 256.070 12.885
 
 # Bank sub row 2
-place sub_dummy 65.670 24.670
-place sub_ref 74.670 24.670
-place sub_ref 83.670 24.670
-place sub_D6 92.670 24.670
-place sub_ref 101.670 24.670
-place sub_ref 110.670 24.670
-place sub_D8 119.670 24.670
-place sub_ref 128.670 24.670
-place sub_ref 137.670 24.670
-place sub_ref 146.670 24.670
-place sub_D7 155.670 24.670
-place sub_ref 164.670 24.670
-place sub_ref 173.670 24.670
-place sub_D8 182.670 24.670
-place sub_ref 191.670 24.670
-place sub_ref 200.670 24.670
-place sub_ref 209.670 24.670
-place sub_D8 218.670 24.670
-place sub_dummy 227.670 24.670
+place sub_dummy 94.070 24.670
+place sub_ref 103.070 24.670
+place sub_ref 112.070 24.670
+place sub_D6 121.070 24.670
+place sub_ref 130.070 24.670
+place sub_ref 139.070 24.670
+place sub_D8 148.070 24.670
+place sub_ref 157.070 24.670
+place sub_ref 166.070 24.670
+place sub_ref 175.070 24.670
+place sub_D7 184.070 24.670
+place sub_ref 193.070 24.670
+place sub_ref 202.070 24.670
+place sub_D8 211.070 24.670
+place sub_ref 220.070 24.670
+place sub_ref 229.070 24.670
+place sub_ref 238.070 24.670
+place sub_D8 247.070 24.670
+place sub_dummy 256.070 24.670
 
 # Bank sub row 3
-place sub_dummy 65.670 36.455
-place sub_ref 74.670 36.455
-place sub_ref 83.670 36.455
-place sub_ref 92.670 36.455
-place sub_ref 101.670 36.455
-place sub_D8 110.670 36.455
-place sub_ref 119.670 36.455
-place sub_D6 128.670 36.455
-place sub_ref 137.670 36.455
-place sub_ref 146.670 36.455
-place sub_ref 155.670 36.455
-place sub_D8 164.670 36.455
-place sub_ref 173.670 36.455
-place sub_ref 182.670 36.455
-place sub_D7 191.670 36.455
-place sub_ref 200.670 36.455
-place sub_ref 209.670 36.455
-place sub_ref 218.670 36.455
-place sub_dummy 227.670 36.455
+place sub_dummy 94.070 36.455
+place sub_ref 103.070 36.455
+place sub_ref 112.070 36.455
+place sub_ref 121.070 36.455
+place sub_ref 130.070 36.455
+place sub_D8 139.070 36.455
+place sub_ref 148.070 36.455
+place sub_D6 157.070 36.455
+place sub_ref 166.070 36.455
+place sub_ref 175.070 36.455
+place sub_ref 184.070 36.455
+place sub_D8 193.070 36.455
+place sub_ref 202.070 36.455
+place sub_ref 211.070 36.455
+place sub_D7 220.070 36.455
+place sub_ref 229.070 36.455
+place sub_ref 238.070 36.455
+place sub_ref 247.070 36.455
+place sub_dummy 256.070 36.455
 
 # Bank sub row 4
-place sub_dummy 65.670 48.240
-place sub_D8 74.670 48.240
-place sub_ref 83.670 48.240
-place sub_ref 92.670 48.240
-place sub_dummy 101.670 48.240
-place sub_ref 110.670 48.240
-place sub_ref 119.670 48.240
-place sub_D8 128.670 48.240
-place sub_ref 137.670 48.240
-place sub_ref 146.670 48.240
-place sub_D7 155.670 48.240
-place sub_ref 164.670 48.240
-place sub_ref 173.670 48.240
-place sub_ref 182.670 48.240
-place sub_D8 191.670 48.240
-place sub_ref 200.670 48.240
-place sub_ref 209.670 48.240
-place sub_ref 218.670 48.240
-place sub_dummy 227.670 48.240
+place sub_dummy 94.070 48.240
+place sub_D8 103.070 48.240
+place sub_ref 112.070 48.240
+place sub_ref 121.070 48.240
+place sub_dummy 130.070 48.240
+place sub_ref 139.070 48.240
+place sub_ref 148.070 48.240
+place sub_D8 157.070 48.240
+place sub_ref 166.070 48.240
+place sub_ref 175.070 48.240
+place sub_D7 184.070 48.240
+place sub_ref 193.070 48.240
+place sub_ref 202.070 48.240
+place sub_ref 211.070 48.240
+place sub_D8 220.070 48.240
+place sub_ref 229.070 48.240
+place sub_ref 238.070 48.240
+place sub_ref 247.070 48.240
+place sub_dummy 256.070 48.240
 
 # Bank sub row 5
-place sub_dummy 65.670 60.025
-place sub_ref 74.670 60.025
-place sub_ref 83.670 60.025
-place sub_D8 92.670 60.025
-place sub_ref 101.670 60.025
-place sub_ref 110.670 60.025
-place sub_D7 119.670 60.025
-place sub_ref 128.670 60.025
-place sub_ref 137.670 60.025
-place sub_D7 146.670 60.025
-place sub_D8 155.670 60.025
-place sub_ref 164.670 60.025
-place sub_ref 173.670 60.025
-place sub_ref 182.670 60.025
-place sub_D6 191.670 60.025
-place sub_ref 200.670 60.025
-place sub_ref 209.670 60.025
-place sub_D8 218.670 60.025
-place sub_dummy 227.670 60.025
+place sub_dummy 94.070 60.025
+place sub_ref 103.070 60.025
+place sub_ref 112.070 60.025
+place sub_D8 121.070 60.025
+place sub_ref 130.070 60.025
+place sub_ref 139.070 60.025
+place sub_D7 148.070 60.025
+place sub_ref 157.070 60.025
+place sub_ref 166.070 60.025
+place sub_D7 175.070 60.025
+place sub_D8 184.070 60.025
+place sub_ref 193.070 60.025
+place sub_ref 202.070 60.025
+place sub_ref 211.070 60.025
+place sub_D6 220.070 60.025
+place sub_ref 229.070 60.025
+place sub_ref 238.070 60.025
+place sub_D8 247.070 60.025
+place sub_dummy 256.070 60.025
 
 # Bank sub row 6
-place sub_dummy 65.670 71.810
-place sub_D8 74.670 71.810
-place sub_ref 83.670 71.810
-place sub_ref 92.670 71.810
-place sub_D6 101.670 71.810
-place sub_ref 110.670 71.810
-place sub_ref 119.670 71.810
-place sub_ref 128.670 71.810
-place sub_D8 137.670 71.810
-place sub_dummy 146.670 71.810
-place sub_ref 155.670 71.810
-place sub_ref 164.670 71.810
-place sub_D7 173.670 71.810
-place sub_ref 182.670 71.810
-place sub_ref 191.670 71.810
-place sub_D8 200.670 71.810
-place sub_ref 209.670 71.810
-place sub_ref 218.670 71.810
-place sub_dummy 227.670 71.810
+place sub_dummy 94.070 71.810
+place sub_D8 103.070 71.810
+place sub_ref 112.070 71.810
+place sub_ref 121.070 71.810
+place sub_D6 130.070 71.810
+place sub_ref 139.070 71.810
+place sub_ref 148.070 71.810
+place sub_ref 157.070 71.810
+place sub_D8 166.070 71.810
+place sub_dummy 175.070 71.810
+place sub_ref 184.070 71.810
+place sub_ref 193.070 71.810
+place sub_D7 202.070 71.810
+place sub_ref 211.070 71.810
+place sub_ref 220.070 71.810
+place sub_D8 229.070 71.810
+place sub_ref 238.070 71.810
+place sub_ref 247.070 71.810
+place sub_dummy 256.070 71.810
 
 # Bank sub row 7
-place sub_dummy 65.670 83.595
-place sub_ref 74.670 83.595
-place sub_ref 83.670 83.595
-place sub_ref 92.670 83.595
-place sub_D8 101.670 83.595
-place sub_ref 110.670 83.595
-place sub_ref 119.670 83.595
-place sub_ref 128.670 83.595
-place sub_D7 137.670 83.595
-place sub_ref 146.670 83.595
-place sub_ref 155.670 83.595
-place sub_D8 164.670 83.595
-place sub_ref 173.670 83.595
-place sub_ref 182.670 83.595
-place sub_dummy 191.670 83.595
-place sub_ref 200.670 83.595
-place sub_ref 209.670 83.595
-place sub_D8 218.670 83.595
-place sub_dummy 227.670 83.595
+place sub_dummy 94.070 83.595
+place sub_ref 103.070 83.595
+place sub_ref 112.070 83.595
+place sub_ref 121.070 83.595
+place sub_D8 130.070 83.595
+place sub_ref 139.070 83.595
+place sub_ref 148.070 83.595
+place sub_ref 157.070 83.595
+place sub_D7 166.070 83.595
+place sub_ref 175.070 83.595
+place sub_ref 184.070 83.595
+place sub_D8 193.070 83.595
+place sub_ref 202.070 83.595
+place sub_ref 211.070 83.595
+place sub_dummy 220.070 83.595
+place sub_ref 229.070 83.595
+place sub_ref 238.070 83.595
+place sub_D8 247.070 83.595
+place sub_dummy 256.070 83.595
 
 # Bank sub row 8
-place sub_dummy 65.670 95.380
-place sub_ref 74.670 95.380
-place sub_ref 83.670 95.380
-place sub_ref 92.670 95.380
-place sub_D7 101.670 95.380
-place sub_ref 110.670 95.380
-place sub_ref 119.670 95.380
-place sub_D8 128.670 95.380
-place sub_ref 137.670 95.380
-place sub_ref 146.670 95.380
-place sub_ref 155.670 95.380
-place sub_D6 164.670 95.380
-place sub_ref 173.670 95.380
-place sub_D8 182.670 95.380
-place sub_ref 191.670 95.380
-place sub_ref 200.670 95.380
-place sub_ref 209.670 95.380
-place sub_ref 218.670 95.380
-place sub_dummy 227.670 95.380
+place sub_dummy 94.070 95.380
+place sub_ref 103.070 95.380
+place sub_ref 112.070 95.380
+place sub_ref 121.070 95.380
+place sub_D7 130.070 95.380
+place sub_ref 139.070 95.380
+place sub_ref 148.070 95.380
+place sub_D8 157.070 95.380
+place sub_ref 166.070 95.380
+place sub_ref 175.070 95.380
+place sub_ref 184.070 95.380
+place sub_D6 193.070 95.380
+place sub_ref 202.070 95.380
+place sub_D8 211.070 95.380
+place sub_ref 220.070 95.380
+place sub_ref 229.070 95.380
+place sub_ref 238.070 95.380
+place sub_ref 247.070 95.380
+place sub_dummy 256.070 95.380
 
 # Bank sub row 9
-place sub_dummy 65.670 107.165
-place sub_D8 74.670 107.165
-place sub_ref 83.670 107.165
-place sub_ref 92.670 107.165
-place sub_ref 101.670 107.165
-place sub_D8 110.670 107.165
-place sub_ref 119.670 107.165
-place sub_ref 128.670 107.165
-place sub_D7 137.670 107.165
-place sub_ref 146.670 107.165
-place sub_ref 155.670 107.165
-place sub_ref 164.670 107.165
-place sub_D8 173.670 107.165
-place sub_ref 182.670 107.165
-place sub_ref 191.670 107.165
-place sub_D6 200.670 107.165
-place sub_ref 209.670 107.165
-place sub_ref 218.670 107.165
-place sub_dummy 227.670 107.165
+place sub_dummy 94.070 107.165
+place sub_D8 103.070 107.165
+place sub_ref 112.070 107.165
+place sub_ref 121.070 107.165
+place sub_ref 130.070 107.165
+place sub_D8 139.070 107.165
+place sub_ref 148.070 107.165
+place sub_ref 157.070 107.165
+place sub_D7 166.070 107.165
+place sub_ref 175.070 107.165
+place sub_ref 184.070 107.165
+place sub_ref 193.070 107.165
+place sub_D8 202.070 107.165
+place sub_ref 211.070 107.165
+place sub_ref 220.070 107.165
+place sub_D6 229.070 107.165
+place sub_ref 238.070 107.165
+place sub_ref 247.070 107.165
+place sub_dummy 256.070 107.165
 
 # Bank sub row 10
-place sub_dummy 65.670 118.950
-place sub_ref 74.670 118.950
-place sub_ref 83.670 118.950
-place sub_dummy 92.670 118.950
-place sub_ref 101.670 118.950
-place sub_D8 110.670 118.950
-place sub_ref 119.670 118.950
-place sub_ref 128.670 118.950
-place sub_ref 137.670 118.950
-place sub_D7 146.670 118.950
-place sub_ref 155.670 118.950
-place sub_ref 164.670 118.950
-place sub_D8 173.670 118.950
-place sub_ref 182.670 118.950
-place sub_ref 191.670 118.950
-place sub_ref 200.670 118.950
-place sub_D8 209.670 118.950
-place sub_ref 218.670 118.950
-place sub_dummy 227.670 118.950
+place sub_dummy 94.070 118.950
+place sub_ref 103.070 118.950
+place sub_ref 112.070 118.950
+place sub_dummy 121.070 118.950
+place sub_ref 130.070 118.950
+place sub_D8 139.070 118.950
+place sub_ref 148.070 118.950
+place sub_ref 157.070 118.950
+place sub_ref 166.070 118.950
+place sub_D7 175.070 118.950
+place sub_ref 184.070 118.950
+place sub_ref 193.070 118.950
+place sub_D8 202.070 118.950
+place sub_ref 211.070 118.950
+place sub_ref 220.070 118.950
+place sub_ref 229.070 118.950
+place sub_D8 238.070 118.950
+place sub_ref 247.070 118.950
+place sub_dummy 256.070 118.950
 
 # Bank sub row 11
-place sub_dummy 65.670 130.735
-place sub_ref 74.670 130.735
-place sub_D8 83.670 130.735
-place sub_ref 92.670 130.735
-place sub_ref 101.670 130.735
-place sub_D6 110.670 130.735
-place sub_ref 119.670 130.735
-place sub_ref 128.670 130.735
-place sub_ref 137.670 130.735
-place sub_D8 146.670 130.735
-place sub_ref 155.670 130.735
-place sub_ref 164.670 130.735
-place sub_D7 173.670 130.735
-place sub_ref 182.670 130.735
-place sub_ref 191.670 130.735
-place sub_D8 200.670 130.735
-place sub_ref 209.670 130.735
-place sub_ref 218.670 130.735
-place sub_dummy 227.670 130.735
+place sub_dummy 94.070 130.735
+place sub_ref 103.070 130.735
+place sub_D8 112.070 130.735
+place sub_ref 121.070 130.735
+place sub_ref 130.070 130.735
+place sub_D6 139.070 130.735
+place sub_ref 148.070 130.735
+place sub_ref 157.070 130.735
+place sub_ref 166.070 130.735
+place sub_D8 175.070 130.735
+place sub_ref 184.070 130.735
+place sub_ref 193.070 130.735
+place sub_D7 202.070 130.735
+place sub_ref 211.070 130.735
+place sub_ref 220.070 130.735
+place sub_D8 229.070 130.735
+place sub_ref 238.070 130.735
+place sub_ref 247.070 130.735
+place sub_dummy 256.070 130.735
+
+# Bank turn ring and tap rows
+rect mvpsubdiff 0.000 0.000 0.500 63.745
+rect mvpsubdiff 85.080 0.000 85.580 63.745
+rect mvpsubdiff 0.000 0.000 85.580 0.500
+rect mvpsubdiff 0.000 4.170 85.580 5.365
+rect mvpsubdiff 0.000 9.035 85.580 10.230
+rect mvpsubdiff 0.000 13.900 85.580 15.095
+rect mvpsubdiff 0.000 18.765 85.580 19.960
+rect mvpsubdiff 0.000 23.630 85.580 24.825
+rect mvpsubdiff 0.000 28.495 85.580 29.690
+rect mvpsubdiff 0.000 33.360 85.580 34.555
+rect mvpsubdiff 0.000 38.225 85.580 39.420
+rect mvpsubdiff 0.000 43.090 85.580 44.285
+rect mvpsubdiff 0.000 47.955 85.580 49.150
+rect mvpsubdiff 0.000 52.820 85.580 54.015
+rect mvpsubdiff 0.000 57.685 85.580 58.880
+rect mvpsubdiff 0.000 62.550 85.580 63.745
+rect mvpsubdiffcont 0.165 0.270 0.335 63.685
+rect locali 0.165 0.190 0.335 63.765
+rect viali 0.165 0.270 0.335 63.685
+rect metal1 0.060 0.240 0.440 63.715
+rect mvpsubdiffcont 85.245 0.270 85.415 63.685
+rect locali 85.245 0.190 85.415 63.765
+rect viali 85.245 0.270 85.415 63.685
+rect metal1 85.140 0.240 85.520 63.715
+rect mvpsubdiffcont 0.165 0.270 85.415 0.440
+rect locali 0.085 0.270 85.495 0.440
+rect viali 0.165 0.270 85.415 0.440
+rect metal1 0.060 0.240 85.520 0.470
+rect mvpsubdiffcont 0.165 5.135 85.415 5.305
+rect locali 0.085 5.135 85.495 5.305
+rect viali 0.165 5.135 85.415 5.305
+rect metal1 0.060 5.105 85.520 5.335
+rect mvpsubdiffcont 0.165 10.000 85.415 10.170
+rect locali 0.085 10.000 85.495 10.170
+rect viali 0.165 10.000 85.415 10.170
+rect metal1 0.060 9.970 85.520 10.200
+rect mvpsubdiffcont 0.165 14.865 85.415 15.035
+rect locali 0.085 14.865 85.495 15.035
+rect viali 0.165 14.865 85.415 15.035
+rect metal1 0.060 14.835 85.520 15.065
+rect mvpsubdiffcont 0.165 19.730 85.415 19.900
+rect locali 0.085 19.730 85.495 19.900
+rect viali 0.165 19.730 85.415 19.900
+rect metal1 0.060 19.700 85.520 19.930
+rect mvpsubdiffcont 0.165 24.595 85.415 24.765
+rect locali 0.085 24.595 85.495 24.765
+rect viali 0.165 24.595 85.415 24.765
+rect metal1 0.060 24.565 85.520 24.795
+rect mvpsubdiffcont 0.165 29.460 85.415 29.630
+rect locali 0.085 29.460 85.495 29.630
+rect viali 0.165 29.460 85.415 29.630
+rect metal1 0.060 29.430 85.520 29.660
+rect mvpsubdiffcont 0.165 34.325 85.415 34.495
+rect locali 0.085 34.325 85.495 34.495
+rect viali 0.165 34.325 85.415 34.495
+rect metal1 0.060 34.295 85.520 34.525
+rect mvpsubdiffcont 0.165 39.190 85.415 39.360
+rect locali 0.085 39.190 85.495 39.360
+rect viali 0.165 39.190 85.415 39.360
+rect metal1 0.060 39.160 85.520 39.390
+rect mvpsubdiffcont 0.165 44.055 85.415 44.225
+rect locali 0.085 44.055 85.495 44.225
+rect viali 0.165 44.055 85.415 44.225
+rect metal1 0.060 44.025 85.520 44.255
+rect mvpsubdiffcont 0.165 48.920 85.415 49.090
+rect locali 0.085 48.920 85.495 49.090
+rect viali 0.165 48.920 85.415 49.090
+rect metal1 0.060 48.890 85.520 49.120
+rect mvpsubdiffcont 0.165 53.785 85.415 53.955
+rect locali 0.085 53.785 85.495 53.955
+rect viali 0.165 53.785 85.415 53.955
+rect metal1 0.060 53.755 85.520 53.985
+rect mvpsubdiffcont 0.165 58.650 85.415 58.820
+rect locali 0.085 58.650 85.495 58.820
+rect viali 0.165 58.650 85.415 58.820
+rect metal1 0.060 58.620 85.520 58.850
+rect mvpsubdiffcont 0.165 63.515 85.415 63.685
+rect locali 0.085 63.515 85.495 63.685
+rect viali 0.165 63.515 85.415 63.685
+rect metal1 0.060 63.485 85.520 63.715
+
+# Bank turn row 0
+place turn_dummy 11.290 1.100
+place turn_ref 32.290 1.100
+place turn_out 53.290 1.100
+place turn_dummy 74.290 1.100
+
+# Bank turn row 1
+place turn_dummy 11.290 5.965
+place turn_out 32.290 5.965
+place turn_ref 53.290 5.965
+place turn_dummy 74.290 5.965
+
+# Bank turn row 2
+place turn_dummy 11.290 10.830
+place turn_ref 32.290 10.830
+place turn_out 53.290 10.830
+place turn_dummy 74.290 10.830
+
+# Bank turn row 3
+place turn_dummy 11.290 15.695
+place turn_out 32.290 15.695
+place turn_ref 53.290 15.695
+place turn_dummy 74.290 15.695
+
+# Bank turn row 4
+place turn_dummy 11.290 20.560
+place turn_ref 32.290 20.560
+place turn_out 53.290 20.560
+place turn_dummy 74.290 20.560
+
+# Bank turn row 5
+place turn_dummy 11.290 25.425
+place turn_out 32.290 25.425
+place turn_ref 53.290 25.425
+place turn_dummy 74.290 25.425
+
+# Bank turn row 6
+place turn_dummy 11.290 30.290
+place turn_ref 32.290 30.290
+place turn_out 53.290 30.290
+place turn_dummy 74.290 30.290
+
+# Bank turn row 7
+place turn_dummy 11.290 35.155
+place turn_ref 32.290 35.155
+place turn_out 53.290 35.155
+place turn_dummy 74.290 35.155
+
+# Bank turn row 8
+place turn_dummy 11.290 40.020
+place turn_out 32.290 40.020
+place turn_ref 53.290 40.020
+place turn_dummy 74.290 40.020
+
+# Bank turn row 9
+place turn_dummy 11.290 44.885
+place turn_ref 32.290 44.885
+place turn_out 53.290 44.885
+place turn_dummy 74.290 44.885
+
+# Bank turn row 10
+place turn_dummy 11.290 49.750
+place turn_out 32.290 49.750
+place turn_ref 53.290 49.750
+place turn_dummy 74.290 49.750
+
+# Bank turn row 11
+place turn_dummy 11.290 54.615
+place turn_ref 32.290 54.615
+place turn_out 53.290 54.615
+place turn_dummy 74.290 54.615
+
+# Bank turn row 12
+place turn_dummy 11.290 59.480
+place turn_out 32.290 59.480
+place turn_ref 53.290 59.480
+place turn_dummy 74.290 59.480
 
 # Switches
-rect mvpsubdiff 0.000 54.495 0.500 87.395
-rect mvpsubdiff 3.370 54.495 3.870 87.395
-rect mvpsubdiff 0.000 54.495 3.870 54.995
-rect mvpsubdiff 0.000 57.195 3.870 57.695
-rect mvpsubdiff 0.000 59.895 3.870 60.395
-rect mvpsubdiff 0.000 62.595 3.870 63.095
-rect mvpsubdiff 0.000 65.295 3.870 65.795
-rect mvpsubdiff 0.000 67.995 3.870 68.495
-rect mvpsubdiff 0.000 70.695 3.870 71.195
-rect mvpsubdiff 0.000 73.395 3.870 73.895
-rect mvpsubdiff 0.000 76.095 3.870 76.595
-rect mvpsubdiff 0.000 78.795 3.870 79.295
-rect mvpsubdiff 0.000 81.495 3.870 81.995
-rect mvpsubdiff 0.000 84.195 3.870 84.695
-rect mvpsubdiff 0.000 86.895 3.870 87.395
-rect mvpsubdiffcont 0.165 54.765 0.335 87.335
-rect locali 0.165 54.685 0.335 87.415
-rect viali 0.165 54.765 0.335 87.335
-rect metal1 0.060 54.735 0.440 87.365
-rect mvpsubdiffcont 3.535 54.765 3.705 87.335
-rect locali 3.535 54.685 3.705 87.415
-rect viali 3.535 54.765 3.705 87.335
-rect metal1 3.430 54.735 3.810 87.365
-rect mvpsubdiffcont 0.165 54.765 3.705 54.935
-rect locali 0.085 54.765 3.785 54.935
-rect viali 0.165 54.765 3.705 54.935
-rect metal1 0.060 54.735 3.810 54.965
-rect mvpsubdiffcont 0.165 57.465 3.705 57.635
-rect locali 0.085 57.465 3.785 57.635
-rect viali 0.165 57.465 3.705 57.635
-rect metal1 0.060 57.435 3.810 57.665
-rect mvpsubdiffcont 0.165 60.165 3.705 60.335
-rect locali 0.085 60.165 3.785 60.335
-rect viali 0.165 60.165 3.705 60.335
-rect metal1 0.060 60.135 3.810 60.365
-rect mvpsubdiffcont 0.165 62.865 3.705 63.035
-rect locali 0.085 62.865 3.785 63.035
-rect viali 0.165 62.865 3.705 63.035
-rect metal1 0.060 62.835 3.810 63.065
-rect mvpsubdiffcont 0.165 65.565 3.705 65.735
-rect locali 0.085 65.565 3.785 65.735
-rect viali 0.165 65.565 3.705 65.735
-rect metal1 0.060 65.535 3.810 65.765
-rect mvpsubdiffcont 0.165 68.265 3.705 68.435
-rect locali 0.085 68.265 3.785 68.435
-rect viali 0.165 68.265 3.705 68.435
-rect metal1 0.060 68.235 3.810 68.465
-rect mvpsubdiffcont 0.165 70.965 3.705 71.135
-rect locali 0.085 70.965 3.785 71.135
-rect viali 0.165 70.965 3.705 71.135
-rect metal1 0.060 70.935 3.810 71.165
-rect mvpsubdiffcont 0.165 73.665 3.705 73.835
-rect locali 0.085 73.665 3.785 73.835
-rect viali 0.165 73.665 3.705 73.835
-rect metal1 0.060 73.635 3.810 73.865
-rect mvpsubdiffcont 0.165 76.365 3.705 76.535
-rect locali 0.085 76.365 3.785 76.535
-rect viali 0.165 76.365 3.705 76.535
-rect metal1 0.060 76.335 3.810 76.565
-rect mvpsubdiffcont 0.165 79.065 3.705 79.235
-rect locali 0.085 79.065 3.785 79.235
-rect viali 0.165 79.065 3.705 79.235
-rect metal1 0.060 79.035 3.810 79.265
-rect mvpsubdiffcont 0.165 81.765 3.705 81.935
-rect locali 0.085 81.765 3.785 81.935
-rect viali 0.165 81.765 3.705 81.935
-rect metal1 0.060 81.735 3.810 81.965
-rect mvpsubdiffcont 0.165 84.465 3.705 84.635
-rect locali 0.085 84.465 3.785 84.635
-rect viali 0.165 84.465 3.705 84.635
-rect metal1 0.060 84.435 3.810 84.665
-rect mvpsubdiffcont 0.165 87.165 3.705 87.335
-rect locali 0.085 87.165 3.785 87.335
-rect viali 0.165 87.165 3.705 87.335
-rect metal1 0.060 87.135 3.810 87.365
-device switch 1.935 56.250
-device switch 1.935 58.950
-device switch 1.935 61.650
-device switch 1.935 64.350
-device switch 1.935 67.050
-device switch 1.935 69.750
-device switch 1.935 72.450
-device switch 1.935 75.150
-device switch 1.935 77.850
-device switch 1.935 80.550
-device switch 1.935 83.250
-device switch 1.935 85.950
-rect metal1 1.310 56.740 2.560 57.000
-rect via1 1.805 56.740 2.065 57.000
-rect metal1 1.015 55.685 1.275 56.005
-rect via1 1.015 55.715 1.275 55.975
-rect metal1 2.595 55.685 2.855 56.005
-rect via1 2.595 55.715 2.855 55.975
-rect metal1 1.805 56.185 2.065 56.505
-rect via1 1.805 56.215 2.065 56.475
-rect metal1 1.310 59.440 2.560 59.700
-rect via1 1.805 59.440 2.065 59.700
-rect metal1 1.015 58.385 1.275 58.705
-rect via1 1.015 58.415 1.275 58.675
-rect metal1 2.595 58.385 2.855 58.705
-rect via1 2.595 58.415 2.855 58.675
-rect metal1 1.805 58.885 2.065 59.205
-rect via1 1.805 58.915 2.065 59.175
-rect metal1 1.310 62.140 2.560 62.400
-rect via1 1.805 62.140 2.065 62.400
-rect metal1 1.015 61.085 1.275 61.405
-rect via1 1.015 61.115 1.275 61.375
-rect metal1 2.595 61.085 2.855 61.405
-rect via1 2.595 61.115 2.855 61.375
-rect metal1 1.805 61.585 2.065 61.905
-rect via1 1.805 61.615 2.065 61.875
-rect metal1 1.310 64.840 2.560 65.100
-rect via1 1.805 64.840 2.065 65.100
-rect metal1 1.015 63.785 1.275 64.105
-rect via1 1.015 63.815 1.275 64.075
-rect metal1 2.595 63.785 2.855 64.105
-rect via1 2.595 63.815 2.855 64.075
-rect metal1 1.805 64.285 2.065 64.605
-rect via1 1.805 64.315 2.065 64.575
-rect metal1 1.310 67.540 2.560 67.800
-rect via1 1.805 67.540 2.065 67.800
-rect metal1 1.015 66.485 1.275 66.805
-rect via1 1.015 66.515 1.275 66.775
-rect metal1 2.595 66.485 2.855 66.805
-rect via1 2.595 66.515 2.855 66.775
-rect metal1 1.805 66.985 2.065 67.305
-rect via1 1.805 67.015 2.065 67.275
-rect metal1 1.310 70.240 2.560 70.500
-rect via1 1.805 70.240 2.065 70.500
-rect metal1 1.015 69.185 1.275 69.505
-rect via1 1.015 69.215 1.275 69.475
-rect metal1 2.595 69.185 2.855 69.505
-rect via1 2.595 69.215 2.855 69.475
-rect metal1 1.805 69.685 2.065 70.005
-rect via1 1.805 69.715 2.065 69.975
-rect metal1 1.310 72.940 2.560 73.200
-rect via1 1.805 72.940 2.065 73.200
-rect metal1 1.015 71.885 1.275 72.205
-rect via1 1.015 71.915 1.275 72.175
-rect metal1 2.595 71.885 2.855 72.205
-rect via1 2.595 71.915 2.855 72.175
-rect metal1 1.805 72.385 2.065 72.705
-rect via1 1.805 72.415 2.065 72.675
-rect metal1 1.310 75.640 2.560 75.900
-rect via1 1.805 75.640 2.065 75.900
-rect metal1 1.015 74.585 1.275 74.905
-rect via1 1.015 74.615 1.275 74.875
-rect metal1 2.595 74.585 2.855 74.905
-rect via1 2.595 74.615 2.855 74.875
-rect metal1 1.805 75.085 2.065 75.405
-rect via1 1.805 75.115 2.065 75.375
-rect metal1 1.310 78.340 2.560 78.600
-rect via1 1.805 78.340 2.065 78.600
-rect metal1 1.015 77.285 1.275 77.605
-rect via1 1.015 77.315 1.275 77.575
-rect metal1 2.595 77.285 2.855 77.605
-rect via1 2.595 77.315 2.855 77.575
-rect metal1 1.805 77.785 2.065 78.105
-rect via1 1.805 77.815 2.065 78.075
-rect metal1 1.310 81.040 2.560 81.300
-rect via1 1.805 81.040 2.065 81.300
-rect metal1 1.015 79.985 1.275 80.305
-rect via1 1.015 80.015 1.275 80.275
-rect metal1 2.595 79.985 2.855 80.305
-rect via1 2.595 80.015 2.855 80.275
-rect metal1 1.805 80.485 2.065 80.805
-rect via1 1.805 80.515 2.065 80.775
-rect metal1 1.310 83.740 2.560 84.000
-rect via1 1.805 83.740 2.065 84.000
-rect metal1 1.015 82.685 1.275 83.005
-rect via1 1.015 82.715 1.275 82.975
-rect metal1 2.595 82.685 2.855 83.005
-rect via1 2.595 82.715 2.855 82.975
-rect metal1 1.805 83.185 2.065 83.505
-rect via1 1.805 83.215 2.065 83.475
-rect metal1 1.310 86.440 2.560 86.700
-rect via1 1.805 86.440 2.065 86.700
-rect metal1 1.015 85.385 1.275 85.705
-rect via1 1.015 85.415 1.275 85.675
-rect metal1 2.595 85.385 2.855 85.705
-rect via1 2.595 85.415 2.855 85.675
-rect metal1 1.805 85.885 2.065 86.205
-rect via1 1.805 85.915 2.065 86.175
+rect mvpsubdiff 0.000 117.740 0.500 150.640
+rect mvpsubdiff 3.370 117.740 3.870 150.640
+rect mvpsubdiff 0.000 117.740 3.870 118.240
+rect mvpsubdiff 0.000 120.440 3.870 120.940
+rect mvpsubdiff 0.000 123.140 3.870 123.640
+rect mvpsubdiff 0.000 125.840 3.870 126.340
+rect mvpsubdiff 0.000 128.540 3.870 129.040
+rect mvpsubdiff 0.000 131.240 3.870 131.740
+rect mvpsubdiff 0.000 133.940 3.870 134.440
+rect mvpsubdiff 0.000 136.640 3.870 137.140
+rect mvpsubdiff 0.000 139.340 3.870 139.840
+rect mvpsubdiff 0.000 142.040 3.870 142.540
+rect mvpsubdiff 0.000 144.740 3.870 145.240
+rect mvpsubdiff 0.000 147.440 3.870 147.940
+rect mvpsubdiff 0.000 150.140 3.870 150.640
+rect mvpsubdiffcont 0.165 118.010 0.335 150.580
+rect locali 0.165 117.930 0.335 150.660
+rect viali 0.165 118.010 0.335 150.580
+rect metal1 0.060 117.980 0.440 150.610
+rect mvpsubdiffcont 3.535 118.010 3.705 150.580
+rect locali 3.535 117.930 3.705 150.660
+rect viali 3.535 118.010 3.705 150.580
+rect metal1 3.430 117.980 3.810 150.610
+rect mvpsubdiffcont 0.165 118.010 3.705 118.180
+rect locali 0.085 118.010 3.785 118.180
+rect viali 0.165 118.010 3.705 118.180
+rect metal1 0.060 117.980 3.810 118.210
+rect mvpsubdiffcont 0.165 120.710 3.705 120.880
+rect locali 0.085 120.710 3.785 120.880
+rect viali 0.165 120.710 3.705 120.880
+rect metal1 0.060 120.680 3.810 120.910
+rect mvpsubdiffcont 0.165 123.410 3.705 123.580
+rect locali 0.085 123.410 3.785 123.580
+rect viali 0.165 123.410 3.705 123.580
+rect metal1 0.060 123.380 3.810 123.610
+rect mvpsubdiffcont 0.165 126.110 3.705 126.280
+rect locali 0.085 126.110 3.785 126.280
+rect viali 0.165 126.110 3.705 126.280
+rect metal1 0.060 126.080 3.810 126.310
+rect mvpsubdiffcont 0.165 128.810 3.705 128.980
+rect locali 0.085 128.810 3.785 128.980
+rect viali 0.165 128.810 3.705 128.980
+rect metal1 0.060 128.780 3.810 129.010
+rect mvpsubdiffcont 0.165 131.510 3.705 131.680
+rect locali 0.085 131.510 3.785 131.680
+rect viali 0.165 131.510 3.705 131.680
+rect metal1 0.060 131.480 3.810 131.710
+rect mvpsubdiffcont 0.165 134.210 3.705 134.380
+rect locali 0.085 134.210 3.785 134.380
+rect viali 0.165 134.210 3.705 134.380
+rect metal1 0.060 134.180 3.810 134.410
+rect mvpsubdiffcont 0.165 136.910 3.705 137.080
+rect locali 0.085 136.910 3.785 137.080
+rect viali 0.165 136.910 3.705 137.080
+rect metal1 0.060 136.880 3.810 137.110
+rect mvpsubdiffcont 0.165 139.610 3.705 139.780
+rect locali 0.085 139.610 3.785 139.780
+rect viali 0.165 139.610 3.705 139.780
+rect metal1 0.060 139.580 3.810 139.810
+rect mvpsubdiffcont 0.165 142.310 3.705 142.480
+rect locali 0.085 142.310 3.785 142.480
+rect viali 0.165 142.310 3.705 142.480
+rect metal1 0.060 142.280 3.810 142.510
+rect mvpsubdiffcont 0.165 145.010 3.705 145.180
+rect locali 0.085 145.010 3.785 145.180
+rect viali 0.165 145.010 3.705 145.180
+rect metal1 0.060 144.980 3.810 145.210
+rect mvpsubdiffcont 0.165 147.710 3.705 147.880
+rect locali 0.085 147.710 3.785 147.880
+rect viali 0.165 147.710 3.705 147.880
+rect metal1 0.060 147.680 3.810 147.910
+rect mvpsubdiffcont 0.165 150.410 3.705 150.580
+rect locali 0.085 150.410 3.785 150.580
+rect viali 0.165 150.410 3.705 150.580
+rect metal1 0.060 150.380 3.810 150.610
+device switch 1.935 119.495
+device switch 1.935 122.195
+device switch 1.935 124.895
+device switch 1.935 127.595
+device switch 1.935 130.295
+device switch 1.935 132.995
+device switch 1.935 135.695
+device switch 1.935 138.395
+device switch 1.935 141.095
+device switch 1.935 143.795
+device switch 1.935 146.495
+device switch 1.935 149.195
+rect metal1 1.310 119.985 2.560 120.245
+rect via1 1.805 119.985 2.065 120.245
+rect metal1 1.015 118.930 1.275 119.250
+rect via1 1.015 118.960 1.275 119.220
+rect metal1 2.595 118.930 2.855 119.250
+rect via1 2.595 118.960 2.855 119.220
+rect metal1 1.805 119.430 2.065 119.750
+rect via1 1.805 119.460 2.065 119.720
+rect metal1 1.310 122.685 2.560 122.945
+rect via1 1.805 122.685 2.065 122.945
+rect metal1 1.015 121.630 1.275 121.950
+rect via1 1.015 121.660 1.275 121.920
+rect metal1 2.595 121.630 2.855 121.950
+rect via1 2.595 121.660 2.855 121.920
+rect metal1 1.805 122.130 2.065 122.450
+rect via1 1.805 122.160 2.065 122.420
+rect metal1 1.310 125.385 2.560 125.645
+rect via1 1.805 125.385 2.065 125.645
+rect metal1 1.015 124.330 1.275 124.650
+rect via1 1.015 124.360 1.275 124.620
+rect metal1 2.595 124.330 2.855 124.650
+rect via1 2.595 124.360 2.855 124.620
+rect metal1 1.805 124.830 2.065 125.150
+rect via1 1.805 124.860 2.065 125.120
+rect metal1 1.310 128.085 2.560 128.345
+rect via1 1.805 128.085 2.065 128.345
+rect metal1 1.015 127.030 1.275 127.350
+rect via1 1.015 127.060 1.275 127.320
+rect metal1 2.595 127.030 2.855 127.350
+rect via1 2.595 127.060 2.855 127.320
+rect metal1 1.805 127.530 2.065 127.850
+rect via1 1.805 127.560 2.065 127.820
+rect metal1 1.310 130.785 2.560 131.045
+rect via1 1.805 130.785 2.065 131.045
+rect metal1 1.015 129.730 1.275 130.050
+rect via1 1.015 129.760 1.275 130.020
+rect metal1 2.595 129.730 2.855 130.050
+rect via1 2.595 129.760 2.855 130.020
+rect metal1 1.805 130.230 2.065 130.550
+rect via1 1.805 130.260 2.065 130.520
+rect metal1 1.310 133.485 2.560 133.745
+rect via1 1.805 133.485 2.065 133.745
+rect metal1 1.015 132.430 1.275 132.750
+rect via1 1.015 132.460 1.275 132.720
+rect metal1 2.595 132.430 2.855 132.750
+rect via1 2.595 132.460 2.855 132.720
+rect metal1 1.805 132.930 2.065 133.250
+rect via1 1.805 132.960 2.065 133.220
+rect metal1 1.310 136.185 2.560 136.445
+rect via1 1.805 136.185 2.065 136.445
+rect metal1 1.015 135.130 1.275 135.450
+rect via1 1.015 135.160 1.275 135.420
+rect metal1 2.595 135.130 2.855 135.450
+rect via1 2.595 135.160 2.855 135.420
+rect metal1 1.805 135.630 2.065 135.950
+rect via1 1.805 135.660 2.065 135.920
+rect metal1 1.310 138.885 2.560 139.145
+rect via1 1.805 138.885 2.065 139.145
+rect metal1 1.015 137.830 1.275 138.150
+rect via1 1.015 137.860 1.275 138.120
+rect metal1 2.595 137.830 2.855 138.150
+rect via1 2.595 137.860 2.855 138.120
+rect metal1 1.805 138.330 2.065 138.650
+rect via1 1.805 138.360 2.065 138.620
+rect metal1 1.310 141.585 2.560 141.845
+rect via1 1.805 141.585 2.065 141.845
+rect metal1 1.015 140.530 1.275 140.850
+rect via1 1.015 140.560 1.275 140.820
+rect metal1 2.595 140.530 2.855 140.850
+rect via1 2.595 140.560 2.855 140.820
+rect metal1 1.805 141.030 2.065 141.350
+rect via1 1.805 141.060 2.065 141.320
+rect metal1 1.310 144.285 2.560 144.545
+rect via1 1.805 144.285 2.065 144.545
+rect metal1 1.015 143.230 1.275 143.550
+rect via1 1.015 143.260 1.275 143.520
+rect metal1 2.595 143.230 2.855 143.550
+rect via1 2.595 143.260 2.855 143.520
+rect metal1 1.805 143.730 2.065 144.050
+rect via1 1.805 143.760 2.065 144.020
+rect metal1 1.310 146.985 2.560 147.245
+rect via1 1.805 146.985 2.065 147.245
+rect metal1 1.015 145.930 1.275 146.250
+rect via1 1.015 145.960 1.275 146.220
+rect metal1 2.595 145.930 2.855 146.250
+rect via1 2.595 145.960 2.855 146.220
+rect metal1 1.805 146.430 2.065 146.750
+rect via1 1.805 146.460 2.065 146.720
+rect metal1 1.310 149.685 2.560 149.945
+rect via1 1.805 149.685 2.065 149.945
+rect metal1 1.015 148.630 1.275 148.950
+rect via1 1.015 148.660 1.275 148.920
+rect metal1 2.595 148.630 2.855 148.950
+rect via1 2.595 148.660 2.855 148.920
+rect metal1 1.805 149.130 2.065 149.450
+rect via1 1.805 149.160 2.065 149.420
 
 # Lines to the tracks
-rect metal1 60.500 141.615 60.760 141.935
-rect via1 60.500 141.645 60.760 141.905
-rect metal1 0.120 87.090 0.380 87.410
-rect via1 0.120 87.120 0.380 87.380
-rect metal2 3.630 0.675 56.605 0.975
-rect metal2 3.630 5.695 59.805 5.995
-rect metal2 20.985 6.155 57.405 6.455
-rect metal2 8.985 6.615 58.205 6.915
-rect metal2 4.985 7.075 59.005 7.375
-rect metal2 2.985 7.535 56.605 7.835
-rect metal2 3.630 8.460 56.605 8.760
-rect metal2 3.630 13.480 59.805 13.780
-rect metal2 38.985 13.940 57.405 14.240
-rect metal2 6.985 14.400 58.205 14.700
-rect metal2 2.985 14.860 59.005 15.160
-rect metal2 4.985 15.320 56.605 15.620
-rect metal2 3.630 16.245 56.605 16.545
-rect metal2 3.630 21.265 59.805 21.565
-rect metal2 10.985 21.725 57.405 22.025
-rect metal2 16.985 22.185 58.205 22.485
-rect metal2 6.985 22.645 59.005 22.945
-rect metal2 2.985 23.105 56.605 23.405
-rect metal2 3.630 24.030 56.605 24.330
-rect metal2 3.630 29.050 59.805 29.350
-rect metal2 20.985 29.510 57.405 29.810
-rect metal2 8.985 29.970 58.205 30.270
-rect metal2 4.985 30.430 59.005 30.730
-rect metal2 2.985 30.890 56.605 31.190
-rect metal2 3.630 31.815 56.605 32.115
-rect metal2 3.630 36.835 59.805 37.135
-rect metal2 42.985 37.295 57.405 37.595
-rect metal2 4.985 37.755 58.205 38.055
-rect metal2 6.985 38.215 59.005 38.515
-rect metal2 2.985 38.675 56.605 38.975
-rect metal2 3.630 39.600 56.605 39.900
-rect metal2 3.630 44.620 59.805 44.920
-rect metal2 14.985 45.080 57.405 45.380
-rect metal2 8.985 45.540 58.205 45.840
-rect metal2 4.985 46.000 59.005 46.300
-rect metal2 2.985 46.460 56.605 46.760
-rect metal2 3.630 47.385 56.605 47.685
-rect metal2 3.630 52.405 59.805 52.705
-rect metal2 32.985 52.865 57.405 53.165
-rect metal2 12.985 53.325 58.205 53.625
-rect metal2 4.985 53.785 59.005 54.085
-rect metal2 2.985 54.245 56.605 54.545
-rect metal2 74.510 0.675 233.985 0.975
-rect metal2 74.510 9.695 237.185 9.995
-rect metal2 178.365 10.155 234.785 10.455
-rect metal2 115.365 10.615 235.585 10.915
-rect metal2 88.365 11.075 236.385 11.375
-rect metal2 70.365 11.535 233.985 11.835
-rect metal2 74.510 12.460 233.985 12.760
-rect metal2 74.510 21.480 237.185 21.780
-rect metal2 142.365 22.400 235.585 22.700
-rect metal2 79.365 22.860 236.385 23.160
-rect metal2 70.365 23.320 233.985 23.620
-rect metal2 74.510 24.245 233.985 24.545
-rect metal2 74.510 33.265 237.185 33.565
-rect metal2 88.365 33.725 234.785 34.025
-rect metal2 151.365 34.185 235.585 34.485
-rect metal2 115.365 34.645 236.385 34.945
-rect metal2 70.365 35.105 233.985 35.405
-rect metal2 74.510 36.030 233.985 36.330
-rect metal2 74.510 45.050 237.185 45.350
-rect metal2 124.365 45.510 234.785 45.810
-rect metal2 187.365 45.970 235.585 46.270
-rect metal2 106.365 46.430 236.385 46.730
-rect metal2 70.365 46.890 233.985 47.190
-rect metal2 74.510 47.815 233.985 48.115
-rect metal2 74.510 56.835 237.185 57.135
-rect metal2 151.365 57.755 235.585 58.055
-rect metal2 70.365 58.215 236.385 58.515
-rect metal2 79.365 58.675 233.985 58.975
-rect metal2 74.510 59.600 233.985 59.900
-rect metal2 74.510 68.620 237.185 68.920
-rect metal2 187.365 69.080 234.785 69.380
-rect metal2 115.365 69.540 235.585 69.840
-rect metal2 88.365 70.000 236.385 70.300
-rect metal2 70.365 70.460 233.985 70.760
-rect metal2 74.510 71.385 233.985 71.685
-rect metal2 74.510 80.405 237.185 80.705
-rect metal2 97.365 80.865 234.785 81.165
-rect metal2 169.365 81.325 235.585 81.625
-rect metal2 70.365 81.785 236.385 82.085
-rect metal2 79.365 82.245 233.985 82.545
-rect metal2 74.510 83.170 233.985 83.470
-rect metal2 74.510 92.190 237.185 92.490
-rect metal2 133.365 93.110 235.585 93.410
-rect metal2 97.365 93.570 236.385 93.870
-rect metal2 70.365 94.030 233.985 94.330
-rect metal2 74.510 94.955 233.985 95.255
-rect metal2 74.510 103.975 237.185 104.275
-rect metal2 160.365 104.435 234.785 104.735
-rect metal2 97.365 104.895 235.585 105.195
-rect metal2 124.365 105.355 236.385 105.655
-rect metal2 70.365 105.815 233.985 106.115
-rect metal2 74.510 106.740 233.985 107.040
-rect metal2 74.510 115.760 237.185 116.060
-rect metal2 196.365 116.220 234.785 116.520
-rect metal2 133.365 116.680 235.585 116.980
-rect metal2 70.365 117.140 236.385 117.440
-rect metal2 79.365 117.600 233.985 117.900
-rect metal2 74.510 118.525 233.985 118.825
-rect metal2 74.510 127.545 237.185 127.845
-rect metal2 142.365 128.465 235.585 128.765
-rect metal2 106.365 128.925 236.385 129.225
-rect metal2 70.365 129.385 233.985 129.685
-rect metal2 74.510 130.310 233.985 130.610
-rect metal2 74.510 139.330 237.185 139.630
-rect metal2 106.365 139.790 234.785 140.090
-rect metal2 169.365 140.250 235.585 140.550
-rect metal2 79.365 140.710 236.385 141.010
-rect metal2 70.365 141.170 233.985 141.470
-rect metal2 1.775 56.720 6.495 57.020
-rect metal2 0.985 55.695 4.895 55.995
-rect metal2 1.775 56.195 5.695 56.495
-rect metal2 1.775 59.420 8.095 59.720
-rect metal2 0.985 58.395 7.295 58.695
-rect metal2 1.775 58.895 4.895 59.195
-rect metal2 1.775 62.120 9.695 62.420
-rect metal2 0.985 61.095 8.895 61.395
-rect metal2 1.775 61.595 5.695 61.895
-rect metal2 1.775 64.820 10.495 65.120
-rect metal2 0.985 63.795 7.295 64.095
-rect metal2 1.775 64.295 8.895 64.595
-rect metal2 1.775 67.520 12.095 67.820
-rect metal2 0.985 66.495 11.295 66.795
-rect metal2 1.775 66.995 5.695 67.295
-rect metal2 1.775 70.220 12.895 70.520
-rect metal2 0.985 69.195 7.295 69.495
-rect metal2 1.775 69.695 11.295 69.995
-rect metal2 1.775 72.920 14.495 73.220
-rect metal2 0.985 71.895 13.695 72.195
-rect metal2 1.775 72.395 5.695 72.695
-rect metal2 1.775 75.620 15.295 75.920
-rect metal2 0.985 74.595 7.295 74.895
-rect metal2 1.775 75.095 13.695 75.395
-rect metal2 1.775 78.320 16.895 78.620
-rect metal2 0.985 77.295 16.095 77.595
-rect metal2 1.775 77.795 5.695 78.095
-rect metal2 1.775 81.020 17.695 81.320
-rect metal2 0.985 79.995 7.295 80.295
-rect metal2 1.775 80.495 16.095 80.795
-rect metal2 1.775 83.720 19.295 84.020
-rect metal2 0.985 82.695 18.495 82.995
-rect metal2 1.775 83.195 5.695 83.495
-rect metal2 1.775 86.420 20.095 86.720
-rect metal2 0.985 85.395 7.295 85.695
-rect metal2 1.775 85.895 18.495 86.195
-rect metal2 60.480 141.615 60.780 143.220
-rect metal2 0.100 87.090 0.400 143.220
-rect metal2 0.025 142.920 60.855 143.220
-rect metal2 10.845 143.520 57.405 143.820
-rect metal2 8.445 144.120 58.205 144.420
-rect metal2 4.445 144.720 59.005 145.020
-rect metal2 18.045 145.320 234.785 145.620
-rect metal2 15.645 145.920 235.585 146.220
-rect metal2 13.245 146.520 236.385 146.820
-via2 56.380 0.825
-via2 59.580 5.845
-via2 57.180 6.305
-via2 57.980 6.765
-via2 58.780 7.225
-via2 56.380 7.685
-via2 56.380 8.610
-via2 59.580 13.630
-via2 57.180 14.090
-via2 57.980 14.550
-via2 58.780 15.010
-via2 56.380 15.470
-via2 56.380 16.395
-via2 59.580 21.415
-via2 57.180 21.875
-via2 57.980 22.335
-via2 58.780 22.795
-via2 56.380 23.255
-via2 56.380 24.180
-via2 59.580 29.200
-via2 57.180 29.660
-via2 57.980 30.120
-via2 58.780 30.580
-via2 56.380 31.040
-via2 56.380 31.965
-via2 59.580 36.985
-via2 57.180 37.445
-via2 57.980 37.905
-via2 58.780 38.365
-via2 56.380 38.825
-via2 56.380 39.750
-via2 59.580 44.770
-via2 57.180 45.230
-via2 57.980 45.690
-via2 58.780 46.150
-via2 56.380 46.610
-via2 56.380 47.535
-via2 59.580 52.555
-via2 57.180 53.015
-via2 57.980 53.475
-via2 58.780 53.935
-via2 56.380 54.395
-via2 233.760 0.825
-via2 236.960 9.845
-via2 234.560 10.305
-via2 235.360 10.765
-via2 236.160 11.225
-via2 233.760 11.685
-via2 233.760 12.610
-via2 236.960 21.630
-via2 235.360 22.550
-via2 236.160 23.010
-via2 233.760 23.470
-via2 233.760 24.395
-via2 236.960 33.415
-via2 234.560 33.875
-via2 235.360 34.335
-via2 236.160 34.795
-via2 233.760 35.255
-via2 233.760 36.180
-via2 236.960 45.200
-via2 234.560 45.660
-via2 235.360 46.120
-via2 236.160 46.580
-via2 233.760 47.040
-via2 233.760 47.965
-via2 236.960 56.985
-via2 235.360 57.905
-via2 236.160 58.365
-via2 233.760 58.825
-via2 233.760 59.750
-via2 236.960 68.770
-via2 234.560 69.230
-via2 235.360 69.690
-via2 236.160 70.150
-via2 233.760 70.610
-via2 233.760 71.535
-via2 236.960 80.555
-via2 234.560 81.015
-via2 235.360 81.475
-via2 236.160 81.935
-via2 233.760 82.395
-via2 233.760 83.320
-via2 236.960 92.340
-via2 235.360 93.260
-via2 236.160 93.720
-via2 233.760 94.180
-via2 233.760 95.105
-via2 236.960 104.125
-via2 234.560 104.585
-via2 235.360 105.045
-via2 236.160 105.505
-via2 233.760 105.965
-via2 233.760 106.890
-via2 236.960 115.910
-via2 234.560 116.370
-via2 235.360 116.830
-via2 236.160 117.290
-via2 233.760 117.750
-via2 233.760 118.675
-via2 236.960 127.695
-via2 235.360 128.615
-via2 236.160 129.075
-via2 233.760 129.535
-via2 233.760 130.460
-via2 236.960 139.480
-via2 234.560 139.940
-via2 235.360 140.400
-via2 236.160 140.860
-via2 233.760 141.320
-via2 6.270 56.870
-via2 4.670 55.845
-via2 5.470 56.345
-via2 7.870 59.570
-via2 7.070 58.545
-via2 4.670 59.045
-via2 9.470 62.270
-via2 8.670 61.245
-via2 5.470 61.745
-via2 10.270 64.970
-via2 7.070 63.945
-via2 8.670 64.445
-via2 11.870 67.670
-via2 11.070 66.645
-via2 5.470 67.145
-via2 12.670 70.370
-via2 7.070 69.345
-via2 11.070 69.845
-via2 14.270 73.070
-via2 13.470 72.045
-via2 5.470 72.545
-via2 15.070 75.770
-via2 7.070 74.745
-via2 13.470 75.245
-via2 16.670 78.470
-via2 15.870 77.445
-via2 5.470 77.945
-via2 17.470 81.170
-via2 7.070 80.145
-via2 15.870 80.645
-via2 19.070 83.870
-via2 18.270 82.845
-via2 5.470 83.345
-via2 19.870 86.570
-via2 7.070 85.545
-via2 18.270 86.045
-via2 20.670 143.070
-via2 57.180 143.670
-via2 11.070 143.670
-via2 57.980 144.270
-via2 8.670 144.270
-via2 58.780 144.870
-via2 4.670 144.870
-via2 234.560 145.470
-via2 18.270 145.470
-via2 235.360 146.070
-via2 15.870 146.070
-via2 236.160 146.670
-via2 13.470 146.670
+rect metal1 88.900 141.615 89.160 141.935
+rect via1 88.900 141.645 89.160 141.905
+rect metal1 0.120 150.335 0.380 150.655
+rect via1 0.120 150.365 0.380 150.625
+rect metal2 3.630 63.920 56.605 64.220
+rect metal2 3.630 68.940 59.805 69.240
+rect metal2 20.985 69.400 57.405 69.700
+rect metal2 8.985 69.860 58.205 70.160
+rect metal2 4.985 70.320 59.005 70.620
+rect metal2 2.985 70.780 56.605 71.080
+rect metal2 3.630 71.705 56.605 72.005
+rect metal2 3.630 76.725 59.805 77.025
+rect metal2 38.985 77.185 57.405 77.485
+rect metal2 6.985 77.645 58.205 77.945
+rect metal2 2.985 78.105 59.005 78.405
+rect metal2 4.985 78.565 56.605 78.865
+rect metal2 3.630 79.490 56.605 79.790
+rect metal2 3.630 84.510 59.805 84.810
+rect metal2 10.985 84.970 57.405 85.270
+rect metal2 16.985 85.430 58.205 85.730
+rect metal2 6.985 85.890 59.005 86.190
+rect metal2 2.985 86.350 56.605 86.650
+rect metal2 3.630 87.275 56.605 87.575
+rect metal2 3.630 92.295 59.805 92.595
+rect metal2 20.985 92.755 57.405 93.055
+rect metal2 8.985 93.215 58.205 93.515
+rect metal2 4.985 93.675 59.005 93.975
+rect metal2 2.985 94.135 56.605 94.435
+rect metal2 3.630 95.060 56.605 95.360
+rect metal2 3.630 100.080 59.805 100.380
+rect metal2 42.985 100.540 57.405 100.840
+rect metal2 4.985 101.000 58.205 101.300
+rect metal2 6.985 101.460 59.005 101.760
+rect metal2 2.985 101.920 56.605 102.220
+rect metal2 3.630 102.845 56.605 103.145
+rect metal2 3.630 107.865 59.805 108.165
+rect metal2 14.985 108.325 57.405 108.625
+rect metal2 8.985 108.785 58.205 109.085
+rect metal2 4.985 109.245 59.005 109.545
+rect metal2 2.985 109.705 56.605 110.005
+rect metal2 3.630 110.630 56.605 110.930
+rect metal2 3.630 115.650 59.805 115.950
+rect metal2 32.985 116.110 57.405 116.410
+rect metal2 12.985 116.570 58.205 116.870
+rect metal2 4.985 117.030 59.005 117.330
+rect metal2 2.985 117.490 56.605 117.790
+rect metal2 102.910 0.675 262.385 0.975
+rect metal2 102.910 9.695 265.585 9.995
+rect metal2 206.765 10.155 263.185 10.455
+rect metal2 143.765 10.615 263.985 10.915
+rect metal2 116.765 11.075 264.785 11.375
+rect metal2 98.765 11.535 262.385 11.835
+rect metal2 102.910 12.460 262.385 12.760
+rect metal2 102.910 21.480 265.585 21.780
+rect metal2 170.765 22.400 263.985 22.700
+rect metal2 107.765 22.860 264.785 23.160
+rect metal2 98.765 23.320 262.385 23.620
+rect metal2 102.910 24.245 262.385 24.545
+rect metal2 102.910 33.265 265.585 33.565
+rect metal2 116.765 33.725 263.185 34.025
+rect metal2 179.765 34.185 263.985 34.485
+rect metal2 143.765 34.645 264.785 34.945
+rect metal2 98.765 35.105 262.385 35.405
+rect metal2 102.910 36.030 262.385 36.330
+rect metal2 102.910 45.050 265.585 45.350
+rect metal2 152.765 45.510 263.185 45.810
+rect metal2 215.765 45.970 263.985 46.270
+rect metal2 134.765 46.430 264.785 46.730
+rect metal2 98.765 46.890 262.385 47.190
+rect metal2 102.910 47.815 262.385 48.115
+rect metal2 102.910 56.835 265.585 57.135
+rect metal2 179.765 57.755 263.985 58.055
+rect metal2 98.765 58.215 264.785 58.515
+rect metal2 107.765 58.675 262.385 58.975
+rect metal2 102.910 59.600 262.385 59.900
+rect metal2 102.910 68.620 265.585 68.920
+rect metal2 215.765 69.080 263.185 69.380
+rect metal2 143.765 69.540 263.985 69.840
+rect metal2 116.765 70.000 264.785 70.300
+rect metal2 98.765 70.460 262.385 70.760
+rect metal2 102.910 71.385 262.385 71.685
+rect metal2 102.910 80.405 265.585 80.705
+rect metal2 125.765 80.865 263.185 81.165
+rect metal2 197.765 81.325 263.985 81.625
+rect metal2 98.765 81.785 264.785 82.085
+rect metal2 107.765 82.245 262.385 82.545
+rect metal2 102.910 83.170 262.385 83.470
+rect metal2 102.910 92.190 265.585 92.490
+rect metal2 161.765 93.110 263.985 93.410
+rect metal2 125.765 93.570 264.785 93.870
+rect metal2 98.765 94.030 262.385 94.330
+rect metal2 102.910 94.955 262.385 95.255
+rect metal2 102.910 103.975 265.585 104.275
+rect metal2 188.765 104.435 263.185 104.735
+rect metal2 125.765 104.895 263.985 105.195
+rect metal2 152.765 105.355 264.785 105.655
+rect metal2 98.765 105.815 262.385 106.115
+rect metal2 102.910 106.740 262.385 107.040
+rect metal2 102.910 115.760 265.585 116.060
+rect metal2 224.765 116.220 263.185 116.520
+rect metal2 161.765 116.680 263.985 116.980
+rect metal2 98.765 117.140 264.785 117.440
+rect metal2 107.765 117.600 262.385 117.900
+rect metal2 102.910 118.525 262.385 118.825
+rect metal2 102.910 127.545 265.585 127.845
+rect metal2 170.765 128.465 263.985 128.765
+rect metal2 134.765 128.925 264.785 129.225
+rect metal2 98.765 129.385 262.385 129.685
+rect metal2 102.910 130.310 262.385 130.610
+rect metal2 102.910 139.330 265.585 139.630
+rect metal2 134.765 139.790 263.185 140.090
+rect metal2 197.765 140.250 263.985 140.550
+rect metal2 107.765 140.710 264.785 141.010
+rect metal2 98.765 141.170 262.385 141.470
+rect metal2 32.130 0.675 86.605 0.975
+rect metal2 32.130 3.695 88.205 3.995
+rect metal2 42.985 4.155 87.405 4.455
+rect metal2 21.985 4.615 86.605 4.915
+rect metal2 32.130 5.540 86.605 5.840
+rect metal2 32.130 8.560 88.205 8.860
+rect metal2 21.985 9.020 87.405 9.320
+rect metal2 42.985 9.480 86.605 9.780
+rect metal2 32.130 10.405 86.605 10.705
+rect metal2 32.130 13.425 88.205 13.725
+rect metal2 42.985 13.885 87.405 14.185
+rect metal2 21.985 14.345 86.605 14.645
+rect metal2 32.130 15.270 86.605 15.570
+rect metal2 32.130 18.290 88.205 18.590
+rect metal2 21.985 18.750 87.405 19.050
+rect metal2 42.985 19.210 86.605 19.510
+rect metal2 32.130 20.135 86.605 20.435
+rect metal2 32.130 23.155 88.205 23.455
+rect metal2 42.985 23.615 87.405 23.915
+rect metal2 21.985 24.075 86.605 24.375
+rect metal2 32.130 25.000 86.605 25.300
+rect metal2 32.130 28.020 88.205 28.320
+rect metal2 21.985 28.480 87.405 28.780
+rect metal2 42.985 28.940 86.605 29.240
+rect metal2 32.130 29.865 86.605 30.165
+rect metal2 32.130 32.885 88.205 33.185
+rect metal2 42.985 33.345 87.405 33.645
+rect metal2 21.985 33.805 86.605 34.105
+rect metal2 32.130 34.730 86.605 35.030
+rect metal2 32.130 37.750 88.205 38.050
+rect metal2 42.985 38.210 87.405 38.510
+rect metal2 21.985 38.670 86.605 38.970
+rect metal2 32.130 39.595 86.605 39.895
+rect metal2 32.130 42.615 88.205 42.915
+rect metal2 21.985 43.075 87.405 43.375
+rect metal2 42.985 43.535 86.605 43.835
+rect metal2 32.130 44.460 86.605 44.760
+rect metal2 32.130 47.480 88.205 47.780
+rect metal2 42.985 47.940 87.405 48.240
+rect metal2 21.985 48.400 86.605 48.700
+rect metal2 32.130 49.325 86.605 49.625
+rect metal2 32.130 52.345 88.205 52.645
+rect metal2 21.985 52.805 87.405 53.105
+rect metal2 42.985 53.265 86.605 53.565
+rect metal2 32.130 54.190 86.605 54.490
+rect metal2 32.130 57.210 88.205 57.510
+rect metal2 42.985 57.670 87.405 57.970
+rect metal2 21.985 58.130 86.605 58.430
+rect metal2 32.130 59.055 86.605 59.355
+rect metal2 32.130 62.075 88.205 62.375
+rect metal2 21.985 62.535 87.405 62.835
+rect metal2 42.985 62.995 86.605 63.295
+rect metal2 1.775 119.965 6.495 120.265
+rect metal2 0.985 118.940 4.895 119.240
+rect metal2 1.775 119.440 5.695 119.740
+rect metal2 1.775 122.665 8.095 122.965
+rect metal2 0.985 121.640 7.295 121.940
+rect metal2 1.775 122.140 4.895 122.440
+rect metal2 1.775 125.365 9.695 125.665
+rect metal2 0.985 124.340 8.895 124.640
+rect metal2 1.775 124.840 5.695 125.140
+rect metal2 1.775 128.065 10.495 128.365
+rect metal2 0.985 127.040 7.295 127.340
+rect metal2 1.775 127.540 8.895 127.840
+rect metal2 1.775 130.765 12.095 131.065
+rect metal2 0.985 129.740 11.295 130.040
+rect metal2 1.775 130.240 5.695 130.540
+rect metal2 1.775 133.465 12.895 133.765
+rect metal2 0.985 132.440 7.295 132.740
+rect metal2 1.775 132.940 11.295 133.240
+rect metal2 1.775 136.165 14.495 136.465
+rect metal2 0.985 135.140 13.695 135.440
+rect metal2 1.775 135.640 5.695 135.940
+rect metal2 1.775 138.865 15.295 139.165
+rect metal2 0.985 137.840 7.295 138.140
+rect metal2 1.775 138.340 13.695 138.640
+rect metal2 1.775 141.565 16.895 141.865
+rect metal2 0.985 140.540 16.095 140.840
+rect metal2 1.775 141.040 5.695 141.340
+rect metal2 1.775 144.265 17.695 144.565
+rect metal2 0.985 143.240 7.295 143.540
+rect metal2 1.775 143.740 16.095 144.040
+rect metal2 1.775 146.965 19.295 147.265
+rect metal2 0.985 145.940 18.495 146.240
+rect metal2 1.775 146.440 5.695 146.740
+rect metal2 1.775 149.665 20.095 149.965
+rect metal2 0.985 148.640 7.295 148.940
+rect metal2 1.775 149.140 18.495 149.440
+rect metal2 88.880 141.615 89.180 151.940
+rect metal2 0.100 150.335 0.400 151.940
+rect metal2 0.025 151.640 89.255 151.940
+rect metal2 10.845 152.240 57.405 152.540
+rect metal2 8.445 152.840 58.205 153.140
+rect metal2 4.445 153.440 59.005 153.740
+rect metal2 18.045 154.040 263.185 154.340
+rect metal2 15.645 154.640 263.985 154.940
+rect metal2 13.245 155.240 264.785 155.540
+via2 56.380 64.070
+via2 59.580 69.090
+via2 57.180 69.550
+via2 57.980 70.010
+via2 58.780 70.470
+via2 56.380 70.930
+via2 56.380 71.855
+via2 59.580 76.875
+via2 57.180 77.335
+via2 57.980 77.795
+via2 58.780 78.255
+via2 56.380 78.715
+via2 56.380 79.640
+via2 59.580 84.660
+via2 57.180 85.120
+via2 57.980 85.580
+via2 58.780 86.040
+via2 56.380 86.500
+via2 56.380 87.425
+via2 59.580 92.445
+via2 57.180 92.905
+via2 57.980 93.365
+via2 58.780 93.825
+via2 56.380 94.285
+via2 56.380 95.210
+via2 59.580 100.230
+via2 57.180 100.690
+via2 57.980 101.150
+via2 58.780 101.610
+via2 56.380 102.070
+via2 56.380 102.995
+via2 59.580 108.015
+via2 57.180 108.475
+via2 57.980 108.935
+via2 58.780 109.395
+via2 56.380 109.855
+via2 56.380 110.780
+via2 59.580 115.800
+via2 57.180 116.260
+via2 57.980 116.720
+via2 58.780 117.180
+via2 56.380 117.640
+via2 262.160 0.825
+via2 265.360 9.845
+via2 262.960 10.305
+via2 263.760 10.765
+via2 264.560 11.225
+via2 262.160 11.685
+via2 262.160 12.610
+via2 265.360 21.630
+via2 263.760 22.550
+via2 264.560 23.010
+via2 262.160 23.470
+via2 262.160 24.395
+via2 265.360 33.415
+via2 262.960 33.875
+via2 263.760 34.335
+via2 264.560 34.795
+via2 262.160 35.255
+via2 262.160 36.180
+via2 265.360 45.200
+via2 262.960 45.660
+via2 263.760 46.120
+via2 264.560 46.580
+via2 262.160 47.040
+via2 262.160 47.965
+via2 265.360 56.985
+via2 263.760 57.905
+via2 264.560 58.365
+via2 262.160 58.825
+via2 262.160 59.750
+via2 265.360 68.770
+via2 262.960 69.230
+via2 263.760 69.690
+via2 264.560 70.150
+via2 262.160 70.610
+via2 262.160 71.535
+via2 265.360 80.555
+via2 262.960 81.015
+via2 263.760 81.475
+via2 264.560 81.935
+via2 262.160 82.395
+via2 262.160 83.320
+via2 265.360 92.340
+via2 263.760 93.260
+via2 264.560 93.720
+via2 262.160 94.180
+via2 262.160 95.105
+via2 265.360 104.125
+via2 262.960 104.585
+via2 263.760 105.045
+via2 264.560 105.505
+via2 262.160 105.965
+via2 262.160 106.890
+via2 265.360 115.910
+via2 262.960 116.370
+via2 263.760 116.830
+via2 264.560 117.290
+via2 262.160 117.750
+via2 262.160 118.675
+via2 265.360 127.695
+via2 263.760 128.615
+via2 264.560 129.075
+via2 262.160 129.535
+via2 262.160 130.460
+via2 265.360 139.480
+via2 262.960 139.940
+via2 263.760 140.400
+via2 264.560 140.860
+via2 262.160 141.320
+via2 86.380 0.825
+via2 87.980 3.845
+via2 87.180 4.305
+via2 86.380 4.765
+via2 86.380 5.690
+via2 87.980 8.710
+via2 87.180 9.170
+via2 86.380 9.630
+via2 86.380 10.555
+via2 87.980 13.575
+via2 87.180 14.035
+via2 86.380 14.495
+via2 86.380 15.420
+via2 87.980 18.440
+via2 87.180 18.900
+via2 86.380 19.360
+via2 86.380 20.285
+via2 87.980 23.305
+via2 87.180 23.765
+via2 86.380 24.225
+via2 86.380 25.150
+via2 87.980 28.170
+via2 87.180 28.630
+via2 86.380 29.090
+via2 86.380 30.015
+via2 87.980 33.035
+via2 87.180 33.495
+via2 86.380 33.955
+via2 86.380 34.880
+via2 87.980 37.900
+via2 87.180 38.360
+via2 86.380 38.820
+via2 86.380 39.745
+via2 87.980 42.765
+via2 87.180 43.225
+via2 86.380 43.685
+via2 86.380 44.610
+via2 87.980 47.630
+via2 87.180 48.090
+via2 86.380 48.550
+via2 86.380 49.475
+via2 87.980 52.495
+via2 87.180 52.955
+via2 86.380 53.415
+via2 86.380 54.340
+via2 87.980 57.360
+via2 87.180 57.820
+via2 86.380 58.280
+via2 86.380 59.205
+via2 87.980 62.225
+via2 87.180 62.685
+via2 86.380 63.145
+via2 6.270 120.115
+via2 4.670 119.090
+via2 5.470 119.590
+via2 7.870 122.815
+via2 7.070 121.790
+via2 4.670 122.290
+via2 9.470 125.515
+via2 8.670 124.490
+via2 5.470 124.990
+via2 10.270 128.215
+via2 7.070 127.190
+via2 8.670 127.690
+via2 11.870 130.915
+via2 11.070 129.890
+via2 5.470 130.390
+via2 12.670 133.615
+via2 7.070 132.590
+via2 11.070 133.090
+via2 14.270 136.315
+via2 13.470 135.290
+via2 5.470 135.790
+via2 15.070 139.015
+via2 7.070 137.990
+via2 13.470 138.490
+via2 16.670 141.715
+via2 15.870 140.690
+via2 5.470 141.190
+via2 17.470 144.415
+via2 7.070 143.390
+via2 15.870 143.890
+via2 19.070 147.115
+via2 18.270 146.090
+via2 5.470 146.590
+via2 19.870 149.815
+via2 7.070 148.790
+via2 18.270 149.290
+via2 20.670 151.790
+via2 57.180 152.390
+via2 11.070 152.390
+via2 57.980 152.990
+via2 8.670 152.990
+via2 58.780 153.590
+via2 4.670 153.590
+via2 262.960 154.190
+via2 18.270 154.190
+via2 263.760 154.790
+via2 15.870 154.790
+via2 264.560 155.390
+via2 13.470 155.390
 
 # Tracks
-rect metal3 56.180 0.625 56.580 147.820
-rect metal3 59.380 5.645 59.780 147.820
-rect metal3 56.980 6.105 57.380 143.870
-rect metal3 57.780 6.565 58.180 144.470
-rect metal3 58.580 7.025 58.980 145.070
-rect metal3 233.560 0.625 233.960 147.820
-rect metal3 236.760 9.645 237.160 147.820
-rect metal3 234.360 10.105 234.760 145.670
-rect metal3 235.160 10.565 235.560 146.270
-rect metal3 235.960 11.025 236.360 146.870
-rect metal3 6.070 56.670 6.470 147.820
-rect metal3 4.470 55.645 4.870 145.070
-rect metal3 5.270 56.145 5.670 147.820
-rect metal3 7.670 59.370 8.070 147.820
-rect metal3 6.870 58.345 7.270 147.820
-rect metal3 9.270 62.070 9.670 147.820
-rect metal3 8.470 61.045 8.870 144.470
-rect metal3 10.070 64.770 10.470 147.820
-rect metal3 11.670 67.470 12.070 147.820
-rect metal3 10.870 66.445 11.270 143.870
-rect metal3 12.470 70.170 12.870 147.820
-rect metal3 14.070 72.870 14.470 147.820
-rect metal3 13.270 71.845 13.670 146.870
-rect metal3 14.870 75.570 15.270 147.820
-rect metal3 16.470 78.270 16.870 147.820
-rect metal3 15.670 77.245 16.070 146.270
-rect metal3 17.270 80.970 17.670 147.820
-rect metal3 18.870 83.670 19.270 147.820
-rect metal3 18.070 82.645 18.470 145.670
-rect metal3 19.670 86.370 20.070 147.820
-rect metal3 20.470 142.870 20.870 147.820
+rect metal3 56.180 63.870 56.580 156.540
+rect metal3 59.380 68.890 59.780 156.540
+rect metal3 56.980 69.350 57.380 152.590
+rect metal3 57.780 69.810 58.180 153.190
+rect metal3 58.580 70.270 58.980 153.790
+rect metal3 261.960 0.625 262.360 156.540
+rect metal3 265.160 9.645 265.560 156.540
+rect metal3 262.760 10.105 263.160 154.390
+rect metal3 263.560 10.565 263.960 154.990
+rect metal3 264.360 11.025 264.760 155.590
+rect metal3 86.180 0.625 86.580 156.540
+rect metal3 87.780 3.645 88.180 156.540
+rect metal3 86.980 4.105 87.380 156.540
+rect metal3 6.070 119.915 6.470 156.540
+rect metal3 4.470 118.890 4.870 153.790
+rect metal3 5.270 119.390 5.670 156.540
+rect metal3 7.670 122.615 8.070 156.540
+rect metal3 6.870 121.590 7.270 156.540
+rect metal3 9.270 125.315 9.670 156.540
+rect metal3 8.470 124.290 8.870 153.190
+rect metal3 10.070 128.015 10.470 156.540
+rect metal3 11.670 130.715 12.070 156.540
+rect metal3 10.870 129.690 11.270 152.590
+rect metal3 12.470 133.415 12.870 156.540
+rect metal3 14.070 136.115 14.470 156.540
+rect metal3 13.270 135.090 13.670 155.590
+rect metal3 14.870 138.815 15.270 156.540
+rect metal3 16.470 141.515 16.870 156.540
+rect metal3 15.670 140.490 16.070 154.990
+rect metal3 17.270 144.215 17.670 156.540
+rect metal3 18.870 146.915 19.270 156.540
+rect metal3 18.070 145.890 18.470 154.390
+rect metal3 19.670 149.615 20.070 156.540
+rect metal3 20.470 151.590 20.870 156.540
 
 # Ports
-pin IN 1 56.180 147.420 56.580 147.820
-pin INS 2 233.560 147.420 233.960 147.820
-pin OUT 3 5.270 147.420 5.670 147.820
-pin VCN 4 59.380 147.420 59.780 147.820
-pin VCNS 5 236.760 147.420 237.160 147.820
-pin D6 6 18.870 147.420 19.270 147.820
-pin D7 7 16.470 147.420 16.870 147.820
-pin D8 8 14.070 147.420 14.470 147.820
-pin D9 9 11.670 147.420 12.070 147.820
-pin D10 10 9.270 147.420 9.670 147.820
-pin D11 11 6.070 147.420 6.470 147.820
-pin D6B 12 19.670 147.420 20.070 147.820
-pin D7B 13 17.270 147.420 17.670 147.820
-pin D8B 14 14.870 147.420 15.270 147.820
-pin D9B 15 12.470 147.420 12.870 147.820
-pin D10B 16 10.070 147.420 10.470 147.820
-pin D11B 17 7.670 147.420 8.070 147.820
-pin AVDD 18 6.870 147.420 7.270 147.820
-pin VSS 19 20.470 147.420 20.870 147.820
+pin IN 1 56.180 156.140 56.580 156.540
+pin INS 2 261.960 156.140 262.360 156.540
+pin OUT 3 5.270 156.140 5.670 156.540
+pin VCN 4 59.380 156.140 59.780 156.540
+pin VCNS 5 265.160 156.140 265.560 156.540
+pin TIN 6 86.180 156.140 86.580 156.540
+pin TOUT 7 86.980 156.140 87.380 156.540
+pin VCNT 8 87.780 156.140 88.180 156.540
+pin D6 9 18.870 156.140 19.270 156.540
+pin D7 10 16.470 156.140 16.870 156.540
+pin D8 11 14.070 156.140 14.470 156.540
+pin D9 12 11.670 156.140 12.070 156.540
+pin D10 13 9.270 156.140 9.670 156.540
+pin D11 14 6.070 156.140 6.470 156.540
+pin D6B 15 19.670 156.140 20.070 156.540
+pin D7B 16 17.270 156.140 17.670 156.540
+pin D8B 17 14.870 156.140 15.270 156.540
+pin D9B 18 12.470 156.140 12.870 156.540
+pin D10B 19 10.070 156.140 10.470 156.540
+pin D11B 20 7.670 156.140 8.070 156.540
+pin AVDD 21 6.870 156.140 7.270 156.540
+pin VSS 22 20.470 156.140 20.870 156.540
 
 # Write the views
 select top cell

@@ -12,6 +12,7 @@ import sys
 SIGMA_BOUND = 0.25
 POLE_BOUND = 0.25
 GAIN_BOUND_PCT = 0.3
+WIRING_BOUND = 0.25
 
 # Comparisons that miss and stay listed, as name: reason
 LISTED_MISSES = {}
@@ -71,16 +72,82 @@ def read_printed(path):
     return figures
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def read_wiring(path):
+    """Capacitance of the extracted netlist on every net, summed over its capacitors."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: the extracted netlist is missing; run signoff first")
+    nets = {}
+    for line, text in enumerate(path.read_text().splitlines(), start=1):
+        fields = text.split()
+        if not fields or not fields[0][0] in "Cc":
+            continue
+        match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", fields[3] if len(fields) > 3 else "")
+        if len(fields) != 4 or not match:
+            raise InputError(f"{path}: line {line}: capacitor cannot be read: {text}")
+        try:
+            value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+        except ValueError:
+            raise InputError(f"{path}: line {line}: '{fields[3]}' is not a number") from None
+        for net in fields[1:3]:
+            nets[net] = nets.get(net, 0.0) + value
+    if not nets:
+        raise InputError(f"{path}: no capacitors")
+    return nets
+
+
+def wiring_rows(sheet, wiring):
+    """Predicted wiring of each gate line against the extracted cells, in fF."""
+    rows = []
+    for line in need(sheet["budget"], "lines", "bias sheet"):
+        cell = need(wiring, line["cell"], "extracted netlists")
+        measured = need(cell, line["net"], f"extracted {line['cell']}") * 1e15
+        predicted = line["wiring_f"] * 1e15
+        rows.append((f"{line['mirror']}_wiring", predicted, measured, measured / predicted - 1,
+                     WIRING_BOUND, "relative"))
+    return rows
+
+
 def need(table, key, source):
     if key not in table:
         raise InputError(f"{source}: no figure {key}")
     return table[key]
 
 
-def word0_sigma(sheet):
-    """Predicted sigma of CM3's word 0 alone, its A1 leg against its sub reference."""
+CELLS = ("pta_mirror_n", "pta_mirror_p")
+
+# Sigma rows of sign-off and the groups of the bias sheet in each path
+SIGMAS = (
+    ("mirror_sigma", "cm3_w0_sigma", "cm3_sigma_pct"),
+    ("mirror_sigma_cm1", "cm1_w0_sigma", "cm1_sigma_pct"),
+)
+
+# Pole rows of sign-off and the bank of the bias sheet that each measures
+POLES = (
+    ("mirror_main_pole", "cm3_main"),
+    ("mirror_sub_pole", "cm3_sub"),
+    ("mirror_cm1_main_pole", "cm1_main"),
+    ("mirror_cm1_sub_pole", "cm1_sub"),
+    ("mirror_cm2_pole", "cm2"),
+    ("mirror_turn_pole", "turnaround"),
+)
+
+
+def word0_sigma(sheet, column):
+    """Predicted sigma of a mirror's word 0 over every device in its path."""
+    for word in sheet["budget"]["words"]:
+        if word["word"] == 0:
+            return need(word, column, "bias sheet word 0")
+    raise InputError("bias sheet: no word 0")
+
+
+def ratio_sigma(sheet):
+    """Predicted sigma of CM2's output against its reference."""
     groups = {group["group"]: group["sigma_pct"] for group in sheet["budget"]["groups"]}
-    return math.hypot(need(groups, "cm3_D6", "bias sheet"), need(groups, "cm3_sref", "bias sheet"))
+    return math.hypot(need(groups, "cm2_out", "bias sheet"), need(groups, "cm2_ref", "bias sheet"))
 
 
 def bank_pole_mhz(sheet, corner, mirror):
@@ -108,26 +175,32 @@ def comparisons(sheet, values, printed):
     """Rows of (name, predicted, measured, deviation, bound, unit)."""
     rows = []
 
-    # Word-0 sigma against 40 samples
-    predicted = word0_sigma(sheet)
-    measured = need(values, ("mirror_sigma", "tt, sigma of 40 samples"), "values.csv")
-    rows.append(("word0_sigma", predicted, measured, measured / predicted - 1, SIGMA_BOUND, "relative"))
+    # Word-0 and CM2 sigmas against 40 samples
+    where = "tt, sigma of 40 samples"
+    for row, name, column in SIGMAS:
+        predicted = word0_sigma(sheet, column)
+        measured = need(values, (row, where), "values.csv")
+        rows.append((name, predicted, measured, measured / predicted - 1, SIGMA_BOUND, "relative"))
+    predicted = ratio_sigma(sheet)
+    measured = need(values, ("mirror_sigma_cm2", where), "values.csv")
+    rows.append(("cm2_ratio_sigma", predicted, measured, measured / predicted - 1, SIGMA_BOUND, "relative"))
 
     # Bank poles against the AC bench, every corner
-    for row, mirror in (("mirror_main_pole", "cm3_main"), ("mirror_sub_pole", "cm3_sub")):
+    for row, mirror in POLES:
         for corner in ("tt", "ss", "ff"):
             predicted = bank_pole_mhz(sheet, corner, mirror)
             measured = need(values, (row, corner), "values.csv")
             rows.append((f"{mirror}_pole_{corner}", predicted, measured, measured / predicted - 1,
                          POLE_BOUND, "relative"))
 
-    # Word ratios against the tt mirrorgain run
+    # Word ratios of each mirror against the tt mirrorgain run
     predicted = ratio_errors_pct(sheet)
-    deviations = {word: need(printed, f"w{word}_error_pct", "mirrorgain log") - predicted[word]
-                  for word in range(10)}
-    word, deviation = worst(deviations)
-    rows.append((f"word_gain_w{word}", predicted[word], printed[f"w{word}_error_pct"], deviation,
-                 GAIN_BOUND_PCT, "points"))
+    for mirror in ("cm1", "cm3"):
+        deviations = {word: need(printed, f"{mirror}_w{word}_error_pct", "mirrorgain log") - predicted[word]
+                      for word in range(10)}
+        word, deviation = worst(deviations)
+        rows.append((f"{mirror}_word_gain_w{word}", predicted[word], printed[f"{mirror}_w{word}_error_pct"],
+                     deviation, GAIN_BOUND_PCT, "points"))
     return rows
 
 
@@ -152,8 +225,11 @@ def main(argv):
     root = pathlib.Path(argv[1]) if len(argv) > 1 else pathlib.Path("build/signoff/dewgm")
     sheet_path = pathlib.Path(argv[2]) if len(argv) > 2 else pathlib.Path("build/pta/bias.json")
     try:
-        rows = comparisons(read_sheet(sheet_path), read_values(root / "spec" / "values.csv"),
+        sheet = read_sheet(sheet_path)
+        rows = comparisons(sheet, read_values(root / "spec" / "values.csv"),
                            read_printed(root / "spec" / "mirrorgain" / "tt" / "run.log"))
+        wiring = {cell: read_wiring(root / "netlists" / f"{cell}.spice") for cell in CELLS}
+        rows += wiring_rows(sheet, wiring)
     except InputError as error:
         print(f"second method: {error}")
         return 1

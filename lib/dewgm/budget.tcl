@@ -12,10 +12,10 @@ namespace eval ::dewgm::budget {
     # parameters, in V um
     variable mismatch {nfet 8.2e-3 pfet 12e-3}
 
-    # Wiring on a gate line per unit and um of stack pitch, L + 1 um across.
-    # Fitted to the extracted IN and INS nets of the drawn CM3: 310 fF on 173
-    # units of L = 1 um (0.90 fF/um), 1304 fF on 199 units of L = 8 um (0.73).
-    variable wiring {per_um 0.8e-15 margin 1.0}
+    # Wiring on a gate line per unit, per_um times (L + margin). Fitted to
+    # the six extracted gate lines of both drawn cells, IN, INS and TIN of
+    # pta_mirror_n and IN1, IN1S and IN2 of pta_mirror_p, all within 7 %.
+    variable wiring {per_um 0.62e-15 margin 1.9}
 
     # Limits of the budget
     variable limits {offset_mv 8.0 phase_margin_deg 60.0 gain_pct 0.5 overlap_pct 5.0}
@@ -196,12 +196,11 @@ proc ::dewgm::budget::Banks {design plan tables units corner} {
         set point [Table $tables $corner $request [dict get $units $mirror]]
         set unit_gm [expr {[dict get $point gm_id] * [dict get $requests $request]}]
         set length [lindex [dict get $units $mirror] 1]
-        set gate [expr {$units_on_line * ([dict get $point cgg] \
-            + [dict get $wiring per_um] * ($length + [dict get $wiring margin])) \
-            + $reference * [dict get $point drain_cap]}]
+        set wire [expr {$units_on_line * [dict get $wiring per_um] * ($length + [dict get $wiring margin])}]
+        set gate [expr {$units_on_line * [dict get $point cgg] + $wire + $reference * [dict get $point drain_cap]}]
         set middle [expr {[dict get $point source_cap] + [dict get $point drain_cap]}]
         dict set banks $mirror [dict create gm [expr {$unit_gm * $reference}] gate $gate \
-            cascode [expr {$unit_gm / $middle}]]
+            cascode [expr {$unit_gm / $middle}] units $units_on_line wiring $wire]
     }
     return $banks
 }
@@ -312,13 +311,13 @@ proc ::dewgm::budget::Transfer {plan banks word frequency} {
     list $re $im
 }
 
-# Phase margin in degrees of the unity-feedback integrator at word c, f = 63
-proc ::dewgm::budget::Margin {design r plan banks word} {
+# Phase margin in degrees of the unity-feedback integrator at word c, f = 63,
+# with g_m and the load scaled by the corner's factors
+proc ::dewgm::budget::Margin {design r plan banks word factors} {
     variable bisections
     variable pi
-    variable slow
-    set gm [expr {[dict get $design gm_max] * pow($r, $word - 10) * [dict get $slow gm]}]
-    set load [expr {[dict get $design load_cap] * [dict get $slow cap]}]
+    set gm [expr {[dict get $design gm_max] * pow($r, $word - 10) * [dict get $factors gm]}]
+    set load [expr {[dict get $design load_cap] * [dict get $factors cap]}]
 
     # The mirrors only lower the loop gain, so the crossover lies below g_m / 2 pi C
     set high [expr {$gm / (2 * $pi * $load)}]
@@ -365,6 +364,7 @@ proc ::dewgm::budget::Words {design r gm} {
 # Every figure of the budget for a choice of units
 proc ::dewgm::budget::evaluate {design r plan tables units {full 1}} {
     variable biquad
+    variable slow
     set sigmas [Sigmas $plan $tables $units]
     set swing [expr {[dict get $design input_current] / [dict get $design gm_max]}]
     set input [dict get $design input_offset_sigma]
@@ -419,9 +419,14 @@ proc ::dewgm::budget::evaluate {design r plan tables units {full 1}} {
         }
     }
     set margins {}
+    set typical {}
     foreach word {0 1 2 3 4 5 6 7 8 9 10} {
-        lassign [Margin $design $r $plan [dict get $banks ss] $word] degrees crossover
+        lassign [Margin $design $r $plan [dict get $banks ss] $word $slow] degrees crossover
         dict set margins $word [dict create degrees $degrees crossover_hz $crossover]
+        if {$full} {
+            lassign [Margin $design $r $plan [dict get $banks tt] $word {gm 1.0 cap 1.0}] degrees crossover
+            dict set typical $word [dict create degrees $degrees crossover_hz $crossover]
+        }
     }
 
     # Excess phase at the biquad integrators' words
@@ -441,7 +446,8 @@ proc ::dewgm::budget::evaluate {design r plan tables units {full 1}} {
     }
 
     dict create units $units sigmas $sigmas swing_v $swing words $words offsets $offsets \
-        overlaps $overlaps banks $banks poles $poles margins $margins excess $excess gains $gains
+        overlaps $overlaps banks $banks poles $poles margins $margins margins_tt $typical \
+        excess $excess gains $gains
 }
 
 # Limits that a budget misses, as {limit text}; worst of each kind first

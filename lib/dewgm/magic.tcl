@@ -6,26 +6,35 @@ package require dewgm::netlist
 package provide dewgm::magic 0.1
 
 namespace eval ::dewgm::magic {
-    namespace export cell plan frame finger unit_shapes dummy_shapes vss_row
+    namespace export cell plan arrange frame finger unit_shapes dummy_shapes vss_row
 
-    # Generator geometry of nfet_g5v0d10v5 with guard 0 in nm, read off
-    # sky130:: in Magic 8.3 for nf 1 and 2, W 0.5 to 4 um and L 0.5 to 20 um.
-    # Strips are measured from the gate edge, gate contacts from the
-    # diffusion edge. With contacts on one side only the generator centres
-    # the poly, so the diffusion sits (gate_poly - endcap) / 2 off the origin.
+    # Generator geometry of nfet_g5v0d10v5 and pfet_g5v0d10v5 with guard 0
+    # in nm, read off sky130:: in Magic 8.3 for nf 1 and 2, W 0.5 to 4 um and
+    # L 0.5 to 20 um. Strips are measured from the gate edge, gate contacts
+    # from the diffusion edge. Strips are alike for both kinds.
     variable diffusion 290
     variable strip_li {60 230}
     variable strip_metal1 {30 260}
     variable strip_overhang 20
-    variable gate_li {190 360}
     variable gate_inset 20
-    variable gate_poly 440
     variable endcap 130
+
+    # The pfet's gate contact sits 45 nm further out. With contacts on one
+    # side only the generator centres the poly, so the diffusion sits
+    # (gate_poly - endcap) / 2 off the origin, rounded up to the 5 nm grid.
+    # An nfet block is tapped with p-tap to the substrate, a pfet block with
+    # n-tap to the n-well.
+    variable kinds {
+        nfet {gate_li {190 360} gate_poly 440 tap mvpsubdiff tap_cut mvpsubdiffcont}
+        pfet {gate_li {235 405} gate_poly 485 tap mvnsubdiff tap_cut mvnsubdiffcont}
+    }
 
     # Thick-oxide diffusion gaps in nm. Magic grows such diffusion by 530 nm
     # and shrinks it back when it writes the HVI, so gaps under hvi_merge
     # close and a whole block gets one HVI shape. The taps keep the gate
-    # contacts 235 nm away (licon.9 with psdm.5a).
+    # contacts 235 nm away from a p-tap (licon.9 with psdm.5a) and 190 nm
+    # from an n-tap (licon.14), which gives the same least tap gaps for both
+    # kinds.
     variable column_gap 420
     variable stack_gap 470
     variable ring_gap 500
@@ -46,9 +55,14 @@ namespace eval ::dewgm::magic {
     variable switch_gap 1700
     variable minimum_length 600
 
-    # Rows, buses and routing in nm
-    variable strap 275
-    variable bus_first 735
+    # N-well past the n-taps (diff/tap.19) and from the n-well to the p-tap
+    # guard ring, which keeps the ring 760 nm from every n-tap and p-diffusion
+    # in the well (diff/tap.20)
+    variable well_over 330
+    variable guard_gap 430
+
+    # Rows, buses and routing in nm. The first bus lies one bus pitch above
+    # the bias strap.
     variable bus_pitch 460
     variable bus_clear 180
     variable mcon 85
@@ -90,8 +104,9 @@ proc ::dewgm::magic::Unique {items} {
     return $result
 }
 
-# Tap contacts and metal 1 of a VSS row, in nm below the diffusion bottom
-# of the row above: {contact_top contact_bottom metal_top metal_bottom}
+# Tap contacts and metal 1 of a tap row on the rail, in nm below the
+# diffusion bottom of the row above:
+# {contact_top contact_bottom metal_top metal_bottom}
 proc ::dewgm::magic::vss_row {} {
     variable tap_below
     variable tap_contact
@@ -116,20 +131,63 @@ proc ::dewgm::magic::Check {name w l} {
     }
 }
 
+# Generator geometry of a device kind, with the strap height over the gate
+# contact and the offset of the diffusion centre from the cell origin
+proc ::dewgm::magic::Device {kind} {
+    variable kinds
+    variable endcap
+    if {![dict exists $kinds $kind]} {
+        ::dewgm::util::fail "magic: device kind '$kind' is not one of [join [dict keys $kinds] {, }]"
+    }
+    set device [dict get $kinds $kind]
+    lassign [dict get $device gate_li] low high
+    dict set device strap [expr {($low + $high) / 2}]
+    dict set device shift [expr {5 * int(ceil(([dict get $device gate_poly] - $endcap) / 10.0))}]
+    return $device
+}
+
+# Device kind of a bank or switch
+proc ::dewgm::magic::Kind {what item} {
+    variable kinds
+    if {![dict exists $item kind]} {
+        ::dewgm::util::fail "magic: $what has no device kind"
+    }
+    set kind [dict get $item kind]
+    if {![dict exists $kinds $kind]} {
+        ::dewgm::util::fail "magic: $what has device kind '$kind', not one of [join [dict keys $kinds] {, }]"
+    }
+    return $kind
+}
+
+# Kind shared by every block of a cell, as one well holds all pfet blocks
+# and no nfet may stand in it
+proc ::dewgm::magic::Cell_kind {bank} {
+    set found {}
+    dict for {name array} [dict get $bank banks] {
+        dict set found [Kind "$name bank" $array] $name
+    }
+    foreach switch [dict get $bank switches] {
+        dict set found [Kind "switch [dict get $switch name]" $switch] "switch [dict get $switch name]"
+    }
+    if {![dict size $found]} {
+        ::dewgm::util::fail "magic: [dict get $bank cell] has neither banks nor switches"
+    }
+    if {[dict size $found] != 1} {
+        ::dewgm::util::fail "magic: [dict get $bank cell] mixes [join [lmap {kind name} $found {string cat "$kind ($name)"}] { and }] blocks"
+    }
+    lindex [dict keys $found] 0
+}
+
 # Pitches and heights of a bank in nm, from the mirror diffusion bottom of a
 # row: the cascode diffusion, the gate and bias straps, the leg buses and
-# the band up to the next row
-proc ::dewgm::magic::frame {w l buses} {
+# the band up to the next row. The straps lie on the gate contacts.
+proc ::dewgm::magic::frame {w l buses {kind nfet}} {
     variable diffusion
     variable column_gap
     variable stack_gap
-    variable strap
-    variable bus_first
     variable bus_pitch
     variable bus_clear
     variable pad_long
-    variable gate_poly
-    variable endcap
     variable hvi_merge
     variable least_gap
 
@@ -144,29 +202,30 @@ proc ::dewgm::magic::frame {w l buses} {
     if {![string is integer -strict $buses] || $buses < 1} {
         ::dewgm::util::fail "magic: a bank needs at least one leg bus, not '$buses'"
     }
+    set device [Device $kind]
+    set strap [dict get $device strap]
+    set shift [dict get $device shift]
 
     set cascode [expr {$w + $stack_gap}]
     set top [expr {$cascode + $w}]
     set bus_y {}
-    for {set index 0} {$index < $buses} {incr index} {
-        lappend bus_y [expr {$top + $bus_first + $index * $bus_pitch}]
+    for {set index 1} {$index <= $buses} {incr index} {
+        lappend bus_y [expr {$top + $strap + $index * $bus_pitch}]
     }
     set band [expr {[lindex $bus_y end] + $pad_long + $bus_clear + [lindex [vss_row] 3] - $top}]
-    set shift [expr {($gate_poly - $endcap) / 2}]
 
-    dict create w $w l $l pitch_x [expr {$l + 2 * $diffusion + $column_gap}] \
+    dict create kind $kind w $w l $l pitch_x [expr {$l + 2 * $diffusion + $column_gap}] \
         pitch_y [expr {$top + $band}] cascode $cascode top $top band $band \
-        gate_y [expr {-$strap}] bias_y [expr {$top + $strap}] buses $bus_y \
+        gate_y [expr {-$strap}] bias_y [expr {$top + $strap}] buses $bus_y gate_li [dict get $device gate_li] \
         mirror_origin [expr {$w / 2 - $shift}] cascode_origin [expr {$cascode + $w / 2 + $shift}]
 }
 
 # Li and metal 1 of one generated finger as the generator draws them, from
 # the diffusion bottom centre: {layer x0 y0 x1 y1 terminal}
-proc ::dewgm::magic::finger {w l side} {
+proc ::dewgm::magic::finger {w l side {kind nfet}} {
     variable strip_li
     variable strip_metal1
     variable strip_overhang
-    variable gate_li
     set half [expr {$l / 2}]
     lassign $strip_li li_in li_out
     lassign $strip_metal1 metal_in metal_out
@@ -175,7 +234,7 @@ proc ::dewgm::magic::finger {w l side} {
         [list locali [expr {$half + $li_in}] -$strip_overhang [expr {$half + $li_out}] [expr {$w + $strip_overhang}] right] \
         [list metal1 [expr {-$half - $metal_out}] 0 [expr {-$half - $metal_in}] $w left] \
         [list metal1 [expr {$half + $metal_in}] 0 [expr {$half + $metal_out}] $w right]]
-    lassign $gate_li low high
+    lassign [dict get [Device $kind] gate_li] low high
     if {$side eq "bottom"} {
         lappend shapes [list locali -$half -$high $half -$low gate]
     } else {
@@ -197,7 +256,7 @@ proc ::dewgm::magic::Gate_via {y role} {
 # Shapes of a unit stack whose cascode drain goes to bus index, from the
 # stack centre and the mirror diffusion bottom. The mirror has its gate
 # contact below and the cascode above. The left strips take the source
-# down to the VSS row and the drain up to the bus.
+# down to the tap row and the drain up to the bus.
 proc ::dewgm::magic::unit_shapes {frame index} {
     variable strip_li
     variable strip_metal1
@@ -210,7 +269,7 @@ proc ::dewgm::magic::unit_shapes {frame index} {
     set cascode [dict get $frame cascode]
     set top [dict get $frame top]
     set bus [lindex [dict get $frame buses] $index]
-    set vss [lindex [vss_row] 3]
+    set row [lindex [vss_row] 3]
     lassign $strip_li li_in li_out
     lassign $strip_metal1 metal_in metal_out
     set column [expr {$half + $diffusion / 2}]
@@ -220,7 +279,7 @@ proc ::dewgm::magic::unit_shapes {frame index} {
         [list device cascode 0 [dict get $frame cascode_origin]] \
         [list locali [expr {$half + $li_in}] $w [expr {$half + $li_out}] $cascode middle] \
         [list metal1 [expr {$half + $metal_in}] $w [expr {$half + $metal_out}] $cascode middle] \
-        [list metal1 [expr {-$half - $metal_out}] -$vss [expr {-$half - $metal_in}] 0 source]]
+        [list metal1 [expr {-$half - $metal_out}] -$row [expr {-$half - $metal_in}] 0 source]]
     lappend shapes {*}[Gate_via [dict get $frame gate_y] gate] {*}[Gate_via [dict get $frame bias_y] bias]
     lappend shapes \
         [list metal1 [expr {-$half - $metal_out}] $top [expr {-$half - $metal_in}] [expr {$bus + $pad_long}] drain] \
@@ -231,39 +290,39 @@ proc ::dewgm::magic::unit_shapes {frame index} {
 
 # Shapes of a dummy stack. Li joins every strip of both fingers in the gap
 # and ties each gate contact to its left strip, and the mirror source goes
-# down to the VSS row.
+# down to the tap row, so that every terminal is on the rail.
 proc ::dewgm::magic::dummy_shapes {frame} {
     variable strip_li
     variable strip_metal1
-    variable gate_li
 
     set half [expr {[dict get $frame l] / 2}]
     set w [dict get $frame w]
     set cascode [dict get $frame cascode]
     set top [dict get $frame top]
-    set vss [lindex [vss_row] 3]
+    set row [lindex [vss_row] 3]
     lassign $strip_li li_in li_out
     lassign $strip_metal1 metal_in metal_out
-    lassign $gate_li low high
+    lassign [dict get $frame gate_li] low high
     set reach [expr {-$half + $li_out - $li_in}]
 
     list \
         [list device mirror 0 [dict get $frame mirror_origin]] \
         [list device cascode 0 [dict get $frame cascode_origin]] \
-        [list locali [expr {-$half - $li_out}] $w [expr {$half + $li_out}] $cascode vss] \
-        [list locali [expr {-$half - $li_out}] -$high [expr {-$half - $li_in}] 0 vss] \
-        [list locali [expr {-$half - $li_out}] -$high $reach -$low vss] \
-        [list locali [expr {-$half - $li_out}] $top [expr {-$half - $li_in}] [expr {$top + $high}] vss] \
-        [list locali [expr {-$half - $li_out}] [expr {$top + $low}] $reach [expr {$top + $high}] vss] \
-        [list metal1 [expr {-$half - $metal_out}] -$vss [expr {-$half - $metal_in}] 0 vss]
+        [list locali [expr {-$half - $li_out}] $w [expr {$half + $li_out}] $cascode rail] \
+        [list locali [expr {-$half - $li_out}] -$high [expr {-$half - $li_in}] 0 rail] \
+        [list locali [expr {-$half - $li_out}] -$high $reach -$low rail] \
+        [list locali [expr {-$half - $li_out}] $top [expr {-$half - $li_in}] [expr {$top + $high}] rail] \
+        [list locali [expr {-$half - $li_out}] [expr {$top + $low}] $reach [expr {$top + $high}] rail] \
+        [list metal1 [expr {-$half - $metal_out}] -$row [expr {-$half - $metal_in}] 0 rail]
 }
 
-# Guard ring and VSS rows of a block between the outer edges x0 and x1.
-# bases are the diffusion bottoms of the rows and one more above the last,
-# tops the diffusion tops of the rows. A contacted tap row lies under every
-# base, tap fills the band between the rows, and the first and last rows
-# are the ring's bottom and top sides.
-proc ::dewgm::magic::Ring {x0 x1 bases tops} {
+# Tap ring and tap rows of a block between the outer edges x0 and x1, on
+# the block's rail. bases are the diffusion bottoms of the rows and one
+# more above the last, tops the diffusion tops of the rows. A contacted tap
+# row lies under every base, tap fills the band between the rows, and the
+# first and last rows are the ring's bottom and top sides.
+proc ::dewgm::magic::Ring {x0 x1 bases tops kind net} {
+    variable kinds
     variable ring_width
     variable ring_contact
     variable ring_metal1
@@ -271,6 +330,8 @@ proc ::dewgm::magic::Ring {x0 x1 bases tops} {
     variable tap_above
     variable li_extension
 
+    set tap [dict get $kinds $kind tap]
+    set cut [dict get $kinds $kind tap_cut]
     lassign [vss_row] contact_top contact_bottom metal_top metal_bottom
     set first [lindex $bases 0]
     set last [lindex $bases end]
@@ -280,11 +341,11 @@ proc ::dewgm::magic::Ring {x0 x1 bases tops} {
 
     # Tap of the sides and bands
     foreach left [list $x0 [expr {$x1 - $ring_width}]] {
-        lappend shapes [list mvpsubdiff $left $y0 [expr {$left + $ring_width}] $y1 VSS]
+        lappend shapes [list $tap $left $y0 [expr {$left + $ring_width}] $y1 $net]
     }
-    lappend shapes [list mvpsubdiff $x0 $y0 $x1 [expr {$first - $tap_below}] VSS]
+    lappend shapes [list $tap $x0 $y0 $x1 [expr {$first - $tap_below}] $net]
     foreach base [lrange $bases 1 end] top $tops {
-        lappend shapes [list mvpsubdiff $x0 [expr {$top + $tap_above}] $x1 [expr {$base - $tap_below}] VSS]
+        lappend shapes [list $tap $x0 [expr {$top + $tap_above}] $x1 [expr {$base - $tap_below}] $net]
     }
 
     # Contacts, li, mcon and metal 1 on the sides and rows
@@ -292,37 +353,86 @@ proc ::dewgm::magic::Ring {x0 x1 bases tops} {
     set high [expr {$last - $contact_top}]
     foreach left [list [expr {$x0 + $ring_contact}] [expr {$x1 - $ring_width + $ring_contact}]] {
         set right [expr {$left + $ring_width - 2 * $ring_contact}]
-        lappend shapes [list mvpsubdiffcont $left $low $right $high VSS] \
-            [list locali $left [expr {$low - $li_extension}] $right [expr {$high + $li_extension}] VSS] \
-            [list viali $left $low $right $high VSS] \
+        lappend shapes [list $cut $left $low $right $high $net] \
+            [list locali $left [expr {$low - $li_extension}] $right [expr {$high + $li_extension}] $net] \
+            [list viali $left $low $right $high $net] \
             [list metal1 [expr {$left - $ring_contact + $ring_metal1}] [expr {$first - $metal_bottom}] \
-                [expr {$right + $ring_contact - $ring_metal1}] [expr {$last - $metal_top}] VSS]
+                [expr {$right + $ring_contact - $ring_metal1}] [expr {$last - $metal_top}] $net]
     }
     foreach base $bases {
         set bottom [expr {$base - $contact_bottom}]
         set top [expr {$base - $contact_top}]
         lappend shapes \
-            [list mvpsubdiffcont [expr {$x0 + $ring_contact}] $bottom [expr {$x1 - $ring_contact}] $top VSS] \
+            [list $cut [expr {$x0 + $ring_contact}] $bottom [expr {$x1 - $ring_contact}] $top $net] \
             [list locali [expr {$x0 + $ring_contact - $li_extension}] $bottom \
-                [expr {$x1 - $ring_contact + $li_extension}] $top VSS] \
-            [list viali [expr {$x0 + $ring_contact}] $bottom [expr {$x1 - $ring_contact}] $top VSS] \
+                [expr {$x1 - $ring_contact + $li_extension}] $top $net] \
+            [list viali [expr {$x0 + $ring_contact}] $bottom [expr {$x1 - $ring_contact}] $top $net] \
             [list metal1 [expr {$x0 + $ring_metal1}] [expr {$base - $metal_bottom}] \
-                [expr {$x1 - $ring_metal1}] [expr {$base - $metal_top}] VSS]
+                [expr {$x1 - $ring_metal1}] [expr {$base - $metal_top}] $net]
     }
     return $shapes
 }
 
-# VSS stub of a block: a via from the ring's top left corner to metal 2
-proc ::dewgm::magic::Stub {x0 last} {
+# Rail stub of a block: a via from the ring's top left corner to metal 2
+proc ::dewgm::magic::Stub {x0 last net} {
     variable ring_width
     variable via1
     variable pad_long
     lassign [vss_row] contact_top contact_bottom
     set x [expr {$x0 + $ring_width / 2}]
     set y [expr {$last - ($contact_top + $contact_bottom) / 2}]
-    dict create x $x y $y shapes [list \
-        [list metal1 [expr {$x - $via1}] [expr {$y - $pad_long}] [expr {$x + $via1}] [expr {$y + $pad_long}] VSS] \
-        [list via1 [expr {$x - $via1}] [expr {$y - $via1}] [expr {$x + $via1}] [expr {$y + $via1}] VSS]]
+    dict create x $x y $y net $net shapes [list \
+        [list metal1 [expr {$x - $via1}] [expr {$y - $pad_long}] [expr {$x + $via1}] [expr {$y + $pad_long}] $net] \
+        [list via1 [expr {$x - $via1}] [expr {$y - $via1}] [expr {$x + $via1}] [expr {$y + $via1}] $net]]
+}
+
+# N-well over x0 y0 x1 y1 and a closed p-tap guard ring on VSS around it,
+# the only tie of the substrate
+proc ::dewgm::magic::Guard {x0 y0 x1 y1} {
+    variable kinds
+    variable guard_gap
+    variable ring_width
+    variable ring_contact
+    variable ring_metal1
+    variable li_extension
+    variable via1
+    variable pad_long
+
+    set tap [dict get $kinds nfet tap]
+    set cut [dict get $kinds nfet tap_cut]
+    set left [expr {$x0 - $guard_gap - $ring_width}]
+    set bottom [expr {$y0 - $guard_gap - $ring_width}]
+    set right [expr {$x1 + $guard_gap + $ring_width}]
+    set top [expr {$y1 + $guard_gap + $ring_width}]
+    set shapes [list [list nwell $x0 $y0 $x1 $y1 AVDD]]
+
+    # Sides as four overlapping strips
+    foreach {ax0 ay0 ax1 ay1} [list \
+            $left $bottom $right [expr {$bottom + $ring_width}] \
+            $left [expr {$top - $ring_width}] $right $top \
+            $left $bottom [expr {$left + $ring_width}] $top \
+            [expr {$right - $ring_width}] $bottom $right $top] {
+        set cx0 [expr {$ax0 + $ring_contact}]
+        set cy0 [expr {$ay0 + $ring_contact}]
+        set cx1 [expr {$ax1 - $ring_contact}]
+        set cy1 [expr {$ay1 - $ring_contact}]
+        if {$ax1 - $ax0 > $ay1 - $ay0} {
+            set li [list [expr {$cx0 - $li_extension}] $cy0 [expr {$cx1 + $li_extension}] $cy1]
+        } else {
+            set li [list $cx0 [expr {$cy0 - $li_extension}] $cx1 [expr {$cy1 + $li_extension}]]
+        }
+        lappend shapes [list $tap $ax0 $ay0 $ax1 $ay1 VSS] [list $cut $cx0 $cy0 $cx1 $cy1 VSS] \
+            [list locali {*}$li VSS] [list viali $cx0 $cy0 $cx1 $cy1 VSS] \
+            [list metal1 [expr {$ax0 + $ring_metal1}] [expr {$ay0 + $ring_metal1}] \
+                [expr {$ax1 - $ring_metal1}] [expr {$ay1 - $ring_metal1}] VSS]
+    }
+
+    set x [expr {$left + $ring_width / 2}]
+    set y [expr {$top - $ring_width / 2}]
+    dict create x0 $left y0 $bottom x1 $right y1 $top well [list $x0 $y0 $x1 $y1] shapes $shapes \
+        stub [dict create x $x y $y net VSS shapes [list \
+            [list metal1 [expr {$x - $via1}] [expr {$y - $pad_long}] [expr {$x + $via1}] [expr {$y + $pad_long}] VSS] \
+            [list via1 [expr {$x - $via1}] [expr {$y - $via1}] [expr {$x + $via1}] [expr {$y + $via1}] VSS]]]
 }
 
 # One bank array with its lower left ring corner at x0 y0
@@ -333,11 +443,17 @@ proc ::dewgm::magic::Array {name array x0 y0} {
     variable tap_below
     variable pad_long
 
+    set kind [Kind "$name bank" $array]
+    set body [::dewgm::netlist::body $kind]
+    if {![dict exists $array rail] || [dict get $array rail] ne $body} {
+        set rail [expr {[dict exists $array rail] ? "on [dict get $array rail]" : "unset"}]
+        ::dewgm::util::fail "magic: $name bank of $kind has its rail $rail; its taps need $body"
+    }
     set w [dict get $array w]
     set l [dict get $array l]
     Check $name $w $l
     set grid [dict get $array grid]
-    set frame [frame $w $l [dict size [dict get $array drains]]]
+    set frame [frame $w $l [dict size [dict get $array drains]] $kind]
     set half [expr {$l / 2}]
     set rows [llength $grid]
     set columns [llength [lindex $grid 0]]
@@ -350,7 +466,7 @@ proc ::dewgm::magic::Array {name array x0 y0} {
     }
 
     # Buses upwards from the bias strap, the gate's own net last, so that the
-    # reference drain couples to neither VCN nor VCNS
+    # reference drain couples to no cascode gate
     set legs {}
     set own {}
     dict for {leg net} [dict get $array drains] {
@@ -425,12 +541,13 @@ proc ::dewgm::magic::Array {name array x0 y0} {
         incr index
     }
     set cell [list w [Um $w] l [Um $l] nf 1]
-    dict create name $name frame $frame stacks $stacks lines $lines templates $templates \
-        ring [Ring $x0 $x1 $bases $tops] bases $bases x0 $x0 y0 $y0 x1 $x1 \
-        y1 [expr {[lindex $bases end] - $tap_below}] stub [Stub $x0 [lindex $bases end]] \
+    set device sky130_fd_pr__${kind}_g5v0d10v5
+    dict create name $name kind $kind rail $body frame $frame stacks $stacks lines $lines templates $templates \
+        ring [Ring $x0 $x1 $bases $tops $kind $body] bases $bases x0 $x0 y0 $y0 x1 $x1 \
+        y1 [expr {[lindex $bases end] - $tap_below}] stub [Stub $x0 [lindex $bases end] $body] \
         nets [Unique [list [dict get $array gate] {*}[dict values [dict get $array drains]] [dict get $array bias]]] \
-        devices [dict create mirror [list {*}$cell topc 0 botc 1 viagate 0] \
-            cascode [list {*}$cell topc 1 botc 0 viagate 0]]
+        devices [dict create mirror [list $device [list {*}$cell topc 0 botc 1 viagate 0]] \
+            cascode [list $device [list {*}$cell topc 1 botc 0 viagate 0]]]
 }
 
 # Leg switches in one column inside a ring. Each has its outer diffusions
@@ -444,9 +561,6 @@ proc ::dewgm::magic::Switches {switches x0 y0} {
     variable gate_inset
     variable via1
     variable pad_long
-    variable strap
-    variable gate_poly
-    variable endcap
     variable line_half
     variable bus_clear
 
@@ -454,6 +568,7 @@ proc ::dewgm::magic::Switches {switches x0 y0} {
     foreach key {w l nf} {
         set $key [dict get $first $key]
     }
+    set kind [Kind "switch [dict get $first name]" $first]
     foreach switch $switches {
         if {[dict get $switch w] != $w || [dict get $switch l] != $l || [dict get $switch nf] != $nf} {
             ::dewgm::util::fail "magic: switch [dict get $switch name] differs in size from [dict get $first name]"
@@ -465,11 +580,14 @@ proc ::dewgm::magic::Switches {switches x0 y0} {
     if {$w < 4 * $line_half + 2 * $bus_clear} {
         ::dewgm::util::fail "magic: switch W = $w nm is too narrow for buses a and b"
     }
+    set body [::dewgm::netlist::body $kind]
+    set device [Device $kind]
+    set strap [dict get $device strap]
     set half [expr {($nf * $l + ($nf + 1) * $diffusion) / 2}]
     set xc [expr {$x0 + $ring_width + $ring_gap + $half}]
     set x1 [expr {$xc + $half + $ring_gap + $ring_width}]
     set base0 [expr {$y0 + $tap_below + $ring_width}]
-    set shift [expr {($gate_poly - $endcap) / 2}]
+    set shift [dict get $device shift]
     set reach [expr {$nf * ($l + $diffusion) / 2 - $diffusion / 2 - $gate_inset}]
 
     set bases {}
@@ -511,10 +629,11 @@ proc ::dewgm::magic::Switches {switches x0 y0} {
     }
     lappend bases [expr {$base0 + $index * ($w + $switch_gap)}]
 
-    dict create x0 $x0 y0 $y0 x1 $x1 y1 [expr {[lindex $bases end] - $tap_below}] bases $bases \
-        ring [Ring $x0 $x1 $bases $tops] shapes $shapes lines $lines placed $placed \
+    dict create kind $kind rail $body x0 $x0 y0 $y0 x1 $x1 y1 [expr {[lindex $bases end] - $tap_below}] \
+        bases $bases ring [Ring $x0 $x1 $bases $tops $kind $body] shapes $shapes lines $lines placed $placed \
         w $w l $l nf $nf half $half switches $switches \
-        device [list w [Um $w] l [Um $l] nf $nf topc 1 botc 0] stub [Stub $x0 [lindex $bases end]] \
+        device [list sky130_fd_pr__${kind}_g5v0d10v5 [list w [Um $w] l [Um $l] nf $nf topc 1 botc 0]] \
+        stub [Stub $x0 [lindex $bases end] $body] \
         nets [Unique [concat {*}[lmap switch $switches {list [dict get $switch a] [dict get $switch b] [dict get $switch g]}]]]
 }
 
@@ -532,53 +651,188 @@ proc ::dewgm::magic::Channel {x nets} {
     dict create tracks $tracks right [expr {$x + $channel_gap + $track_width + ($index - 1) * $track_pitch + $channel_gap}]
 }
 
-# Floor plan of the mirror cell. The banks stand side by side, each with
-# its channel of tracks on the right. The switch column goes right of them
-# or on top of a bank whose width holds it and its channel, whichever
-# gives the smaller cell. On a bank it shares the bank's top ring side.
-proc ::dewgm::magic::plan {bank} {
-    variable tap_below
-    variable ring_width
-
-    set arrays {}
-    set channels {}
-    set x 0
-    dict for {name array} [dict get $bank banks] {
-        set block [Array $name $array $x 0]
-        set channel [Channel [dict get $block x1] [dict get $block nets]]
-        lappend arrays $block
-        lappend channels $channel
-        set x [dict get $channel right]
+# Set partitions of the indices below count, each part in rising order and
+# the parts in the order of their first index
+proc ::dewgm::magic::Partitions {count} {
+    set result {{}}
+    for {set index 0} {$index < $count} {incr index} {
+        set next {}
+        foreach parts $result {
+            set position 0
+            foreach part $parts {
+                lappend next [lreplace $parts $position $position [list {*}$part $index]]
+                incr position
+            }
+            lappend next [list {*}$parts [list $index]]
+        }
+        set result $next
     }
-    set switches [dict get $bank switches]
+    return $result
+}
 
-    # Switches right of the banks
-    set block [Switches $switches $x 0]
-    set channel [Channel [dict get $block x1] [Unique [list {*}[dict get $block nets] VSS]]]
-    set best [Assemble $bank [list {*}$arrays $block] [list {*}$channels $channel]]
+# Columns of blocks of the least cell area. widths and heights are those of
+# the blocks and feet their widths with their channels, in nm. A block goes
+# on top of the blocks below it only where its foot fits in each of their
+# widths, so the widest block of a column is at its bottom, and it shares
+# the top ring side of the block below. margin keeps a guard ring around
+# the blocks, lines is the band's line count. Returns the area, the columns
+# bottom block first and the lower left corner of every block.
+proc ::dewgm::magic::arrange {widths heights feet margin lines} {
+    variable ring_width
+    if {[llength $widths] != [llength $heights] || [llength $widths] != [llength $feet] || ![llength $widths]} {
+        ::dewgm::util::fail "magic: no blocks to arrange, or sizes of unequal count"
+    }
+    foreach width $widths foot $feet {
+        if {$foot < $width} {
+            ::dewgm::util::fail "magic: a block of width $width nm has a narrower foot of $foot nm"
+        }
+    }
 
-    # Switches on top of each bank in turn
-    set index 0
-    foreach array $arrays {
-        set y [expr {[lindex [dict get $array bases] end] - $tap_below - $ring_width}]
-        set block [Switches $switches [dict get $array x0] $y]
-        set channel [Channel [dict get $block x1] [Unique [list {*}[dict get $block nets] VSS]]]
-        if {[dict get $channel right] <= [dict get $array x1]} {
-            set blocks [lreplace $arrays $index $index [dict set array stub {}]]
-            set candidate [Assemble $bank [list {*}$blocks $block] [list {*}$channels $channel]]
-            if {[dict get $candidate area] < [dict get $best area]} {
-                set best $candidate
+    set best {}
+    foreach parts [Partitions [llength $widths]] {
+        set places [lrepeat [llength $widths] {}]
+        set columns {}
+        set right $margin
+        set edge 0
+        set top 0
+        set fits 1
+        foreach part $parts {
+            set order [lmap pair [lsort -integer -decreasing -index 0 [lmap index $part {
+                list [lindex $widths $index] $index
+            }]] {lindex $pair 1}]
+            lappend columns $order
+            set x $right
+            set y $margin
+            set below {}
+            foreach index $order {
+                foreach lower $below {
+                    if {[lindex $feet $index] > [lindex $widths $lower]} {
+                        set fits 0
+                    }
+                }
+                lset places $index [list $x $y]
+                set right [expr {max($right, $x + [lindex $feet $index])}]
+                set edge [expr {max($edge, $x + [lindex $widths $index])}]
+                set top [expr {max($top, $y + [lindex $heights $index])}]
+                set y [expr {$y + [lindex $heights $index] - $ring_width}]
+                lappend below $index
             }
         }
-        incr index
+        if {!$fits} {
+            continue
+        }
+        set area [expr {wide(max($right, $edge + $margin)) * [Top [expr {$top + $margin}] $lines]}]
+        if {![llength $best] || $area < [dict get $best area]} {
+            set best [dict create area $area columns $columns places $places]
+        }
     }
     return $best
 }
 
+# Floor plan of the mirror cell: the banks and the switch column in the
+# columns of arrange, each with its channel of tracks on its right. A pfet
+# cell has one n-well over all its blocks inside a p-tap guard ring.
+proc ::dewgm::magic::plan {bank} {
+    variable ring_width
+    variable guard_gap
+    variable well_over
+
+    set kind [Cell_kind $bank]
+    set margin 0
+    set rails [list [::dewgm::netlist::body $kind]]
+    if {$kind eq "pfet"} {
+        set margin [expr {$ring_width + $guard_gap + $well_over}]
+        lappend rails VSS
+    }
+
+    # Size and channel of every block, drawn once at the origin
+    set names [dict keys [dict get $bank banks]]
+    set sizes {}
+    set nets {}
+    foreach name $names {
+        set block [Array $name [dict get $bank banks $name] 0 0]
+        lappend sizes [dict get $block x1] [dict get $block y1]
+        lappend nets [dict get $block nets]
+    }
+    set switches [dict get $bank switches]
+    set block [Switches $switches 0 0]
+    lappend sizes [dict get $block x1] [dict get $block y1]
+    lappend nets [Unique [list {*}[dict get $block nets] {*}$rails]]
+    set widths {}
+    set heights {}
+    set feet {}
+    foreach {width height} $sizes channel_nets $nets {
+        lappend widths $width
+        lappend heights $height
+        lappend feet [dict get [Channel $width $channel_nets] right]
+    }
+    set lines [llength [Joined $rails [lmap channel_nets $nets {Channel 0 $channel_nets}]]]
+    set best [arrange $widths $heights $feet $margin $lines]
+
+    # Blocks at their places; a block under another gives up its stub
+    set blocks {}
+    set index 0
+    foreach name $names {
+        lassign [lindex [dict get $best places] $index] x y
+        lappend blocks [Array $name [dict get $bank banks $name] $x $y]
+        incr index
+    }
+    lassign [lindex [dict get $best places] $index] x y
+    lappend blocks [Switches $switches $x $y]
+    foreach column [dict get $best columns] {
+        foreach index [lrange $column 0 end-1] {
+            lset blocks $index [dict replace [lindex $blocks $index] stub {}]
+        }
+    }
+    set channels {}
+    foreach block $blocks channel_nets $nets {
+        lappend channels [Channel [dict get $block x1] $channel_nets]
+    }
+
+    # Well and guard ring of a pfet cell
+    set guard {}
+    if {$kind eq "pfet"} {
+        set x0 [tcl::mathfunc::min {*}[lmap block $blocks {dict get $block x0}]]
+        set y0 [tcl::mathfunc::min {*}[lmap block $blocks {dict get $block y0}]]
+        set x1 [tcl::mathfunc::max {*}[lmap block $blocks {dict get $block x1}]]
+        set y1 [tcl::mathfunc::max {*}[lmap block $blocks {dict get $block y1}]]
+        set guard [Guard [expr {$x0 - $well_over}] [expr {$y0 - $well_over}] \
+            [expr {$x1 + $well_over}] [expr {$y1 + $well_over}]]
+    }
+    dict merge [Assemble $bank $blocks $channels $guard $rails] [dict create columns [dict get $best columns]]
+}
+
+# Nets of the band over the blocks: the rails, then every net with tracks
+# in two channels
+proc ::dewgm::magic::Joined {rails channels} {
+    set places {}
+    foreach channel $channels {
+        dict for {net track} [dict get $channel tracks] {
+            dict lappend places $net $track
+        }
+    }
+    set joined $rails
+    dict for {net tracks} $places {
+        if {[llength $tracks] > 1} {
+            lappend joined $net
+        }
+    }
+    Unique $joined
+}
+
+# Top edge of a cell whose blocks reach height, with lines in the band
+proc ::dewgm::magic::Top {height lines} {
+    variable band_gap
+    variable band_pitch
+    variable line_half
+    variable top_margin
+    expr {$height + $band_gap + ($lines - 1) * $band_pitch + 2 * $line_half + $top_margin}
+}
+
 # Wiring of a floor plan: metal 2 lines from the blocks to their tracks, a
-# band of metal 2 over the blocks that joins the VSS stubs and every net
+# band of metal 2 over the blocks that joins the rail stubs and every net
 # with tracks in two channels, and the tracks themselves
-proc ::dewgm::magic::Assemble {bank blocks channels} {
+proc ::dewgm::magic::Assemble {bank blocks channels guard rails} {
     variable via2_over
     variable via2
     variable band_gap
@@ -586,7 +840,6 @@ proc ::dewgm::magic::Assemble {bank blocks channels} {
     variable line_half
     variable pad_long
     variable track_over
-    variable top_margin
 
     set ports [dict get $bank ports]
     set wires {}
@@ -603,10 +856,14 @@ proc ::dewgm::magic::Assemble {bank blocks channels} {
         }
     }
 
-    # Band: VSS first, then the nets in two channels
+    # Band: the rails first, then the nets in two channels
     set height 0
-    foreach block $blocks {
+    set stubs {}
+    foreach block [list {*}$blocks {*}[expr {[llength $guard] ? [list $guard] : {}}]] {
         set height [expr {max($height, [dict get $block y1])}]
+        if {[llength [dict get $block stub]]} {
+            lappend stubs [dict get $block stub]
+        }
     }
     set band [expr {$height + $band_gap}]
     set places {}
@@ -615,37 +872,34 @@ proc ::dewgm::magic::Assemble {bank blocks channels} {
             dict lappend places $net $track
         }
     }
-    set joined [list VSS]
-    dict for {net tracks} $places {
-        if {[llength $tracks] > 1} {
-            lappend joined $net
-        }
-    }
+    set joined [Joined $rails $channels]
     set index 0
     foreach net $joined {
         set y [expr {$band + $line_half + $index * $band_pitch}]
-        set xs [dict get $places $net]
-        if {$net eq "VSS"} {
-            foreach block $blocks {
-                set stub [dict get $block stub]
-                if {[llength $stub]} {
-                    lappend xs [dict get $stub x]
-                    lappend wires [list metal2 [expr {[dict get $stub x] - $line_half}] \
-                        [expr {[dict get $stub y] - $pad_long}] [expr {[dict get $stub x] + $line_half}] \
-                        [expr {$y + $line_half}] VSS]
-                }
+        set xs {}
+        if {[dict exists $places $net]} {
+            set xs [dict get $places $net]
+        }
+        foreach stub $stubs {
+            if {[dict get $stub net] eq $net} {
+                lappend xs [dict get $stub x]
+                lappend wires [list metal2 [expr {[dict get $stub x] - $line_half}] \
+                    [expr {[dict get $stub y] - $pad_long}] [expr {[dict get $stub x] + $line_half}] \
+                    [expr {$y + $line_half}] $net]
             }
         }
         lappend wires [list metal2 [expr {[tcl::mathfunc::min {*}$xs] - $via2 - $via2_over}] \
             [expr {$y - $line_half}] [expr {[tcl::mathfunc::max {*}$xs] + $via2 + $via2_over}] \
             [expr {$y + $line_half}] $net]
-        foreach track [dict get $places $net] {
-            lappend vias [list $track $y $net]
-            dict lappend spans $net/$track $y
+        if {[dict exists $places $net]} {
+            foreach track [dict get $places $net] {
+                lappend vias [list $track $y $net]
+                dict lappend spans $net/$track $y
+            }
         }
         incr index
     }
-    set top [expr {$band + ($index - 1) * $band_pitch + 2 * $line_half + $top_margin}]
+    set top [Top $height [llength $joined]]
 
     # Tracks: ports run to the top edge, other nets span their vias
     set tracks {}
@@ -673,8 +927,11 @@ proc ::dewgm::magic::Assemble {bank blocks channels} {
     foreach channel $channels {
         set width [expr {max($width, [dict get $channel right])}]
     }
-    dict create cell [dict get $bank cell] blocks $blocks channels $channels wires $wires vias $vias \
-        tracks $tracks pins $pins width $width height $top area [expr {wide($width) * $top}]
+    if {[llength $guard]} {
+        set width [expr {max($width, [dict get $guard x1])}]
+    }
+    dict create cell [dict get $bank cell] blocks $blocks channels $channels guard $guard wires $wires \
+        vias $vias tracks $tracks pins $pins width $width height $top area [expr {wide($width) * $top}]
 }
 
 # Layout script of the mirror cell
@@ -705,9 +962,9 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc make {key parameters} {
+proc make {key device parameters} {
     global cells
-    set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 guard 0 {*}$parameters]
+    set cells($key) [magic::gencell_makecell sky130::$device guard 0 {*}$parameters]
 }
 
 proc device {key x y} {
@@ -745,11 +1002,13 @@ proc pin {name index x0 y0 x1 y1} {
     # Generated devices
     append text "\n# Devices\n"
     foreach block $arrays {
-        dict for {role parameters} [dict get $block devices] {
-            append text "make [dict get $block name]_$role {$parameters}\n"
+        dict for {role device} [dict get $block devices] {
+            lassign $device name parameters
+            append text "make [dict get $block name]_$role $name {$parameters}\n"
         }
     }
-    append text "make switch {[dict get $switches device]}\n"
+    lassign [dict get $switches device] name parameters
+    append text "make switch $name {$parameters}\n"
 
     # Stack templates
     foreach block $arrays {
@@ -765,6 +1024,14 @@ proc pin {name index x0 y0 x1 y1} {
                 }
             }
             append text "\}\n"
+        }
+    }
+
+    # Well and guard ring
+    if {[llength [dict get $plan guard]]} {
+        append text "\n# N-well and guard ring\n"
+        foreach shape [dict get $plan guard shapes] {
+            append text [Shape $shape]
         }
     }
 
@@ -798,9 +1065,10 @@ proc pin {name index x0 y0 x1 y1} {
         append text [Shape $shape]
     }
 
-    # Lines, VSS stubs and vias to the tracks
+    # Lines, rail stubs and vias to the tracks
     append text "\n# Lines to the tracks\n"
-    foreach block $blocks {
+    set guard [dict get $plan guard]
+    foreach block [list {*}$blocks {*}[expr {[llength $guard] ? [list $guard] : {}}]] {
         if {[llength [dict get $block stub]]} {
             foreach shape [dict get $block stub shapes] {
                 append text [Shape $shape]

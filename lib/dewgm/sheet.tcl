@@ -7,6 +7,12 @@ package provide dewgm::sheet 0.1
 
 namespace eval ::dewgm::sheet {
     namespace export coarse_figures json markdown
+
+    # Cell and net of each mirror's gate line
+    variable gate_lines {
+        cm1_main {pta_mirror_p IN1} cm1_sub {pta_mirror_p IN1S} cm2 {pta_mirror_p IN2}
+        cm3_main {pta_mirror_n IN} cm3_sub {pta_mirror_n INS} turnaround {pta_mirror_n TIN}
+    }
 }
 
 proc ::dewgm::sheet::Number {value} {
@@ -46,7 +52,7 @@ proc ::dewgm::sheet::coarse_figures {design r plan} {
 }
 
 # JSON object of a dict; the keys named in strings stay strings
-proc ::dewgm::sheet::Object {values {strings {leg bit pattern bank mirror kind request code source}}} {
+proc ::dewgm::sheet::Object {values {strings {leg bit pattern bank mirror kind request code source cell net}}} {
     set pairs {}
     dict for {key value} $values {
         if {$key in $strings || ![string is double -strict $value]} {
@@ -62,6 +68,7 @@ proc ::dewgm::sheet::Object {values {strings {leg bit pattern bank mirror kind r
 
 # Rows of the budget that both views print
 proc ::dewgm::sheet::Budget {design budget} {
+    variable gate_lines
     set requests [::dewgm::budget::currents $design [dict get $budget plan]]
     set units {}
     dict for {mirror entry} $::dewgm::budget::mirrors {
@@ -83,7 +90,9 @@ proc ::dewgm::sheet::Budget {design budget} {
         lappend words [dict create word $word cm1_sigma_pct [dict get $entry cm1_sigma_pct] \
             cm3_sigma_pct [dict get $entry cm3_sigma_pct] gain_error_pct [dict get $budget gains $word] \
             phase_margin_deg [dict get $budget margins $word degrees] \
-            crossover_hz [dict get $budget margins $word crossover_hz]]
+            crossover_hz [dict get $budget margins $word crossover_hz] \
+            phase_margin_tt_deg [dict get $budget margins_tt $word degrees] \
+            crossover_tt_hz [dict get $budget margins_tt $word crossover_hz]]
     }
     set offsets {}
     dict for {word entry} [dict get $budget offsets] {
@@ -99,6 +108,12 @@ proc ::dewgm::sheet::Budget {design budget} {
             lappend poles [dict create corner $corner mirror $mirror pole_hz $pole]
         }
     }
+    set lines {}
+    dict for {mirror bank} [dict get $budget banks tt] {
+        lassign [dict get $gate_lines $mirror] cell net
+        lappend lines [dict create mirror $mirror cell $cell net $net units [dict get $bank units] \
+            wiring_f [dict get $bank wiring] gate_f [dict get $bank gate]]
+    }
     set excess {}
     dict for {corner entry} [dict get $budget excess] {
         dict for {word value} $entry {
@@ -106,14 +121,14 @@ proc ::dewgm::sheet::Budget {design budget} {
         }
     }
     dict create units $units groups $groups words $words offsets $offsets overlaps $overlaps \
-        poles $poles excess $excess
+        poles $poles lines $lines excess $excess
 }
 
 proc ::dewgm::sheet::Array {rows} {
     json::write array {*}[lmap row $rows {Object $row}]
 }
 
-proc ::dewgm::sheet::json {design coarse budget bank source} {
+proc ::dewgm::sheet::json {design coarse budget cells source} {
     set rows [Budget $design $budget]
     set legs [lmap leg [dict get $coarse legs] {Object $leg}]
     set words [lmap word [dict get $coarse words] {Object $word}]
@@ -121,12 +136,16 @@ proc ::dewgm::sheet::json {design coarse budget bank source} {
     foreach key {r residual main_reference feed sub_reference units fine_step fine_range overlap_pct total_range gm_min gm_max} {
         lappend top $key [Number [dict get $coarse $key]]
     }
-    set banks {}
-    dict for {name array} [dict get $bank banks] {
-        set grid [dict get $array grid]
-        lappend banks $name [Object [dict create w_um [expr {[dict get $array w] / 1000.0}] \
-            l_um [expr {[dict get $array l] / 1000.0}] rows [llength $grid] \
-            columns [expr {[llength [lindex $grid 0]] + 2}]]]
+    set drawn {}
+    foreach bank $cells {
+        set banks {}
+        dict for {name array} [dict get $bank banks] {
+            set grid [dict get $array grid]
+            lappend banks $name [Object [dict create kind [dict get $array kind] \
+                w_um [expr {[dict get $array w] / 1000.0}] l_um [expr {[dict get $array l] / 1000.0}] \
+                rows [llength $grid] columns [expr {[llength [lindex $grid 0]] + 2}]]]
+        }
+        lappend drawn [dict get $bank cell] [json::write object {*}$banks]
     }
     json::write indented 1
     json::write object \
@@ -145,11 +164,12 @@ proc ::dewgm::sheet::json {design coarse budget bank source} {
             offsets [Array [dict get $rows offsets]] \
             overlaps [Array [dict get $rows overlaps]] \
             poles [Array [dict get $rows poles]] \
+            lines [Array [dict get $rows lines]] \
             excess [Array [dict get $rows excess]]] \
-        pta_mirror_n [json::write object {*}$banks]
+        cells [json::write object {*}$drawn]
 }
 
-proc ::dewgm::sheet::markdown {design coarse budget bank source} {
+proc ::dewgm::sheet::markdown {design coarse budget cells source} {
     set rows [Budget $design $budget]
     set limits $::dewgm::budget::limits
     set text "# Bias sheet of the PTA mirrors\n\n"
@@ -183,13 +203,14 @@ proc ::dewgm::sheet::markdown {design coarse budget bank source} {
     append text "Sources: **kit** is the kit's per-device mismatch constant (8.2 mV um nfet, 12 mV um pfet, sw_mm_vth0), "
     append text "**sweep** is the unit sweep of `dewgm size` (diode-connected finger at its unit current), "
     append text "**design** is the design file, **counts** are the unit counts of the plan, "
-    append text "**extraction** is the gate wiring fitted to the extracted IN and INS nets of the drawn CM3, "
-    append text "[Number [expr {[dict get $::dewgm::budget::wiring per_um] * 1e15}]] fF a unit and um of stack pitch (L + 1 um), "
+    append text "**extraction** is the gate wiring fitted to the six extracted gate lines of both drawn cells, "
+    append text "[Number [expr {[dict get $::dewgm::budget::wiring per_um] * 1e15}]] fF a unit and um of "
+    append text "L + [Number [dict get $::dewgm::budget::wiring margin]] um, "
     append text "and **architecture** are the factors of *dewgm architecture*: g_m at ss 125 C is "
     append text "[dict get $::dewgm::budget::slow gm] of tt and the MIM capacitance [dict get $::dewgm::budget::slow cap] times typical "
     append text "(phase margin), and the biquad's integrators need 1.43 (ss) and 0.72 (ff) times the tt transconductance. "
     append text "The group delay of a bank counts the gate line and the node between each mirror finger and its cascode "
-    append text "(C_ss + C_dd of a unit, sweep). CM1, CM2 and the turnaround are planned, not drawn.\n\n"
+    append text "(C_ss + C_dd of a unit, sweep).\n\n"
     append text [format "| Figure | Value | Source |\n|---|---|---|\n"]
     append text [format "| I1 at f = 63 | %.3g uA | design |\n" [expr {[dict get $design input_current] * 1e6}]]
     append text [format "| V_I = I1/g_md at f = 63 | %.4f V | design |\n" [dict get $budget swing_v]]
@@ -211,13 +232,14 @@ proc ::dewgm::sheet::markdown {design coarse budget bank source} {
             [dict get $group mirror] [dict get $group units] [dict get $group sigma_pct]]
     }
 
-    append text "\n| Word | CM1 sigma | CM3 sigma | Gain error from the counts | Phase margin at ss 125 C | Crossover |\n"
-    append text "|---|---|---|---|---|---|\n"
+    append text "\n| Word | CM1 sigma | CM3 sigma | Gain error from the counts | Phase margin at ss 125 C | Crossover | Phase margin at tt | Crossover |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
     foreach word [dict get $rows words] {
-        append text [format "| %d | %.3f %% | %.3f %% | %+.3f %% | %.1f deg | %.3g MHz |\n" \
+        append text [format "| %d | %.3f %% | %.3f %% | %+.3f %% | %.1f deg | %.3g MHz | %.1f deg | %.3g MHz |\n" \
             [dict get $word word] [dict get $word cm1_sigma_pct] [dict get $word cm3_sigma_pct] \
             [dict get $word gain_error_pct] [dict get $word phase_margin_deg] \
-            [expr {[dict get $word crossover_hz] / 1e6}]]
+            [expr {[dict get $word crossover_hz] / 1e6}] [dict get $word phase_margin_tt_deg] \
+            [expr {[dict get $word crossover_tt_hz] / 1e6}]]
     }
 
     append text "\n| Code | Mean | Sigma | Mean + 3 sigma | Limit |\n|---|---|---|---|---|\n"
@@ -245,6 +267,14 @@ proc ::dewgm::sheet::markdown {design coarse budget bank source} {
         append text " |\n"
     }
 
+    append text "\nThe gate line of each bank at tt, whose wiring `make compare` checks against the extracted cells:\n\n"
+    append text "| Mirror | Net | Units on the line | Wiring | Whole line |\n|---|---|---|---|---|\n"
+    foreach line [dict get $rows lines] {
+        append text [format "| %s | %s %s | %d | %.0f fF | %.0f fF |\n" [dict get $line mirror] \
+            [dict get $line cell] [dict get $line net] [dict get $line units] \
+            [expr {[dict get $line wiring_f] * 1e15}] [expr {[dict get $line gate_f] * 1e15}]]
+    }
+
     append text "\nThe excess phase `2 w0 tau` of the biquad's integrators (case S1), at each word whose fine range holds "
     append text "their transconductance at that corner, against `1/Q` = 0.1:\n\n"
     append text "| Corner | Word | 2 w0 tau |\n|---|---|---|\n"
@@ -252,20 +282,25 @@ proc ::dewgm::sheet::markdown {design coarse budget bank source} {
         append text [format "| %s | %d | %.3f |\n" [dict get $row corner] [dict get $row word] [dict get $row two_w0_tau]]
     }
 
-    append text "\n## Cell pta_mirror_n\n\n| Bank | Unit W / L | Rows | Columns with the dummy ends |\n|---|---|---|---|\n"
-    dict for {name array} [dict get $bank banks] {
-        set grid [dict get $array grid]
-        append text [format "| %s | %s / %s um | %d | %d |\n" $name [expr {[dict get $array w] / 1000.0}] \
-            [expr {[dict get $array l] / 1000.0}] [llength $grid] [expr {[llength [lindex $grid 0]] + 2}]]
+    foreach bank $cells {
+        append text "\n## Cell [dict get $bank cell]\n\n"
+        append text "| Bank | Device | Unit W / L | Rows | Columns with the dummy ends |\n|---|---|---|---|---|\n"
+        dict for {name array} [dict get $bank banks] {
+            set grid [dict get $array grid]
+            append text [format "| %s | %s | %s / %s um | %d | %d |\n" $name [dict get $array kind] \
+                [expr {[dict get $array w] / 1000.0}] [expr {[dict get $array l] / 1000.0}] \
+                [llength $grid] [expr {[llength [lindex $grid 0]] + 2}]]
+        }
+        append text [placement_maps $bank]
     }
-    append text [placement_maps $bank]
     return $text
 }
 
 # Placement map of each bank, row 0 at the bottom as drawn: R is a
-# reference unit, 1 to 6 are the units of A1 to A6, a dot is a dummy
+# reference unit, 1 to 6 are the units of A1 to A6, F a feed unit, O an
+# output unit of a 1:1 mirror and a dot a dummy
 proc ::dewgm::sheet::placement_maps {bank} {
-    set symbols {ref R D6 1 D7 2 D8 3 D9 4 D10 5 D11 6 dummy .}
+    set symbols {ref R D6 1 D7 2 D8 3 D9 4 D10 5 D11 6 feed F out O dummy .}
     set text ""
     dict for {name array} [dict get $bank banks] {
         append text "\nPlacement of the $name bank:\n\n```\n"

@@ -6,13 +6,13 @@ package require dewgm::coarse
 package provide dewgm::size 0.1
 
 namespace eval ::dewgm::size {
-    namespace export mirror_n placement
+    namespace export mirror_n mirror_p placement centroids
 
-    # Leg switches: two 1 um fingers at the shortest thick-oxide length,
-    # OUT on the shared middle diffusion. At 125 C the junction of that
-    # diffusion is the leakage left in OUT. The drop across a switch only
-    # raises the cascode drain.
-    variable switch {w 1000 l 500 nf 2}
+    # Leg switches: two fingers at the shortest thick-oxide length, OUT on
+    # the shared middle diffusion. At 125 C the junction of that diffusion
+    # is the leakage left in OUT. The drop across a switch only moves the
+    # cascode drain. The pfet is twice as wide for its lower mobility.
+    variable switch {nfet {w 1000 l 500 nf 2} pfet {w 2000 l 500 nf 2}}
 
     # Pitch of one mirror and cascode stack over L and 2 W in nm, as drawn
     # with four buses a row, for the aspect of the grid
@@ -167,48 +167,89 @@ proc ::dewgm::size::centroids {grid} {
     return $result
 }
 
-# NMOS mirror CM3 in two banks. Each unit is a mirror finger under its own
-# cascode finger. The main bank mirrors IN into A4 to A6, the sub-bank
-# mirrors INS, which CM2's feed leg supplies, into A1 to A3. An off leg is
-# cut from OUT by its series switch and steered to AVDD by a second switch
-# on the complement bit, so that it neither leaks into OUT nor changes the
-# current the bank draws.
-proc ::dewgm::size::mirror_n {plan units} {
-    variable switch
+# One bank: its units on a common-centroid grid, and the drain net of each leg
+proc ::dewgm::size::Bank {kind rail units gate bias counts drains} {
+    set width [dict get $units w]
+    set length [dict get $units l]
+    lassign [Grid [tcl::mathop::+ {*}[dict values $counts]] $width $length] rows columns
+    dict create kind $kind rail $rail w $width l $length gate $gate bias $bias \
+        counts $counts drains $drains grid [placement $counts $rows $columns]
+}
 
-    set banks {}
-    foreach {bank gate bias reference} {main IN VCN IN sub INS VCNS INS} {
-        set counts [dict create ref [dict get $plan $bank reference]]
-        dict for {bit count} [dict get $plan $bank legs] {
-            dict set counts $bit $count
-        }
-        set width [dict get $units $bank w]
-        set length [dict get $units $bank l]
-        lassign [Grid [tcl::mathop::+ {*}[dict values $counts]] $width $length] rows columns
-        set grid [placement $counts $rows $columns]
-
-        # Drain net of each leg
-        set drains [dict create ref $reference]
-        dict for {bit count} [dict get $plan $bank legs] {
-            dict set drains $bit y_[string tolower $bit]
-        }
-        dict set banks $bank [dict create kind nfet w $width l $length gate $gate bias $bias \
-            counts $counts drains $drains grid $grid]
+# Legs of a coarse bank of the plan, the reference first on its gate
+proc ::dewgm::size::Legs {plan bank gate} {
+    set counts [dict create ref [dict get $plan $bank reference]]
+    set drains [dict create ref $gate]
+    dict for {bit count} [dict get $plan $bank legs] {
+        dict set counts $bit $count
+        dict set drains $bit y_[string tolower $bit]
     }
+    list $counts $drains
+}
 
-    # Leg switches to OUT and to AVDD
+# Series and steering switch of every leg. The series switch joins the leg
+# to OUT on its bit; the steering switch takes an off leg to the far rail.
+proc ::dewgm::size::Switches {kind on off far} {
+    variable switch
+    set size [dict get $switch $kind]
     set switches {}
     foreach bit {D11 D10 D9 D8 D7 D6} {
         set drain y_[string tolower $bit]
-        lappend switches [dict create name [string tolower $bit]_s leg $bit role switch kind nfet \
-            w [dict get $switch w] l [dict get $switch l] nf [dict get $switch nf] \
-            a $drain b OUT g $bit]
-        lappend switches [dict create name [string tolower $bit]_d leg $bit role steer kind nfet \
-            w [dict get $switch w] l [dict get $switch l] nf [dict get $switch nf] \
-            a AVDD b $drain g ${bit}B]
+        lappend switches [dict create name [string tolower $bit]_s leg $bit role switch kind $kind \
+            w [dict get $size w] l [dict get $size l] nf [dict get $size nf] \
+            a $drain b OUT g [string map [list @ $bit] $on]]
+        lappend switches [dict create name [string tolower $bit]_d leg $bit role steer kind $kind \
+            w [dict get $size w] l [dict get $size l] nf [dict get $size nf] \
+            a $far b $drain g [string map [list @ $bit] $off]]
     }
+    return $switches
+}
+
+# NMOS cell: CM3 in two banks and the turnaround of CM1's sub-bank feed.
+# Each unit is a mirror finger under its own cascode finger. The main bank
+# mirrors IN into A4 to A6, the sub-bank mirrors INS, which CM2's feed leg
+# supplies, into A1 to A3. The turnaround mirrors TIN, the drain of CM1's
+# feed leg, 1:1 into TOUT, which sinks CM1's sub-bank reference. An off leg
+# is cut from OUT by its series switch and steered to AVDD by a second
+# switch on the complement bit, so that it neither leaks into OUT nor
+# changes the current the bank draws.
+proc ::dewgm::size::mirror_n {plan units} {
+    set banks {}
+    foreach {bank gate bias} {main IN VCN sub INS VCNS} {
+        lassign [Legs $plan $bank $gate] counts drains
+        dict set banks $bank [Bank nfet VSS [dict get $units $bank] $gate $bias $counts $drains]
+    }
+    set feed [dict get $plan main feed]
+    dict set banks turn [Bank nfet VSS [dict get $units turn] TIN VCNT \
+        [dict create ref $feed out $feed] [dict create ref TIN out TOUT]]
 
     dict create cell pta_mirror_n \
-        ports {IN INS OUT VCN VCNS D6 D7 D8 D9 D10 D11 D6B D7B D8B D9B D10B D11B AVDD VSS} \
-        banks $banks switches $switches
+        ports {IN INS OUT VCN VCNS TIN TOUT VCNT D6 D7 D8 D9 D10 D11 D6B D7B D8B D9B D10B D11B AVDD VSS} \
+        banks $banks switches [Switches nfet @ @B AVDD]
+}
+
+# PMOS cell in one n-well: CM1 in two banks and CM2. CM1's main bank
+# mirrors IN1 into A4 to A6 and into its feed leg FEED1, which drives the
+# turnaround. CM1's sub-bank mirrors IN1S into A1 to A3. CM2 mirrors IN2
+# 1:1 into OUT2, CM3's main reference, and into its feed leg FEED2, CM3's
+# sub-bank reference. The switches of CM1 are pfets, so the series switch
+# takes the complement bit and the steering switch, to VSS, the bit.
+proc ::dewgm::size::mirror_p {plan units} {
+    set banks {}
+    foreach {bank gate bias} {main IN1 VCP sub IN1S VCPS} {
+        lassign [Legs $plan $bank $gate] counts drains
+        if {$bank eq "main"} {
+            dict set counts feed [dict get $plan main feed]
+            dict set drains feed FEED1
+        }
+        dict set banks $bank [Bank pfet AVDD [dict get $units $bank] $gate $bias $counts $drains]
+    }
+    set reference [dict get $plan main reference]
+    dict set banks cm2 [Bank pfet AVDD [dict get $units cm2] IN2 VCP2 \
+        [dict create ref $reference out $reference feed [dict get $plan main feed]] \
+        [dict create ref IN2 out OUT2 feed FEED2]]
+
+    dict create cell pta_mirror_p \
+        ports {IN1 IN1S IN2 OUT FEED1 OUT2 FEED2 VCP VCPS VCP2 D6 D7 D8 D9 D10 D11 D6B D7B D8B D9B D10B D11B AVDD VSS} \
+        banks $banks switches [Switches pfet @B @ VSS]
 }

@@ -126,18 +126,22 @@ def test_excess_phase_at_every_corner(budget):
 
 
 @pytest.mark.parametrize("bench", ["mirrorgain", "mirrorsigma", "mirrorpole"])
-def test_benches_feed_the_planned_currents(coarse, budget, bench):
-    # The benches hold the feed ratio and I2 as numbers; they must follow the plan
+def test_benches_feed_the_planned_currents(budget, coarse, bench):
+    # The benches hold I1 and I2 as a number; it must follow the design
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    feed = re.search(r"^fins 0 ins vfeed \{(\d+)/(\d+)\}$", text, flags=re.M)
     current = re.search(r"^\.param iref=(\S+)u$", text, flags=re.M)
-    assert feed and current, f"{bench}: no feed source or iref"
-    assert (int(feed.group(1)), int(feed.group(2))) == (coarse["feed"], coarse["main_reference"])
+    assert current, f"{bench}: no iref"
     assert float(current.group(1)) * 1e-6 == pytest.approx(budget["swing_v"] * coarse["gm_max"], rel=1e-9)
+    assert re.search(r"^i1 \S+ 0 dc \{iref\}", text, flags=re.M), f"{bench}: I1 is not iref"
+    assert re.search(r"^i2 \S+ 0 dc \{iref\}", text, flags=re.M), f"{bench}: I2 is not iref"
 
 
-def test_cell_guide_shows_the_sheets_placement():
+@pytest.mark.parametrize("cell", ["pta_mirror_n", "pta_mirror_p"])
+def test_cell_guide_shows_the_sheets_placement(cell):
     markdown = (ROOT / "build" / "pta" / "bias.md").read_text()
-    guide = (ROOT / "doc" / "pta_mirror_n.md").read_text()
-    maps = markdown[markdown.index("Placement of the main bank"):].strip()
-    assert maps in guide, "doc/pta_mirror_n.md holds an old placement map; copy it from build/pta/bias.md"
+    guide = (ROOT / "doc" / f"{cell}.md").read_text()
+    section = markdown[markdown.index(f"## Cell {cell}"):]
+    following = section.find("\n## ", 1)
+    section = section if following < 0 else section[:following]
+    maps = section[section.index("Placement of the"):].strip()
+    assert maps in guide, f"doc/{cell}.md holds an old placement map; copy it from build/pta/bias.md"

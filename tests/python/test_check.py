@@ -7,7 +7,8 @@ import pytest
 
 from conftest import DESIGN, ROOT, run_dewgm
 
-NETLIST = ROOT / "cells" / "pta_mirror_n.spice"
+CELLS = ("pta_mirror_n", "pta_mirror_p")
+CASCODES = ("VCN", "VCNS", "VCNT", "VCP", "VCPS", "VCP2")
 
 
 @pytest.fixture
@@ -15,7 +16,8 @@ def project(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "designs").mkdir()
     shutil.copy(DESIGN, tmp_path / "designs" / "pta.tcl")
-    shutil.copy(NETLIST, tmp_path / "cells" / "pta_mirror_n.spice")
+    for cell in CELLS:
+        shutil.copy(ROOT / "cells" / f"{cell}.spice", tmp_path / "cells" / f"{cell}.spice")
     return tmp_path
 
 
@@ -29,9 +31,10 @@ def stacks(text, drain):
     result = []
     for cascode in lines:
         fields = cascode.split()
-        if len(fields) == 8 and fields[1] == drain and fields[2] in ("VCN", "VCNS"):
+        if len(fields) == 8 and fields[1] == drain and fields[2] in CASCODES:
             mirror = next(line for line in lines
-                          if line.split()[:2] == [line.split()[0], fields[3]] and line.split()[3] == "VSS")
+                          if line.split()[:2] == [line.split()[0], fields[3]]
+                          and line.split()[3] in ("VSS", "AVDD"))
             result.append((mirror, cascode))
     return result
 
@@ -56,7 +59,7 @@ def add_units(text, drain, count):
 def test_committed_netlist_passes(project):
     result = check(project)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "dewgm check: 17 passed, 0 failed" in result.stdout
+    assert "dewgm check: 33 passed, 0 failed" in result.stdout
 
 
 def test_sub_reference_one_short_is_just_past_half_a_pct(project):
@@ -65,7 +68,8 @@ def test_sub_reference_one_short_is_just_past_half_a_pct(project):
     path.write_text(drop_units(path.read_text(), "INS", 1))
     result = check(project)
     assert result.returncode == 1
-    assert re.search(r"FAIL  word0: .* \+0\.50\d %", result.stdout)
+    assert re.search(r"FAIL  cm3_word0: .* \+0\.50\d %", result.stdout)
+    assert "pass  cm1_word0" in result.stdout
 
 
 def test_worst_word_in_either_order(project):
@@ -75,11 +79,11 @@ def test_worst_word_in_either_order(project):
     # A1 one unit short (-12.7 % at word 0) and A6 one unit long (+1.82 % at word 9)
     path.write_text(add_units(drop_units(text, "y_d6", 1), "y_d11", 1))
     result = check(project)
-    assert re.search(r"largest drawn gain error of the 11 words 12\.\d+ %", result.stdout)
+    assert re.search(r"CM3 largest drawn gain error of the 11 words 12\.\d+ %", result.stdout)
 
     path.write_text(add_units(text, "y_d11", 1))
     result = check(project)
-    assert re.search(r"largest drawn gain error of the 11 words 1\.8\d+ %", result.stdout)
+    assert re.search(r"CM3 largest drawn gain error of the 11 words 1\.8\d+ %", result.stdout)
 
 
 def test_odd_finger_in_a_bank_fails(project):
@@ -90,14 +94,15 @@ def test_odd_finger_in_a_bank_fails(project):
     path.write_text(text.replace(mirror, odd))
     result = check(project)
     assert result.returncode == 1
-    assert "FAIL  sub_unit" in result.stdout
+    assert "FAIL  n_sub_unit" in result.stdout
 
 
-def test_missing_netlist_fails(project):
-    (project / "cells" / "pta_mirror_n.spice").unlink()
+@pytest.mark.parametrize("cell", CELLS)
+def test_missing_netlist_fails(project, cell):
+    (project / "cells" / f"{cell}.spice").unlink()
     result = check(project)
     assert result.returncode == 1
-    assert "cannot read cells/pta_mirror_n.spice" in result.stderr
+    assert f"cannot read cells/{cell}.spice" in result.stderr
 
 
 def test_garbled_line_fails(project):
@@ -114,7 +119,7 @@ def test_missing_leg_fails(project):
     path.write_text(drop_units(path.read_text(), "y_d9", 8))
     result = check(project)
     assert result.returncode == 1
-    assert "no unit for leg D9" in result.stderr
+    assert "no unit on y_d9 in the main bank" in result.stderr
 
 
 def test_mirror_finger_without_cascode_fails(project):
@@ -125,3 +130,35 @@ def test_mirror_finger_without_cascode_fails(project):
     result = check(project)
     assert result.returncode == 1
     assert "without one cascode" in result.stderr
+
+
+def test_turnaround_one_short_moves_cm1_sub_words(project):
+    # 12 in place of 13 turnaround output units takes 7.7 % off CM1's words 0 to 4 only
+    path = project / "cells" / "pta_mirror_n.spice"
+    path.write_text(drop_units(path.read_text(), "TOUT", 1))
+    result = check(project)
+    assert result.returncode == 1
+    assert re.search(r"FAIL  cm1_word0: .* -7\.\d+ %", result.stdout)
+    assert "pass  cm3_word0" in result.stdout and "pass  cm1_word5" in result.stdout
+
+
+def test_cm2_feed_one_long_moves_cm3_sub_words(project):
+    # 14 in place of 13 CM2 feed units adds 7.7 % to CM3's words 0 to 4 only
+    path = project / "cells" / "pta_mirror_p.spice"
+    path.write_text(add_units(path.read_text(), "FEED2", 1))
+    result = check(project)
+    assert result.returncode == 1
+    assert re.search(r"FAIL  cm3_word0: .* \+7\.\d+ %", result.stdout)
+    assert "pass  cm1_word0" in result.stdout
+
+
+def test_pfet_finger_on_the_wrong_rail_fails(project):
+    path = project / "cells" / "pta_mirror_p.spice"
+    text = path.read_text()
+    mirror, cascode = stacks(text, "y_d8")[0]
+    fields = mirror.split()
+    fields[3] = "VSS"
+    path.write_text(text.replace(mirror, " ".join(fields)))
+    result = check(project)
+    assert result.returncode == 1
+    assert "with its source on VSS, not AVDD" in result.stderr

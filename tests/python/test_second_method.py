@@ -14,27 +14,39 @@ SPEC.loader.exec_module(second)
 R = (1 + 5 ** 0.5) / 2
 
 
-def sheet(sigma_d6=0.9, sigma_ref=0.3, main=10.0, sub=0.1):
+MIRRORS = ("cm3_main", "cm3_sub", "cm1_main", "cm1_sub", "cm2", "turnaround")
+POLE_ROWS = dict((mirror, row) for row, mirror in second.POLES)
+
+
+def sheet(cm3=1.0, cm1=1.2, cm2_out=0.3, cm2_ref=0.4, main=10.0, sub=0.1):
     words = [{"word": word, "drawn": R ** (word - 10)} for word in range(11)]
-    poles = [{"corner": corner, "mirror": mirror, "pole_hz": value * 1e6}
-             for corner in ("tt", "ss", "ff") for mirror, value in (("cm3_main", main), ("cm3_sub", sub))]
+    budget_words = [{"word": word, "cm1_sigma_pct": cm1 if word == 0 else 0.1,
+                     "cm3_sigma_pct": cm3 if word == 0 else 0.1} for word in range(11)]
+    poles = [{"corner": corner, "mirror": mirror, "pole_hz": (sub if mirror.endswith("sub") else main) * 1e6}
+             for corner in ("tt", "ss", "ff") for mirror in MIRRORS]
     return {"coarse": {"r": R, "words": words},
-            "budget": {"groups": [{"group": "cm3_D6", "sigma_pct": sigma_d6},
-                                  {"group": "cm3_sref", "sigma_pct": sigma_ref}],
-                       "poles": poles}}
+            "budget": {"groups": [{"group": "cm2_out", "sigma_pct": cm2_out},
+                                  {"group": "cm2_ref", "sigma_pct": cm2_ref}],
+                       "words": budget_words, "poles": poles}}
 
 
-def values(sigma=0.9, main=10.0, sub=0.1):
-    table = {("mirror_sigma", "tt, sigma of 40 samples"): sigma}
-    for corner in ("tt", "ss", "ff"):
-        table[("mirror_main_pole", corner)] = main
-        table[("mirror_sub_pole", corner)] = sub
+def values(cm3=1.0, cm1=1.2, cm2=0.5, main=10.0, sub=0.1, poles=None):
+    where = "tt, sigma of 40 samples"
+    table = {("mirror_sigma", where): cm3, ("mirror_sigma_cm1", where): cm1, ("mirror_sigma_cm2", where): cm2}
+    for mirror in MIRRORS:
+        for corner in ("tt", "ss", "ff"):
+            table[(POLE_ROWS[mirror], corner)] = sub if mirror.endswith("sub") else main
+    for key, value in (poles or {}).items():
+        table[key] = value
     return table
 
 
-def printed(errors=None):
-    errors = errors or {}
-    return {f"w{word}_error_pct": errors.get(word, 0.0) for word in range(10)}
+def printed(cm1=None, cm3=None):
+    table = {}
+    for mirror, errors in (("cm1", cm1 or {}), ("cm3", cm3 or {})):
+        for word in range(10):
+            table[f"{mirror}_w{word}_error_pct"] = errors.get(word, 0.0)
+    return table
 
 
 def verdicts(rows):
@@ -42,45 +54,57 @@ def verdicts(rows):
 
 
 def test_matching_figures_pass():
-    rows = second.comparisons(sheet(), values(sigma=(0.9 ** 2 + 0.3 ** 2) ** 0.5), printed())
+    rows = second.comparisons(sheet(), values(), printed())
     assert all(verdicts(rows).values())
     assert second.report(rows) == 0
+    assert len(rows) == 3 + 6 * 3 + 2
 
 
 def test_sigma_just_inside_and_just_past_25_pct():
-    predicted = (0.9 ** 2 + 0.3 ** 2) ** 0.5
-    inside = second.comparisons(sheet(), values(sigma=predicted * 1.249), printed())
-    past = second.comparisons(sheet(), values(sigma=predicted * 1.251), printed())
-    assert verdicts(inside)["word0_sigma"]
-    assert not verdicts(past)["word0_sigma"]
+    inside = second.comparisons(sheet(), values(cm1=1.2 * 1.249), printed())
+    past = second.comparisons(sheet(), values(cm1=1.2 * 1.251), printed())
+    assert verdicts(inside)["cm1_w0_sigma"]
+    assert not verdicts(past)["cm1_w0_sigma"]
+    assert verdicts(past)["cm3_w0_sigma"]
     assert second.report(past) == 1
 
 
-def test_pole_just_past_25_pct_below():
-    rows = second.comparisons(sheet(), values(main=7.49, sigma=0.9487), printed())
-    assert not verdicts(rows)["cm3_main_pole_ss"]
-    rows = second.comparisons(sheet(), values(main=7.51, sigma=0.9487), printed())
-    assert verdicts(rows)["cm3_main_pole_ss"]
+def test_cm2_sigma_from_both_groups():
+    # hypot(0.3, 0.4) = 0.5; 0.374 is just past 25 % below
+    assert verdicts(second.comparisons(sheet(), values(cm2=0.376), printed()))["cm2_ratio_sigma"]
+    assert not verdicts(second.comparisons(sheet(), values(cm2=0.374), printed()))["cm2_ratio_sigma"]
+
+
+@pytest.mark.parametrize("mirror", MIRRORS)
+def test_pole_just_past_25_pct_below(mirror):
+    base = 0.1 if mirror.endswith("sub") else 10.0
+    rows = second.comparisons(sheet(), values(poles={(POLE_ROWS[mirror], "ss"): base * 0.749}), printed())
+    assert not verdicts(rows)[f"{mirror}_pole_ss"]
+    assert verdicts(rows)[f"{mirror}_pole_tt"]
+    rows = second.comparisons(sheet(), values(poles={(POLE_ROWS[mirror], "ss"): base * 0.751}), printed())
+    assert verdicts(rows)[f"{mirror}_pole_ss"]
 
 
 def test_gain_just_past_0_3_points():
-    rows = second.comparisons(sheet(), values(sigma=0.9487), printed({4: 0.301}))
-    assert rows[-1][0] == "word_gain_w4"
-    assert not verdicts(rows)["word_gain_w4"]
-    rows = second.comparisons(sheet(), values(sigma=0.9487), printed({4: 0.299}))
-    assert verdicts(rows)["word_gain_w4"]
+    rows = second.comparisons(sheet(), values(), printed(cm1={4: 0.301}))
+    assert rows[-2][0] == "cm1_word_gain_w4"
+    assert not verdicts(rows)["cm1_word_gain_w4"]
+    rows = second.comparisons(sheet(), values(), printed(cm1={4: 0.299}))
+    assert verdicts(rows)["cm1_word_gain_w4"]
+    rows = second.comparisons(sheet(), values(), printed(cm3={2: -0.301}))
+    assert not verdicts(rows)["cm3_word_gain_w2"]
 
 
 def test_worst_word_in_either_order():
-    first = second.comparisons(sheet(), values(sigma=0.9487), printed({0: -0.25, 9: 0.1}))
-    last = second.comparisons(sheet(), values(sigma=0.9487), printed({0: 0.1, 9: -0.25}))
-    assert first[-1][0] == "word_gain_w0"
-    assert last[-1][0] == "word_gain_w9"
+    first = second.comparisons(sheet(), values(), printed(cm3={0: -0.25, 9: 0.1}))
+    last = second.comparisons(sheet(), values(), printed(cm3={0: 0.1, 9: -0.25}))
+    assert first[-1][0] == "cm3_word_gain_w0"
+    assert last[-1][0] == "cm3_word_gain_w9"
 
 
 def test_listed_miss_does_not_fail():
-    rows = second.comparisons(sheet(), values(sigma=2.0), printed())
-    assert second.report(rows, listed={"word0_sigma": "known"}) == 0
+    rows = second.comparisons(sheet(), values(cm3=2.0), printed())
+    assert second.report(rows, listed={"cm3_w0_sigma": "known"}) == 0
     assert second.report(rows, listed={}) == 1
 
 
@@ -114,16 +138,59 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
 
 
 def test_missing_figure_fails():
-    table = values(sigma=0.9487)
-    del table[("mirror_main_pole", "ss")]
+    table = values()
+    del table[("mirror_turn_pole", "ss")]
     with pytest.raises(second.InputError, match="no figure"):
         second.comparisons(sheet(), table, printed())
-    with pytest.raises(second.InputError, match="no figure w3_error_pct"):
+    with pytest.raises(second.InputError, match="no figure cm1_w3_error_pct"):
         logged = printed()
-        del logged["w3_error_pct"]
-        second.comparisons(sheet(), values(sigma=0.9487), logged)
+        del logged["cm1_w3_error_pct"]
+        second.comparisons(sheet(), values(), logged)
+    broken = sheet()
+    del broken["budget"]["words"][0]["cm1_sigma_pct"]
+    with pytest.raises(second.InputError, match="no figure cm1_sigma_pct"):
+        second.comparisons(broken, values(), printed())
 
 
 def test_command_fails_without_sign_off(tmp_path):
     (tmp_path / "bias.json").write_text(json.dumps(sheet()))
     assert second.main(["second_method.py", str(tmp_path / "none"), str(tmp_path / "bias.json")]) == 1
+
+
+def lines(wiring=300e-15):
+    return [{"mirror": "cm3_main", "cell": "pta_mirror_n", "net": "IN", "units": 173, "wiring_f": wiring},
+            {"mirror": "cm1_sub", "cell": "pta_mirror_p", "net": "IN1S", "units": 199, "wiring_f": 2 * wiring}]
+
+
+def extracted(tmp_path, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    return second.read_wiring(path)
+
+
+def test_wiring_sums_every_capacitor_of_a_net(tmp_path):
+    nets = extracted(tmp_path, "* cell\nC0 IN VSS 1e-13\nC1 AVDD IN 0.2p\nC2 IN1S VSS 600f\nX0 a b c d m w=1 l=1\n")
+    assert nets["IN"] == pytest.approx(3e-13)
+    assert nets["IN1S"] == pytest.approx(6e-13)
+
+
+def test_wiring_just_inside_and_past_25_pct():
+    table = {"cm3_main": "IN", "cm1_sub": "IN1S"}
+    sheet_lines = {"budget": {"lines": lines()}}
+    for factor, expected in ((1.249, True), (1.251, False), (0.751, True), (0.749, False)):
+        wiring = {"pta_mirror_n": {"IN": 300e-15 * factor}, "pta_mirror_p": {"IN1S": 600e-15}}
+        rows = second.wiring_rows(sheet_lines, wiring)
+        assert verdicts(rows)["cm3_main_wiring"] is expected
+        assert verdicts(rows)["cm1_sub_wiring"]
+    assert sorted(table) == sorted(row[0][:-7] for row in rows)
+
+
+def test_wiring_inputs_that_fail(tmp_path):
+    with pytest.raises(second.InputError, match="extracted netlist is missing"):
+        second.read_wiring(tmp_path / "none.spice")
+    with pytest.raises(second.InputError, match="line 2: capacitor cannot be read"):
+        extracted(tmp_path, "* cell\nC0 IN VSS 1e-13x\n")
+    with pytest.raises(second.InputError, match="no capacitors"):
+        extracted(tmp_path, "* cell\n")
+    with pytest.raises(second.InputError, match="no figure IN1S"):
+        second.wiring_rows({"budget": {"lines": lines()}}, {"pta_mirror_n": {"IN": 3e-13}, "pta_mirror_p": {}})

@@ -85,14 +85,19 @@ proc all_banks {bank} {
 }
 
 test budget-3.1 {with every pole far out the margin is 90 degrees at the ss crossover} -body {
-    lassign [::dewgm::budget::Margin $design $r $plan [all_banks [single 1e14]] 10] degrees crossover
+    lassign [::dewgm::budget::Margin $design $r $plan [all_banks [single 1e14]] 10 $::dewgm::budget::slow] degrees crossover
     list [near 90.0 $degrees 1e-6] [near [expr {80e-6 * 0.78 / (2 * $pi * 10e-12 * 1.115)}] $crossover 1e-5]
+} -result {1 1}
+
+test budget-3.1.1 {at tt factors the crossover of a far-pole bank is g_m / 2 pi C} -body {
+    lassign [::dewgm::budget::Margin $design $r $plan [all_banks [single 1e14]] 10 {gm 1.0 cap 1.0}] degrees crossover
+    list [near 90.0 $degrees 1e-6] [near [expr {80e-6 / (2 * $pi * 10e-12)}] $crossover 1e-5]
 } -result {1 1}
 
 test budget-3.2 {one pole in the CM1 path of a main word: half the output lags atan(f/p)} -body {
     set banks [all_banks [single 1e14]]
     dict set banks cm1_main [single 2e6]
-    lassign [::dewgm::budget::Margin $design $r $plan $banks 9] degrees crossover
+    lassign [::dewgm::budget::Margin $design $r $plan $banks 9 $::dewgm::budget::slow] degrees crossover
     set x [expr {$crossover / 2e6}]
     set re [expr {0.5 / (1 + $x * $x) + 0.5}]
     set im [expr {-0.5 * $x / (1 + $x * $x)}]

@@ -25,16 +25,17 @@ The specification is `signoff/dewgm.limits.toml`. It is locked and copied from t
 
 | Cell | Block | State |
 |---|---|---|
-| `pta_mirror_n` | CM3, the NMOS coarse mirror in a main bank and a sub-bank, each leg switched between OUT and AVDD | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_mirror_n.md) |
+| `pta_mirror_n` | CM3, the NMOS coarse mirror in a main bank and a sub-bank, each leg switched between OUT and AVDD, and the NMOS turnaround that feeds CM1's sub-bank | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_mirror_n.md) |
+| `pta_mirror_p` | CM1, the PMOS coarse mirror in a main bank and a sub-bank, each leg switched between OUT and VSS, and CM2, the PMOS 1:1 mirror into CM3 with its feed leg, in one n-well | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_mirror_p.md) |
 
-CM1 and CM2 are planned by the mirror budget and not drawn yet. The remaining blocks of the PTA, the bus switch and the biquad are listed in `signoff/pending`.
+The benches join the two cells as the PTA will. The remaining blocks of the PTA, the bus switch and the biquad are listed in `signoff/pending`.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `./dewgm size designs/pta.tcl` | plans the finger counts, sweeps the candidate unit fingers in ngspice, chooses a unit for every mirror bank against the mirror budget, and writes `cells/`, `layout/` and the bias sheet `build/pta/bias.json` and `bias.md`; `--views DIR` writes the netlists and scripts under DIR instead |
-| `./dewgm check designs/pta.tcl` | checks the invariants of the committed netlist and prints each with its value |
+| `./dewgm check designs/pta.tcl` | checks the invariants of the committed netlists of both mirror cells and prints each with its value |
 
 A design file is a Tcl dict with the keys below. A missing or unknown key, a value out of range or a corner that the kit does not have stops the tool with a message that names the key, and nothing is written. Outputs are written under temporary names and renamed, so a failed run leaves the previous outputs whole. The sweep's run folder `build/units/` is written by every run that reaches the sweep, refused or not.
 
@@ -58,20 +59,20 @@ Each bank then gets its own unit finger. The tool sweeps 28 candidates (W of 0.5
 | Budget figure | Limit | Reference design |
 |---|---|---|
 | mean plus 3 sigma of the offset at (0, 63) and (10, 63) from CM1, CM2, CM3, the feeds and the turnaround, with `input_offset_sigma` for the input stage | at most 8 mV | 7.62 mV and 6.36 mV |
-| phase margin of the unity-feedback integrator with `load_cap`, every coarse word at f = 63, ss 125 C | at least 60 degrees | 63.9 degrees (word 4) |
+| phase margin of the unity-feedback integrator with `load_cap`, every coarse word at f = 63, ss 125 C | at least 60 degrees | 64.4 degrees (word 4) |
 | overlap `B^63 G(k)/G(k+1) - 1` less 3 sigma of leg mismatch, every boundary | at least 5 % | 9.50 % (boundary 4/5) |
 | gain of every word from the counts | within 0.5 % | 0.313 % (word 5) |
-| excess phase `2 w0 tau` at the words of the biquad's integrators | printed | 0.072 to 0.610 |
+| excess phase `2 w0 tau` at the words of the biquad's integrators | printed | 0.069 to 0.610 |
 
-The budget predicts every figure from the sweep with the kit's mismatch constants (8.2 mV um nfet, 12 mV um pfet), the gate-line and cascode-node capacitances of each bank, and wiring fitted to the extracted CM3. The phase margin takes the integrator at ss 125 C, where `g_m` is 0.78 of tt and the MIM capacitance 1.115 times typical (*dewgm architecture*, section Code space). The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`. `make compare` checks the predictions of the drawn CM3 against the last sign-off run: the word-0 sigma against 40 mismatch samples (within 25 %), each bank's -45 degree point against the AC bench at every corner (within 25 %), and the word ratios against the tt `mirrorgain` run (within 0.3 points).
+The budget predicts every figure from the sweep with the kit's mismatch constants (8.2 mV um nfet, 12 mV um pfet), the gate-line and cascode-node capacitances of each bank, and gate-line wiring of 0.62 fF a unit and um of `L + 1.9 um`, fitted to the six extracted gate lines of both mirror cells. The phase margin takes the integrator at ss 125 C, where `g_m` is 0.78 of tt and the MIM capacitance 1.115 times typical (*dewgm architecture*, section Code space). The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`. `make compare` checks the predictions against the last sign-off run of both drawn cells: the word-0 sigmas of CM1 and CM3 and the sigma of CM2's ratio against 40 mismatch samples (within 25 %), the -45 degree point of each of the six banks against the AC bench at every corner (within 25 %), the word ratios of CM1 and CM3 against the tt `mirrorgain` run (within 0.3 points), and the wiring of each gate line against the extracted netlists (within 25 %). The study *Mirror pair study* (`studies/mirror_pair`) closes the integrator around both extracted cells, and a test holds its phase margins within 10 degrees of the budget's.
 
 `dewgm check` prints these invariants and exits 1 when one fails:
 
 | Invariant | Reference design |
 |---|---|
 | `r` is the positive root of `1 + r - r^2 = 0` | 1.6180340 |
-| the drawn unit counts of both banks, with the feed ratio of the plan, give the 11 gains of Table III within 0.5 % | largest error 0.313 % (word 5) |
-| every unit of a bank, mirror and cascode, is that bank's unit finger | main W = 2 um, L = 1 um; sub-bank W = 4 um, L = 8 um |
+| the drawn unit counts of CM1 with its turnaround, and of CM3 with CM2's output and feed legs, give the 11 gains of Table III within 0.5 % | largest error 0.313 % (word 5) in both |
+| every unit of a bank, mirror and cascode, is that bank's unit finger | CM3 main W = 2 um, L = 1 um; CM3 sub-bank 4 um, 8 um; turnaround 1 um, 20 um; CM1 main and CM2 1 um, 8 um; CM1 sub-bank 4 um, 16 um |
 | `B^63 > r`, with the overlap that it implies | 1.8717 against 1.6180, 15.68 % |
 | the code space `r^10 B^63` covers `gm_max/gm_min` | 230.2 against 228.6 |
 
@@ -97,7 +98,7 @@ The budget predicts every figure from the sweep with the kit's mismatch constant
 | `cells/`, `layout/` | generated netlists and Magic scripts, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
 | `benches/` | ngspice benches that sign-off runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
-| `tests/` | Tcl tests, pytest, fixtures under `tests/cases/`, planted faults under `tests/faults/` |
+| `tests/` | Tcl tests, pytest, fixtures under `tests/cases/`, planted faults under `tests/faults/` (`d9_half.patch` is written from the committed views by `d9_half.py`, which you rerun after every change of the views) |
 | `tools/` | the install script and the second-method comparison `second_method.py` |
 | `doc/` | cell guides, the design review record and the CI budget |
 | `studies/` | simulations with ideal elements around a block, outside sign-off |

@@ -1,6 +1,6 @@
-# pta_mirror_n: NMOS coarse mirror (CM3)
+# pta_mirror_n: NMOS coarse mirror CM3 and the turnaround
 
-`pta_mirror_n` is CM3 of the PTA, the NMOS mirror that takes the current `I2` from the PMOS mirror CM2 and sets the coarse gain of the NMOS half of the output. It has two banks. The main bank mirrors `I2` at IN into the legs A4 to A6. The sub-bank mirrors the feed current at INS, which a feed leg of CM2 supplies at `r^-4` of `I2`, into the legs A1 to A3. Every leg is a low-voltage cascode mirror. When its bit is low, a leg is cut from OUT by a series switch and its current is steered to AVDD by a second switch, so that an off leg neither conducts into OUT nor leaks into it.
+`pta_mirror_n` holds the NMOS devices of the PTA's mirrors. CM3 takes the current `I2` from the PMOS mirror CM2 in `pta_mirror_p` and sets the coarse gain of the NMOS half of the output. The turnaround is a cascoded 1:1 NMOS mirror that takes the feed current of CM1's main bank at TIN and sinks it out of CM1's sub-bank reference at TOUT. CM3 has two banks. The main bank mirrors `I2` at IN into the legs A4 to A6. The sub-bank mirrors the feed current at INS, which a feed leg of CM2 supplies at `r^-4` of `I2`, into the legs A1 to A3. Every leg is a low-voltage cascode mirror. When its bit is low, a leg is cut from OUT by a series switch and its current is steered to AVDD by a second switch, so that an off leg neither conducts into OUT nor leaks into it.
 
 ## Circuit
 
@@ -10,6 +10,7 @@ Every unit is a mirror finger under its own cascode finger, both of the bank's u
 |---|---|---|---|---|
 | main | 2 um / 1 um | 89 units, diode through its cascode at IN | A4 (D9) 8, A5 (D10) 21, A6 (D11) 55 | IN, VCN |
 | sub | 4 um / 8 um | 144 units, diode through its cascode at INS | A1 (D6) 8, A2 (D7) 13, A3 (D8) 34 | INS, VCNS |
+| turn | 1 um / 20 um | 13 units, diode through its cascode at TIN | 13 at TOUT | TIN, VCNT |
 
 The gain of a main leg is its count over 89. The gain of a sub-bank leg is the feed ratio 13/89 of CM2 times its count over 144, so A1 is `(13/89)(8/144)` = 0.0081148 against `r^-10` = 0.0081306. From the counts alone every one of the 11 words lies within 0.313 % of `r^(c-10)`, and `dewgm check` prints each word.
 
@@ -22,17 +23,21 @@ Each leg has two switches of two fingers of W = 1 um, L = 0.5 um at its cascode 
 | IN | input | about one V_GS above VSS | `I2`, sunk by the main reference |
 | INS | input | about one V_GS above VSS | feed current, `13/89` of `I2` from CM2's feed leg, sunk by the sub-bank reference |
 | OUT | output | AVDD/2 nominal | sum of the leg currents of the selected word |
-| VCN, VCNS | input | bias | cascode gate biases of the main and the sub-bank |
+| TIN | input | about one V_GS above VSS | CM1's feed current, `13/89` of `I1` from FEED1, sunk by the turnaround reference |
+| TOUT | output | any level above 0.7 V | the turnaround's copy of TIN, sunk out of CM1's sub-bank reference IN1S |
+| VCN, VCNS, VCNT | input | bias | cascode gate biases of the main bank, the sub-bank and the turnaround |
 | D6 to D11 | input | AVDD logic | leg selects, high connects a leg to OUT |
 | D6B to D11B | input | AVDD logic | complements of the leg selects, high steers a leg to AVDD |
 | AVDD | supply | 3.0 to 3.6 V | source of the steered leg currents |
 | VSS | ground | 0 V | sources, body and substrate taps |
 
+In the PTA the two mirror cells are joined FEED1 to TIN, TOUT to IN1S, OUT2 to IN and FEED2 to INS, and share OUT.
+
 The selects and their complements take AVDD levels, and a select must never be high together with its complement for longer than a switching edge. The level shifters of the PTA drive both from the 1.8 V decoder.
 
 ## Biasing
 
-Hold VCN at V(IN) + 0.40 V and VCNS at V(INS) + 0.28 V. With these shifts every reference and leg finger keeps `V_DS - V_DSAT` of at least 0.1 V at tt, ss and ff, at the design current of 8.8 uA into IN and at 2.9 uA (about fine code 0). An operating-point run of the schematic with word 0 selected gave these smallest margins, reference fingers being the tightest:
+Hold VCN at V(IN) + 0.40 V, VCNS at V(INS) + 0.28 V and VCNT at V(TIN) + 0.60 V. With these shifts every reference and leg finger keeps `V_DS - V_DSAT` of at least 0.1 V at tt, ss and ff, at the design current of 8.8 uA and at 2.9 uA (about fine code 0). An operating-point run of the schematic CM3 with word 0 selected gave these smallest margins, reference fingers being the tightest. The turnaround's mirror fingers keep 0.262 V at tt, 0.211 V at ss and 0.298 V at ff (see the guide of `pta_mirror_p`, section Biasing).
 
 | Finger | tt | ss | ff |
 |---|---|---|---|
@@ -47,7 +52,7 @@ The sub-bank shift is below the main one because at a third of the current its c
 
 `layout/pta_mirror_n.tcl` is written by `dewgm size` and draws the cell in Magic. It calls Magic's `sky130::` generator once for every single-finger device and places and wires the devices itself.
 
-Each bank is one array of unit stacks, a mirror finger with its cascode finger above it, joined directly between the two. A dummy stack closes each row end, and a few spare slots inside the array hold dummies too. Every dummy has its gate, source and drain on VSS. The stacks of a bank take a common-centroid order. Every slot is paired with its image through the array centre, and both slots of a pair take the same leg, so a leg of even count has its centroid on the centre. An odd leg takes the centre slot or shares the pair nearest to it. The pairs are dealt out along a serpentine walk, each to the leg furthest behind its share, so that every leg spreads over the whole array.
+Each bank, the turnaround included, is one array of unit stacks, a mirror finger with its cascode finger above it, joined directly between the two. A dummy stack closes each row end, and a few spare slots inside the array hold dummies too. Every dummy has its gate, source and drain on VSS. The stacks of a bank take a common-centroid order. Every slot is paired with its image through the array centre, and both slots of a pair take the same leg, so a leg of even count has its centroid on the centre. An odd leg takes the centre slot or shares the pair nearest to it. The pairs are dealt out along a serpentine walk, each to the leg furthest behind its share, so that every leg spreads over the whole array.
 
 Placement of the main bank:
 
@@ -92,38 +97,63 @@ Placement of the sub bank:
 | D7 | 13 | +0.000 | -0.038 |
 | D6 | 8 | +0.000 | +0.000 |
 
+Placement of the turn bank:
+
+```
+. O R .
+. R O .
+. O R .
+. R O .
+. O R .
+. R O .
+. R O .
+. O R .
+. R O .
+. O R .
+. R O .
+. O R .
+. R O .
+```
+
+| Leg | Units | Centroid from the centre, columns | rows |
+|---|---|---|---|
+| ref | 13 | -0.038 | +0.000 |
+| out | 13 | +0.038 | +0.000 |
+
 The maps are those of the bias sheet, which `dewgm size` writes, with row 0 at the bottom. R is a reference unit, 1 to 6 are the units of A1 to A6, and a dot is a dummy.
 
-Under every row lies a contacted tap row on VSS. Metal 2 over each row carries the gate strap, the cascode gate strap and one bus for each drain net of that bank, and metal 3 tracks beside each bank join the rows. The switches form one column in a ring of their own. Every port is labelled on a metal 3 pin at the top edge. The thick-oxide marker covers each whole block as one shape.
+Under every row lies a contacted tap row on VSS. Metal 2 over each row carries the gate strap, the cascode gate strap and one bus for each drain net of that bank, and metal 3 tracks beside each bank join the rows. The switches form one column in a ring of their own. Every port is labelled on a metal 3 pin at the top edge. The thick-oxide marker covers each whole block as one shape. The turnaround, the main bank and the switch column stand in one column, and the sub-bank beside it.
 
 | Figure | Value |
 |---|---|
-| size | 237.4 um by 148.0 um |
-| area | 35,132 um2 (figure `pta_mirror_n.area_um2`) |
-| gate area | 15,360 um2 with the dummies, 44 % of the cell (13,440 um2 without them) |
-| wiring capacitance | 3,338 fF in all nets (figure `pta_mirror_n.wiring_fF`) |
-| wiring on IN and INS | 309 fF and 1,304 fF |
-| transistors | 858, of which 90 are dummies |
+| size | 265.8 um by 156.7 um |
+| area | 41,653 um2 (figure `pta_mirror_n.area_um2`) |
+| gate area | 17,440 um2 with the dummies, 42 % of the cell (14,480 um2 without them) |
+| wiring capacitance | 3,829 fF in all nets (figure `pta_mirror_n.wiring_fF`) |
+| wiring on IN, INS and TIN | 302 fF, 1,306 fF and 376 fF |
+| transistors | 962, of which 142 are dummies |
 
-The figures come from the `signoff run` of this revision, except the size, which is the bounding box of its GDS, and the gate area, which is the sum of `W L` in `cells/pta_mirror_n.spice`. The one-bank cell before it had 48,826 um2 and 7,028 fF of wiring.
+The figures come from the `signoff run` of this revision, except the size, which is the bounding box of its GDS, the gate area, which is the sum of `W L` in `cells/pta_mirror_n.spice`, and the wiring of the three gate lines, which is the sum of the capacitors on each net of the extracted netlist. The two-bank cell without the turnaround had 35,132 um2 and 3,338 fF of wiring, and the one-bank cell before it 48,826 um2 and 7,028 fF.
 
 ## Measured behaviour
 
-`signoff run signoff/dewgm.toml` simulates three benches on the extracted cell. `mirrorgain` feeds IN with 8.8 uA and INS with 13/89 of it, holds OUT at AVDD/2 and prints the error of each word's current ratio to word 10 against `r^(c-10)`. `mirrorsigma` runs word 0 with the kit's mismatch models over 40 fixed seeds, with INS fed exactly, so it holds CM3's own mismatch. `mirrorpole` runs AC and prints the frequency at which `I(OUT)/I(IN)` lags 45 degrees, at word 9 for the main bank and at word 3 for the sub-bank.
+`signoff run signoff/dewgm.toml` simulates three benches on the extracted netlists of both mirror cells, joined as in the PTA (see the guide of `pta_mirror_p`). `mirrorgain` sinks 8.8 uA out of CM2's input IN2, so that CM3 is fed through the drawn CM2 and its feed leg, holds OUT at AVDD/2 and prints the error of each word's current ratio to word 10 against `r^(c-10)`. `mirrorsigma` runs word 0 with the kit's mismatch models over 40 fixed seeds, so the word-0 figure holds the mismatch of CM3's sub-bank and of CM2's feed leg and reference. `mirrorpole` runs AC and prints the frequency at which a bank's output current lags 45 degrees, driven at its own input: IN at word 9 for the main bank and INS at word 3 for the sub-bank.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| largest word-ratio error (row `mirror_gain`) | 0.268 % | 0.262 % | 0.268 % | 1 % |
-| sigma of the word-0 gain, 40 samples (row `mirror_sigma`) | 1.008 % | | | 1.59 % |
-| main-bank -45 degree point | 12.7 MHz | 9.33 MHz | 16.5 MHz | none |
-| sub-bank -45 degree point | 0.151 MHz | 0.127 MHz | 0.182 MHz | none |
+| largest word-ratio error of CM1 and CM3 (row `mirror_gain`) | 0.299 % | 0.303 % | 0.304 % | 1 % |
+| largest word-ratio error of CM3 alone (word 5) | 0.268 % | 0.262 % | 0.268 % | |
+| sigma of the word-0 gain through CM2, 40 samples (row `mirror_sigma`) | 1.308 % | | | 1.59 % |
+| main-bank -45 degree point | 12.7 MHz | 9.40 MHz | 16.6 MHz | none |
+| sub-bank -45 degree point | 0.150 MHz | 0.126 MHz | 0.182 MHz | none |
+| turnaround -45 degree point | 0.770 MHz | 0.583 MHz | 0.973 MHz | none |
 
-The limit of `mirror_sigma` is CM3's half of the mirror part of the 8 mV offset budget at (0, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`.
+The limit of `mirror_sigma` is CM3's half of the mirror part of the 8 mV offset budget at (0, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`. With CM2 in its path the word-0 sigma rose from the 1.008 % of CM3 alone to 1.308 %.
 
-`make compare` checks each kind of figure against the tool's own prediction, with the bounds of the mirror budget. On this revision the predicted word-0 sigma was 0.927 %, 8.7 % below the measured (a sigma from 40 samples is itself uncertain by about 11 %), the predicted -45 degree points were 15 % to 18 % above the measured on the main bank and 13 % to 15 % below on the sub-bank, and the predicted word ratios from the counts were within 0.091 points of the tt run.
+`make compare` checks each kind of figure against the tool's own prediction, with the bounds of the mirror budget. On this revision the predicted word-0 sigma was 1.417 %, 8.3 % above the measured (a sigma from 40 samples is itself uncertain by about 11 %), the predicted -45 degree points were 13 % to 16 % above the measured on the main bank and 12 % to 14 % below on the sub-bank, the predicted word ratios from the counts were within 0.091 points of the tt run, and the predicted wiring of IN, INS and TIN was within 7 % of the extracted.
 
-The sub-bank is slow. Its -45 degree point lies near 0.13 MHz at ss, and it carries every word up to 4 and part of words 6, 8 and 10. The budget counts it as a doublet in the phase margin of every word, but it sets the excess phase `2 w0 tau` of the biquad's integrators at word 6 (0.55 at tt and 0.61 at ss), which the biquad must compensate (case S1 of the design review).
+The sub-bank is slow. Its -45 degree point lies near 0.13 MHz at ss, and it carries every word up to 4 and part of words 6, 8 and 10. The budget counts it as a doublet in the phase margin of every word, but it sets the excess phase `2 w0 tau` of the biquad's integrators at word 6 (0.55 at tt and 0.61 at ss in the budget, 0.56 and 0.71 in the study *Mirror pair study*), which the biquad must compensate (case S1 of the design review).
 
 ## Sign-off
 
-`signoff run signoff/dewgm.toml` runs KLayout and Magic DRC, LVS against `cells/pta_mirror_n.spice` and extraction on the GDS that `make` draws, and the three benches on the extracted netlist at tt, ss and ff. The committed netlist and script are compared with the ones that `make` regenerates in `build/rebuilt/`. `dewgm check designs/pta.tcl` reads the committed netlist and checks that every unit of a bank is that bank's unit finger and that the counts of both banks give the 11 gains within 0.5 %.
+`signoff run signoff/dewgm.toml` runs KLayout and Magic DRC, LVS against `cells/pta_mirror_n.spice` and extraction on the GDS that `make` draws, and the three benches on the extracted netlists of both mirror cells at tt, ss and ff. The committed netlist and script are compared with the ones that `make` regenerates in `build/rebuilt/`. `dewgm check designs/pta.tcl` reads the committed netlists of both cells and checks that every unit of a bank is that bank's unit finger and that the counts give the 11 gains of CM1 and of CM3 within 0.5 %. The fault `d9_half` turns half of the D9 units of CM3 and of CM1 into dummies, redraws both cells and must fail the row `mirror_gain`.
