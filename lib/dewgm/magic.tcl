@@ -802,17 +802,22 @@ proc ::dewgm::magic::plan {bank} {
     dict merge [Assemble $bank $blocks $channels $guard $rails] [dict create columns [dict get $best columns]]
 }
 
-# Nets of the band over the blocks: the rails, then every net with tracks
-# in two channels
-proc ::dewgm::magic::Joined {rails channels} {
+# Tracks of every net over all channels
+proc ::dewgm::magic::Places {channels} {
     set places {}
     foreach channel $channels {
         dict for {net track} [dict get $channel tracks] {
             dict lappend places $net $track
         }
     }
+    return $places
+}
+
+# Nets of the band over the blocks: the rails, then every net with tracks
+# in two channels
+proc ::dewgm::magic::Joined {rails channels} {
     set joined $rails
-    dict for {net tracks} $places {
+    dict for {net tracks} [Places $channels] {
         if {[llength $tracks] > 1} {
             lappend joined $net
         }
@@ -866,12 +871,7 @@ proc ::dewgm::magic::Assemble {bank blocks channels guard rails} {
         }
     }
     set band [expr {$height + $band_gap}]
-    set places {}
-    foreach channel $channels {
-        dict for {net track} [dict get $channel tracks] {
-            dict lappend places $net $track
-        }
-    }
+    set places [Places $channels]
     set joined [Joined $rails $channels]
     set index 0
     foreach net $joined {

@@ -1,15 +1,15 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. The table gives the wall time of each stage of `.ci/run` as it printed it (`ci: STAGE took N s`), on a fresh clone with the shared folder beside it and an empty HOME. The 2-core run was confined to two cores with `taskset -c 0,1 bash .ci/run`, and the 8-core run is the same command without `taskset`. Both ran on the two mirror cells `pta_mirror_n` and `pta_mirror_p`.
+CI must end within 60 minutes on a 2-core machine. The table gives the wall time of each stage of `.ci/run` as it printed it (`ci: STAGE took N s`), on a fresh clone with the shared folder beside it and an empty HOME. The 2-core run was confined to two cores with `taskset -c 0,1 bash .ci/run`, and the 8-core run is the same command without `taskset`. Both ran on the two mirror cells `pta_mirror_n` and `pta_mirror_p`, the 2-core run at commit b1bd1d5 and the 8-core run at the commit after it, which changed only documents.
 
 | Stage | What runs | 2 cores | 8 cores |
 |---|---|---|---|
 | install | `apt-get update`, then tcl, tcllib, make, patch, rsync, numpy and pytest, all present already | 4 s | 4 s |
-| build | `make`: `dewgm size` into `build/rebuilt/` (unit sweep and mirror budget), Magic draws both cells | 31 s | 32 s |
-| test | `make test`: 149 Tcl tests, 96 pytest cases, `dewgm check` | 122 s | 111 s |
-| signoff | `make signoff`: DRC, LVS and extraction of both cells, the benches `mirrorgain`, `mirrorpole` (three corners each) and `mirrorsigma` (40 samples), lock, rebuilt views, faults `negative_root` and `d9_half` | 829 s | 358 s |
+| build | `make`: `dewgm size` into `build/rebuilt/` (unit sweep and mirror budget), Magic draws both cells | 31 s | 27 s |
+| test | `make test`: 149 Tcl tests, 96 pytest cases, `dewgm check` | 122 s | 91 s |
+| signoff | `make signoff`: DRC, LVS and extraction of both cells, the benches `mirrorgain`, `mirrorpole` (three corners each) and `mirrorsigma` (40 samples), lock, rebuilt views, faults `negative_root` and `d9_half` | 829 s | 272 s |
 | compare | `make compare`: the predictions of the bias sheet against the sign-off figures | 1 s | 1 s |
-| all | | 987 s | 506 s |
+| all | | 987 s | 395 s |
 
 ## Where the time goes
 
