@@ -83,7 +83,7 @@ def read_wiring(path):
     nets = {}
     for line, text in enumerate(path.read_text().splitlines(), start=1):
         fields = text.split()
-        if not fields or not fields[0][0] in "Cc":
+        if not fields or fields[0][0] not in "Cc":
             continue
         match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", fields[3] if len(fields) > 3 else "")
         if len(fields) != 4 or not match:

@@ -6,7 +6,7 @@ package require dewgm::netlist
 package provide dewgm::magic 0.1
 
 namespace eval ::dewgm::magic {
-    namespace export cell plan arrange frame finger unit_shapes dummy_shapes vss_row
+    namespace export cell plan arrange frame finger unit_shapes dummy_shapes tap_row
 
     # Generator geometry of nfet_g5v0d10v5 and pfet_g5v0d10v5 with guard 0
     # in nm, read off sky130:: in Magic 8.3 for nf 1 and 2, W 0.5 to 4 um and
@@ -107,7 +107,7 @@ proc ::dewgm::magic::Unique {items} {
 # Tap contacts and metal 1 of a tap row on the rail, in nm below the
 # diffusion bottom of the row above:
 # {contact_top contact_bottom metal_top metal_bottom}
-proc ::dewgm::magic::vss_row {} {
+proc ::dewgm::magic::tap_row {} {
     variable tap_below
     variable tap_contact
     variable contact
@@ -212,7 +212,7 @@ proc ::dewgm::magic::frame {w l buses {kind nfet}} {
     for {set index 1} {$index <= $buses} {incr index} {
         lappend bus_y [expr {$top + $strap + $index * $bus_pitch}]
     }
-    set band [expr {[lindex $bus_y end] + $pad_long + $bus_clear + [lindex [vss_row] 3] - $top}]
+    set band [expr {[lindex $bus_y end] + $pad_long + $bus_clear + [lindex [tap_row] 3] - $top}]
 
     dict create kind $kind w $w l $l pitch_x [expr {$l + 2 * $diffusion + $column_gap}] \
         pitch_y [expr {$top + $band}] cascode $cascode top $top band $band \
@@ -269,7 +269,7 @@ proc ::dewgm::magic::unit_shapes {frame index} {
     set cascode [dict get $frame cascode]
     set top [dict get $frame top]
     set bus [lindex [dict get $frame buses] $index]
-    set row [lindex [vss_row] 3]
+    set row [lindex [tap_row] 3]
     lassign $strip_li li_in li_out
     lassign $strip_metal1 metal_in metal_out
     set column [expr {$half + $diffusion / 2}]
@@ -299,7 +299,7 @@ proc ::dewgm::magic::dummy_shapes {frame} {
     set w [dict get $frame w]
     set cascode [dict get $frame cascode]
     set top [dict get $frame top]
-    set row [lindex [vss_row] 3]
+    set row [lindex [tap_row] 3]
     lassign $strip_li li_in li_out
     lassign $strip_metal1 metal_in metal_out
     lassign [dict get $frame gate_li] low high
@@ -332,7 +332,7 @@ proc ::dewgm::magic::Ring {x0 x1 bases tops kind net} {
 
     set tap [dict get $kinds $kind tap]
     set cut [dict get $kinds $kind tap_cut]
-    lassign [vss_row] contact_top contact_bottom metal_top metal_bottom
+    lassign [tap_row] contact_top contact_bottom metal_top metal_bottom
     set first [lindex $bases 0]
     set last [lindex $bases end]
     set y0 [expr {$first - $tap_below - $ring_width}]
@@ -378,7 +378,7 @@ proc ::dewgm::magic::Stub {x0 last net} {
     variable ring_width
     variable via1
     variable pad_long
-    lassign [vss_row] contact_top contact_bottom
+    lassign [tap_row] contact_top contact_bottom
     set x [expr {$x0 + $ring_width / 2}]
     set y [expr {$last - ($contact_top + $contact_bottom) / 2}]
     dict create x $x y $y net $net shapes [list \

@@ -156,7 +156,7 @@ test layout-1.3 {origins of the one-sided generated fingers} -body {
 } -result {{95 1375} {1845 6625}}
 
 test layout-1.4 {VSS row sits between the gate contacts and the top drain via} -body {
-    lassign [::dewgm::magic::vss_row] contact_top contact_bottom metal_top metal_bottom
+    lassign [::dewgm::magic::tap_row] contact_top contact_bottom metal_top metal_bottom
     set frame [::dewgm::magic::frame 1000 2000 4]
     set pad_top [expr {[lindex [dict get $frame buses] end] + 160 - [dict get $frame pitch_y]}]
     list $contact_top $contact_bottom [expr {-275 - 130 + $metal_top}] [expr {-$metal_bottom - $pad_top}]
