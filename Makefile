@@ -6,18 +6,25 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 DESIGN := designs/pta.tcl
-CELLS := pta_mirror_n pta_mirror_p
+CELLS := pta_mirror_n pta_mirror_p pta_dac
+TABLES := build/tables
 
-.PHONY: all deps views layouts test signoff compare clean
+.PHONY: all deps tables views layouts test signoff compare clean
 
-all: deps views layouts
+all: deps tables views layouts
+
+# Device tables of every corner and crossing, rebuilt when the tool changes
+tables: $(TABLES)/tt.tbl
+
+$(TABLES)/tt.tbl: lib/dewgm/tables.tcl
+	./dewgm tables --out $(TABLES)
 
 deps:
 	@tools/install.sh
 
 # Size into build/rebuilt, which sign-off compares with the committed views
-views:
-	./dewgm size $(DESIGN) --views build/rebuilt
+views: tables
+	DEWGM_TABLES=$(TABLES) ./dewgm size $(DESIGN) --views build/rebuilt
 
 layouts: $(CELLS:%=build/gds/%.gds)
 

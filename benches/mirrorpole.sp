@@ -4,8 +4,9 @@ Poles of every bank of CM1, CM2, CM3 and the turnaround
 .param iref=8.8u
 
 * Cascode gate shifts from each diode
-* They keep every mirror and cascode finger at least 0.1 V out of triode at tt, ss and ff, at 8.8 uA and 2.9 uA.
-.param shift_cm3_main=0.4 shift_cm3_sub=0.28 shift_turnaround=0.6
+* They are the design file's cascode_shift, whose headroom table in the bias sheet keeps every
+* mirror and cascode finger at least 0.1 V out of triode at every corner and crossing.
+.param shift_cm3_main=0.3 shift_cm3_sub=0.24 shift_turnaround=0.6
 .param shift_cm1_main=0.65 shift_cm1_sub=0.55 shift_cm2=0.65
 
 * Resolve the nA leg currents

@@ -9,3 +9,8 @@ corners            {tt ss ff}
 input_current      8.8e-6
 input_offset_sigma 1.0e-3
 load_cap           10e-12
+iref               2e-6
+pair               {w 4 l 2 fingers 3}
+tail               {w 4 l 4 fingers 2}
+string_share       0.012
+cascode_shift      {cm3_main 0.3 cm3_sub 0.24 turnaround 0.6 cm1_main 0.65 cm1_sub 0.55 cm2 0.65}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Mirror predictions against sign-off
+# Bias-sheet predictions against sign-off
 
 import csv
 import json
@@ -13,6 +13,8 @@ SIGMA_BOUND = 0.25
 POLE_BOUND = 0.25
 GAIN_BOUND_PCT = 0.3
 WIRING_BOUND = 0.25
+DAC_VOLTAGE_BOUND = 0.015
+TAIL_RATIO_BOUND = 0.05
 
 # Comparisons that miss and stay listed, as name: reason
 LISTED_MISSES = {}
@@ -204,6 +206,38 @@ def comparisons(sheet, values, printed):
     return rows
 
 
+def fine_point(sheet, corner):
+    for point in need(need(sheet, "fine", "bias sheet"), "corners", "bias sheet fine"):
+        if point.get("corner") == corner:
+            return point
+    raise InputError(f"bias sheet: no fine operating point at {corner}")
+
+
+def equation16(minus, plus, step, tap):
+    return minus + (1 - step ** tap) / (1 - step ** 63) * (plus - minus)
+
+
+def dac_rows(sheet, values, printed):
+    """Predicted references and middle tap at tt, and the tail ratio at each corner."""
+    rows = []
+    point = fine_point(sheet, "tt")
+    step = need(sheet["fine"], "step", "bias sheet fine")
+    predicted = {
+        "vref_minus_v": point["vref_minus"],
+        "vref_plus_v": point["vref_plus"],
+        "tap32_v": equation16(point["vref_minus"], point["vref_plus"], step, 32),
+    }
+    for name, value in predicted.items():
+        measured = need(printed, name, "dactaps log")
+        rows.append((f"dac_{name}", value, measured, measured - value, DAC_VOLTAGE_BOUND, "V"))
+    for corner in ("tt", "ss", "ff"):
+        value = fine_point(sheet, corner)["ratio"]
+        measured = need(values, ("dac_tail_ratio", corner), "values.csv")
+        rows.append((f"dac_tail_ratio_{corner}", value, measured, measured / value - 1,
+                     TAIL_RATIO_BOUND, "relative"))
+    return rows
+
+
 def report(rows, listed=LISTED_MISSES):
     missed = 0
     for name, predicted, measured, deviation, bound, unit in rows:
@@ -215,8 +249,12 @@ def report(rows, listed=LISTED_MISSES):
         else:
             verdict = "FAIL"
             missed += 1
-        shown = f"{100 * deviation:+.1f} %" if unit == "relative" else f"{deviation:+.3f} points"
-        limit = f"{100 * bound:.0f} %" if unit == "relative" else f"{bound} points"
+        if unit == "relative":
+            shown, limit = f"{100 * deviation:+.1f} %", f"{100 * bound:.0f} %"
+        elif unit == "V":
+            shown, limit = f"{1e3 * deviation:+.1f} mV", f"{1e3 * bound:.0f} mV"
+        else:
+            shown, limit = f"{deviation:+.3f} points", f"{bound} points"
         print(f"{verdict:5} {name}: predicted {predicted:.4g}, measured {measured:.4g}, {shown} (bound {limit})")
     return missed
 
@@ -226,8 +264,9 @@ def main(argv):
     sheet_path = pathlib.Path(argv[2]) if len(argv) > 2 else pathlib.Path("build/pta/bias.json")
     try:
         sheet = read_sheet(sheet_path)
-        rows = comparisons(sheet, read_values(root / "spec" / "values.csv"),
-                           read_printed(root / "spec" / "mirrorgain" / "tt" / "run.log"))
+        values = read_values(root / "spec" / "values.csv")
+        rows = comparisons(sheet, values, read_printed(root / "spec" / "mirrorgain" / "tt" / "run.log"))
+        rows += dac_rows(sheet, values, read_printed(root / "spec" / "dactaps" / "tt" / "run.log"))
         wiring = {cell: read_wiring(root / "netlists" / f"{cell}.spice") for cell in CELLS}
         rows += wiring_rows(sheet, wiring)
     except InputError as error:

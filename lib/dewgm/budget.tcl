@@ -6,11 +6,15 @@ package require dewgm::coarse
 package provide dewgm::budget 0.1
 
 namespace eval ::dewgm::budget {
-    namespace export requests currents evaluate failures choose pole
+    namespace export requests currents evaluate failures choose pole use_mismatch
 
-    # Kit mismatch constants per device, sw_mm_vth0 of the global model
-    # parameters, in V um
-    variable mismatch {nfet 8.2e-3 pfet 12e-3}
+    # Mismatch per device: A_VT in V um and A_beta as a fraction um. The
+    # kit constants (sw_mm_vth0 of the global model parameters) stand until
+    # use_mismatch loads the estimate of the device tables.
+    variable mismatch {
+        nfet {avt 8.2e-3 abeta 0.0 source "kit constant"}
+        pfet {avt 12e-3 abeta 0.0 source "kit constant"}
+    }
 
     # Wiring on a gate line per unit, per_um times (L + margin). Fitted to
     # the six extracted gate lines of both drawn cells, IN, INS and TIN of
@@ -98,7 +102,26 @@ proc ::dewgm::budget::Groups {plan} {
     return $groups
 }
 
-# Relative current sigma of every group at tt: (gm/Id) A / sqrt(n W L)
+# Take the mismatch estimate of the device tables
+proc ::dewgm::budget::use_mismatch {estimate} {
+    variable mismatch
+    set result {}
+    foreach kind {nfet pfet} {
+        foreach key {avt abeta} {
+            if {![dict exists $estimate $kind $key]
+                || ![string is double -strict [dict get $estimate $kind $key]]
+                || [dict get $estimate $kind $key] < 0} {
+                ::dewgm::util::fail "budget: the mismatch estimate has no $kind $key"
+            }
+        }
+        dict set result $kind [dict create avt [dict get $estimate $kind avt] \
+            abeta [dict get $estimate $kind abeta] source "device tables"]
+    }
+    set mismatch $result
+}
+
+# Relative current sigma of every group at tt:
+# hypot((gm/Id) A_VT, A_beta) / sqrt(n W L)
 proc ::dewgm::budget::Sigmas {plan tables units} {
     variable mismatch
     variable mirrors
@@ -109,8 +132,9 @@ proc ::dewgm::budget::Sigmas {plan tables units} {
         set kind [dict get $mirrors $mirror kind]
         set point [Table $tables tt [dict get $mirrors $mirror request] $unit]
         lassign $unit w l
-        dict set sigmas $group [expr {[dict get $point gm_id] * [dict get $mismatch $kind] \
-            / sqrt($count * $w * $l)}]
+        set constants [dict get $mismatch $kind]
+        dict set sigmas $group [expr {hypot([dict get $point gm_id] * [dict get $constants avt], \
+            [dict get $constants abeta]) / sqrt($count * $w * $l)}]
     }
     return $sigmas
 }

@@ -8,7 +8,31 @@ namespace eval ::dewgm::design {
     namespace export read_file
 
     variable keys {gm_min gm_max fine_step coarse_settings avdd dvdd corners input_current
-        input_offset_sigma load_cap}
+        input_offset_sigma load_cap iref pair tail string_share cascode_shift}
+
+    # Banks that take a cascode shift, and the grid of the device tables
+    variable banks {cm3_main cm3_sub turnaround cm1_main cm1_sub cm2}
+    variable widths {0.5 1 2 4}
+    variable lengths {0.5 1 2 4 8 12 16 20}
+}
+
+# A device of the fine path: {w W l L fingers N} on the table grid
+proc ::dewgm::design::Device {key value} {
+    variable widths
+    variable lengths
+    if {[catch {dict size $value}] || [lsort [dict keys $value]] ne {fingers l w}} {
+        ::dewgm::util::fail "design: $key must be {w W l L fingers N}, not '$value'"
+    }
+    foreach {field grid} [list w $widths l $lengths] {
+        set size [Number "$key $field" [dict get $value $field]]
+        if {[lsearch -real $grid $size] < 0} {
+            ::dewgm::util::fail "design: $key $field of $size um is not on the table grid ([join $grid {, }] um)"
+        }
+    }
+    set fingers [dict get $value fingers]
+    if {![string is integer -strict $fingers] || $fingers < 1 || $fingers > 16} {
+        ::dewgm::util::fail "design: $key fingers must be a whole number from 1 to 16, not '$fingers'"
+    }
 }
 
 proc ::dewgm::design::Number {key value} {
@@ -42,6 +66,7 @@ proc ::dewgm::design::kit_corners {} {
 
 proc ::dewgm::design::read_file {path} {
     variable keys
+    variable banks
 
     if {[catch {open $path} channel]} {
         ::dewgm::util::fail "design: cannot read $path"
@@ -124,6 +149,28 @@ proc ::dewgm::design::read_file {path} {
         set value [Number $key [dict get $body $key]]
         if {$value <= $low || $value > $high} {
             ::dewgm::util::fail "design: $key must lie above $low and up to $high $unit, not $value"
+        }
+    }
+
+    # Check the fine path and the cascode shifts
+    Device pair [dict get $body pair]
+    Device tail [dict get $body tail]
+    set iref [Number iref [dict get $body iref]]
+    if {$iref < 0.5e-6 || $iref > 20e-6} {
+        ::dewgm::util::fail "design: iref must lie in 0.5 to 20 uA, not $iref"
+    }
+    set share [Number string_share [dict get $body string_share]]
+    if {$share <= 0 || $share >= 0.02} {
+        ::dewgm::util::fail "design: string_share must lie above 0 and below 0.02, not $share"
+    }
+    set shifts [dict get $body cascode_shift]
+    if {[catch {dict size $shifts}] || [lsort [dict keys $shifts]] ne [lsort $banks]} {
+        ::dewgm::util::fail "design: cascode_shift must give each of [join $banks {, }] once"
+    }
+    dict for {bank shift} $shifts {
+        Number "cascode_shift $bank" $shift
+        if {$shift < 0.1 || $shift > 1.5} {
+            ::dewgm::util::fail "design: cascode_shift $bank must lie in 0.1 to 1.5 V, not $shift"
         }
     }
 

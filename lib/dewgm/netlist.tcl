@@ -5,7 +5,7 @@ package require dewgm::util
 package provide dewgm::netlist 0.1
 
 namespace eval ::dewgm::netlist {
-    namespace export cell stacks drawn_banks body
+    namespace export cell stacks drawn_banks drawn_dac body
 }
 
 proc ::dewgm::netlist::Length {nanometres} {
@@ -173,4 +173,77 @@ proc ::dewgm::netlist::drawn_banks {path gates} {
         }
     }
     return $banks
+}
+
+# String and switch tree of a drawn DAC netlist: {note DICT lengths
+# {um ...} switches {{a b gate} ...}}, the string walked from VREFM to VREFP.
+# The note line holds the figures that the taps were sized from.
+proc ::dewgm::netlist::drawn_dac {path} {
+    if {[catch {open $path} channel]} {
+        ::dewgm::util::fail "netlist: cannot read $path"
+    }
+    set note {}
+    set pieces {}
+    set switches {}
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^\*\s*fine:\s*(.*)$} $line -> values]} {
+            if {[catch {dict size $values}]} {
+                close $channel
+                ::dewgm::util::fail "netlist: $path line $number has a fine note that is not key value pairs"
+            }
+            set note $values
+            continue
+        }
+        if {$line eq "" || [string index $line 0] in {* .}} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[regexp {res_xhigh_po} $line]} {
+            if {![regexp -nocase {^\S+\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+W=\S+\s+L=(\S+)$} $line -> a b length]
+                || ![string is double -strict $length]} {
+                close $channel
+                ::dewgm::util::fail "netlist: $path line $number cannot be read as a string segment: $line"
+            }
+            lappend pieces [list $a $b $length]
+        } elseif {[llength $fields] >= 4 && [regexp {^F[0-5]B?$} [lindex $fields 2]]} {
+            lappend switches [list [lindex $fields 1] [lindex $fields 3] [lindex $fields 2]]
+        }
+    }
+    close $channel
+
+    # Walk the string
+    set lengths {}
+    set last_piece {}
+    set node VREFM
+    while {$node ne "VREFP"} {
+        set found {}
+        foreach piece $pieces {
+            lassign $piece a b length
+            if {$a eq $node || $b eq $node} {
+                lappend found $piece
+            }
+        }
+        set found [lsearch -all -inline -not -exact $found [lindex $last_piece 0]]
+        if {[llength $found] != 1} {
+            ::dewgm::util::fail "netlist: $path has [llength $found] string segments on $node after [llength $lengths] segments"
+        }
+        set piece [lindex $found 0]
+        set last_piece [list $piece]
+        lassign $piece a b length
+        lappend lengths $length
+        set node [expr {$a eq $node ? $b : $a}]
+        if {[llength $lengths] > [llength $pieces]} {
+            ::dewgm::util::fail "netlist: $path has a string that loops back without reaching VREFP"
+        }
+    }
+    if {[llength $lengths] != [llength $pieces]} {
+        ::dewgm::util::fail "netlist: $path has [llength $pieces] string segments, [llength $lengths] of them from VREFM to VREFP"
+    }
+    if {![dict size $note]} {
+        ::dewgm::util::fail "netlist: $path has no fine note line"
+    }
+    dict create note $note lengths $lengths switches $switches
 }

@@ -3,6 +3,7 @@
 package require Tcl 8.6
 package require json::write
 package require dewgm::coarse
+package require dewgm::headroom
 package provide dewgm::sheet 0.1
 
 namespace eval ::dewgm::sheet {
@@ -128,7 +129,7 @@ proc ::dewgm::sheet::Array {rows} {
     json::write array {*}[lmap row $rows {Object $row}]
 }
 
-proc ::dewgm::sheet::json {design coarse budget cells source} {
+proc ::dewgm::sheet::json {design coarse budget cells source sections} {
     set rows [Budget $design $budget]
     set legs [lmap leg [dict get $coarse legs] {Object $leg}]
     set words [lmap word [dict get $coarse words] {Object $word}]
@@ -166,10 +167,134 @@ proc ::dewgm::sheet::json {design coarse budget cells source} {
             poles [Array [dict get $rows poles]] \
             lines [Array [dict get $rows lines]] \
             excess [Array [dict get $rows excess]]] \
-        cells [json::write object {*}$drawn]
+        cells [json::write object {*}$drawn] \
+        {*}[Sections_json $sections]
 }
 
-proc ::dewgm::sheet::markdown {design coarse budget cells source} {
+# Mismatch, fine path and headroom
+proc ::dewgm::sheet::Sections_json {sections} {
+    set mismatch {}
+    dict for {kind constants} [dict get $sections mismatch] {
+        lappend mismatch $kind [Object [dict create avt_v_um [dict get $constants avt] \
+            abeta_um [dict get $constants abeta]]]
+    }
+    set fine [dict get $sections fine]
+    set top {}
+    foreach key {gmd0 ka kb vt pair_vt fit_residual vref_minus vref_plus range step overdrive i0 k
+            tail_fingers string_total string_current string_share r0 head per_um width minus_leg plus_leg
+            tap_error} {
+        lappend top $key [Number [dict get $fine $key]]
+    }
+    set counts {}
+    foreach key {diode leg reference minus plus} {
+        lappend counts $key [dict get $fine counts $key]
+    }
+    set corners {}
+    foreach point [dict get $sections points] {
+        set row [dict remove $point margins]
+        foreach margin [dict get $point margins] {
+            dict set row margin_[lindex $margin 0] [lindex $margin 1]
+        }
+        lappend corners [Object $row {corner}]
+    }
+    set margins {}
+    foreach row [dict get $sections margins] {
+        lassign $row corner code bank device margin
+        lappend margins [Object [dict create corner $corner code $code bank $bank device $device \
+            margin_v $margin] {corner code bank device}]
+    }
+    list \
+        mismatch [json::write object {*}$mismatch] \
+        fine [json::write object {*}$top \
+            counts [json::write object {*}$counts] \
+            lengths_um [json::write array {*}[lmap length [dict get $fine lengths] {Number $length}]] \
+            taps_v [json::write array {*}[lmap tap [dict get $fine taps] {Number $tap}]] \
+            corners [json::write array {*}$corners]] \
+        headroom [json::write object \
+            limit_v [Number $::dewgm::headroom::limit] \
+            margins [json::write array {*}$margins]]
+}
+
+proc ::dewgm::sheet::Sections_markdown {sections} {
+    set fine [dict get $sections fine]
+    set counts [dict get $fine counts]
+
+    set text "\n## Mismatch\n\n"
+    append text "Estimated by `dewgm tables` from single devices of the kit's `tt_mm` library (see the table file's "
+    append text "first line). The budget above takes these constants.\n\n"
+    append text "| Device | A_VT | A_beta |\n|---|---|---|\n"
+    dict for {kind constants} [dict get $sections mismatch] {
+        append text [format "| %s | %.2f mV um | %.3f %% um |\n" $kind [expr {[dict get $constants avt] * 1e3}] \
+            [expr {[dict get $constants abeta] * 100}]]
+    }
+
+    append text "\n## Fine DAC\n\n"
+    append text "Sized at tt from the device tables. V_T, k_a and k_b are least-squares fits of the tail and pair "
+    append text "devices, and the replica currents come from the tables at V_DS = V_GS.\n\n"
+    append text "| Figure | Value |\n|---|---|\n"
+    append text [format "| g_md at code 0, gm_min r^10 | %.4g uS |\n" [expr {[dict get $fine gmd0] * 1e6}]]
+    append text [format "| V_T, k_a, k_b | %.4f V, %.4g A/V2, %.4g A/V2 |\n" [dict get $fine vt] \
+        [dict get $fine ka] [dict get $fine kb]]
+    append text [format "| Vref- (equation 17) | %.4f V |\n" [dict get $fine vref_minus]]
+    append text [format "| Vref+ (equation 18) | %.4f V |\n" [dict get $fine vref_plus]]
+    append text [format "| tail overdrive at code 0 | %.3f V |\n" [dict get $fine overdrive]]
+    append text [format "| I0, K | %.3f uA, %.4f |\n" [expr {[dict get $fine i0] * 1e6}] [dict get $fine k]]
+    append text [format "| string | %.3f Mohm, %.3f %% of I0 |\n" [expr {[dict get $fine string_total] / 1e6}] \
+        [expr {[dict get $fine string_share] * 100}]]
+    append text [format "| segment 0, R0 | %.2f kohm, %s um |\n" [expr {[dict get $fine r0] / 1e3}] \
+        [lindex [dict get $fine lengths] 0]]
+    append text [format "| segment 62 | %s um |\n" [lindex [dict get $fine lengths] end]]
+    append text [format "| drawn taps against equation (16) | %.3f %% of a step |\n" [dict get $fine tap_error]]
+    append text [format "| bias diode, leg, pfet reference, Vref- leg, Vref+ leg | %d, %d, %d, %d, %d fingers |\n" \
+        [dict get $counts diode] [dict get $counts leg] [dict get $counts reference] [dict get $counts minus] \
+        [dict get $counts plus]]
+
+    append text "\nAt every corner and crossing, with IREF ideal and the mirrors at their own drain voltages:\n\n"
+    append text "| Corner | AVDD | Vref- | Vref+ | Tap range | Tail ratio | String share | Switch V_GS - V_T at code 63 | Smallest margin |\n"
+    append text "|---|---|---|---|---|---|---|---|---|\n"
+    foreach point [dict get $sections points] {
+        set least [lindex [lsort -real -index 1 [dict get $point margins]] 0]
+        append text [format "| %s | %.2f V | %.4f V | %.4f V | %.1f mV | %.4f | %.2f %% | %.3f V | %s %.3f V |\n" \
+            [dict get $point corner] [dict get $point avdd] [dict get $point vref_minus] \
+            [dict get $point vref_plus] [expr {[dict get $point tap_range] * 1e3}] [dict get $point ratio] \
+            [expr {[dict get $point string_share] * 100}] [dict get $point switch_overdrive] {*}$least]
+    }
+
+    append text "\n## Headroom\n\n"
+    append text "V_DS - V_DSAT of every saturated mirror device at codes (10, 0) and (10, 63), with each cascode gate held at "
+    append text "its bank's mirror gate plus the design's cascode shift, and the outputs at AVDD/2 or at the gate of the bank they feed. "
+    append text [format "The tool refuses a sizing with a margin below %g V.\n\n" $::dewgm::headroom::limit]
+    set corners {}
+    foreach row [dict get $sections margins] {
+        lassign $row corner code
+        if {"$corner $code" ni $corners} {
+            lappend corners "$corner $code"
+        }
+    }
+    append text "| Bank | Device |"
+    foreach column $corners {
+        append text " [lindex $column 0] ([lindex $column 1]) |"
+    }
+    append text "\n|---|---|[string repeat ---| [llength $corners]]\n"
+    set table {}
+    foreach row [dict get $sections margins] {
+        lassign $row corner code bank device margin
+        dict lappend table [list $bank $device] $margin
+    }
+    dict for {key values} $table {
+        append text "| [join $key { | }] |"
+        foreach value $values {
+            append text [format " %.3f |" $value]
+        }
+        append text "\n"
+    }
+    set least [::dewgm::headroom::smallest [dict get $sections margins]]
+    append text [format "\nSmallest margin: %.3f V, %s %s at %s code (%s).\n" [lindex $least 4] \
+        [lindex $least 2] [lindex $least 3] [lindex $least 0] [lindex $least 1]]
+    return $text
+}
+
+proc ::dewgm::sheet::markdown {design coarse budget cells source sections} {
     set rows [Budget $design $budget]
     set limits $::dewgm::budget::limits
     set text "# Bias sheet of the PTA mirrors\n\n"
@@ -200,7 +325,7 @@ proc ::dewgm::sheet::markdown {design coarse budget cells source} {
     }
 
     append text "\n## Mirror budget\n\n"
-    append text "Sources: **kit** is the kit's per-device mismatch constant (8.2 mV um nfet, 12 mV um pfet, sw_mm_vth0), "
+    append text "Sources: **tables** is the mismatch estimate of the device tables (see Mismatch below), "
     append text "**sweep** is the unit sweep of `dewgm size` (diode-connected finger at its unit current), "
     append text "**design** is the design file, **counts** are the unit counts of the plan, "
     append text "**extraction** is the gate wiring fitted to the six extracted gate lines of both drawn cells, "
@@ -228,7 +353,7 @@ proc ::dewgm::sheet::markdown {design coarse budget cells source} {
 
     append text "\n| Group | Mirror | Units | Current sigma | Source |\n|---|---|---|---|---|\n"
     foreach group [dict get $rows groups] {
-        append text [format "| %s | %s | %d | %.3f %% | kit, sweep, counts |\n" [dict get $group group] \
+        append text [format "| %s | %s | %d | %.3f %% | tables, sweep, counts |\n" [dict get $group group] \
             [dict get $group mirror] [dict get $group units] [dict get $group sigma_pct]]
     }
 
@@ -293,6 +418,7 @@ proc ::dewgm::sheet::markdown {design coarse budget cells source} {
         }
         append text [placement_maps $bank]
     }
+    append text [Sections_markdown $sections]
     return $text
 }
 

@@ -12,9 +12,14 @@ DEWGM = ROOT / "dewgm"
 DESIGN = ROOT / "designs" / "pta.tcl"
 
 
+TABLES = ROOT / "build" / "tables"
+
+
 def run_dewgm(*args, cwd):
+    env = dict(os.environ)
+    env.setdefault("DEWGM_TABLES", str(TABLES))
     return subprocess.run([str(DEWGM), *map(str, args)], cwd=cwd, capture_output=True,
-                          text=True, timeout=300, env=dict(os.environ))
+                          text=True, timeout=300, env=env)
 
 
 def files_under(folder):

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import DESIGN, ROOT, run_dewgm
 
-CELLS = ("pta_mirror_n", "pta_mirror_p")
+CELLS = ("pta_mirror_n", "pta_mirror_p", "pta_dac")
 CASCODES = ("VCN", "VCNS", "VCNT", "VCP", "VCPS", "VCP2")
 
 
@@ -162,3 +162,86 @@ def test_pfet_finger_on_the_wrong_rail_fails(project):
     result = check(project)
     assert result.returncode == 1
     assert "with its source on VSS, not AVDD" in result.stderr
+
+
+# Fine DAC invariants
+
+def dac_text(project):
+    return (project / "cells" / "pta_dac.spice").read_text()
+
+
+def write_dac(project, text):
+    (project / "cells" / "pta_dac.spice").write_text(text)
+
+
+def failed_rows(result):
+    return sorted(re.findall(r"^FAIL  (\w+):", result.stdout, flags=re.M))
+
+
+def segment_lines(text):
+    return [line for line in text.splitlines() if "res_xhigh_po" in line and line.startswith("X")]
+
+
+def test_dac_rows_pass_on_the_committed_netlist(project):
+    result = check(project)
+    for row in ("dac_gmd0", "dac_step", "dac_vref_minus", "dac_vref_plus", "dac_taps", "dac_tree"):
+        assert re.search(rf"^pass  {row}:", result.stdout, flags=re.M), row
+
+
+def test_segment_lengthened_past_one_pct_of_a_step_fails(project):
+    # 2.5 % more on segment 30 moves tap 31 by about 0.6 of that, 1.5 % of its step
+    text = dac_text(project)
+    line = segment_lines(text)[30]
+    drawn = re.search(r"L=(\S+)", line).group(1)
+    longer = line.replace(f"L={drawn}", f"L={float(drawn) * 1.025:.3f}")
+    write_dac(project, text.replace(line, longer))
+    result = check(project)
+    assert result.returncode == 1
+    assert failed_rows(result) == ["dac_taps"]
+
+
+def test_segment_lengthened_by_half_a_pct_of_a_step_passes(project):
+    text = dac_text(project)
+    line = segment_lines(text)[30]
+    drawn = re.search(r"L=(\S+)", line).group(1)
+    longer = line.replace(f"L={drawn}", f"L={float(drawn) * 1.003:.3f}")
+    write_dac(project, text.replace(line, longer))
+    assert check(project).returncode == 0
+
+
+def test_swapped_switch_gates_fail_the_tree(project):
+    text = dac_text(project)
+    lines = [line for line in text.splitlines() if re.match(r"^X\S+ \S+ F0B? ", line)]
+    first, second = lines[0], lines[1]
+    gate_first, gate_second = first.split()[2], second.split()[2]
+    swapped = text.replace(first, first.replace(f" {gate_first} ", f" {gate_second} ", 1)) \
+        .replace(second, second.replace(f" {gate_second} ", f" {gate_first} ", 1))
+    write_dac(project, swapped)
+    result = check(project)
+    assert result.returncode == 1
+    assert failed_rows(result) == ["dac_tree"]
+
+
+def test_vref_minus_off_equation_17_fails(project):
+    text = dac_text(project)
+    minus = re.search(r"vref_minus (\S+)", text).group(1)
+    write_dac(project, text.replace(f"vref_minus {minus}", f"vref_minus {float(minus) + 0.001:.10g}"))
+    result = check(project)
+    assert result.returncode == 1
+    assert "dac_vref_minus" in failed_rows(result)
+
+
+def test_missing_segment_fails(project):
+    text = dac_text(project)
+    write_dac(project, text.replace(segment_lines(text)[10] + "\n", ""))
+    result = check(project)
+    assert result.returncode != 0
+    assert "string segments" in result.stderr
+
+
+def test_dac_without_note_fails(project):
+    text = dac_text(project)
+    write_dac(project, "\n".join(line for line in text.splitlines() if not line.startswith("* fine:")) + "\n")
+    result = check(project)
+    assert result.returncode != 0
+    assert "no fine note line" in result.stderr

@@ -37,6 +37,17 @@ CASES = [
     ("load of zero", edit("load_cap", "0"), "load_cap must lie above"),
     ("input sigma of zero", edit("input_offset_sigma", "0"), "input_offset_sigma must lie above"),
     ("not a dict", GOOD + "stray\n", "is not a Tcl dict"),
+    ("missing tail", drop("tail"), "missing key tail"),
+    ("tail width off the grid", edit("tail", "{w 3 l 4 fingers 2}"), "tail w of 3 um is not on the table grid"),
+    ("pair length off the grid", edit("pair", "{w 4 l 3 fingers 2}"), "pair l of 3 um is not on the table grid"),
+    ("tail without fingers", edit("tail", "{w 4 l 4}"), "tail must be {w W l L fingers N}"),
+    ("no tail fingers", edit("tail", "{w 4 l 4 fingers 0}"), "tail fingers must be a whole number"),
+    ("iref just below range", edit("iref", "0.49e-6"), "iref must lie in 0.5 to 20 uA"),
+    ("string share at 2 %", edit("string_share", "0.02"), "string_share must lie above 0 and below 0.02"),
+    ("cascode shift missing a bank", edit("cascode_shift", "{cm3_main 0.4}"), "cascode_shift must give each of"),
+    ("cascode shift just below range", edit("cascode_shift",
+        "{cm3_main 0.09 cm3_sub 0.28 turnaround 0.6 cm1_main 0.65 cm1_sub 0.55 cm2 0.65}"),
+     "cascode_shift cm3_main must lie in 0.1 to 1.5 V"),
 ]
 
 
@@ -94,6 +105,29 @@ def test_budget_just_past_the_offset_limit(workdir):
     assert result.returncode != 0
     assert "size: refused, the mirror budget misses offset mean + 3 sigma" in result.stderr
     assert outputs(workdir) == ["pta.tcl"]
+
+
+def test_margin_just_below_the_limit_is_refused(workdir):
+    # cm3_main's mirror finger sits at V_DS = shift; 0.19 V leaves less than
+    # 0.1 V over its V_DSAT at ff_hot, code (10, 63)
+    (workdir / "pta.tcl").write_text(edit("cascode_shift",
+        "{cm3_main 0.19 cm3_sub 0.28 turnaround 0.6 cm1_main 0.65 cm1_sub 0.55 cm2 0.65}"))
+
+    result = run_dewgm("size", "pta.tcl", cwd=workdir)
+
+    assert result.returncode != 0
+    assert "size: refused, V_DS - V_DSAT below 0.1 V for cm3_main mirror" in result.stderr
+    assert outputs(workdir) == ["pta.tcl"]
+
+
+def test_missing_tables_are_refused(workdir, monkeypatch):
+    monkeypatch.setenv("DEWGM_TABLES", str(workdir / "absent"))
+
+    result = run_dewgm("size", "pta.tcl", cwd=workdir)
+
+    assert result.returncode != 0
+    assert "absent" in result.stderr
+    assert files_under(workdir) == ["pta.tcl"]
 
 
 def test_failed_run_leaves_previous_outputs(workdir):

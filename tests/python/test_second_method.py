@@ -194,3 +194,76 @@ def test_wiring_inputs_that_fail(tmp_path):
         extracted(tmp_path, "* cell\n")
     with pytest.raises(second.InputError, match="no figure IN1S"):
         second.wiring_rows({"budget": {"lines": lines()}}, {"pta_mirror_n": {"IN": 3e-13}, "pta_mirror_p": {}})
+
+
+# Fine DAC rows
+
+def fine_sheet(minus=1.07, plus=1.34, ratios=None):
+    ratios = ratios or {"tt": 3.55, "ss": 3.54, "ff": 3.56}
+    corners = [{"corner": corner, "vref_minus": minus, "vref_plus": plus, "ratio": ratio}
+               for corner, ratio in ratios.items()]
+    return {"fine": {"step": 1.01, "corners": corners}}
+
+
+def dac_printed(minus=1.07, plus=1.34, tap32=None):
+    if tap32 is None:
+        tap32 = second.equation16(minus, plus, 1.01, 32)
+    return {"vref_minus_v": minus, "vref_plus_v": plus, "tap32_v": tap32}
+
+
+def dac_values(tt=3.55, ss=3.54, ff=3.56):
+    return {("dac_tail_ratio", "tt"): tt, ("dac_tail_ratio", "ss"): ss, ("dac_tail_ratio", "ff"): ff}
+
+
+def test_dac_matching_figures_pass():
+    rows = second.dac_rows(fine_sheet(), dac_values(), dac_printed())
+    assert len(rows) == 6
+    assert all(verdicts(rows).values())
+
+
+def test_equation16_by_hand():
+    # first step of 0.27 V over 63 steps growing by 1 %: 0.27 * 0.01 / (1.01^63 - 1)
+    first = second.equation16(1.07, 1.34, 1.01, 1) - 1.07
+    assert first == pytest.approx(0.27 * 0.01 / (1.01 ** 63 - 1), rel=1e-12)
+    assert second.equation16(1.07, 1.34, 1.01, 63) == pytest.approx(1.34)
+
+
+def test_dac_reference_just_past_bound_fails():
+    rows = second.dac_rows(fine_sheet(), dac_values(), dac_printed(minus=1.07 + 0.0151))
+    assert not verdicts(rows)["dac_vref_minus_v"]
+    rows = second.dac_rows(fine_sheet(), dac_values(), dac_printed(minus=1.07 + 0.0149))
+    assert verdicts(rows)["dac_vref_minus_v"]
+
+
+def test_dac_swapped_string_ends_fail():
+    # a string drawn from Vref+ down puts tap 32 at the mirror of its place
+    minus, plus = 1.07, 1.34
+    swapped = plus - (second.equation16(minus, plus, 1.01, 63 - 32) - minus)
+    rows = second.dac_rows(fine_sheet(), dac_values(), dac_printed(tap32=swapped))
+    assert not verdicts(rows)["dac_tap32_v"]
+
+
+def test_dac_halved_reference_fails():
+    rows = second.dac_rows(fine_sheet(), dac_values(), dac_printed(minus=1.07 / 2))
+    assert not verdicts(rows)["dac_vref_minus_v"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_dac_tail_ratio_off_by_more_than_five_percent_fails(corner):
+    measured = dac_values(**{corner: {"tt": 3.55, "ss": 3.54, "ff": 3.56}[corner] * 1.051})
+    rows = second.dac_rows(fine_sheet(), measured, dac_printed())
+    assert not verdicts(rows)[f"dac_tail_ratio_{corner}"]
+    assert sum(not ok for ok in verdicts(rows).values()) == 1
+
+
+def test_dac_missing_corner_fails():
+    sheet_without_ss = fine_sheet(ratios={"tt": 3.55, "ff": 3.56})
+    with pytest.raises(second.InputError, match="no fine operating point at ss"):
+        second.dac_rows(sheet_without_ss, dac_values(), dac_printed())
+
+
+def test_dac_missing_printed_figure_fails():
+    figures = dac_printed()
+    del figures["tap32_v"]
+    with pytest.raises(second.InputError, match="dactaps log: no figure tap32_v"):
+        second.dac_rows(fine_sheet(), dac_values(), figures)

@@ -55,6 +55,27 @@ test budget-2.1 {group sigma is gm/Id A / sqrt(n W L)} -body {
     list [near $hand [dict get $figures sigmas cm3_D6] 1e-12] [near $pfet [dict get $figures sigmas cm2_feed] 1e-12]
 } -result {1 1}
 
+test budget-2.1.1 {with the tables' estimate the sigma is hypot(gm/Id A_VT, A_beta) / sqrt(n W L)} -body {
+    set kit $::dewgm::budget::mismatch
+    ::dewgm::budget::use_mismatch {nfet {avt 8e-3 abeta 0.002} pfet {avt 11e-3 abeta 0.003}}
+    set figures [::dewgm::budget::evaluate $design $r $plan $tables $chosen]
+    set ::dewgm::budget::mismatch $kit
+    set gm_id [dict get $tables tt sub_n {4 8} gm_id]
+    set hand [expr {sqrt(($gm_id * 8e-3) ** 2 + 0.002 ** 2) / sqrt(8 * 4 * 8)}]
+    near $hand [dict get $figures sigmas cm3_D6] 1e-12
+} -result 1
+
+test budget-2.1.2 {an estimate without A_beta or with a garbled A_VT is refused} -body {
+    set kit $::dewgm::budget::mismatch
+    set messages {}
+    foreach estimate {{nfet {avt 8e-3} pfet {avt 11e-3 abeta 0.003}}
+                      {nfet {avt 8e-3 abeta 0.002} pfet {avt x abeta 0.003}}} {
+        catch {::dewgm::budget::use_mismatch $estimate} message
+        lappend messages $message
+    }
+    list $messages [expr {$::dewgm::budget::mismatch eq $kit}]
+} -result {{{budget: the mismatch estimate has no nfet abeta} {budget: the mismatch estimate has no pfet avt}} 1}
+
 test budget-2.2 {word 0 of CM3 follows its sub leg, the sub reference, the CM2 feed and CM2} -body {
     lassign [::dewgm::budget::Paths $plan 0] cm1 cm3
     list [lsort -stride 2 $cm3] [lsort -stride 2 $cm1]
