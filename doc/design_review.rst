@@ -6,7 +6,7 @@ This is the project's record of the design review of the plan and of a second re
 Findings of the plan review
 ---------------------------
 
-The twelve findings, their failing cases and their severities are those of *Design review of the dewgm plan*. The steps are those of *dewgm architecture*, section Order of work. Step 1 is done. The mirror budget is in the tool, and all three coarse mirrors are drawn with the units that the budget chose and benched in sign-off: CM3 with the NMOS turnaround in ``pta_mirror_n``, and CM1 and CM2 in one n-well in ``pta_mirror_p``. The fault ``d9_half`` is planted and caught.
+The twelve findings, their failing cases and their severities are those of *Design review of the dewgm plan*. The steps are those of *dewgm architecture*, section Order of work. Step 1 is done, and step 2 is done but for the tail and pair of the input stage, which come with step 4. The mirror budget is in the tool, and all three coarse mirrors are drawn with the units that the budget chose and benched in sign-off: CM3 with the NMOS turnaround in ``pta_mirror_n``, and CM1 and CM2 in one n-well in ``pta_mirror_p``. The fault ``d9_half`` is planted and caught.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - The replicas hold the tail current, so code 63 needs 0.73 V of overdrive and 0.52 V of saturation voltage against 0.35 V of room under the pair. The tail loses 17 % of its current, the overlap falls to 3.5 to 7.9 % and the tail follows the input common mode.
      - serious
      - Headroom is worked from the device tables, with one of three ways out (isolated p-well, smaller tail overdrive, or a V-to-I replica into a cascoded tail). The tool refuses a margin below 0.1 V at every corner and crossing.
-     - Steps 2 and 4, with the margin table of the bias sheet and its pytest check. Step 7 runs the crossings.
+     - Now, in part. ``dewgm tables`` sweeps both devices at tt, ss and ff and at the crossings ss -40 C and ff 125 C at 3.0 V. ``dewgm size`` prints ``V_DS - V_DSAT`` of every mirror and cascode finger of CM1, CM2, CM3 and the turnaround at codes (10, 0) and (10, 63) at all five, with each cascode gate at its mirror gate plus the design file's cascode shift, and of every saturated device of ``pta_dac`` at all five. It refuses a sizing with a margin below 0.1 V. The reference design's smallest mirror margin is 0.125 V (CM3 sub-bank reference cascode, ff 125 C, (10, 0)) after the CM3 shifts were lowered from 0.40 V and 0.28 V to 0.30 V and 0.24 V, which the three mirror benches now use too. The smallest DAC margin is 0.677 V, and the switch tree keeps 0.676 V of ``V_GS - V_T`` at code 63 at ss 125 C against the 0.5 V that the architecture asks. ``tests/python/test_fine.py`` checks the table from the bias sheet (every corner and crossing, both codes, every bank, every margin at least 0.1 V), ``tests/python/test_design_input.py`` has a shift that puts the CM3 main mirror finger below 0.1 V refused, and ``tests/tcl/fine.test`` covers the margin code with square-law devices by hand, a margin just under the limit and the smallest picked in either order. The tail of the input stage, whose margin this finding is about, has no row yet: the pair and tail are drawn in step 4, which adds them to the table. The 0.27 V of tail overdrive at code 0 at tt (pair of three fingers of W = 4 um, L = 2 um) follows the second way out of the architecture in part. Step 7 runs the crossings on the drawn cells.
    * - R5
      - gm_error against headroom at the extremes
      - The pair overdrive at (10, 0), ff -40 C is a third of that at (10, 63), ss 125 C, so a pair that spans +/-0.2 V at the first loses its tail at the second.
@@ -59,7 +59,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - A1 has 1/987 of the matching area of the reference. Meeting ``offset_bottom`` needs about 18,000 um2 of gate, which puts the mirror pole near 0.25 MHz, below the 0.39 to 0.73 MHz integrator crossover.
      - serious
      - Each coarse mirror is split into a main bank (A4 to A6 and a feed leg) and a sub-bank (A1 to A3), and each bank gets its own unit finger from a sweep at its own unit current. ``dewgm size`` checks the budget before it draws: mean plus 3 sigma of the offset at (0, 63) and (10, 63) at most 8 mV, phase margin of the integrator at least 60 degrees at every word at ss 125 C, overlap less 3 sigma at least 5 %. The study *CM3 mirror study* had shown the conflict on the one-bank CM3 (2.97 % A1 sigma, 9.8 mV from CM3 alone, a pole near 1 MHz).
-     - Now. The budget of the reference design gives 7.62 mV at (0, 63), 6.36 mV at (10, 63), 63.9 degrees at word 4 and 9.50 % at boundary 4/5 (``build/pta/bias.md``). ``tests/tcl/budget.test`` covers the budget code with a case just past each limit, the worst picked in both orders and missing inputs, ``tests/python/test_bias.py`` recomputes the (0, 63) sigma and every group sigma from the bias sheet, and ``make compare`` checks the predicted word-0 sigma and bank poles against the extracted cell (rows M2 and M3).
+     - Now. The budget of the reference design gives 7.52 mV at (0, 63), 6.29 mV at (10, 63), 64.4 degrees at word 4 and 9.59 % at boundary 4/5 (``build/pta/bias.md`` of ``dewgm size designs/pta.tcl``, with the mismatch constants of the device tables). ``tests/tcl/budget.test`` covers the budget code with a case just past each limit, the worst picked in both orders and missing inputs, ``tests/python/test_bias.py`` recomputes the (0, 63) sigma and every group sigma from the bias sheet, and ``make compare`` checks the predicted word-0 sigma and bank poles against the extracted cell (rows M2 and M3). Since step 2 the budget takes its mismatch constants from the device tables rather than the kit's single constants: ``dewgm tables`` runs 500 samples of single devices of the ``tt_mm`` library (seed 11) at W/L = 1/1 and 4/4 um and gives A_VT of 8.09 mV um (nfet) and 11.80 mV um (pfet) and A_beta of 0.13 % um and 0.43 % um, and each group sigma is ``hypot(g_m/I_D A_VT, A_beta) / sqrt(n W L)``. ``tests/tcl/tables.test`` compares the A_VT estimate with the kit's model parameters within 25 %, and ``tests/tcl/budget.test`` the sigma with a hand value. With these constants the budget chose the same units, so both mirror cells are unchanged.
    * - R8
      - Off legs leak at 125 C
      - About 1.3 nA flows from the off drains, 11 % of the A1 current at fine code 0, which gives 3.5 mV of offset at (0, 63). The mismatch rows run at tt and do not see it.

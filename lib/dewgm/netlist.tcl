@@ -207,7 +207,10 @@ proc ::dewgm::netlist::drawn_dac {path} {
                 close $channel
                 ::dewgm::util::fail "netlist: $path line $number cannot be read as a string segment: $line"
             }
-            lappend pieces [list $a $b $length]
+            # Dummy bars have both ends on VSS
+            if {$a ne "VSS" || $b ne "VSS"} {
+                lappend pieces [list $a $b $length]
+            }
         } elseif {[llength $fields] >= 4 && [regexp {^F[0-5]B?$} [lindex $fields 2]]} {
             lappend switches [list [lindex $fields 1] [lindex $fields 3] [lindex $fields 2]]
         }

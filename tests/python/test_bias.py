@@ -102,13 +102,14 @@ def test_offset_at_word_0_from_the_group_sigmas(budget):
     assert offset["sigma_mv"] == pytest.approx(total * 1e3, rel=1e-6)
 
 
-def test_group_sigma_follows_pelgrom(budget):
+def test_group_sigma_follows_pelgrom(sheet, budget):
     units = {unit["mirror"]: unit for unit in budget["units"]}
     for group in budget["groups"]:
         unit = units[group["mirror"]]
-        constant = 8.2e-3 if unit["kind"] == "nfet" else 12e-3
+        constants = sheet["mismatch"][unit["kind"]]
         area = group["units"] * unit["w_um"] * unit["l_um"]
-        assert group["sigma_pct"] == pytest.approx(100 * unit["gm_id_tt"] * constant / np.sqrt(area), rel=1e-6)
+        expected = np.hypot(unit["gm_id_tt"] * constants["avt_v_um"], constants["abeta_um"]) / np.sqrt(area)
+        assert group["sigma_pct"] == pytest.approx(100 * expected, rel=1e-6)
 
 
 def test_budget_limits_hold(budget):

@@ -59,7 +59,7 @@ def add_units(text, drain, count):
 def test_committed_netlist_passes(project):
     result = check(project)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "dewgm check: 33 passed, 0 failed" in result.stdout
+    assert "dewgm check: 39 passed, 0 failed" in result.stdout
 
 
 def test_sub_reference_one_short_is_just_past_half_a_pct(project):

@@ -18,7 +18,7 @@ def project(tmp_path):
     for folder in ("cells", "layout", "designs"):
         (tmp_path / folder).mkdir()
     shutil.copy(DESIGN, tmp_path / "designs" / "pta.tcl")
-    for cell in CELLS:
+    for cell in (*CELLS, "pta_dac"):
         shutil.copy(ROOT / "cells" / f"{cell}.spice", tmp_path / "cells")
         shutil.copy(ROOT / "layout" / f"{cell}.tcl", tmp_path / "layout")
     return tmp_path

@@ -9,7 +9,7 @@ The tool is a Tcl program. From a design file it writes the SPICE netlist of eac
 You need the machine's kit tools (Magic, Netgen, KLayout, ngspice and the sky130A kit under `$PDK_ROOT`) and the `signoff` command. Two commands do the rest on a fresh machine:
 
 ```
-make        # installs what is missing, sizes designs/pta.tcl, draws every layout
+make        # installs what is missing, writes the device tables, sizes designs/pta.tcl, draws every layout
 make test   # Tcl tests, pytest and dewgm check
 ```
 
@@ -27,6 +27,7 @@ The specification is `signoff/dewgm.limits.toml`. It is locked and copied from t
 |---|---|---|
 | `pta_mirror_n` | CM3, the NMOS coarse mirror in a main bank and a sub-bank, each leg switched between OUT and AVDD, and the NMOS turnaround that feeds CM1's sub-bank | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_mirror_n.md) |
 | `pta_mirror_p` | CM1, the PMOS coarse mirror in a main bank and a sub-bank, each leg switched between OUT and VSS, and CM2, the PMOS 1:1 mirror into CM3 with its feed leg, in one n-well | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_mirror_p.md) |
+| `pta_dac` | the fine DAC: replica references `Vref-` and `Vref+` from IREF, the 63-segment `res_xhigh_po` string and the 6-level NMOS switch tree to VTAIL | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_dac.md) |
 
 The benches join the two cells as the PTA will. The remaining blocks of the PTA, the bus switch and the biquad are listed in `signoff/pending`.
 
@@ -34,8 +35,9 @@ The benches join the two cells as the PTA will. The remaining blocks of the PTA,
 
 | Command | Does |
 |---|---|
-| `./dewgm size designs/pta.tcl` | plans the finger counts, sweeps the candidate unit fingers in ngspice, chooses a unit for every mirror bank against the mirror budget, and writes `cells/`, `layout/` and the bias sheet `build/pta/bias.json` and `bias.md`; `--views DIR` writes the netlists and scripts under DIR instead |
-| `./dewgm check designs/pta.tcl` | checks the invariants of the committed netlists of both mirror cells and prints each with its value |
+| `./dewgm tables [--out DIR] [--jobs N]` | sweeps both devices at the three corners and the crossings ss -40 C and ff 125 C, fits the string resistor at each, estimates the mismatch constants from 500 `tt_mm` samples, and writes the tables to DIR (default `build/tables/`), one ngspice run a corner with at most N (default the core count, at most 2) at once |
+| `./dewgm size designs/pta.tcl` | reads the device tables from `$DEWGM_TABLES` (default `build/tables/`), plans the finger counts, sweeps the candidate unit fingers in ngspice, chooses a unit for every mirror bank against the mirror budget, sizes the fine DAC, checks the headroom of every mirror at every corner and crossing, and writes `cells/`, `layout/` and the bias sheet `build/pta/bias.json` and `bias.md`; `--views DIR` writes the netlists and scripts under DIR instead |
+| `./dewgm check designs/pta.tcl` | checks the invariants of the committed netlists of the three cells and prints each with its value |
 
 A design file is a Tcl dict with the keys below. A missing or unknown key, a value out of range or a corner that the kit does not have stops the tool with a message that names the key, and nothing is written. Outputs are written under temporary names and renamed, so a failed run leaves the previous outputs whole. The sweep's run folder `build/units/` is written by every run that reaches the sweep, refused or not.
 
@@ -49,6 +51,10 @@ A design file is a Tcl dict with the keys below. A missing or unknown key, a val
 | `input_current` | `I1`, the input stage's current into CM1 at fine code 63, in A | 8.8e-6 |
 | `input_offset_sigma` | offset sigma kept for the input stage, in V | 1.0e-3 |
 | `load_cap` | integrator load of the budget's phase margin, in F | 10e-12 |
+| `iref` | reference current into IREF, in A, 0.5 to 20 uA | 2e-6 |
+| `pair`, `tail` | input pair and tail device, `{w W l L fingers N}`, W and L on the table grid | `{w 4 l 2 fingers 3}`, `{w 4 l 4 fingers 2}` |
+| `string_share` | string current as a share of `I0`, below 0.02 | 0.012 |
+| `cascode_shift` | cascode gate above (NMOS) or below (PMOS) the mirror gate of each bank, in V | CM3 main 0.3, sub 0.24, turnaround 0.6, CM1 main 0.65, sub 0.55, CM2 0.65 |
 
 ### Mirror plan and budget
 
@@ -58,13 +64,13 @@ Each bank then gets its own unit finger. The tool sweeps 28 candidates (W of 0.5
 
 | Budget figure | Limit | Reference design |
 |---|---|---|
-| mean plus 3 sigma of the offset at (0, 63) and (10, 63) from CM1, CM2, CM3, the feeds and the turnaround, with `input_offset_sigma` for the input stage | at most 8 mV | 7.62 mV and 6.36 mV |
+| mean plus 3 sigma of the offset at (0, 63) and (10, 63) from CM1, CM2, CM3, the feeds and the turnaround, with `input_offset_sigma` for the input stage | at most 8 mV | 7.52 mV and 6.29 mV |
 | phase margin of the unity-feedback integrator with `load_cap`, every coarse word at f = 63, ss 125 C | at least 60 degrees | 64.4 degrees (word 4) |
-| overlap `B^63 G(k)/G(k+1) - 1` less 3 sigma of leg mismatch, every boundary | at least 5 % | 9.50 % (boundary 4/5) |
+| overlap `B^63 G(k)/G(k+1) - 1` less 3 sigma of leg mismatch, every boundary | at least 5 % | 9.59 % (boundary 4/5) |
 | gain of every word from the counts | within 0.5 % | 0.313 % (word 5) |
 | excess phase `2 w0 tau` at the words of the biquad's integrators | printed | 0.069 to 0.610 |
 
-The budget predicts every figure from the sweep with the kit's mismatch constants (8.2 mV um nfet, 12 mV um pfet), the gate-line and cascode-node capacitances of each bank, and gate-line wiring of 0.62 fF a unit and um of `L + 1.9 um`, fitted to the six extracted gate lines of both mirror cells. The phase margin takes the integrator at ss 125 C, where `g_m` is 0.78 of tt and the MIM capacitance 1.115 times typical (*dewgm architecture*, section Code space). The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`. `make compare` checks the predictions against the last sign-off run of both drawn cells: the word-0 sigmas of CM1 and CM3 and the sigma of CM2's ratio against 40 mismatch samples (within 25 %), the -45 degree point of each of the six banks against the AC bench at every corner (within 25 %), the word ratios of CM1 and CM3 against the tt `mirrorgain` run (within 0.3 points), and the wiring of each gate line against the extracted netlists (within 25 %). The study *Mirror pair study* (`studies/mirror_pair`) closes the integrator around both extracted cells, and a test holds its phase margins within 10 degrees of the budget's.
+The budget predicts every figure from the sweep with the mismatch constants of the device tables (A_VT 8.09 mV um nfet and 11.80 mV um pfet, A_beta 0.13 % um and 0.43 % um), the gate-line and cascode-node capacitances of each bank, and gate-line wiring of 0.62 fF a unit and um of `L + 1.9 um`, fitted to the six extracted gate lines of both mirror cells. The phase margin takes the integrator at ss 125 C, where `g_m` is 0.78 of tt and the MIM capacitance 1.115 times typical (*dewgm architecture*, section Code space). The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`. `make compare` checks the predictions against the last sign-off run of both drawn cells: the word-0 sigmas of CM1 and CM3 and the sigma of CM2's ratio against 40 mismatch samples (within 25 %), the -45 degree point of each of the six banks against the AC bench at every corner (within 25 %), the word ratios of CM1 and CM3 against the tt `mirrorgain` run (within 0.3 points), and the wiring of each gate line against the extracted netlists (within 25 %). The study *Mirror pair study* (`studies/mirror_pair`) closes the integrator around both extracted cells, and a test holds its phase margins within 10 degrees of the budget's.
 
 `dewgm check` prints these invariants and exits 1 when one fails:
 
@@ -75,6 +81,14 @@ The budget predicts every figure from the sweep with the kit's mismatch constant
 | every unit of a bank, mirror and cascode, is that bank's unit finger | CM3 main W = 2 um, L = 1 um; CM3 sub-bank 4 um, 8 um; turnaround 1 um, 20 um; CM1 main and CM2 1 um, 8 um; CM1 sub-bank 4 um, 16 um |
 | `B^63 > r`, with the overlap that it implies | 1.8717 against 1.6180, 15.68 % |
 | the code space `r^10 B^63` covers `gm_max/gm_min` | 230.2 against 228.6 |
+| `g_md` at fine code 0 noted in `pta_dac` is `gm_min r^10`, and its `B` is the design's | 43.05 uS, 1.01 |
+| `Vref-` follows equation (17) and `Vref+` equation (18) of the filter paper | 1.02370 V and 1.26157 V |
+| the drawn segment lengths give the taps of equation (16) within 1 % of a step | 0.081 % (tap 33) |
+| every fine code closes six switches from VTAIL to its own tap | 64 of 64 |
+
+### Fine DAC and headroom
+
+`dewgm size` sizes the fine DAC at tt from the device tables and then solves its operating point at every corner and crossing. It refuses a sizing whose drawn taps leave equation (16) by more than 1 % of a step, whose string takes 2 % of `I0` or more at any corner, whose switches have less than 0.5 V of `V_GS - V_T` at code 63 at ss 125 C (0.1 V elsewhere), or where a saturated device of the DAC or of a mirror bank has less than 0.1 V of `V_DS - V_DSAT` at codes (10, 0) or (10, 63). The bias sheet prints the margin of every mirror and cascode finger at all five corners, and the cell guide doc/pta_dac.md gives the DAC's figures.
 
 ## Tools
 
@@ -93,7 +107,7 @@ The budget predicts every figure from the sweep with the kit's mismatch constant
 
 | Folder | Holds |
 |---|---|
-| `lib/dewgm/` | the Tcl packages `linalg`, `design`, `coarse`, `units`, `budget`, `size`, `netlist`, `magic`, `sheet` |
+| `lib/dewgm/` | the Tcl packages `linalg`, `design`, `coarse`, `units`, `tables`, `budget`, `fine`, `headroom`, `size`, `netlist`, `magic`, `dac`, `sheet` |
 | `designs/` | design files |
 | `cells/`, `layout/` | generated netlists and Magic scripts, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
 | `benches/` | ngspice benches that sign-off runs on the extracted cells |
