@@ -41,7 +41,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - The replicas hold the tail current, so code 63 needs 0.73 V of overdrive and 0.52 V of saturation voltage against 0.35 V of room under the pair. The tail loses 17 % of its current, the overlap falls to 3.5 to 7.9 % and the tail follows the input common mode.
      - serious
      - Headroom is worked from the device tables, with one of three ways out (isolated p-well, smaller tail overdrive, or a V-to-I replica into a cascoded tail). The tool refuses a margin below 0.1 V at every corner and crossing.
-     - Now, in part. ``dewgm tables`` sweeps both devices at tt, ss and ff and at the crossings ss -40 C and ff 125 C at 3.0 V. ``dewgm size`` prints ``V_DS - V_DSAT`` of every mirror and cascode finger of CM1, CM2, CM3 and the turnaround at codes (10, 0) and (10, 63) at all five, with each cascode gate at its mirror gate plus the design file's cascode shift, and of every saturated device of ``pta_dac`` at all five. It refuses a sizing with a margin below 0.1 V. The reference design's smallest mirror margin is 0.125 V (CM3 sub-bank reference cascode, ff 125 C, (10, 0)) after the CM3 shifts were lowered from 0.40 V and 0.28 V to 0.30 V and 0.24 V, which the three mirror benches now use too. The smallest DAC margin is 0.677 V, and the switch tree keeps 0.676 V of ``V_GS - V_T`` at code 63 at ss 125 C against the 0.5 V that the architecture asks. ``tests/python/test_fine.py`` checks the table from the bias sheet (every corner and crossing, both codes, every bank, every margin at least 0.1 V), ``tests/python/test_design_input.py`` has a shift that puts the CM3 main mirror finger below 0.1 V refused, and ``tests/tcl/fine.test`` covers the margin code with square-law devices by hand, a margin just under the limit and the smallest picked in either order. The tail of the input stage, whose margin this finding is about, has no row yet: the pair and tail are drawn in step 4, which adds them to the table. The 0.27 V of tail overdrive at code 0 at tt (pair of three fingers of W = 4 um, L = 2 um) follows the second way out of the architecture in part. Step 7 runs the crossings on the drawn cells.
+     - Now, in part. ``dewgm tables`` sweeps both devices at tt, ss and ff and at the crossings ss -40 C and ff 125 C at 3.0 V. ``dewgm size`` prints ``V_DS - V_DSAT`` of every mirror and cascode finger of CM1, CM2, CM3 and the turnaround at codes (10, 0) and (10, 63) at all five, with each cascode gate at its mirror gate plus the design file's cascode shift, and of every saturated device of ``pta_dac`` at all five. It refuses a sizing with a margin below 0.1 V. The reference design's smallest mirror margin is 0.112 V (CM3 sub-bank mirror finger, ss and ff 125 C, (10, 63)) after the CM3 shifts were lowered from 0.40 V and 0.28 V to 0.30 V and 0.24 V, which share the room between mirror and cascode fingers (the old shifts left 0.106 V on the main reference cascode at ff 125 C). The three mirror benches and the study *Mirror pair study* use the new shifts. That study's closed-loop operating points of both extracted cells put the least finger at 0.125 V (tt), 0.110 V (ss) and 0.135 V (ff), a CM3 sub-bank mirror finger, against 0.128 V, 0.112 V and 0.138 V in the table. A first version of the tables interpolated the current linearly in V_SB, which put the cascode's body effect 45 mV low and this margin 43 mV high; the current is now interpolated on a log scale on every axis, and ``tests/tcl/tables.test`` checks that. The smallest DAC margin is 0.677 V, and the switch tree keeps 0.676 V of ``V_GS - V_T`` at code 63 at ss 125 C against the 0.5 V that the architecture asks. For CM1, CM2 and the turnaround, whose shifts did not change, operating-point runs of the schematic cells at 8.8 uA made before the tables gave the mirror margins within 7 mV of the table at tt, ss and ff (cell guides, section Biasing). ``tests/python/test_fine.py`` checks the table from the bias sheet (every corner and crossing, both codes, every bank, every margin at least 0.1 V), ``tests/python/test_design_input.py`` has a shift that puts the CM3 main mirror finger below 0.1 V refused, and ``tests/tcl/fine.test`` covers the margin code with square-law devices by hand, a margin just under the limit and the smallest picked in either order. The tail of the input stage, whose margin this finding is about, has no row yet: the pair and tail are drawn in step 4, which adds them to the table. The 0.27 V of tail overdrive at code 0 at tt (pair of three fingers of W = 4 um, L = 2 um) follows the second way out of the architecture in part. Step 7 runs the crossings on the drawn cells.
    * - R5
      - gm_error against headroom at the extremes
      - The pair overdrive at (10, 0), ff -40 C is a third of that at (10, 63), ss 125 C, so a pair that spans +/-0.2 V at the first loses its tail at the second.

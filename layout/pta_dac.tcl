@@ -101,7 +101,7 @@ bar pta_dac_bar_8240 8.240 8.240
 bar pta_dac_bar_8320 8.320 8.320
 bar pta_dac_bar_8405 8.405 8.410
 bar pta_dac_bar_8490 8.490 8.490
-bar pta_dac_bar_8575 8.575 8.580
+bar pta_dac_bar_8570 8.570 8.570
 bar pta_dac_bar_8660 8.660 8.660
 bar pta_dac_bar_8745 8.745 8.750
 bar pta_dac_bar_8830 8.830 8.830
@@ -330,7 +330,7 @@ device pta_dac_bar_8240 31.175 20.250
 device pta_dac_bar_8320 31.925 20.290
 device pta_dac_bar_8405 32.675 20.335
 device pta_dac_bar_8490 33.425 20.375
-device pta_dac_bar_8575 34.175 20.420
+device pta_dac_bar_8570 34.175 20.415
 device pta_dac_bar_8660 34.925 20.460
 device pta_dac_bar_8745 35.675 20.505
 device pta_dac_bar_8830 36.425 20.545
@@ -1974,13 +1974,13 @@ rect via1 32.190 26.295 32.450 26.555
 rect metal2 32.095 26.275 32.545 26.575
 rect via2 32.180 26.285 32.460 26.565
 rect metal3 32.120 11.900 32.520 26.625
-rect metal1 33.300 26.670 33.550 26.755
-rect metal1 33.300 26.435 34.300 26.755
-rect metal1 33.690 26.435 33.950 26.755
-rect via1 33.690 26.465 33.950 26.725
-rect metal2 33.595 26.445 34.045 26.745
-rect via2 33.680 26.455 33.960 26.735
-rect metal3 33.620 11.900 34.020 26.795
+rect metal1 33.300 26.670 33.550 26.750
+rect metal1 33.300 26.430 34.300 26.750
+rect metal1 33.690 26.430 33.950 26.750
+rect via1 33.690 26.460 33.950 26.720
+rect metal2 33.595 26.440 34.045 26.740
+rect via2 33.680 26.450 33.960 26.730
+rect metal3 33.620 11.900 34.020 26.790
 rect metal1 34.800 26.840 35.050 26.925
 rect metal1 34.800 26.605 35.800 26.925
 rect metal1 35.190 26.605 35.450 26.925

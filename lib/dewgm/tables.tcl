@@ -1204,8 +1204,8 @@ proc ::dewgm::tables::Key {value axis quantity path} {
     lindex $axis $slot
 }
 
-# The seven columns at one bias: log I_D and linear in V_GS, linear in V_DS
-# and V_SB
+# The seven columns at one bias: I_D/W by log-linear weights on every axis,
+# because it falls exponentially with V_SB below threshold; the rest linear
 proc ::dewgm::tables::Point {path grid w l vgs vds vsb} {
     set rows [dict get $grid data [list [Key $w [dict get $grid widths] W $path] \
         [Key $l [dict get $grid lengths] L $path]]]
@@ -1231,9 +1231,11 @@ proc ::dewgm::tables::Point {path grid w l vgs vds vsb} {
                 set row $mixed
             }
             set weight [expr {$body_weight * $drain_weight}]
+            lset row 0 [expr {log([lindex $row 0])}]
             set result [lmap sum $result value $row {expr {$sum + $weight * $value}}]
         }
     }
+    lset result 0 [expr {exp([lindex $result 0])}]
     return $result
 }
 

@@ -6,8 +6,8 @@
 * Input current at fine code 63
 .param i0=8.8u
 
-* Cascode gate shifts from each diode, as in benches/mirrorgain.sp
-.param shift_cm3_main=0.4 shift_cm3_sub=0.28 shift_turnaround=0.6
+* Cascode gate shifts from each diode, the design file's cascode_shift as in benches/mirrorgain.sp
+.param shift_cm3_main=0.3 shift_cm3_sub=0.24 shift_turnaround=0.6
 .param shift_cm1_main=0.65 shift_cm1_sub=0.55 shift_cm2=0.65
 
 * Both cells, wired as in the PTA

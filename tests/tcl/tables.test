@@ -247,13 +247,14 @@ test tables-2.6 {a failing ngspice stops the runs and names its log} -setup {
 
 test tables-3.1 {at a grid point the line comes back, with I_D of one finger} -body {
     set point [::dewgm::tables::at $tables tt pfet 2 1 1.6 0.4 0]
-    list [dict keys $point] [dict values $point]
-} -result {{id_w gm_id gds_id vt vdsat cgg_w cdd_w id} {6.21649e-6 2.1686 1.17884 0.941381 0.510934 2.05909e-15 6.81398e-16 1.243298e-5}}
+    list [dict keys $point] [lrange [dict values $point] 1 end-1] \
+        [near 6.21649e-6 [dict get $point id_w]] [near 1.243298e-5 [dict get $point id]]
+} -result {{id_w gm_id gds_id vt vdsat cgg_w cdd_w id} {2.1686 1.17884 0.941381 0.510934 2.05909e-15 6.81398e-16} 1 1}
 
-test tables-3.2 {midway on all three biases: log I_D in V_GS, all else linear} -body {
+test tables-3.2 {midway on all three biases: log I_D on every axis, all else linear} -body {
     set point [::dewgm::tables::at $tables tt nfet 1 1 1.3 1.0 0.25]
-    set id_w [expr {0.25 * (sqrt(7.60706e-06 * 1.51664e-05) + sqrt(8.73302e-06 * 1.82789e-05)
-        + sqrt(2.91375e-06 * 8.99268e-06) + sqrt(3.29083e-06 * 1.04605e-05))}]
+    set id_w [expr {pow(7.60706e-06 * 1.51664e-05 * 8.73302e-06 * 1.82789e-05
+        * 2.91375e-06 * 8.99268e-06 * 3.29083e-06 * 1.04605e-05, 1.0 / 8)}]
     set gm_id [expr {(4.45077 + 2.6936 + 4.62094 + 3.0134 + 7.93165 + 4.05379 + 8.00804 + 4.28163) / 8}]
     set vt [expr {(0.819721 + 0.819942 + 0.819742 + 0.820022 + 0.991259 + 0.991397 + 0.991253 + 0.991415) / 8}]
     list [near $id_w [dict get $point id_w]] [near $gm_id [dict get $point gm_id]] \
@@ -264,10 +265,10 @@ test tables-3.3 {unequal weights: a quarter in V_GS and V_DS, four fifths in V_S
     set point [::dewgm::tables::at $tables tt nfet 1 1 1.25 0.7 0.4]
     set along [lmap {low high} {7.60706e-06 1.51664e-05 8.73302e-06 1.82789e-05
             2.91375e-06 8.99268e-06 3.29083e-06 1.04605e-05} {
-        expr {exp(0.75 * log($low) + 0.25 * log($high))}
+        expr {0.75 * log($low) + 0.25 * log($high)}
     }]
     lassign $along a b c d
-    set id_w [expr {0.2 * (0.75 * $a + 0.25 * $b) + 0.8 * (0.75 * $c + 0.25 * $d)}]
+    set id_w [expr {exp(0.2 * (0.75 * $a + 0.25 * $b) + 0.8 * (0.75 * $c + 0.25 * $d))}]
     set cdd_low [expr {0.2 * (0.75 * (0.75 * 7.57615e-16 + 0.25 * 1.07778e-15) + 0.25 * (0.75 * 3.17129e-16 + 0.25 * 3.17448e-16))}]
     set cdd_high [expr {0.8 * (0.75 * (0.75 * 5.20501e-16 + 0.25 * 8.35357e-16) + 0.25 * (0.75 * 3.03485e-16 + 0.25 * 3.03723e-16))}]
     list [near $id_w [dict get $point id_w]] [near [expr {$cdd_low + $cdd_high}] [dict get $point cdd_w]]

@@ -37,16 +37,18 @@ The selects and their complements take AVDD levels, and a select must never be h
 
 ## Biasing
 
-Hold VCN at V(IN) + 0.40 V, VCNS at V(INS) + 0.28 V and VCNT at V(TIN) + 0.60 V. With these shifts every reference and leg finger keeps `V_DS - V_DSAT` of at least 0.1 V at tt, ss and ff, at the design current of 8.8 uA and at 2.9 uA (about fine code 0). An operating-point run of the schematic CM3 with word 0 selected gave these smallest margins, reference fingers being the tightest. The turnaround's mirror fingers keep 0.262 V at tt, 0.211 V at ss and 0.298 V at ff (see the guide of `pta_mirror_p`, section Biasing).
+Hold VCN at V(IN) + 0.30 V, VCNS at V(INS) + 0.24 V and VCNT at V(TIN) + 0.60 V. These are the shifts `cascode_shift` of the design file, and the three mirror benches use them. With them every mirror and cascode finger keeps `V_DS - V_DSAT` of at least 0.1 V at every corner and crossing, at codes (10, 0) and (10, 63), where `I1` is 8.8 uA over `K` = 3.81 and 8.8 uA. The headroom table of the bias sheet (`dewgm size designs/pta.tcl`, `build/pta/bias.md`) gives these smallest margins over both codes:
 
-| Finger | tt | ss | ff |
-|---|---|---|---|
-| main mirror | 0.244 V | 0.225 V | 0.257 V |
-| main cascode | 0.347 V | 0.205 V | 0.432 V |
-| sub-bank mirror | 0.153 V | 0.138 V | 0.163 V |
-| sub-bank cascode | 0.375 V | 0.196 V | 0.495 V |
+| Finger | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C |
+|---|---|---|---|---|---|
+| main mirror | 0.174 V | 0.156 V | 0.185 V | 0.184 V | 0.157 V |
+| main reference cascode | 0.403 V | 0.257 V | 0.489 V | 0.567 V | 0.178 V |
+| sub-bank mirror | 0.128 V | 0.112 V | 0.138 V | 0.138 V | 0.112 V |
+| sub-bank reference cascode | 0.387 V | 0.209 V | 0.508 V | 0.551 V | 0.165 V |
+| turnaround mirror | 0.258 V | 0.205 V | 0.295 V | 0.287 V | 0.219 V |
+| turnaround reference cascode | 0.344 V | 0.231 V | 0.414 V | 0.461 V | 0.181 V |
 
-The sub-bank shift is below the main one because at a third of the current its cascode margin at ss falls fastest.
+The shifts were 0.40 V and 0.28 V for the main bank and the sub-bank while only tt, ss and ff were checked. At ff 125 C and code (10, 0) they left the main reference cascode 0.106 V, because a hot fast finger at a low current has the smallest `V_GS`. The lower shifts share the room between the mirror and cascode fingers of both banks, and the least margin of the table is now 0.112 V. The study *Mirror pair study* closes the loop around both extracted cells with these shifts and finds its least margin on a sub-bank mirror finger: 0.125 V at tt, 0.110 V at ss and 0.135 V at ff, against 0.128 V, 0.112 V and 0.138 V in the table. The leg cascodes at OUT and the turnaround cascodes at TOUT keep at least 1.09 V.
 
 ## Layout
 

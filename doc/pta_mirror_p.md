@@ -37,16 +37,15 @@ In the PTA the two mirror cells are joined FEED1 to TIN, TOUT to IN1S, OUT2 to I
 
 ## Biasing
 
-Hold VCP at V(IN1) - 0.65 V, VCPS at V(IN1S) - 0.55 V and VCP2 at V(IN2) - 0.65 V, and the turnaround's VCNT at V(TIN) + 0.60 V. With these shifts every mirror and cascode finger of both cells keeps at least 0.1 V of `V_DS - V_DSAT` at tt, ss and ff, at 8.8 uA and at 2.9 uA (about fine code 0). Operating-point runs of the schematic at words 0 and 10 gave these smallest margins:
+Hold VCP at V(IN1) - 0.65 V, VCPS at V(IN1S) - 0.55 V and VCP2 at V(IN2) - 0.65 V, and the turnaround's VCNT at V(TIN) + 0.60 V. These are the shifts `cascode_shift` of the design file. With them every mirror and cascode finger of both cells keeps at least 0.1 V of `V_DS - V_DSAT` at every corner and crossing, at codes (10, 0) and (10, 63). The headroom table of the bias sheet (`dewgm size designs/pta.tcl`, `build/pta/bias.md`) gives these smallest margins over both codes:
 
-| Bank | tt | ss | ff | Tightest finger |
-|---|---|---|---|---|
-| CM1 main | 0.300 V | 0.251 V | 0.338 V | mirror, 8.8 uA |
-| CM1 sub | 0.360 V | 0.303 V | 0.372 V | reference cascode, 2.9 uA |
-| CM2 | 0.300 V | 0.251 V | 0.338 V | mirror, 8.8 uA |
-| turnaround (`pta_mirror_n`) | 0.262 V | 0.211 V | 0.298 V | mirror, 8.8 uA |
+| Bank | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C | Tightest finger |
+|---|---|---|---|---|---|---|
+| CM1 main | 0.300 V | 0.251 V | 0.337 V | 0.328 V | 0.205 V | mirror, but the reference cascode at ff 125 C |
+| CM1 sub | 0.358 V | 0.287 V | 0.368 V | 0.368 V | 0.206 V | reference cascode at ss and ff 125 C, else mirror |
+| CM2 | 0.300 V | 0.251 V | 0.337 V | 0.328 V | 0.205 V | as CM1 main |
 
-The leg and feed cascodes keep at least 0.68 V. The study *Mirror pair study* found every one of the 1,948 mirror and cascode fingers of the extracted pair at least 0.137 V out of triode in its closed-loop operating points at tt, ss and ff.
+Operating-point runs of the schematic cells at 8.8 uA, made before the tables existed, gave 0.300 V, 0.251 V and 0.338 V for the CM1 main and CM2 mirror fingers and 0.262 V, 0.211 V and 0.298 V for the turnaround's at tt, ss and ff, within 7 mV of the table. The leg and feed cascodes keep at least 0.73 V. The study *Mirror pair study* measures every mirror and cascode finger of the extracted pair in its closed-loop operating points at tt, ss and ff.
 
 ## Layout
 

@@ -94,54 +94,56 @@ The difference is the simulated figure less the tool's, in degrees. The tool for
 
 | Corner | Word | Pattern D11..D6 | Simulated | Tool | Difference | Tool formula on simulated H | Difference | Cells at OUT |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 000001 | 86.77 | 85.64 | +1.12 | 86.56 | +0.92 | 0.63 pF |
-| tt | 5 | 001000 | 87.73 | 87.30 | +0.43 | 87.64 | +0.35 | 0.34 pF |
-| tt | 6 | 001111 | 68.61 | 65.22 | +3.39 | 63.39 | -1.83 | 2.22 pF |
-| tt | 8 | 011111 | 74.93 | 78.20 | -3.27 | 75.68 | -2.52 | 2.24 pF |
-| tt | 10 | 111111 | 70.72 | 63.13 | +7.58 | 65.13 | +2.00 | 2.62 pF |
-| ss | 0 | 000001 | 87.15 | 86.20 | +0.95 | 86.98 | +0.78 | 0.63 pF |
-| ss | 5 | 001000 | 88.08 | 87.74 | +0.34 | 88.01 | +0.27 | 0.34 pF |
-| ss | 6 | 001111 | 70.99 | 67.50 | +3.49 | 66.75 | -0.75 | 2.24 pF |
-| ss | 8 | 011111 | 75.43 | 78.10 | -2.67 | 75.00 | -3.10 | 2.28 pF |
-| ss | 10 | 111111 | 73.43 | 67.23 | +6.20 | 69.06 | +1.83 | 2.59 pF |
+| tt | 0 | 000001 | 86.68 | 85.64 | +1.04 | 86.47 | +0.83 | 0.63 pF |
+| tt | 5 | 001000 | 87.72 | 87.30 | +0.43 | 87.64 | +0.34 | 0.34 pF |
+| tt | 6 | 001111 | 68.14 | 65.22 | +2.92 | 62.87 | -2.35 | 2.21 pF |
+| tt | 8 | 011111 | 75.24 | 78.20 | -2.96 | 76.23 | -1.97 | 2.23 pF |
+| tt | 10 | 111111 | 70.65 | 63.13 | +7.51 | 65.05 | +1.91 | 2.62 pF |
+| ss | 0 | 000001 | 87.08 | 86.20 | +0.89 | 86.91 | +0.72 | 0.63 pF |
+| ss | 5 | 001000 | 88.07 | 87.74 | +0.34 | 88.00 | +0.26 | 0.34 pF |
+| ss | 6 | 001111 | 70.63 | 67.50 | +3.13 | 66.33 | -1.17 | 2.23 pF |
+| ss | 8 | 011111 | 75.49 | 78.10 | -2.61 | 75.25 | -2.85 | 2.28 pF |
+| ss | 10 | 111111 | 73.38 | 67.23 | +6.15 | 68.98 | +1.75 | 2.59 pF |
 
-Every simulated margin lies within 10 degrees of the tool's, the largest difference being +7.58 degrees at tt, word 10. The crossover frequencies compare as follows.
+Every simulated margin lies within 10 degrees of the tool's, the largest difference being +7.51 degrees at tt, word 10. The crossover frequencies compare as follows.
 
 | Corner | Word | Simulated | Tool | Simulated over tool |
 |---|---|---|---|---|
 | tt | 0 | 9.7 kHz | 10.3 kHz | 0.940 |
 | tt | 5 | 110.8 kHz | 114.8 kHz | 0.965 |
-| tt | 6 | 141.3 kHz | 154.9 kHz | 0.913 |
-| tt | 8 | 312.6 kHz | 388.4 kHz | 0.805 |
-| tt | 10 | 938.5 kHz | 1156.0 kHz | 0.812 |
+| tt | 6 | 140.9 kHz | 154.9 kHz | 0.909 |
+| tt | 8 | 310.6 kHz | 388.4 kHz | 0.800 |
+| tt | 10 | 939.1 kHz | 1156.0 kHz | 0.812 |
 | ss | 0 | 6.8 kHz | 7.2 kHz | 0.946 |
 | ss | 5 | 77.8 kHz | 80.3 kHz | 0.969 |
-| ss | 6 | 101.7 kHz | 111.8 kHz | 0.909 |
-| ss | 8 | 230.9 kHz | 274.7 kHz | 0.841 |
-| ss | 10 | 670.8 kHz | 817.2 kHz | 0.821 |
+| ss | 6 | 101.5 kHz | 111.8 kHz | 0.908 |
+| ss | 8 | 229.6 kHz | 274.7 kHz | 0.836 |
+| ss | 10 | 671.5 kHz | 817.2 kHz | 0.822 |
 
 ### Excess phase
 
-| Corner | Word | Simulated `2 w0 tau` | Tool | Simulated over tool | Schematic |
+| Corner | Word | Simulated `2 w0 tau` | Tool | Simulated over tool | Schematic, earlier CM3 shifts |
 |---|---|---|---|---|---|
-| tt | 5 | 0.0719 | 0.0822 | 0.87 | 0.0495 |
-| tt | 6 | 0.5635 | 0.5485 | 1.03 | 0.4624 |
-| ss | 6 | 0.7075 | 0.6099 | 1.16 | 0.5886 |
-| ff | 5 | 0.0603 | 0.0693 | 0.87 | 0.0420 |
+| tt | 5 | 0.0721 | 0.0822 | 0.88 | 0.0495 |
+| tt | 6 | 0.5783 | 0.5485 | 1.05 | 0.4624 |
+| ss | 6 | 0.7239 | 0.6099 | 1.19 | 0.5886 |
+| ff | 5 | 0.0604 | 0.0693 | 0.87 | 0.0420 |
 
 ### Crossover by a second method
 
-At tt, word 10, the loop crosses over at 938.5 kHz, where the simulated |H| is 0.930. On the 10 pF load alone, `g_md |H| / (2 pi C)` gives 1.184 MHz, 26 % above the simulated crossover. With the 2.62 pF that the extracted cells add at OUT, the same formula gives 938.4 kHz, 0.01 % below it. On the schematic cells the loop crosses over at 1.170 MHz, and the hand figure on 10 pF is 1.205 MHz, 3.0 % above. The schematic cells add 0.30 pF at OUT, and with it the hand figure falls within 0.01 %. The loop gain measurement and the mirror transfer therefore agree, and the whole gap to the plain hand formula is the cells' own capacitance at OUT.
+In the run before the CM3 cascode shifts were lowered to 0.30 V and 0.24 V, at tt, word 10, the loop crossed over at 938.5 kHz (939.1 kHz now), where the simulated |H| is 0.930. On the 10 pF load alone, `g_md |H| / (2 pi C)` gives 1.184 MHz, 26 % above the simulated crossover. With the 2.62 pF that the extracted cells add at OUT, the same formula gives 938.4 kHz, 0.01 % below it. On the schematic cells the loop crosses over at 1.170 MHz, and the hand figure on 10 pF is 1.205 MHz, 3.0 % above. The schematic cells add 0.30 pF at OUT, and with it the hand figure falls within 0.01 %. The loop gain measurement and the mirror transfer therefore agree, and the whole gap to the plain hand formula is the cells' own capacitance at OUT.
 
 ### Operating point
 
-The least margin out of triode is the same at every word of a corner, because it belongs to a reference finger. It is X959 of the extracted `pta_mirror_n`, a CM3 sub-bank mirror finger (gate on INS, W = 4 um, L = 8 um), which the 0.28 V shift of VCNS sets.
+The least margin out of triode is the same at every word of a corner, because it belongs to a reference finger. It is X959 of the extracted `pta_mirror_n`, a CM3 sub-bank mirror finger (gate on INS, W = 4 um, L = 8 um), which the 0.24 V shift of VCNS sets.
 
 | Corner | Least `V_DS - V_DSAT` over 1948 fingers |
 |---|---|
-| tt | 0.153 V |
-| ss | 0.137 V |
-| ff | 0.163 V |
+| tt | 0.125 V |
+| ss | 0.110 V |
+| ff | 0.135 V |
+
+The headroom table of the bias sheet gives this finger 0.128 V, 0.112 V and 0.138 V at code (10, 63).
 
 Every finger is thus at least 0.1 V out of triode in every operating point of every run.
 
