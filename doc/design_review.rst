@@ -59,7 +59,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - A1 has 1/987 of the matching area of the reference. Meeting ``offset_bottom`` needs about 18,000 um2 of gate, which puts the mirror pole near 0.25 MHz, below the 0.39 to 0.73 MHz integrator crossover.
      - serious
      - Each coarse mirror is split into a main bank (A4 to A6 and a feed leg) and a sub-bank (A1 to A3), and each bank gets its own unit finger from a sweep at its own unit current. ``dewgm size`` checks the budget before it draws: mean plus 3 sigma of the offset at (0, 63) and (10, 63) at most 8 mV, phase margin of the integrator at least 60 degrees at every word at ss 125 C, overlap less 3 sigma at least 5 %. The study *CM3 mirror study* had shown the conflict on the one-bank CM3 (2.97 % A1 sigma, 9.8 mV from CM3 alone, a pole near 1 MHz).
-     - Now. The budget of the reference design gives 7.52 mV at (0, 63), 6.29 mV at (10, 63), 64.4 degrees at word 4 and 9.59 % at boundary 4/5 (``build/pta/bias.md`` of ``dewgm size designs/pta.tcl``, with the mismatch constants of the device tables). ``tests/tcl/budget.test`` covers the budget code with a case just past each limit, the worst picked in both orders and missing inputs, ``tests/python/test_bias.py`` recomputes the (0, 63) sigma and every group sigma from the bias sheet, and ``make compare`` checks the predicted word-0 sigma and bank poles against the extracted cell (rows M2 and M3). Since step 2 the budget takes its mismatch constants from the device tables rather than the kit's single constants: ``dewgm tables`` runs 500 samples of single devices of the ``tt_mm`` library (seed 11) at W/L = 1/1 and 4/4 um and gives A_VT of 8.09 mV um (nfet) and 11.80 mV um (pfet) and A_beta of 0.13 % um and 0.43 % um, and each group sigma is ``hypot(g_m/I_D A_VT, A_beta) / sqrt(n W L)``. ``tests/tcl/tables.test`` compares the A_VT estimate with the kit's model parameters within 25 %, and ``tests/tcl/budget.test`` the sigma with a hand value. With these constants the budget chose the same units, so both mirror cells are unchanged.
+     - Now. The budget of the reference design gives 7.52 mV at (0, 63), 6.29 mV at (10, 63), 64.4 degrees at word 4 and 9.59 % at boundary 4/5 (``build/pta/bias.md`` of ``dewgm size designs/pta.tcl``, with the mismatch constants of the device tables). ``tests/tcl/budget.test`` covers the budget code with a case just past each limit, the worst picked in both orders and missing inputs, ``tests/python/test_bias.py`` recomputes the (0, 63) sigma and every group sigma from the bias sheet, and ``make compare`` checks the predicted word-0 sigma and bank poles against the extracted cell (rows M2 and M3). Since step 2 the budget takes its mismatch constants from the device tables rather than the kit's single constants: ``dewgm tables`` runs 500 samples of single devices of the ``tt_mm`` library (seed 11) at W/L = 1/1 and 4/4 um and gives A_VT of 8.09 mV um (nfet) and 11.80 mV um (pfet) and A_beta of 0.13 % um and 0.43 % um, and each group sigma is ``hypot(g_m/I_D A_VT, A_beta) / sqrt(n W L)``. ``tests/tcl/tables.test`` compares the A_VT estimate with the kit's model parameters within 25 %, and ``tests/tcl/budget.test`` the sigma with a hand value. With these constants the budget chose the same units, so both mirror cells are unchanged. The pole budget still reads ``g_m/I_D``, ``C_gg`` and the node capacitances from the unit sweep of ``dewgm size``, a diode-connected finger at each bank's exact unit current at tt, ss and ff, rather than from the device tables, because the tables would give the same figures by interpolation between 50 mV steps of ``V_GS``.
    * - R8
      - Off legs leak at 125 C
      - About 1.3 nA flows from the off drains, 11 % of the A1 current at fine code 0, which gives 3.5 mV of offset at (0, 63). The mismatch rows run at tt and do not see it.
