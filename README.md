@@ -82,8 +82,8 @@ The budget predicts every figure from the sweep with the mismatch constants of t
 | `B^63 > r`, with the overlap that it implies | 1.8717 against 1.6180, 15.68 % |
 | the code space `r^10 B^63` covers `gm_max/gm_min` | 230.2 against 228.6 |
 | `g_md` at fine code 0 noted in `pta_dac` is `gm_min r^10`, and its `B` is the design's | 43.05 uS, 1.01 |
-| `Vref-` follows equation (17) and `Vref+` equation (18) of the filter paper | 1.02370 V and 1.26157 V |
-| the drawn segment lengths give the taps of equation (16) within 1 % of a step | 0.081 % (tap 33) |
+| `Vref-` follows equation (17) and `Vref+` equation (18) of the filter paper | 1.02371 V and 1.26158 V |
+| the drawn segment lengths give the taps of equation (16) within 1 % of a step | 0.069 % (tap 53) |
 | every fine code closes six switches from VTAIL to its own tap | 64 of 64 |
 
 ### Fine DAC and headroom

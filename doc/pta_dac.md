@@ -46,25 +46,25 @@ The operating points below are predictions of `dewgm size designs/pta.tcl` from 
 | Corner | AVDD | Vref- | Vref+ | Tap range | Tail ratio | String current | Switch V_GS - V_T at code 63 |
 |---|---|---|---|---|---|---|---|
 | tt 27 C | 3.3 V | 1.0280 V | 1.2689 V | 240.9 mV | 3.793 | 1.18 % of I0 | 0.965 V |
-| ss 125 C | 3.0 V | 0.9815 V | 1.2893 V | 307.8 mV | 3.784 | 1.31 % | 0.676 V |
+| ss 125 C | 3.0 V | 0.9815 V | 1.2894 V | 307.8 mV | 3.784 | 1.31 % | 0.676 V |
 | ff -40 C | 3.6 V | 1.0501 V | 1.2465 V | 196.3 mV | 3.798 | 1.12 % | 1.292 V |
 | ss -40 C | 3.0 V | 1.0965 V | 1.2938 V | 197.3 mV | 3.811 | 0.85 % | 0.497 V |
 | ff 125 C | 3.0 V | 0.9316 V | 1.2338 V | 302.2 mV | 3.764 | 1.72 % | 0.878 V |
 
 The tail ratio stays within 0.8 % of its tt value at every corner and crossing, because the replicas set the tail current at both ends of the string. The tap range moves from 196 mV to 308 mV with the threshold, as it must.
 
-The `dactaps` bench steps all 64 codes on the extracted cell, feeds a two-finger tail from VTAIL with its drain held at VTAIL, and prints the references, tap 32, the largest deviation of the taps from equation (16) in percent of the local step, whether every tap lies above the one before, and the tail current at code 63 over code 0. `signoff sim signoff/dewgm.toml dactaps` gave:
+The `dactaps` bench steps all 64 codes on the extracted cell, feeds a two-finger tail from VTAIL with its drain held at VTAIL, and prints the references, tap 32, the largest deviation of the taps from equation (16) in percent of the local step, whether every tap lies above the one before, and the tail current at code 63 over code 0. `signoff run signoff/dewgm.toml` gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | `vref_minus_v` | 1.0266 V | 0.9803 V | 1.0499 V |
-| `vref_plus_v` | 1.2676 V | 1.2877 V | 1.2457 V |
-| `tap32_v` | 1.1303 V | 1.1120 V | 1.1341 V |
-| `tap_error_max_pct` | 0.146 % | 10.5 % | 0.138 % |
+| `vref_plus_v` | 1.2676 V | 1.2878 V | 1.2458 V |
+| `tap32_v` | 1.1303 V | 1.1120 V | 1.1342 V |
+| `tap_error_max_pct` | 0.166 % | 10.5 % | 0.154 % |
 | `taps_monotonic` | 1 | 1 | 1 |
 | `tail_ratio` | 3.793 | 3.783 | 3.798 |
 
-The taps of the extracted string follow equation (16) within 0.15 % of a step at tt and ff. At ss 125 C the junctions of the switch tree leak about 8 pA each (one W = 1 um switch terminal at 1.2 V in the ss models), about 2 nA from the string at W = 1 um, and the taps bow below equation (16) by up to 21 % of a step in the middle of the string. The same ss deck run at 27 C gave 0.24 %. Halving the switch width and raising the string current from 1.0 % to 1.2 % of `I0` brought the bow to 10.5 % of a step, which is 0.1 % of `g_m` on a 1 % fine step. A larger string current is limited by the 2 % ceiling at ff 125 C, where the string takes 1.72 % of `I0`.
+The taps of the extracted string follow equation (16) within 0.17 % of a step at tt and ff. At ss 125 C the junctions of the switch tree leak about 8 pA each (one W = 1 um switch terminal at 1.2 V in the ss models), about 2 nA from the string at W = 1 um, and in `signoff sim signoff/dewgm.toml dactaps` on that earlier cell the taps bowed below equation (16) by up to 21 % of a step in the middle of the string. The same ss deck run by hand at 27 C gave 0.24 %. Halving the switch width and raising the string current from 1.0 % to 1.2 % of `I0` brought the bow to 10.5 % of a step, which is 0.1 % of `g_m` on a 1 % fine step. A larger string current is limited by the 2 % ceiling at ff 125 C, where the string takes 1.72 % of `I0`.
 
 `make compare` checks `Vref-`, `Vref+` and tap 32 of the tt run against the bias sheet within 15 mV, and the tail ratio at each corner within 5 %.
 

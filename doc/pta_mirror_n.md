@@ -144,15 +144,15 @@ The figures come from the `signoff run` of this revision, except the size, which
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | largest word-ratio error of CM1 and CM3 (row `mirror_gain`) | 0.299 % | 0.303 % | 0.304 % | 1 % |
-| largest word-ratio error of CM3 alone (word 5) | 0.268 % | 0.262 % | 0.268 % | |
-| sigma of the word-0 gain through CM2, 40 samples (row `mirror_sigma`) | 1.308 % | | | 1.59 % |
-| main-bank -45 degree point | 12.7 MHz | 9.40 MHz | 16.6 MHz | none |
-| sub-bank -45 degree point | 0.150 MHz | 0.126 MHz | 0.182 MHz | none |
+| largest word-ratio error of CM3 alone (word 0 at tt and ff, word 5 at ss) | 0.274 % | 0.259 % | 0.273 % | |
+| sigma of the word-0 gain through CM2, 40 samples (row `mirror_sigma`) | 1.306 % | | | 1.59 % |
+| main-bank -45 degree point | 12.4 MHz | 9.18 MHz | 16.0 MHz | none |
+| sub-bank -45 degree point | 0.142 MHz | 0.120 MHz | 0.172 MHz | none |
 | turnaround -45 degree point | 0.770 MHz | 0.583 MHz | 0.973 MHz | none |
 
-The limit of `mirror_sigma` is CM3's half of the mirror part of the 8 mV offset budget at (0, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`. With CM2 in its path the word-0 sigma rose from the 1.008 % of CM3 alone to 1.308 %.
+The limit of `mirror_sigma` is CM3's half of the mirror part of the 8 mV offset budget at (0, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`. With CM2 in its path the word-0 sigma rose from the 1.008 % of CM3 alone to 1.306 %. The figures are those of `signoff run signoff/dewgm.toml` with the CM3 cascode shifts of 0.30 V and 0.24 V (see Biasing).
 
-`make compare` checks each kind of figure against the tool's own prediction, with the bounds of the mirror budget. On this revision the predicted word-0 sigma was 1.417 %, 8.3 % above the measured (a sigma from 40 samples is itself uncertain by about 11 %), the predicted -45 degree points were 13 % to 16 % above the measured on the main bank and 12 % to 14 % below on the sub-bank, the predicted word ratios from the counts were within 0.091 points of the tt run, and the predicted wiring of IN, INS and TIN was within 7 % of the extracted.
+`make compare` checks each kind of figure against the tool's own prediction, with the bounds of the mirror budget. On this revision the predicted word-0 sigma was 1.396 %, 6.9 % above the measured (a sigma from 40 samples is itself uncertain by about 11 %), the predicted -45 degree points were 19 % to 21 % above the measured on the main bank and 5 % to 7 % below on the sub-bank, the predicted word ratios from the counts were within 0.120 points of the tt run, and the predicted wiring of IN, INS and TIN was within 7 % of the extracted.
 
 The sub-bank is slow. Its -45 degree point lies near 0.13 MHz at ss, and it carries every word up to 4 and part of words 6, 8 and 10. The budget counts it as a doublet in the phase margin of every word, but it sets the excess phase `2 w0 tau` of the biquad's integrators at word 6 (0.55 at tt and 0.61 at ss in the budget, 0.56 and 0.71 in the study *Mirror pair study*), which the biquad must compensate (case S1 of the design review).
 

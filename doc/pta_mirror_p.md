@@ -169,7 +169,7 @@ The figures come from the `signoff run` of this revision, except the size, which
 | CM2 -45 degree point | 2.39 MHz | 2.01 MHz | 2.81 MHz | none |
 | turnaround -45 degree point | 0.770 MHz | 0.583 MHz | 0.973 MHz | none |
 
-The limit of `mirror_sigma_cm1` is CM1's half of the mirror part of the 8 mV offset budget at (0, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`, the same as CM3's. CM1 meets it with 4.5 % of room. Its path holds the sub-bank leg and reference, the turnaround and the feed leg and reference of the main bank, and the budget predicted 1.579 %. CM1 sets the row at every corner, with word 1 at +0.299 % (tt), +0.303 % (ss) and +0.304 % (ff).
+The limit of `mirror_sigma_cm1` is CM1's half of the mirror part of the 8 mV offset budget at (0, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`, the same as CM3's. CM1 meets it with 4.5 % of room. Its path holds the sub-bank leg and reference, the turnaround and the feed leg and reference of the main bank, and the budget predicted 1.555 % with the mismatch constants of the device tables (1.579 % with the kit's single constants). CM1 sets the row at every corner, with word 1 at +0.299 % (tt), +0.303 % (ss) and +0.304 % (ff).
 
 `make compare` checks each kind of figure against the tool's prediction. On this revision the predicted sigmas were 3.9 % above the measured for CM1's word 0 and 9.5 % above for CM2's ratio. The predicted -45 degree points were 10 % to 12 % below the measured on CM1's main bank, 21 % to 22 % below on its sub-bank, 14 % below on CM2 and 3 % to 12 % below on the turnaround, all within the 25 % bound. The predicted wiring of IN1, IN1S and IN2 was within 7 % of the extracted.
 
