@@ -108,15 +108,15 @@ def test_budget_just_past_the_offset_limit(workdir):
 
 
 def test_margin_just_below_the_limit_is_refused(workdir):
-    # A CM3 main shift of 0.18 V leaves its mirror finger 0.098 V over V_DSAT
-    # at ss, code (10, 63); 0.185 V leaves 0.102 V
+    # A CM3 main shift of 0.215 V leaves its mirror finger 0.097 V over V_DSAT
+    # at ss, code (10, 63); 0.22 V leaves 0.101 V
     (workdir / "pta.tcl").write_text(edit("cascode_shift",
-        "{cm3_main 0.18 cm3_sub 0.24 turnaround 0.6 cm1_main 0.65 cm1_sub 0.55 cm2 0.65}"))
+        "{cm3_main 0.215 cm3_sub 0.24 turnaround 0.6 cm1_main 0.65 cm1_sub 0.55 cm2 0.65}"))
 
     result = run_dewgm("size", "pta.tcl", cwd=workdir)
 
     assert result.returncode != 0
-    assert "size: refused, V_DS - V_DSAT below 0.1 V for cm3_main mirror at ss code (10,63), 0.098 V" \
+    assert "size: refused, V_DS - V_DSAT below 0.1 V for cm3_main mirror at ss code (10,63), 0.097 V" \
         in result.stderr
     assert outputs(workdir) == ["pta.tcl"]
 
