@@ -364,7 +364,7 @@ proc ::dewgm::fine::operate {fine design tables corner avdd} {
     set minus [dict get $fine vref_minus]
     set plus [dict get $fine vref_plus]
     for {set step 0} {$step < $iterations} {incr step} {
-        set leg_point [Point $tables $corner $bias $diode_vgs [expr {$pref}] 0.0]
+        set leg_point [Point $tables $corner $bias $diode_vgs $pref 0.0]
         set bias_current [expr {[dict get $leg_point id] * [dict get $counts leg]}]
         set source_gate [Diode $tables $corner $mirror [expr {$bias_current / [dict get $counts reference]}]]
         set pref_next [expr {$avdd - $source_gate}]
