@@ -19,6 +19,18 @@ proc make {key device parameters} {
     set cells($key) [magic::gencell_makecell sky130::$device guard 0 {*}$parameters]
 }
 
+proc device {key x y} {
+    global cells
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cells($key) child 0 0
+}
+
+proc pin {name index x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c metal3
+    port make $index
+}
+
 # The generator centres a bar's body, so a length that is an odd multiple
 # of 5 nm would come out 5 nm long. Such a bar is drawn 5 nm longer and its
 # top head moved down 5 nm. Each bar cell is renamed after its length, so
@@ -38,18 +50,6 @@ proc bar {key length drawn} {
     }
     cellname rename $name $key
     set cells($key) $key
-}
-
-proc device {key x y} {
-    global cells
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cells($key) child 0 0
-}
-
-proc pin {name index x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c metal3
-    port make $index
 }
 
 # Devices

@@ -25,6 +25,12 @@ proc device {key x y} {
     getcell $cells($key) child 0 0
 }
 
+proc pin {name index x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c metal3
+    port make $index
+}
+
 # Template shapes are relative to the stack centre and mirror diffusion bottom
 proc place {name x y} {
     global templates
@@ -42,12 +48,6 @@ proc place {name x y} {
 
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc pin {name index x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c metal3
-    port make $index
 }
 
 # Devices

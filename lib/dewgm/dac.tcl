@@ -1012,18 +1012,6 @@ proc bar {key length drawn} {
     cellname rename $name $key
     set cells($key) $key
 }
-
-proc device {key x y} {
-    global cells
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cells($key) child 0 0
-}
-
-proc pin {name index x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c metal3
-    port make $index
-}
 }
 
     # Generated devices

@@ -957,6 +957,18 @@ proc make {key device parameters} {
     global cells
     set cells($key) [magic::gencell_makecell sky130::$device guard 0 {*}$parameters]
 }
+
+proc device {key x y} {
+    global cells
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cells($key) child 0 0
+}
+
+proc pin {name index x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c metal3
+    port make $index
+}
 }]
 }
 
@@ -973,12 +985,6 @@ proc ::dewgm::magic::cell {bank source} {
     # Script head
     set text [head $cell $source]
     append text {
-proc device {key x y} {
-    global cells
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cells($key) child 0 0
-}
-
 # Template shapes are relative to the stack centre and mirror diffusion bottom
 proc place {name x y} {
     global templates
@@ -996,12 +1002,6 @@ proc place {name x y} {
 
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc pin {name index x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c metal3
-    port make $index
 }
 }
 

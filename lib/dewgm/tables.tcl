@@ -451,6 +451,15 @@ proc ::dewgm::tables::Fail {path line message} {
     ::dewgm::util::fail "tables: $path, line $line: $message"
 }
 
+# Every field of a line must be a finite number
+proc ::dewgm::tables::Numbers {path line values} {
+    foreach value $values {
+        if {![Finite $value]} {
+            Fail $path $line "'$value' is not a number"
+        }
+    }
+}
+
 proc ::dewgm::tables::Slurp {path what} {
     if {![file isfile $path] || [catch {open $path} channel]} {
         ::dewgm::util::fail "tables: cannot read $what $path"
@@ -532,11 +541,7 @@ proc ::dewgm::tables::ReadSweep {path} {
         if {[llength $fields] != $width} {
             Fail $path $number "[llength $fields] numbers where the header names $width"
         }
-        foreach value $fields {
-            if {![Finite $value]} {
-                Fail $path $number "'$value' is not a number"
-            }
-        }
+        Numbers $path $number $fields
         lset block 2 end+1 [list $number {*}$fields]
     }
     if {[llength $block]} {
@@ -1051,11 +1056,7 @@ proc ::dewgm::tables::ReadResistorTable {path} {
         if {[llength $values] != $count} {
             Fail $path $number "[lindex $fields 0] line needs $count numbers: '[string trim $line]'"
         }
-        foreach value $values {
-            if {![Finite $value]} {
-                Fail $path $number "'$value' is not a number"
-            }
-        }
+        Numbers $path $number $values
         if {[lindex $fields 0] eq "point"} {
             lappend points $values
         } elseif {[llength $fit]} {

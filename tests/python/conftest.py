@@ -1,5 +1,6 @@
 # Shared fixtures
 
+import json
 import os
 import pathlib
 import shutil
@@ -13,6 +14,7 @@ DESIGN = ROOT / "designs" / "pta.tcl"
 
 
 TABLES = ROOT / "build" / "tables"
+SHEET = ROOT / "build" / "pta" / "bias.json"
 
 
 def run_dewgm(*args, cwd):
@@ -32,3 +34,11 @@ def workdir(tmp_path):
     """An empty folder that holds a copy of the reference design."""
     shutil.copy(DESIGN, tmp_path / "pta.tcl")
     return tmp_path
+
+
+@pytest.fixture(scope="module")
+def sheet():
+    """The bias sheet that make wrote."""
+    if not SHEET.is_file():
+        pytest.fail(f"{SHEET} is missing; run make first")
+    return json.loads(SHEET.read_text())

@@ -1,6 +1,5 @@
 # Coarse invariants and the mirror budget re-checked from the bias sheet
 
-import json
 import re
 
 import numpy as np
@@ -8,17 +7,9 @@ import pytest
 
 from conftest import ROOT
 
-SHEET = ROOT / "build" / "pta" / "bias.json"
 TABLE_III = ["000001", "000010", "000011", "000100", "000111", "001000",
              "001111", "010000", "011111", "100000", "111111"]
 BITS = ["D11", "D10", "D9", "D8", "D7", "D6"]
-
-
-@pytest.fixture(scope="module")
-def sheet():
-    if not SHEET.is_file():
-        pytest.fail(f"{SHEET} is missing; run make first")
-    return json.loads(SHEET.read_text())
 
 
 @pytest.fixture(scope="module")

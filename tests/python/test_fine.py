@@ -1,22 +1,10 @@
 # Fine DAC, references and headroom re-checked from the bias sheet
 
-import json
-
 import numpy as np
 import pytest
 
-from conftest import ROOT
-
-SHEET = ROOT / "build" / "pta" / "bias.json"
 DESIGN_CORNERS = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
 R = (1 + 5 ** 0.5) / 2
-
-
-@pytest.fixture(scope="module")
-def sheet():
-    if not SHEET.is_file():
-        pytest.fail(f"{SHEET} is missing; run make first")
-    return json.loads(SHEET.read_text())
 
 
 @pytest.fixture(scope="module")
