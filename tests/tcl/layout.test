@@ -6,9 +6,8 @@ namespace import ::tcltest::*
 set auto_path [linsert $auto_path 0 [file join [file dirname [file dirname \
     [file dirname [file normalize [info script]]]]] lib]]
 package require dewgm::coarse
-package require dewgm::size
-package require dewgm::netlist
 package require dewgm::magic
+package require dewgm::cell::mirror
 
 # A small plan keeps the full-layout checks quick
 set small_plan {
@@ -17,8 +16,8 @@ set small_plan {
 }
 set placeholder {main {w 500 l 2000} sub {w 4000 l 8000} turn {w 1000 l 20000}}
 set pfet_units {main {w 1000 l 8000} sub {w 4000 l 16000} cm2 {w 1000 l 8000}}
-set small [::dewgm::size::mirror_n $small_plan $placeholder]
-set small_p [::dewgm::size::mirror_p $small_plan $pfet_units]
+set small [::dewgm::cell::mirror::mirror_n $small_plan $placeholder]
+set small_p [::dewgm::cell::mirror::mirror_p $small_plan $pfet_units]
 
 # Minimum spacing of the routing layers in nm
 set spacing {locali 170 metal1 140 metal2 140 metal3 300}
@@ -137,34 +136,34 @@ proc violations {shapes spacing} {
 # Frame of a bank
 
 test layout-1.1 {pitches and heights of the placeholder main bank} -body {
-    set frame [::dewgm::magic::frame 500 2000 4]
+    set frame [::dewgm::cell::mirror::frame 500 2000 4]
     dict with frame {
         list $pitch_x $pitch_y $cascode $top $band $gate_y $bias_y $buses
     }
 } -result {3000 4785 970 1470 3315 -275 1745 {2205 2665 3125 3585}}
 
 test layout-1.2 {pitches of the largest finger} -body {
-    set frame [::dewgm::magic::frame 4000 20000 4]
+    set frame [::dewgm::cell::mirror::frame 4000 20000 4]
     list [dict get $frame pitch_x] [dict get $frame pitch_y]
 } -result {21000 11785}
 
 test layout-1.3 {origins of the one-sided generated fingers} -body {
     lmap w {500 4000} {
-        set frame [::dewgm::magic::frame $w 1000 4]
+        set frame [::dewgm::cell::mirror::frame $w 1000 4]
         list [dict get $frame mirror_origin] [dict get $frame cascode_origin]
     }
 } -result {{95 1375} {1845 6625}}
 
 test layout-1.4 {VSS row sits between the gate contacts and the top drain via} -body {
     lassign [::dewgm::magic::tap_row] contact_top contact_bottom metal_top metal_bottom
-    set frame [::dewgm::magic::frame 1000 2000 4]
+    set frame [::dewgm::cell::mirror::frame 1000 2000 4]
     set pad_top [expr {[lindex [dict get $frame buses] end] + 160 - [dict get $frame pitch_y]}]
     list $contact_top $contact_bottom [expr {-275 - 130 + $metal_top}] [expr {-$metal_bottom - $pad_top}]
 } -result {660 830 225 180}
 
 test layout-1.5 {a thick-oxide gap at the HVI merge distance is refused} -body {
     set ::dewgm::magic::column_gap 1060
-    failure {::dewgm::magic::frame 500 2000 4}
+    failure {::dewgm::cell::mirror::frame 500 2000 4}
 } -cleanup {
     set ::dewgm::magic::column_gap 420
 } -result {magic: column_gap of 1060 nm is outside 300 to 1055 nm}
@@ -172,7 +171,7 @@ test layout-1.5 {a thick-oxide gap at the HVI merge distance is refused} -body {
 test layout-1.6 {a gap just under the merge distance and one at its rule pass} -body {
     set ::dewgm::magic::column_gap 1055
     set ::dewgm::magic::tap_below 595
-    dict get [::dewgm::magic::frame 500 2000 4] pitch_x
+    dict get [::dewgm::cell::mirror::frame 500 2000 4] pitch_x
 } -cleanup {
     set ::dewgm::magic::column_gap 420
     set ::dewgm::magic::tap_below 600
@@ -180,24 +179,24 @@ test layout-1.6 {a gap just under the merge distance and one at its rule pass} -
 
 test layout-1.7 {a tap closer than licon.9 to the gate contacts is refused} -body {
     set ::dewgm::magic::tap_below 590
-    failure {::dewgm::magic::frame 500 2000 4}
+    failure {::dewgm::cell::mirror::frame 500 2000 4}
 } -cleanup {
     set ::dewgm::magic::tap_below 600
 } -result {magic: tap_below of 590 nm is outside 595 to 1055 nm}
 
 test layout-1.8 {a bank without leg buses is refused} -body {
-    failure {::dewgm::magic::frame 500 2000 0}
+    failure {::dewgm::cell::mirror::frame 500 2000 0}
 } -result {magic: a bank needs at least one leg bus, not '0'}
 
 test layout-1.9 {pfet straps sit 45 nm further out on the gate contacts, the buses with them} -body {
-    set frame [::dewgm::magic::frame 500 2000 4 pfet]
+    set frame [::dewgm::cell::mirror::frame 500 2000 4 pfet]
     dict with frame {
         list $pitch_y $gate_y $bias_y $buses $mirror_origin $cascode_origin
     }
 } -result {4830 -320 1790 {2250 2710 3170 3630} 70 1400}
 
 test layout-1.10 {an unknown device kind is refused} -body {
-    failure {::dewgm::magic::frame 500 2000 4 pmos}
+    failure {::dewgm::cell::mirror::frame 500 2000 4 pmos}
 } -result {magic: device kind 'pmos' is not one of nfet, pfet}
 
 # Generator geometry, read off Magic for W 0.5 um, L 2 um, nf 1
@@ -217,7 +216,7 @@ test layout-2.3 {the pfet gate contacts lie 235 to 405 nm off the diffusion} -bo
 # Placement of the grid
 
 test layout-3.1 {every grid slot has one stack at its place, with a dummy at each row end} -body {
-    set plan [::dewgm::magic::plan $small]
+    set plan [::dewgm::cell::mirror::plan $small]
     set wrong {}
     foreach block [lrange [dict get $plan blocks] 0 end-1] {
         set name [dict get $block name]
@@ -250,7 +249,7 @@ test layout-3.1 {every grid slot has one stack at its place, with a dummy at eac
 } -result {}
 
 test layout-3.2 {rows are one pitch apart and the dummies close every row} -body {
-    set plan [::dewgm::magic::plan $small]
+    set plan [::dewgm::cell::mirror::plan $small]
     lmap block [lrange [dict get $plan blocks] 0 end-1] {
         set columns [llength [lindex [dict get $small banks [dict get $block name] grid] 0]]
         set bases [dict get $block bases]
@@ -264,7 +263,7 @@ test layout-3.2 {rows are one pitch apart and the dummies close every row} -body
 } -result {{1 -1 1} {1 -1 1} {1 -1 1}}
 
 test layout-3.3 {each unit's drain via lands on its own leg's bus} -body {
-    set plan [::dewgm::magic::plan $small]
+    set plan [::dewgm::cell::mirror::plan $small]
     set wrong {}
     foreach block [lrange [dict get $plan blocks] 0 end-1] {
         set array [dict get $small banks [dict get $block name]]
@@ -290,7 +289,7 @@ test layout-3.3 {each unit's drain via lands on its own leg's bus} -body {
 } -result {}
 
 test layout-3.4 {straps and buses of all rows keep their metal 2 spacing} -body {
-    set plan [::dewgm::magic::plan $small]
+    set plan [::dewgm::cell::mirror::plan $small]
     lmap block [dict get $plan blocks] {
         set heights [lsort -integer [lmap line [dict get $block lines] {lindex $line 1}]]
         tcl::mathfunc::min {*}[lmap low [lrange $heights 0 end-1] high [lrange $heights 1 end] {
@@ -300,14 +299,14 @@ test layout-3.4 {straps and buses of all rows keep their metal 2 spacing} -body 
 } -result {160 160 160 200}
 
 test layout-3.5 {no shorts or spacing errors on li, metal 1, metal 2 and metal 3} -body {
-    violations [wiring $small [::dewgm::magic::plan $small]] $spacing
+    violations [wiring $small [::dewgm::cell::mirror::plan $small]] $spacing
 } -result {}
 
 test layout-3.6 {a VSS row 5 nm past its metal 1 spacing to the gate vias is caught} -body {
     set found {}
     foreach over {115 120} {
         set ::dewgm::magic::metal1_over $over
-        set errors [violations [wiring $small [::dewgm::magic::plan $small]] $spacing]
+        set errors [violations [wiring $small [::dewgm::cell::mirror::plan $small]] $spacing]
         lappend found [lsort -unique [lmap error $errors {lrange $error 0 3}]]
     }
     set found
@@ -328,7 +327,7 @@ test layout-3.7 {the check finds a short and a gap 5 nm under each spacing} -bod
 # Floor plan
 
 test layout-4.1 {tracks of a channel are one pitch apart and band lines do not overlap} -body {
-    set plan [::dewgm::magic::plan $small]
+    set plan [::dewgm::cell::mirror::plan $small]
     set steps {}
     foreach channel [dict get $plan channels] {
         set xs [dict values [dict get $channel tracks]]
@@ -344,7 +343,7 @@ test layout-4.1 {tracks of a channel are one pitch apart and band lines do not o
 } -result {800 7 600}
 
 set r [::dewgm::coarse::ratio]
-set bank [::dewgm::size::mirror_n [::dewgm::coarse::bank_plan $r] $placeholder]
+set bank [::dewgm::cell::mirror::mirror_n [::dewgm::coarse::bank_plan $r] $placeholder]
 
 # Blocks stacked on others: {lower upper} pairs that break the fit or the
 # shared ring side, and {overlap a b} for blocks of two columns whose
@@ -385,17 +384,17 @@ proc stacking {plan} {
 }
 
 test layout-4.2 {a block stands on another only where it and its channel fit, on the shared ring side} -body {
-    set wide [::dewgm::magic::plan $bank]
-    set tiny [::dewgm::size::mirror_n {
+    set wide [::dewgm::cell::mirror::plan $bank]
+    set tiny [::dewgm::cell::mirror::mirror_n {
         main {reference 3 legs {D9 1 D10 1 D11 1} feed 1}
         sub {reference 4 legs {D6 1 D7 1 D8 1}}
     } $placeholder]
-    set narrow [::dewgm::magic::plan $tiny]
+    set narrow [::dewgm::cell::mirror::plan $tiny]
     list [stacking $wide] [dict get $wide columns] [stacking $narrow] [dict get $narrow columns]
 } -result {{} {{2 0 3} 1} {} {0 {2 1} 3}}
 
 test layout-4.3 {the stacking check sees a block 5 nm off its column and one 5 nm into the next} -body {
-    set plan [::dewgm::magic::plan $bank]
+    set plan [::dewgm::cell::mirror::plan $bank]
     set blocks [dict get $plan blocks]
     set shifted [lreplace $blocks 3 3 [dict replace [lindex $blocks 3] x0 [expr {[dict get [lindex $blocks 3] x0] + 5}]]]
     set reach [expr {[dict get [lindex [dict get $plan channels] 2] right] - 5}]
@@ -404,7 +403,7 @@ test layout-4.3 {the stacking check sees a block 5 nm off its column and one 5 n
 } -result {{{0 3}} {{overlap 1 2}}}
 
 test layout-4.4 {only the top block of a column keeps its rail stub} -body {
-    set plan [::dewgm::magic::plan $bank]
+    set plan [::dewgm::cell::mirror::plan $bank]
     lmap column [dict get $plan columns] {
         lmap index $column {
             llength [dict get [lindex [dict get $plan blocks] $index] stub]
@@ -413,7 +412,7 @@ test layout-4.4 {only the top block of a column keeps its rail stub} -body {
 } -result {{0 0 8} 8}
 
 test layout-4.5 {the placeholder banks wire without shorts or spacing errors} -body {
-    violations [wiring $bank [::dewgm::magic::plan $bank]] $spacing
+    violations [wiring $bank [::dewgm::cell::mirror::plan $bank]] $spacing
 } -result {}
 
 test layout-4.6 {the narrower of two blocks goes on top, in either order} -body {
@@ -449,7 +448,7 @@ test layout-4.10 {every grouping of up to four blocks into columns is tried} -bo
 
 # Generated script
 
-set script [::dewgm::magic::cell $bank test]
+set script [::dewgm::cell::mirror::layout $bank test]
 
 test layout-5.1 {every coordinate of the script is on the 5 nm grid} -body {
     set off {}
@@ -471,7 +470,7 @@ test layout-5.3 {one place line for every stack of the netlist} -body {
     set placed [llength [lsearch -all [split $script \n] {place *}]]
     set stacks 0
     dict for {name array} [dict get $bank banks] {
-        incr stacks [llength [::dewgm::netlist::stacks $name $array]]
+        incr stacks [llength [::dewgm::cell::mirror::stacks $name $array]]
     }
     expr {$placed == $stacks}
 } -result 1
@@ -488,18 +487,18 @@ test layout-5.5 {every finger of the n cell comes from the nfet generator} -body
 # Refused inputs
 
 test layout-6.1 {a unit finger off the 10 nm grid is refused} -body {
-    failure {::dewgm::magic::cell [::dewgm::size::mirror_n $small_plan [dict replace $placeholder main {w 505 l 2000}]] test}
+    failure {::dewgm::cell::mirror::layout [::dewgm::cell::mirror::mirror_n $small_plan [dict replace $placeholder main {w 505 l 2000}]] test}
 } -result {magic: main bank has W = 505 nm, L = 2000 nm; W must be a positive multiple of 10 nm}
 
 test layout-6.2 {a finger just under the gate via length is refused} -body {
-    list [failure {::dewgm::magic::cell [::dewgm::size::mirror_n $small_plan [dict replace $placeholder sub {w 500 l 590}]] test}] \
-        [expr {[string length [::dewgm::magic::cell [::dewgm::size::mirror_n $small_plan [dict replace $placeholder sub {w 500 l 600}]] test]] > 0}]
+    list [failure {::dewgm::cell::mirror::layout [::dewgm::cell::mirror::mirror_n $small_plan [dict replace $placeholder sub {w 500 l 590}]] test}] \
+        [expr {[string length [::dewgm::cell::mirror::layout [::dewgm::cell::mirror::mirror_n $small_plan [dict replace $placeholder sub {w 500 l 600}]] test]] > 0}]
 } -result {{magic: sub bank has L = 590 nm, below the 600 nm that leaves room for the gate via} 1}
 
 test layout-6.3 {a port without a track is refused} -body {
     set extra $small
     dict lappend extra ports EXTRA
-    failure {::dewgm::magic::plan $extra}
+    failure {::dewgm::cell::mirror::plan $extra}
 } -result {magic: port EXTRA has no track}
 
 test layout-6.4 {a ragged grid and an unknown slot are refused} -body {
@@ -507,48 +506,48 @@ test layout-6.4 {a ragged grid and an unknown slot are refused} -body {
     lset ragged 0 [lrange [lindex $ragged 0] 1 end]
     set unknown [dict get $small banks main grid]
     lset unknown 0 0 D5
-    list [failure {::dewgm::magic::plan [dict replace $small banks [dict replace [dict get $small banks] main \
+    list [failure {::dewgm::cell::mirror::plan [dict replace $small banks [dict replace [dict get $small banks] main \
             [dict replace [dict get $small banks main] grid $ragged]]]}] \
-        [failure {::dewgm::magic::plan [dict replace $small banks [dict replace [dict get $small banks] main \
+        [failure {::dewgm::cell::mirror::plan [dict replace $small banks [dict replace [dict get $small banks] main \
             [dict replace [dict get $small banks main] grid $unknown]]]}]
 } -result {{magic: main bank grid row 1 has 5 slots, row 0 has 4} {magic: main bank grid has slot 'D5' with no drain net}}
 
 test layout-6.5 {switches of unequal size are refused} -body {
     set switches [dict get $small switches]
     lset switches 3 [dict replace [lindex $switches 3] l 600]
-    failure {::dewgm::magic::plan [dict replace $small switches $switches]}
+    failure {::dewgm::cell::mirror::plan [dict replace $small switches $switches]}
 } -result {magic: switch d10_d differs in size from d11_s}
 
 test layout-6.6 {a bank without a kind or of an unknown kind is refused} -body {
-    list [failure {::dewgm::magic::plan [dict replace $small banks [dict replace [dict get $small banks] main \
+    list [failure {::dewgm::cell::mirror::plan [dict replace $small banks [dict replace [dict get $small banks] main \
             [dict remove [dict get $small banks main] kind]]]}] \
-        [failure {::dewgm::magic::plan [dict replace $small banks [dict replace [dict get $small banks] sub \
+        [failure {::dewgm::cell::mirror::plan [dict replace $small banks [dict replace [dict get $small banks] sub \
             [dict replace [dict get $small banks sub] kind pmos]]]}]
 } -result {{magic: main bank has no device kind} {magic: sub bank has device kind 'pmos', not one of nfet, pfet}}
 
 test layout-6.7 {a bank whose rail is missing or not the net of its taps is refused} -body {
-    list [failure {::dewgm::magic::plan [dict replace $small_p banks [dict replace [dict get $small_p banks] cm2 \
+    list [failure {::dewgm::cell::mirror::plan [dict replace $small_p banks [dict replace [dict get $small_p banks] cm2 \
             [dict replace [dict get $small_p banks cm2] rail VSS]]]}] \
-        [failure {::dewgm::magic::plan [dict replace $small banks [dict replace [dict get $small banks] turn \
+        [failure {::dewgm::cell::mirror::plan [dict replace $small banks [dict replace [dict get $small banks] turn \
             [dict remove [dict get $small banks turn] rail]]]}]
 } -result {{magic: cm2 bank of pfet has its rail on VSS; its taps need AVDD} {magic: turn bank of nfet has its rail unset; its taps need VSS}}
 
 test layout-6.8 {a cell that mixes nfet and pfet blocks is refused} -body {
     set switches [dict get $small_p switches]
     lset switches 5 [dict replace [lindex $switches 5] kind nfet]
-    list [failure {::dewgm::magic::plan [dict replace $small_p switches $switches]}] \
-        [failure {::dewgm::magic::plan [dict replace $small switches [dict get $small_p switches]]}]
+    list [failure {::dewgm::cell::mirror::plan [dict replace $small_p switches $switches]}] \
+        [failure {::dewgm::cell::mirror::plan [dict replace $small switches [dict get $small_p switches]]}]
 } -result {{magic: pta_mirror_p mixes pfet (switch d6_d) and nfet (switch d9_d) blocks} {magic: pta_mirror_n mixes nfet (turn) and pfet (switch d6_d) blocks}}
 
 test layout-6.9 {a cell without banks or switches is refused} -body {
-    failure {::dewgm::magic::plan [dict replace $small banks {} switches {}]}
+    failure {::dewgm::cell::mirror::plan [dict replace $small banks {} switches {}]}
 } -result {magic: pta_mirror_n has neither banks nor switches}
 
 # PMOS cell
 
-set bank_p [::dewgm::size::mirror_p [::dewgm::coarse::bank_plan $r] $pfet_units]
-set plan_p [::dewgm::magic::plan $bank_p]
-set script_p [::dewgm::magic::cell $bank_p test]
+set bank_p [::dewgm::cell::mirror::mirror_p [::dewgm::coarse::bank_plan $r] $pfet_units]
+set plan_p [::dewgm::cell::mirror::plan $bank_p]
+set script_p [::dewgm::cell::mirror::layout $bank_p test]
 
 # Least gap from the n-well edge to the rings of the blocks inside, and
 # from those rings to the inner edge of the guard ring, in nm
@@ -576,7 +575,7 @@ test layout-7.1 {every finger of the p cell comes from the pfet generator} -body
 } -result {7 sky130_fd_pr__pfet_g5v0d10v5 12}
 
 test layout-7.2 {rings and tap rows of pfet blocks are n-tap on AVDD, those of nfet blocks p-tap on VSS} -body {
-    lmap plan [list $plan_p [::dewgm::magic::plan $bank]] {
+    lmap plan [list $plan_p [::dewgm::cell::mirror::plan $bank]] {
         lsort -unique [concat {*}[lmap block [dict get $plan blocks] {
             lmap shape [dict get $block ring] {
                 if {![string match *subdiff* [lindex $shape 0]]} continue
@@ -604,17 +603,17 @@ test layout-7.3 {one n-well covers every pfet block, and a closed p-tap ring on 
 test layout-7.4 {the well keeps 330 nm past every ring and the guard 760 nm off them, and 5 nm less is seen} -body {
     set found [list [well_gaps $plan_p]]
     set ::dewgm::magic::well_over 325
-    lappend found [well_gaps [::dewgm::magic::plan $small_p]]
+    lappend found [well_gaps [::dewgm::cell::mirror::plan $small_p]]
     set ::dewgm::magic::well_over 330
     set ::dewgm::magic::guard_gap 425
-    lappend found [well_gaps [::dewgm::magic::plan $small_p]]
+    lappend found [well_gaps [::dewgm::cell::mirror::plan $small_p]]
 } -cleanup {
     set ::dewgm::magic::well_over 330
     set ::dewgm::magic::guard_gap 430
 } -result {{330 760} {325 755} {330 755}}
 
 test layout-7.5 {the p cell wires without shorts or spacing errors} -body {
-    list [violations [wiring $small_p [::dewgm::magic::plan $small_p]] $spacing] \
+    list [violations [wiring $small_p [::dewgm::cell::mirror::plan $small_p]] $spacing] \
         [violations [wiring $bank_p $plan_p] $spacing]
 } -result {{} {}}
 
@@ -622,7 +621,7 @@ test layout-7.6 {a tap row 5 nm past its metal 1 spacing to the pfet gate vias i
     set found {}
     foreach over {70 75} {
         set ::dewgm::magic::metal1_over $over
-        set errors [violations [wiring $small_p [::dewgm::magic::plan $small_p]] $spacing]
+        set errors [violations [wiring $small_p [::dewgm::cell::mirror::plan $small_p]] $spacing]
         lappend found [lsort -unique [lmap error $errors {lrange $error 0 3}]]
     }
     set found
@@ -643,7 +642,7 @@ test layout-7.8 {every port of the p cell is labelled once in port order, and ev
     set labelled [lmap line [lsearch -all -inline [split $script_p \n] {pin *}] {lindex $line 1}]
     set stacks 0
     dict for {name array} [dict get $bank_p banks] {
-        incr stacks [llength [::dewgm::netlist::stacks $name $array]]
+        incr stacks [llength [::dewgm::cell::mirror::stacks $name $array]]
     }
     list [expr {$labelled eq [dict get $bank_p ports]}] \
         [expr {[llength [lsearch -all [split $script_p \n] {place *}]] == $stacks}] \

@@ -1,13 +1,13 @@
-# Fine DAC cell
+# Fine DAC cell pta_dac
 
 package require Tcl 8.6
 package require dewgm::util
 package require dewgm::netlist
 package require dewgm::magic
-package provide dewgm::dac 0.1
+package provide dewgm::cell::dac 0.1
 
-namespace eval ::dewgm::dac {
-    namespace export check grids netlist plan layout
+namespace eval ::dewgm::cell::dac {
+    namespace export check grids netlist plan layout drawn
 
     variable ports {IREF VREFM VREFP VTAIL F0 F1 F2 F3 F4 F5 F0B F1B F2B F3B F4B F5B AVDD VSS}
     variable keys {cell ports groups string switch}
@@ -58,7 +58,7 @@ namespace eval ::dewgm::dac {
     variable jog_clear 700
 }
 
-proc ::dewgm::dac::Whole {what value least step} {
+proc ::dewgm::cell::dac::Whole {what value least step} {
     if {![string is integer -strict $value]} {
         ::dewgm::util::fail "dac: $what is '$value', not a whole number of nm"
     }
@@ -71,18 +71,10 @@ proc ::dewgm::dac::Whole {what value least step} {
 }
 
 # Refuse a description that the netlist and layout cannot draw
-proc ::dewgm::dac::check {dac} {
+proc ::dewgm::cell::dac::check {dac} {
     variable ports
     variable keys
-    variable group_keys
     variable blocks
-    variable array_block
-    variable segments
-    variable bar_model
-    variable bar_width
-    variable shortest
-    variable grid
-    variable least_width
 
     if {[catch {dict size $dac}]} {
         ::dewgm::util::fail "dac: the description is not a dict"
@@ -103,55 +95,9 @@ proc ::dewgm::dac::check {dac} {
     }
     dict for {block names} $blocks {
         foreach name $names {
-            if {![dict exists $groups $name]} {
-                ::dewgm::util::fail "dac: group $name is missing"
-            }
-            set group [dict get $groups $name]
-            foreach key $group_keys {
-                if {[catch {dict exists $group $key} found] || !$found} {
-                    ::dewgm::util::fail "dac: group $name has no '$key'"
-                }
-            }
-            set kind [dict get $group kind]
-            if {$kind ni {nfet pfet}} {
-                ::dewgm::util::fail "dac: group $name has kind '$kind', not nfet or pfet"
-            }
-            set count [dict get $group count]
-            if {![string is integer -strict $count] || $count < 1} {
-                ::dewgm::util::fail "dac: group $name has count '$count', not a whole number of at least 1"
-            }
-            Whole "group $name W" [dict get $group w] $least_width 10
-            Whole "group $name L" [dict get $group l] 500 10
-            set body [::dewgm::netlist::body $kind]
-            if {[dict get $group source] ne $body} {
-                ::dewgm::util::fail "dac: group $name has its source on [dict get $group source], not on $body under its fingers"
-            }
+            Check_group $groups $name
         }
-
-        # One kind and finger size per block
-        set first [dict get $groups [lindex $names 0]]
-        foreach name [lrange $names 1 end] {
-            foreach key {kind w l} {
-                if {[dict get $groups $name $key] ne [dict get $first $key]} {
-                    ::dewgm::util::fail "dac: group $name has $key [dict get $groups $name $key], unlike [lindex $names 0] in the $block block"
-                }
-            }
-        }
-
-        # A common gate takes a gate line; otherwise each finger is a diode
-        set gates [lsort -unique [lmap name $names {dict get $groups $name gate}]]
-        if {[llength $gates] == 1} {
-            set least $::dewgm::magic::minimum_length
-            if {[dict get $first l] < $least} {
-                ::dewgm::util::fail "dac: $block block has L = [dict get $first l] nm, below the $least nm that leaves room for the gate via"
-            }
-        } else {
-            foreach name $names {
-                if {[dict get $groups $name gate] ne [dict get $groups $name drain]} {
-                    ::dewgm::util::fail "dac: $block block has gates [join $gates {, }], and group $name is not diode-connected"
-                }
-            }
-        }
+        Check_block $groups $block $names
     }
     set known [concat {*}[dict values $blocks]]
     foreach name [dict keys $groups] {
@@ -160,8 +106,78 @@ proc ::dewgm::dac::check {dac} {
         }
     }
 
-    # String
-    set string [dict get $dac string]
+    Check_string [dict get $dac string]
+    Check_switch [dict get $dac switch]
+    return $dac
+}
+
+# Refuse a mirror group that is missing or incomplete, of an unknown kind,
+# without fingers or off the finger grid
+proc ::dewgm::cell::dac::Check_group {groups name} {
+    variable group_keys
+    variable least_width
+    if {![dict exists $groups $name]} {
+        ::dewgm::util::fail "dac: group $name is missing"
+    }
+    set group [dict get $groups $name]
+    foreach key $group_keys {
+        if {[catch {dict exists $group $key} found] || !$found} {
+            ::dewgm::util::fail "dac: group $name has no '$key'"
+        }
+    }
+    set kind [dict get $group kind]
+    if {$kind ni {nfet pfet}} {
+        ::dewgm::util::fail "dac: group $name has kind '$kind', not nfet or pfet"
+    }
+    set count [dict get $group count]
+    if {![string is integer -strict $count] || $count < 1} {
+        ::dewgm::util::fail "dac: group $name has count '$count', not a whole number of at least 1"
+    }
+    Whole "group $name W" [dict get $group w] $least_width 10
+    Whole "group $name L" [dict get $group l] 500 10
+    set body [::dewgm::netlist::body $kind]
+    if {[dict get $group source] ne $body} {
+        ::dewgm::util::fail "dac: group $name has its source on [dict get $group source], not on $body under its fingers"
+    }
+}
+
+# Refuse a mirror block whose groups differ in kind or finger size, or
+# whose fingers can neither share a gate line nor be diodes
+proc ::dewgm::cell::dac::Check_block {groups block names} {
+    # One kind and finger size per block
+    set first [dict get $groups [lindex $names 0]]
+    foreach name [lrange $names 1 end] {
+        foreach key {kind w l} {
+            if {[dict get $groups $name $key] ne [dict get $first $key]} {
+                ::dewgm::util::fail "dac: group $name has $key [dict get $groups $name $key], unlike [lindex $names 0] in the $block block"
+            }
+        }
+    }
+
+    # A common gate takes a gate line; otherwise each finger is a diode
+    set gates [lsort -unique [lmap name $names {dict get $groups $name gate}]]
+    if {[llength $gates] == 1} {
+        set least $::dewgm::magic::minimum_length
+        if {[dict get $first l] < $least} {
+            ::dewgm::util::fail "dac: $block block has L = [dict get $first l] nm, below the $least nm that leaves room for the gate via"
+        }
+    } else {
+        foreach name $names {
+            if {[dict get $groups $name gate] ne [dict get $groups $name drain]} {
+                ::dewgm::util::fail "dac: $block block has gates [join $gates {, }], and group $name is not diode-connected"
+            }
+        }
+    }
+}
+
+# Refuse a string of another model or width, or with a segment off the
+# length grid
+proc ::dewgm::cell::dac::Check_string {string} {
+    variable segments
+    variable bar_model
+    variable bar_width
+    variable shortest
+    variable grid
     foreach key {model w lengths} {
         if {[catch {dict exists $string $key} found] || !$found} {
             ::dewgm::util::fail "dac: string has no '$key'"
@@ -182,9 +198,11 @@ proc ::dewgm::dac::check {dac} {
         Whole "string segment $index length" $length $shortest $grid
         incr index
     }
+}
 
-    # Switches
-    set switch [dict get $dac switch]
+# Refuse switches that are not nfets or are off the finger grid
+proc ::dewgm::cell::dac::Check_switch {switch} {
+    variable least_width
     foreach key {kind w l} {
         if {[catch {dict exists $switch $key} found] || !$found} {
             ::dewgm::util::fail "dac: switch has no '$key'"
@@ -195,11 +213,10 @@ proc ::dewgm::dac::check {dac} {
     }
     Whole "switch W" [dict get $switch w] $least_width 10
     Whole "switch L" [dict get $switch l] 500 10
-    return $dac
 }
 
 # Tap net of the string
-proc ::dewgm::dac::Tap {index} {
+proc ::dewgm::cell::dac::Tap {index} {
     variable segments
     if {$index == 0} {
         return VREFM
@@ -213,7 +230,7 @@ proc ::dewgm::dac::Tap {index} {
 # Mirror rows: height of a row from its diffusion bottom to the next and
 # the height of each drain bus. The band up to the next row is at least a
 # ring side, so that a block stacked above keeps its distance.
-proc ::dewgm::dac::Row {w buses} {
+proc ::dewgm::cell::dac::Row {w buses} {
     set bus_pitch $::dewgm::magic::bus_pitch
     set heights {}
     for {set index 1} {$index <= $buses} {incr index} {
@@ -226,13 +243,13 @@ proc ::dewgm::dac::Row {w buses} {
 }
 
 # Drain nets of a block's groups in order
-proc ::dewgm::dac::Drains {groups names} {
+proc ::dewgm::cell::dac::Drains {groups names} {
     ::dewgm::magic::Unique [lmap name $names {dict get $groups $name drain}]
 }
 
 # Rows and columns of the array block: the fewest slots with its sides
 # within the aspect limit, then the squarest
-proc ::dewgm::dac::Shape {total pitch_x pitch_y} {
+proc ::dewgm::cell::dac::Shape {total pitch_x pitch_y} {
     variable aspect_limit
     set best {}
     for {set columns 1} {$columns <= $total} {incr columns} {
@@ -249,7 +266,7 @@ proc ::dewgm::dac::Shape {total pitch_x pitch_y} {
 }
 
 # Whether key sorts before other, value by value
-proc ::dewgm::dac::Before {key other} {
+proc ::dewgm::cell::dac::Before {key other} {
     foreach value $key against $other {
         if {$value < $against} {
             return 1
@@ -266,7 +283,7 @@ proc ::dewgm::dac::Before {key other} {
 # share from the centre out. An odd group leaves one finger: one goes to
 # the centre slot, the others share pairs nearest it. Fillers take the
 # outermost pairs.
-proc ::dewgm::dac::Centroid {counts rows columns} {
+proc ::dewgm::cell::dac::Centroid {counts rows columns} {
     set size [expr {$rows * $columns}]
     set pairs {}
     for {set i 0} {$i < $size / 2} {incr i} {
@@ -345,7 +362,7 @@ proc ::dewgm::dac::Centroid {counts rows columns} {
 }
 
 # Slots of every mirror block in rows, a dummy at each row end
-proc ::dewgm::dac::grids {dac} {
+proc ::dewgm::cell::dac::grids {dac} {
     variable blocks
     variable array_block
     set groups [dict get $dac groups]
@@ -375,7 +392,7 @@ proc ::dewgm::dac::grids {dac} {
 }
 
 # Fingers of a block in drawing order: {name label row column}
-proc ::dewgm::dac::Fingers {block grid} {
+proc ::dewgm::cell::dac::Fingers {block grid} {
     set fingers {}
     set numbers {}
     set row 0
@@ -393,7 +410,7 @@ proc ::dewgm::dac::Fingers {block grid} {
 }
 
 # Segments and the end dummies: {name a b length}
-proc ::dewgm::dac::Resistors {dac} {
+proc ::dewgm::cell::dac::Resistors {dac} {
     variable segments
     set lengths [dict get $dac string lengths]
     set result {}
@@ -407,7 +424,7 @@ proc ::dewgm::dac::Resistors {dac} {
 # Switches of the tree: {name input gate output level index}. Level k
 # switches input i to node N<k>_<i/2> on F<k-1>B when i is even and on
 # F<k-1> when it is odd; level 1 takes the taps, the last node is VTAIL.
-proc ::dewgm::dac::Tree {} {
+proc ::dewgm::cell::dac::Tree {} {
     variable levels
     set switches {}
     for {set level 1} {$level <= $levels} {incr level} {
@@ -423,14 +440,12 @@ proc ::dewgm::dac::Tree {} {
 }
 
 # Netlist of the cell, one instance for every drawn device
-proc ::dewgm::dac::netlist {dac source} {
+proc ::dewgm::cell::dac::netlist {dac source} {
     variable bar_model
     variable blocks
     check $dac
-    set cell [dict get $dac cell]
     set groups [dict get $dac groups]
-    set text "* $cell: generated by dewgm size from $source, do not edit\n"
-    append text ".subckt $cell [join [dict get $dac ports]]\n"
+    set text ""
 
     # Mirror blocks
     dict for {block grid} [grids $dac] {
@@ -465,69 +480,60 @@ proc ::dewgm::dac::netlist {dac source} {
         lassign $item name input gate output
         append text [::dewgm::netlist::Device $name $input $gate $output nfet [dict get $switch w] [dict get $switch l]]
     }
-    append text ".ends $cell\n"
-    return $text
-}
-
-# Via from metal 1 to metal 2, its metal 1 pad long in y
-proc ::dewgm::dac::Via1 {x y net} {
-    namespace upvar ::dewgm::magic via1 via1 pad_long pad_long
-    list [list metal1 [expr {$x - $via1}] [expr {$y - $pad_long}] [expr {$x + $via1}] [expr {$y + $pad_long}] $net] \
-        [list via1 [expr {$x - $via1}] [expr {$y - $via1}] [expr {$x + $via1}] [expr {$y + $via1}] $net]
-}
-
-# Via from metal 2 to metal 3 with its metal 2 pad
-proc ::dewgm::dac::Via2 {x y net} {
-    namespace upvar ::dewgm::magic via2 via2 via2_over over line_half line_half
-    list [list metal2 [expr {$x - $via2 - $over}] [expr {$y - $line_half}] [expr {$x + $via2 + $over}] \
-        [expr {$y + $line_half}] $net] \
-        [list via2 [expr {$x - $via2}] [expr {$y - $via2}] [expr {$x + $via2}] [expr {$y + $via2}] $net]
-}
-
-# Stack from a metal 1 strip up to metal 3
-proc ::dewgm::dac::Landing {x y net} {
-    concat [Via1 $x $y $net] [Via2 $x $y $net]
-}
-
-proc ::dewgm::dac::Track {x low high net} {
-    set half [expr {$::dewgm::magic::track_width / 2}]
-    list metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high $net
+    ::dewgm::netlist::subcircuit [dict get $dac cell] [dict get $dac ports] $source $text
 }
 
 # Strip of a switch taken down from its diffusion bottom to a metal 2 line
-proc ::dewgm::dac::Drop {x base y net} {
+proc ::dewgm::cell::dac::Drop {x base y net} {
     namespace upvar ::dewgm::magic strip_metal1 strip_metal1 pad_long pad_long
     lassign $strip_metal1 inner outer
     set half [expr {($outer - $inner) / 2}]
     list [list metal1 [expr {$x - $half}] [expr {$y - $pad_long}] [expr {$x + $half}] $base $net] \
-        {*}[Via1 $x $y $net]
-}
-
-# Gate bar over a switch's gate contact at height gate, with a riser up to
-# its line
-proc ::dewgm::dac::Gate {x gate line reach net} {
-    namespace upvar ::dewgm::magic via1 via1 pad_long pad_long
-    set shapes [list [list metal1 [expr {$x - $reach}] [expr {$gate - $via1}] [expr {$x + $reach}] \
-        [expr {$gate + $via1}] $net]]
-    if {$line != $gate} {
-        lappend shapes [list metal1 [expr {$x - $via1}] $gate [expr {$x + $via1}] [expr {$line + $pad_long}] $net]
-    }
-    lappend shapes [list via1 [expr {$x - $via1}] [expr {$line - $via1}] [expr {$x + $via1}] [expr {$line + $via1}] $net]
+        {*}[::dewgm::magic::Via1 $x $y $net]
 }
 
 # Base of the next row above a row whose diffusion ends at top and whose
 # metal 1 ends at metal: a ring side of tap between, and the tap row's
 # metal 1 clear of the row's
-proc ::dewgm::dac::Next {top metal} {
+proc ::dewgm::cell::dac::Next {top metal} {
     namespace upvar ::dewgm::magic tap_above tap_above tap_below tap_below ring_width ring_width bus_clear bus_clear
     expr {max($top + $tap_above + $ring_width + $tap_below, $metal + $bus_clear + [lindex [::dewgm::magic::tap_row] 3])}
 }
 
 # Rail line of a block from a via on the right end of its top tap row
-proc ::dewgm::dac::Rail {x1 last net} {
+proc ::dewgm::cell::dac::Rail {x1 last net} {
     namespace upvar ::dewgm::magic ring_width ring_width pad_long pad_long
     set stub [::dewgm::magic::Stub [expr {$x1 - $ring_width}] $last $net]
     list [list $net [dict get $stub y] [expr {[dict get $stub x] - $pad_long}]] [dict get $stub shapes]
+}
+
+# Geometry of a mirror block's fingers and rows, in nm
+proc ::dewgm::cell::dac::Mirror_frame {dac block} {
+    variable blocks
+    namespace upvar ::dewgm::magic diffusion diffusion column_gap column_gap strip_li strip_li \
+        strip_metal1 strip_metal1
+
+    set groups [dict get $dac groups]
+    set names [dict get $blocks $block]
+    set first [dict get $groups [lindex $names 0]]
+    set kind [dict get $first kind]
+    set w [dict get $first w]
+    set l [dict get $first l]
+    set device [::dewgm::magic::Device $kind]
+    lassign [dict get $device gate_li] low high
+    lassign $strip_li li_in li_out
+    lassign $strip_metal1 metal_in metal_out
+    set gates [lsort -unique [lmap name $names {dict get $groups $name gate}]]
+    set drains [Drains $groups $names]
+    lassign [Row $w [llength $drains]] pitch_y heights
+    set half [expr {$l / 2}]
+    dict create kind $kind w $w l $l rail [::dewgm::netlist::body $kind] \
+        strap [dict get $device strap] shift [dict get $device shift] low $low high $high \
+        li_in $li_in li_out $li_out metal_in $metal_in metal_out $metal_out \
+        common [expr {[llength $gates] == 1 ? [lindex $gates 0] : ""}] drains $drains \
+        pitch_y $pitch_y heights $heights half $half pitch_x [expr {$l + 2 * $diffusion + $column_gap}] \
+        column [expr {$half + $diffusion / 2}] tap [lindex [::dewgm::magic::tap_row] 3] \
+        tie [expr {$li_out - $li_in}]
 }
 
 # One mirror block in rows inside its tap ring, lower left corner at x0 y0.
@@ -536,33 +542,11 @@ proc ::dewgm::dac::Rail {x1 last net} {
 # gates ties each finger's gate to its drain strip in li. Drains rise to a
 # bus each above the row. Dummies have both strips on the tap row and the
 # gate tied to the left strip.
-proc ::dewgm::dac::Mirror {dac block grid x0 y0} {
-    variable blocks
-    namespace upvar ::dewgm::magic diffusion diffusion column_gap column_gap ring_width ring_width \
-        ring_gap ring_gap tap_below tap_below strip_li strip_li strip_metal1 strip_metal1 pad_long pad_long
-
-    set groups [dict get $dac groups]
-    set names [dict get $blocks $block]
-    set first [dict get $groups [lindex $names 0]]
-    set kind [dict get $first kind]
-    set w [dict get $first w]
-    set l [dict get $first l]
-    set rail [::dewgm::netlist::body $kind]
-    set device [::dewgm::magic::Device $kind]
-    set strap [dict get $device strap]
-    set shift [dict get $device shift]
-    lassign [dict get $device gate_li] low high
-    lassign $strip_li li_in li_out
-    lassign $strip_metal1 metal_in metal_out
-    set gates [lsort -unique [lmap name $names {dict get $groups $name gate}]]
-    set common [expr {[llength $gates] == 1 ? [lindex $gates 0] : ""}]
-    set drains [Drains $groups $names]
-    lassign [Row $w [llength $drains]] pitch_y heights
-    set half [expr {$l / 2}]
-    set pitch_x [expr {$l + 2 * $diffusion + $column_gap}]
-    set column [expr {$half + $diffusion / 2}]
-    set tap [lindex [::dewgm::magic::tap_row] 3]
-    set tie [expr {$li_out - $li_in}]
+proc ::dewgm::cell::dac::Mirror {dac block grid x0 y0} {
+    namespace upvar ::dewgm::magic diffusion diffusion ring_width ring_width ring_gap ring_gap \
+        tap_below tap_below
+    set frame [Mirror_frame $dac $block]
+    dict with frame {}
 
     # Columns and row bases
     set first_x [expr {$x0 + $ring_width + $ring_gap + $diffusion + $half}]
@@ -578,8 +562,40 @@ proc ::dewgm::dac::Mirror {dac block grid x0 y0} {
             lappend tops [expr {$base + $w}]
         }
     }
+    lassign [Mirror_fingers $dac $block $grid $frame $first_x $bases] devices shapes starts
 
-    # Fingers
+    # Gate line and buses of each row, and the rail
+    set lines {}
+    dict for {row found} $starts {
+        set base [lindex $bases $row]
+        dict for {net start} $found {
+            if {$net eq "gate"} {
+                lappend lines [list $common [expr {$base - $strap}] $start]
+            } else {
+                lappend lines [list $net [expr {$base + [lindex $heights [lsearch -exact $drains $net]]}] $start]
+            }
+        }
+    }
+    lassign [Rail $x1 [lindex $bases end] $rail] line stub
+    lappend lines $line
+    lappend shapes {*}$stub
+
+    set nets [::dewgm::magic::Unique [list {*}[expr {$common ne "" ? [list $common] : {}}] {*}$drains $rail]]
+    set makes [list [list ${block}_finger sky130_fd_pr__${kind}_g5v0d10v5 \
+        [list w [::dewgm::magic::Um $w] l [::dewgm::magic::Um $l] nf 1 topc 0 botc 1 viagate 0]]]
+    dict create name $block kind $kind rail $rail x0 $x0 y0 $y0 x1 $x1 \
+        y1 [expr {[lindex $bases end] - $tap_below}] ring [::dewgm::magic::Ring $x0 $x1 $bases $tops $kind $rail] \
+        devices $devices shapes $shapes lines $lines nets $nets makes $makes stub {} \
+        rows $rows columns $columns
+}
+
+# Fingers of a mirror block placed from the first column at first_x on the
+# row bases, as {devices shapes starts} where starts holds the left end of
+# each row's gate line and buses
+proc ::dewgm::cell::dac::Mirror_fingers {dac block grid frame first_x bases} {
+    namespace upvar ::dewgm::magic pad_long pad_long
+    dict with frame {}
+    set groups [dict get $dac groups]
     set key ${block}_finger
     set devices {}
     set shapes {}
@@ -617,39 +633,17 @@ proc ::dewgm::dac::Mirror {dac block grid x0 y0} {
         }
         set bus [expr {$base + [lindex $heights [lsearch -exact $drains $drain]]}]
         lappend shapes [list metal1 [expr {$x + $half + $metal_in}] [expr {$base + $w}] \
-            [expr {$x + $half + $metal_out}] [expr {$bus + $pad_long}] $drain] {*}[Via1 [expr {$x + $column}] $bus $drain]
+            [expr {$x + $half + $metal_out}] [expr {$bus + $pad_long}] $drain] \
+            {*}[::dewgm::magic::Via1 [expr {$x + $column}] $bus $drain]
         if {![dict exists $starts $row $drain]} {
             dict set starts $row $drain [expr {$x + $column - $pad_long}]
         }
     }
-
-    # Gate line and buses of each row, and the rail
-    set lines {}
-    dict for {row found} $starts {
-        set base [lindex $bases $row]
-        dict for {net start} $found {
-            if {$net eq "gate"} {
-                lappend lines [list $common [expr {$base - $strap}] $start]
-            } else {
-                lappend lines [list $net [expr {$base + [lindex $heights [lsearch -exact $drains $net]]}] $start]
-            }
-        }
-    }
-    lassign [Rail $x1 [lindex $bases end] $rail] line stub
-    lappend lines $line
-    lappend shapes {*}$stub
-
-    set nets [::dewgm::magic::Unique [list {*}[expr {$common ne "" ? [list $common] : {}}] {*}$drains $rail]]
-    set makes [list [list $key sky130_fd_pr__${kind}_g5v0d10v5 \
-        [list w [::dewgm::magic::Um $w] l [::dewgm::magic::Um $l] nf 1 topc 0 botc 1 viagate 0]]]
-    dict create name $block kind $kind rail $rail x0 $x0 y0 $y0 x1 $x1 \
-        y1 [expr {[lindex $bases end] - $tap_below}] ring [::dewgm::magic::Ring $x0 $x1 $bases $tops $kind $rail] \
-        devices $devices shapes $shapes lines $lines nets $nets makes $makes stub {} \
-        rows $rows columns $columns
+    list $devices $shapes $starts
 }
 
 # A pfet block in its n-well inside a p-tap guard ring on VSS
-proc ::dewgm::dac::Welled {dac block grid x0 y0} {
+proc ::dewgm::cell::dac::Welled {dac block grid x0 y0} {
     namespace upvar ::dewgm::magic ring_width ring_width guard_gap guard_gap well_over well_over
     set margin [expr {$ring_width + $guard_gap + $well_over}]
     set inner [Mirror $dac $block $grid [expr {$x0 + $margin}] [expr {$y0 + $margin}]]
@@ -660,41 +654,33 @@ proc ::dewgm::dac::Welled {dac block grid x0 y0} {
     set x [expr {$x1 - $ring_width / 2}]
     set y [expr {$y1 - $ring_width / 2}]
     dict set inner ring [list {*}[dict get $guard shapes] {*}[dict get $inner ring]]
-    dict lappend inner shapes {*}[Via1 $x $y VSS]
+    dict lappend inner shapes {*}[::dewgm::magic::Via1 $x $y VSS]
     dict lappend inner lines [list VSS $y [expr {$x - $::dewgm::magic::pad_long}]]
     dict lappend inner nets VSS
     dict merge $inner [dict create x0 [dict get $guard x0] y0 [dict get $guard y0] x1 $x1 y1 $y1]
 }
 
 # Bar length the generator is asked for: the next 10 nm, as it centres the body
-proc ::dewgm::dac::Drawn {length} {
+proc ::dewgm::cell::dac::Drawn {length} {
     expr {10 * (($length + 9) / 10)}
 }
 
-# String over the switch tree in one p-tap ring, lower left corner at x0 y0.
-# The tree stands in 32 columns of a switch pitch, two string bars to a
-# column, each column with a metal 3 track over either strip. Rows from the
-# bottom: levels 3 to 6 with their node lines below and gate lines above,
-# level 2, level 1 for the even taps with its gate below and for the odd
-# taps above it, then the bars with the even taps at their feet and the odd
-# ones at their heads.
-proc ::dewgm::dac::Fine {dac x0 y0} {
+# Geometry of the string over the switch tree, in nm: the column centres,
+# the bar positions and the heights of the switch rows and the bars
+proc ::dewgm::cell::dac::Fine_frame {dac x0 y0} {
     variable segments
     variable levels
     variable bar_width
     variable body_short
     variable head
-    variable head_half
     variable head_outer
     variable implant_reach
     variable jog_clear
     variable grid
     namespace upvar ::dewgm::magic diffusion diffusion column_gap column_gap stack_gap stack_gap \
-        ring_width ring_width ring_gap ring_gap ring_metal1 ring_metal1 tap_below tap_below \
-        bus_pitch bus_pitch bus_clear bus_clear pad_long pad_long via1 via1 via2 via2 via2_over via2_over \
-        line_half line_half track_over track_over gate_inset gate_inset
+        ring_width ring_width ring_gap ring_gap tap_below tap_below bus_pitch bus_pitch \
+        bus_clear bus_clear pad_long pad_long via1 via1 gate_inset gate_inset
 
-    set cell [dict get $dac cell]
     set w [dict get $dac switch w]
     set l [dict get $dac switch l]
     set half [expr {$l / 2}]
@@ -703,11 +689,8 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
     if {$bar_pitch > $implant_reach} {
         ::dewgm::util::fail "dac: switch L of $l nm sets the string bars $bar_pitch nm apart, past the $implant_reach nm at which their implants overlap"
     }
-    set offset [expr {$half + $diffusion / 2}]
     set device [::dewgm::magic::Device nfet]
     set strap [dict get $device strap]
-    set shift [dict get $device shift]
-    set reach [expr {$half - $gate_inset}]
     set columns [expr {1 << ($levels - 1)}]
     set depth [expr {[lindex [::dewgm::magic::tap_row] 2] - $bus_clear}]
     set lengths [dict get $dac string lengths]
@@ -719,7 +702,10 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
     for {set j 0} {$j < $columns} {incr j} {
         lappend centres [expr {$centre0 + $j * $pitch}]
     }
-    set x1 [expr {[lindex $centres end] + $side + $ring_gap + $ring_width}]
+    set bars {}
+    for {set b 0} {$b < $segments} {incr b} {
+        lappend bars [expr {$centre0 + $b * $bar_pitch}]
+    }
 
     # Row heights
     set nodes [expr {$levels - 2}]
@@ -729,26 +715,93 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
     set base1 [Next [expr {$b0 + $w}] [expr {$gate0 + (2 * $nodes - 1) * $bus_pitch + $pad_long}]]
     set drop [expr {max($bus_pitch, $jog_clear - $w / 2)}]
     set b1 [expr {$base1 + max(0, $drop + $pad_long - $depth)}]
-    set node2 [expr {$b1 - $drop}]
     set gate1 [expr {$b1 + $w + $strap}]
     set base2 [Next [expr {$b1 + $w}] [expr {$gate1 + $bus_pitch + $pad_long}]]
     set even [expr {$base2 + max(0, $strap + $via1 - $depth)}]
     set odd [expr {$even + $w + max($stack_gap, 2 * $jog_clear - $w)}]
-    set jog [expr {$even + $w / 2 + $jog_clear + $grid * (($odd - $even - 2 * $jog_clear) / (2 * $grid))}]
     set base3 [Next [expr {$odd + $w}] [expr {$odd + $w + $strap + $via1}]]
     set bar_tops [lmap length $lengths {expr {$base3 + $length - $body_short + 2 * $head}}]
     set highest [tcl::mathfunc::max {*}$bar_tops]
     set last [Next $highest [expr {$highest - $head_outer}]]
-    set bases [list $base0 $base1 $base2 $base3 $last]
-    set tops [list [expr {$b0 + $w}] [expr {$b1 + $w}] [expr {$odd + $w}] $highest]
 
+    dict create cell [dict get $dac cell] w $w l $l offset [expr {$half + $diffusion / 2}] strap $strap \
+        shift [dict get $device shift] reach [expr {$half - $gate_inset}] columns $columns lengths $lengths \
+        x0 $x0 x1 [expr {[lindex $centres end] + $side + $ring_gap + $ring_width}] \
+        bar_pitch $bar_pitch centre0 $centre0 centres $centres bars $bars \
+        b0 $b0 gate0 $gate0 b1 $b1 node2 [expr {$b1 - $drop}] gate1 $gate1 even $even odd $odd \
+        jog [expr {$even + $w / 2 + $jog_clear + $grid * (($odd - $even - 2 * $jog_clear) / (2 * $grid))}] \
+        base3 $base3 bar_tops $bar_tops last $last bases [list $base0 $base1 $base2 $base3 $last] \
+        tops [list [expr {$b0 + $w}] [expr {$b1 + $w}] [expr {$odd + $w}] $highest]
+}
+
+# String over the switch tree in one p-tap ring, lower left corner at x0 y0.
+# The tree stands in 32 columns of a switch pitch, two string bars to a
+# column, each column with a metal 3 track over either strip. Rows from the
+# bottom: levels 3 to 6 with their node lines below and gate lines above,
+# level 2, level 1 for the even taps with its gate below and for the odd
+# taps above it, then the bars with the even taps at their feet and the odd
+# ones at their heads.
+proc ::dewgm::cell::dac::Fine {dac x0 y0} {
+    variable levels
+    namespace upvar ::dewgm::magic tap_below tap_below
+
+    # Draw the rows bottom up and collect their parts
+    set frame [Fine_frame $dac $x0 $y0]
+    set devices {}
+    set shapes {}
+    set lines {}
+    set starts {}
+    set bars [Bars $frame]
+    foreach part [list [Deep_levels $frame] [Level_two $frame] [Level_one $frame] $bars \
+            [Even_taps $frame] [Odd_taps $frame] [Dummy_heads $frame]] {
+        lappend devices {*}[dict get $part devices]
+        lappend shapes {*}[dict get $part shapes]
+        lappend lines {*}[dict get $part lines]
+        set starts [dict merge $starts [dict get $part starts]]
+    }
+
+    # Gate lines and the rail
+    foreach net [lsort -dictionary [dict keys $starts]] {
+        lassign [dict get $starts $net] y start
+        lappend lines [list $net $y $start]
+    }
+    set x1 [dict get $frame x1]
+    set last [dict get $frame last]
+    lassign [Rail $x1 $last VSS] line stub
+    lappend lines $line
+    lappend shapes {*}$stub
+
+    set bits {}
+    for {set bit 0} {$bit < $levels} {incr bit} {
+        lappend bits F$bit
+    }
+    set size [list w [::dewgm::magic::Um [dict get $frame w]] l [::dewgm::magic::Um [dict get $frame l]] nf 1]
+    set makes [list \
+        [list switch_top sky130_fd_pr__nfet_g5v0d10v5 [list {*}$size topc 1 botc 0]] \
+        [list switch_bottom sky130_fd_pr__nfet_g5v0d10v5 [list {*}$size topc 0 botc 1]]]
+    dict create name fine kind nfet rail VSS x0 $x0 y0 $y0 x1 $x1 y1 [expr {$last - $tap_below}] \
+        ring [::dewgm::magic::Ring $x0 $x1 [dict get $frame bases] [dict get $frame tops] nfet VSS] \
+        devices $devices shapes $shapes lines $lines \
+        nets [list VREFM VREFP VTAIL {*}$bits {*}[lmap bit $bits {string cat $bit B}] VSS] makes $makes \
+        bars [dict get $bars keys] stub {}
+}
+
+# Devices, shapes, lines and gate line starts of one part of the fine
+# block, empty where the part has none
+proc ::dewgm::cell::dac::Part {args} {
+    dict merge {devices {} shapes {} lines {} starts {}} [dict create {*}$args]
+}
+
+# Levels 3 to 6: switch k of input i in column 2^(k-2) i + 2^(k-3) - 1
+proc ::dewgm::cell::dac::Deep_levels {frame} {
+    namespace upvar ::dewgm::magic bus_pitch bus_pitch pad_long pad_long line_half line_half \
+        track_over track_over
+    dict with frame {}
     set devices {}
     set shapes {}
     set lines {}
     set starts {}
     set points {}
-
-    # Levels 3 to 6: switch k of input i in column 2^(k-2) i + 2^(k-3) - 1
     foreach item [Tree] {
         lassign $item name input gate output level i
         if {$level < 3} {
@@ -757,8 +810,9 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
         set x [lindex $centres [expr {(1 << ($level - 2)) * $i + (1 << ($level - 3)) - 1}]]
         lappend devices [list switch_top $x [expr {$b0 + $w / 2 + $shift}]]
         if {$level == 3} {
-            lappend shapes {*}[Landing [expr {$x - $offset}] [expr {$b0 + $w / 2}] $input] \
-                [Track [expr {$x - $offset}] [expr {$b0 + $w / 2 - $track_over}] [expr {$node2 + $track_over}] $input]
+            lappend shapes {*}[::dewgm::magic::Landing [expr {$x - $offset}] [expr {$b0 + $w / 2}] $input] \
+                [::dewgm::magic::Track [expr {$x - $offset}] [expr {$b0 + $w / 2 - $track_over}] \
+                    [expr {$node2 + $track_over}] $input]
         } else {
             set y [expr {$b0 - ($level - 3) * $bus_pitch}]
             lappend shapes {*}[Drop [expr {$x - $offset}] $b0 $y $input]
@@ -768,11 +822,13 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
         lappend shapes {*}[Drop [expr {$x + $offset}] $b0 $y $output]
         dict lappend points $output [list [expr {$x + $offset}] $y]
         set line [expr {$gate0 + (2 * ($level - 3) + $i % 2) * $bus_pitch}]
-        lappend shapes {*}[Gate $x $gate0 $line $reach $gate]
+        lappend shapes {*}[::dewgm::magic::Gate_bar $x $gate0 $line $reach $gate]
         if {![dict exists $starts $gate]} {
             dict set starts $gate [list $line [expr {$x - $pad_long}]]
         }
     }
+
+    # Join the node strips of each net, VTAIL out to its track
     dict for {net found} $points {
         set xs [lmap point $found {lindex $point 0}]
         set y [lindex $found 0 1]
@@ -784,8 +840,17 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
                 [expr {$y + $line_half}] $net]
         }
     }
+    Part devices $devices shapes $shapes lines $lines starts $starts
+}
 
-    # Level 2 in every column, nodes joined under each pair
+# Level 2 in every column, nodes joined under each pair
+proc ::dewgm::cell::dac::Level_two {frame} {
+    namespace upvar ::dewgm::magic bus_pitch bus_pitch pad_long pad_long line_half line_half \
+        via2 via2 via2_over via2_over
+    dict with frame {}
+    set devices {}
+    set shapes {}
+    set starts {}
     foreach item [Tree] {
         lassign $item name input gate output level i
         if {$level != 2} {
@@ -793,10 +858,10 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
         }
         set x [lindex $centres $i]
         lappend devices [list switch_top $x [expr {$b1 + $w / 2 + $shift}]]
-        lappend shapes {*}[Landing [expr {$x - $offset}] [expr {$b1 + $w / 2}] $input] \
+        lappend shapes {*}[::dewgm::magic::Landing [expr {$x - $offset}] [expr {$b1 + $w / 2}] $input] \
             {*}[Drop [expr {$x + $offset}] $b1 $node2 $output]
         set line [expr {$gate1 + ($i % 2) * $bus_pitch}]
-        lappend shapes {*}[Gate $x $gate1 $line $reach $gate]
+        lappend shapes {*}[::dewgm::magic::Gate_bar $x $gate1 $line $reach $gate]
         if {![dict exists $starts $gate]} {
             dict set starts $gate [list $line [expr {$x - $pad_long}]]
         }
@@ -807,14 +872,20 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
                 [list via2 [expr {$left - $via2}] [expr {$node2 - $via2}] [expr {$left + $via2}] [expr {$node2 + $via2}] $output]
         }
     }
+    Part devices $devices shapes $shapes starts $starts
+}
 
-    # Level 1: the even tap's switch with its gate below, the odd tap's
-    # above it, their left strips joined on N1. The even tap comes down the
-    # left track and jogs to the right one under the odd tap's landing.
-    set feet {}
-    set heads {}
-    set strip [expr {([lindex $::dewgm::magic::strip_metal1 1] - [lindex $::dewgm::magic::strip_metal1 0]) / 2}]
-    set track_half [expr {$::dewgm::magic::track_width / 2}]
+# Level 1: the even tap's switch with its gate below, the odd tap's
+# above it, their left strips joined on N1. The even tap comes down the
+# left track and jogs to the right one under the odd tap's landing.
+proc ::dewgm::cell::dac::Level_one {frame} {
+    namespace upvar ::dewgm::magic pad_long pad_long track_over track_over strip_metal1 strip_metal1 \
+        track_width track_width
+    dict with frame {}
+    set devices {}
+    set shapes {}
+    set strip [expr {([lindex $strip_metal1 1] - [lindex $strip_metal1 0]) / 2}]
+    set track_half [expr {$track_width / 2}]
     for {set j 0} {$j < $columns} {incr j} {
         set x [lindex $centres $j]
         set left [expr {$x - $offset}]
@@ -824,24 +895,30 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
         set high_tap [Tap [expr {2 * $j + 1}]]
         lappend devices [list switch_bottom $x [expr {$even + $w / 2 - $shift}]] \
             [list switch_top $x [expr {$odd + $w / 2 + $shift}]]
-        lappend shapes {*}[Gate $x [expr {$even - $strap}] [expr {$even - $strap}] $reach F0B] \
-            {*}[Gate $x [expr {$odd + $w + $strap}] [expr {$odd + $w + $strap}] $reach F0] \
-            {*}[Landing $right [expr {$even + $w / 2}] $low_tap] \
-            {*}[Landing $left [expr {$even + $w / 2}] $node] \
-            {*}[Landing $right [expr {$odd + $w / 2}] $high_tap] \
+        lappend shapes {*}[::dewgm::magic::Gate_bar $x [expr {$even - $strap}] [expr {$even - $strap}] $reach F0B] \
+            {*}[::dewgm::magic::Gate_bar $x [expr {$odd + $w + $strap}] [expr {$odd + $w + $strap}] $reach F0] \
+            {*}[::dewgm::magic::Landing $right [expr {$even + $w / 2}] $low_tap] \
+            {*}[::dewgm::magic::Landing $left [expr {$even + $w / 2}] $node] \
+            {*}[::dewgm::magic::Landing $right [expr {$odd + $w / 2}] $high_tap] \
             [list metal1 [expr {$left - $strip}] [expr {$even + $w}] [expr {$left + $strip}] $odd $node] \
-            [Track $left [expr {$b1 + $w / 2 - $track_over}] [expr {$even + $w / 2 + $track_over}] $node] \
-            [Track $right [expr {$even + $w / 2 - $track_over}] [expr {$jog + $track_over}] $low_tap] \
+            [::dewgm::magic::Track $left [expr {$b1 + $w / 2 - $track_over}] [expr {$even + $w / 2 + $track_over}] $node] \
+            [::dewgm::magic::Track $right [expr {$even + $w / 2 - $track_over}] [expr {$jog + $track_over}] $low_tap] \
             [list metal3 [expr {$left - $track_half}] [expr {$jog - $track_half}] [expr {$right + $track_half}] \
                 [expr {$jog + $track_half}] $low_tap]
-        lappend feet [expr {$jog - $track_over}]
-        lappend heads [expr {$odd + $w / 2 - $track_over}]
     }
-    dict set starts F0B [list [expr {$even - $strap}] [expr {[lindex $centres 0] - $pad_long}]]
-    dict set starts F0 [list [expr {$odd + $w + $strap}] [expr {[lindex $centres 0] - $pad_long}]]
+    set starts [dict create \
+        F0B [list [expr {$even - $strap}] [expr {[lindex $centres 0] - $pad_long}]] \
+        F0 [list [expr {$odd + $w + $strap}] [expr {[lindex $centres 0] - $pad_long}]]]
+    Part devices $devices shapes $shapes starts $starts
+}
 
-    # Bars, dummies at both ends
-    set bars {}
+# Bars, dummies at both ends, and the bar cell of each length as keys
+proc ::dewgm::cell::dac::Bars {frame} {
+    variable segments
+    variable body_short
+    variable head
+    dict with frame {}
+    set devices {}
     set keys {}
     for {set b -1} {$b <= $segments} {incr b} {
         set index [expr {min(max($b, 0), $segments - 1)}]
@@ -849,30 +926,48 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
         set key ${cell}_bar_$length
         dict set keys $key $length
         set x [expr {$centre0 + $b * $bar_pitch}]
-        lappend bars $x
         lappend devices [list $key $x [expr {$base3 + ([Drawn $length] - $body_short + 2 * $head) / 2}]]
     }
-    set bars [lrange $bars 1 end-1]
+    Part devices $devices keys $keys
+}
+
+# Even taps at the feet of the bars, and VREFM
+proc ::dewgm::cell::dac::Even_taps {frame} {
+    variable head_half
+    variable head_outer
+    namespace upvar ::dewgm::magic pad_long pad_long bus_pitch bus_pitch via2 via2 via2_over via2_over \
+        track_over track_over
+    dict with frame {}
     set pad [expr {2 * $pad_long}]
     set foot [expr {$base3 + $head_outer + $pad_long}]
-
-    # Even taps at the feet
+    set low [expr {$jog - $track_over}]
+    set shapes {}
     for {set j 1} {$j < $columns} {incr j} {
         set left [expr {[lindex $centres $j] - $offset}]
         set net [Tap [expr {2 * $j}]]
         lappend shapes [list metal1 [expr {[lindex $bars [expr {2 * $j - 1}]] - $head_half}] [expr {$base3 + $head_outer}] \
             [expr {[lindex $bars [expr {2 * $j}]] + $head_half}] [expr {$base3 + $head_outer + $pad}] $net] \
-            {*}[Landing $left $foot $net] \
-            [Track $left [lindex $feet $j] [expr {$foot + $track_over}] $net]
+            {*}[::dewgm::magic::Landing $left $foot $net] \
+            [::dewgm::magic::Track $left $low [expr {$foot + $track_over}] $net]
     }
     set minus_y [expr {$foot + $bus_pitch}]
     set left [expr {$centre0 - $offset}]
-    lappend shapes {*}[Via1 $centre0 $minus_y VREFM] \
+    lappend shapes {*}[::dewgm::magic::Via1 $centre0 $minus_y VREFM] \
         [list via2 [expr {$left - $via2}] [expr {$minus_y - $via2}] [expr {$left + $via2}] [expr {$minus_y + $via2}] VREFM] \
-        [Track $left [lindex $feet 0] [expr {$minus_y + $track_over}] VREFM]
-    lappend lines [list VREFM $minus_y [expr {$left - $via2 - $via2_over}]]
+        [::dewgm::magic::Track $left $low [expr {$minus_y + $track_over}] VREFM]
+    Part shapes $shapes lines [list [list VREFM $minus_y [expr {$left - $via2 - $via2_over}]]]
+}
 
-    # Odd taps at the heads, the shorter head of a pair taken up to the taller
+# Odd taps at the heads, the shorter head of a pair taken up to the
+# taller, and VREFP
+proc ::dewgm::cell::dac::Odd_taps {frame} {
+    variable head_half
+    variable head_outer
+    namespace upvar ::dewgm::magic pad_long pad_long via2 via2 track_over track_over
+    dict with frame {}
+    set pad [expr {2 * $pad_long}]
+    set low [expr {$odd + $w / 2 - $track_over}]
+    set shapes {}
     for {set j 0} {$j < $columns - 1} {incr j} {
         set right [expr {[lindex $centres $j] + $offset}]
         set net [Tap [expr {2 * $j + 1}]]
@@ -887,18 +982,27 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
         set y [expr {$top - $head_outer - $pad_long}]
         lappend shapes [list metal1 [expr {[lindex $bars [expr {2 * $j}]] - $head_half}] [expr {$top - $head_outer - $pad}] \
             [expr {[lindex $bars [expr {2 * $j + 1}]] + $head_half}] [expr {$top - $head_outer}] $net] \
-            {*}[Landing $right $y $net] \
-            [Track $right [lindex $heads $j] [expr {$y + $track_over}] $net]
+            {*}[::dewgm::magic::Landing $right $y $net] \
+            [::dewgm::magic::Track $right $low [expr {$y + $track_over}] $net]
     }
     set x [lindex $bars end]
     set right [expr {[lindex $centres end] + $offset}]
     set plus_y [expr {[lindex $bar_tops end] - $head_outer - $pad_long}]
-    lappend shapes {*}[Via1 $x $plus_y VREFP] \
+    lappend shapes {*}[::dewgm::magic::Via1 $x $plus_y VREFP] \
         [list via2 [expr {$right - $via2}] [expr {$plus_y - $via2}] [expr {$right + $via2}] [expr {$plus_y + $via2}] VREFP] \
-        [Track $right [lindex $heads end] [expr {$plus_y + $track_over}] VREFP]
-    lappend lines [list VREFP $plus_y [expr {$x - $pad_long}]]
+        [::dewgm::magic::Track $right $low [expr {$plus_y + $track_over}] VREFP]
+    Part shapes $shapes lines [list [list VREFP $plus_y [expr {$x - $pad_long}]]]
+}
 
-    # Dummy heads to the ring sides
+# Dummy heads to the ring sides
+proc ::dewgm::cell::dac::Dummy_heads {frame} {
+    variable segments
+    variable head_half
+    variable head_outer
+    namespace upvar ::dewgm::magic pad_long pad_long ring_metal1 ring_metal1
+    dict with frame {}
+    set pad [expr {2 * $pad_long}]
+    set shapes {}
     foreach x [list [expr {$centre0 - $bar_pitch}] [expr {$centre0 + $segments * $bar_pitch}]] \
             top [list [lindex $bar_tops 0] [lindex $bar_tops end]] \
             edges [list [list [expr {$x0 + $ring_metal1}] [expr {$centre0 - $bar_pitch + $head_half}]] \
@@ -907,31 +1011,11 @@ proc ::dewgm::dac::Fine {dac x0 y0} {
         lappend shapes [list metal1 $from [expr {$base3 + $head_outer}] $to [expr {$base3 + $head_outer + $pad}] VSS] \
             [list metal1 $from [expr {$top - $head_outer - $pad}] $to [expr {$top - $head_outer}] VSS]
     }
-
-    # Gate lines and the rail
-    foreach net [lsort -dictionary [dict keys $starts]] {
-        lassign [dict get $starts $net] y start
-        lappend lines [list $net $y $start]
-    }
-    lassign [Rail $x1 $last VSS] line stub
-    lappend lines $line
-    lappend shapes {*}$stub
-
-    set bits {}
-    for {set bit 0} {$bit < $levels} {incr bit} {
-        lappend bits F$bit
-    }
-    set makes [list \
-        [list switch_top sky130_fd_pr__nfet_g5v0d10v5 [list w [::dewgm::magic::Um $w] l [::dewgm::magic::Um $l] nf 1 topc 1 botc 0]] \
-        [list switch_bottom sky130_fd_pr__nfet_g5v0d10v5 [list w [::dewgm::magic::Um $w] l [::dewgm::magic::Um $l] nf 1 topc 0 botc 1]]]
-    dict create name fine kind nfet rail VSS x0 $x0 y0 $y0 x1 $x1 y1 [expr {$last - $tap_below}] \
-        ring [::dewgm::magic::Ring $x0 $x1 $bases $tops nfet VSS] devices $devices shapes $shapes lines $lines \
-        nets [list VREFM VREFP VTAIL {*}$bits {*}[lmap bit $bits {string cat $bit B}] VSS] makes $makes \
-        bars $keys stub {}
+    Part shapes $shapes
 }
 
 # One block of the cell with its lower left corner at x0 y0
-proc ::dewgm::dac::Block {dac grids name x0 y0} {
+proc ::dewgm::cell::dac::Block {dac grids name x0 y0} {
     variable blocks
     if {$name eq "fine"} {
         return [Fine $dac $x0 $y0]
@@ -945,7 +1029,7 @@ proc ::dewgm::dac::Block {dac grids name x0 y0} {
 
 # Floor plan: the blocks in the columns of magic::arrange, each with its
 # channel of tracks on its right, wired by magic::Assemble
-proc ::dewgm::dac::plan {dac} {
+proc ::dewgm::cell::dac::plan {dac} {
     variable blocks
     check $dac
     set grids [grids $dac]
@@ -982,9 +1066,7 @@ proc ::dewgm::dac::plan {dac} {
 }
 
 # Layout script of the cell
-proc ::dewgm::dac::layout {dac source} {
-    namespace upvar ::dewgm::magic track_width track_width pin_height pin_height via2 via2
-
+proc ::dewgm::cell::dac::layout {dac source} {
     set plan [plan $dac]
     set cell [dict get $plan cell]
     set blocks [dict get $plan blocks]
@@ -1013,9 +1095,13 @@ proc bar {key length drawn} {
     set cells($key) $key
 }
 }
+    append text [Script_devices $blocks] [Script_blocks $blocks] [Script_lines $plan]
+    append text [::dewgm::magic::tail $plan]
+}
 
-    # Generated devices
-    append text "\n# Devices\n"
+# Generated devices and bar cells of every block
+proc ::dewgm::cell::dac::Script_devices {blocks} {
+    set text "\n# Devices\n"
     foreach block $blocks {
         foreach make [dict get $block makes] {
             lassign $make key device parameters
@@ -1030,58 +1116,117 @@ proc bar {key length drawn} {
             }
         }
     }
+    return $text
+}
 
-    # Blocks
+# Ring, devices and wiring of every block
+proc ::dewgm::cell::dac::Script_blocks {blocks} {
+    set text ""
     foreach block $blocks {
         set name [dict get $block name]
         append text "\n# Block $name ring and taps\n"
-        foreach shape [dict get $block ring] {
-            append text [::dewgm::magic::Shape $shape]
-        }
+        append text [::dewgm::magic::Shapes [dict get $block ring]]
         append text "\n# Block $name devices\n"
         foreach device [dict get $block devices] {
             lassign $device key x y
             append text "device $key [::dewgm::magic::Um $x] [::dewgm::magic::Um $y]\n"
         }
         append text "\n# Block $name wiring\n"
-        foreach shape [dict get $block shapes] {
-            append text [::dewgm::magic::Shape $shape]
-        }
+        append text [::dewgm::magic::Shapes [dict get $block shapes]]
     }
+    return $text
+}
 
-    # Lines and vias to the tracks
-    append text "\n# Lines to the tracks\n"
-    foreach wire [dict get $plan wires] {
-        append text [::dewgm::magic::Shape $wire]
-    }
+# Lines and vias to the tracks
+proc ::dewgm::cell::dac::Script_lines {plan} {
+    namespace upvar ::dewgm::magic via2 via2
+    set text "\n# Lines to the tracks\n"
+    append text [::dewgm::magic::Shapes [dict get $plan wires]]
     foreach via [dict get $plan vias] {
         lassign $via x y
         append text [::dewgm::magic::Rect via2 [expr {$x - $via2}] [expr {$y - $via2}] [expr {$x + $via2}] [expr {$y + $via2}]]
     }
-
-    # Tracks
-    append text "\n# Tracks\n"
-    set half [expr {$track_width / 2}]
-    foreach track [dict get $plan tracks] {
-        lassign $track net x low high
-        append text [::dewgm::magic::Rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high]
-    }
-
-    # Ports on metal 3 at the top edge
-    append text "\n# Ports\n"
-    set top [dict get $plan height]
-    set index 1
-    foreach pin [dict get $plan pins] {
-        lassign $pin port x
-        append text [format "pin %s %d %s %s %s %s\n" $port $index [::dewgm::magic::Um [expr {$x - $half}]] \
-            [::dewgm::magic::Um [expr {$top - $pin_height}]] [::dewgm::magic::Um [expr {$x + $half}]] \
-            [::dewgm::magic::Um $top]]
-        incr index
-    }
-
-    # Write the views
-    append text "\n# Write the views\n"
-    append text "select top cell\nexpand\n"
-    append text "gds write build/gds/$cell.gds\nquit -noprompt\n"
     return $text
+}
+
+# String and switch tree of a drawn DAC netlist: {note DICT lengths
+# {um ...} switches {{a b gate} ...}}, the string walked from VREFM to VREFP.
+# The note line holds the figures that the taps were sized from.
+proc ::dewgm::cell::dac::drawn {path} {
+    if {[catch {open $path} channel]} {
+        ::dewgm::util::fail "netlist: cannot read $path"
+    }
+    set note {}
+    set pieces {}
+    set switches {}
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^\*\s*fine:\s*(.*)$} $line -> values]} {
+            if {[catch {dict size $values}]} {
+                close $channel
+                ::dewgm::util::fail "netlist: $path line $number has a fine note that is not key value pairs"
+            }
+            set note $values
+            continue
+        }
+        if {$line eq "" || [string index $line 0] in {* .}} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[regexp {res_xhigh_po} $line]} {
+            if {![regexp -nocase {^\S+\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+W=\S+\s+L=(\S+)$} $line -> a b length]
+                || ![string is double -strict $length]} {
+                close $channel
+                ::dewgm::util::fail "netlist: $path line $number cannot be read as a string segment: $line"
+            }
+            # Dummy bars have both ends on VSS
+            if {$a ne "VSS" || $b ne "VSS"} {
+                lappend pieces [list $a $b $length]
+            }
+        } elseif {[llength $fields] >= 4 && [regexp {^F[0-5]B?$} [lindex $fields 2]]} {
+            lappend switches [list [lindex $fields 1] [lindex $fields 3] [lindex $fields 2]]
+        }
+    }
+    close $channel
+
+    set lengths [Walk $path $pieces]
+    if {![dict size $note]} {
+        ::dewgm::util::fail "netlist: $path has no fine note line"
+    }
+    dict create note $note lengths $lengths switches $switches
+}
+
+# Segment lengths of a drawn string walked from VREFM to VREFP, refused
+# where it forks, breaks, loops or leaves segments off the walk
+proc ::dewgm::cell::dac::Walk {path pieces} {
+    set lengths {}
+    set last_piece {}
+    set node VREFM
+    while {$node ne "VREFP"} {
+        set found {}
+        foreach piece $pieces {
+            lassign $piece a b length
+            if {$a eq $node || $b eq $node} {
+                lappend found $piece
+            }
+        }
+        set found [lsearch -all -inline -not -exact $found [lindex $last_piece 0]]
+        if {[llength $found] != 1} {
+            ::dewgm::util::fail "netlist: $path has [llength $found] string segments on $node after [llength $lengths] segments"
+        }
+        set piece [lindex $found 0]
+        set last_piece [list $piece]
+        lassign $piece a b length
+        lappend lengths $length
+        set node [expr {$a eq $node ? $b : $a}]
+        if {[llength $lengths] > [llength $pieces]} {
+            ::dewgm::util::fail "netlist: $path has a string that loops back without reaching VREFP"
+        }
+    }
+    if {[llength $lengths] != [llength $pieces]} {
+        ::dewgm::util::fail "netlist: $path has [llength $pieces] string segments, [llength $lengths] of them from VREFM to VREFP"
+    }
+    return $lengths
 }

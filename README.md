@@ -107,7 +107,7 @@ The budget predicts every figure from the sweep with the mismatch constants of t
 
 | Folder | Holds |
 |---|---|
-| `lib/dewgm/` | the Tcl packages `linalg`, `design`, `coarse`, `units`, `tables`, `budget`, `fine`, `headroom`, `size`, `netlist`, `magic`, `dac`, `sheet` |
+| `lib/dewgm/` | the sizing packages `linalg`, `design`, `coarse`, `units`, `tables`, `budget`, `fine`, `headroom`, `size` and `sheet`, the netlist and drawing primitives that every cell shares in `netlist` and `magic`, and one generator per cell under `cell/` (`cell::mirror` for both mirror cells, `cell::dac` for `pta_dac`) |
 | `designs/` | design files |
 | `cells/`, `layout/` | generated netlists and Magic scripts, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
 | `benches/` | ngspice benches that sign-off runs on the extracted cells |
