@@ -163,6 +163,70 @@ The budget itself took three attempts to close, each recorded here. With a feed 
 
 With CM1 and CM2 drawn, the bias sheet takes their wiring from the drawn cells. The 0.8 fF fit over-predicted the extracted gate lines of ``pta_mirror_p`` by 20 % (IN1 and IN2) and 14 % (IN1S) and under-predicted IN by 9 %, because a unit of short L carries a larger fixed share of wire. The model is now ``0.62 fF (L + 1.9 um)`` a unit, the least worst-case fit to the six extracted gate lines of both cells, all within 7 %. The budget chose the same units with it. No prediction moved by more than its bound: the phase margin rose from 63.9 to 64.4 degrees, the predicted -45 degree points moved by 4 % at most, and the offsets, sigmas and overlaps, which do not depend on wiring, stayed the same.
 
+Review of the budget coverage
+-----------------------------
+
+The findings are those of *Design review of the dewgm plan*, section Review of the budget coverage and the cascode biases. This record covers the four that the mirror budget answers. T1 and T4 belong to the cascode biases and to gmsweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 35 40
+
+   * - Row
+     - Finding
+     - Fix in the design
+     - Covered by
+   * - O1
+     - The offset was checked at two words only
+     - The budget takes the offset of every word at f = 63, and the locked row ``offset_mid`` measures (5, 63).
+     - Now, as a printed figure. ``dewgm size`` prints the offset of all 11 words, and ``tests/tcl/budget.test`` (budget-4.3.1, 4.5) refuses a miss at one middle word and finds the worst in either order. The drawn cells give 13.89 mV at (5, 63), because the CM3 main unit (W = 2 um, L = 1 um, 18 /V) makes A4 carry 3.89 % alone. ``offset_mid`` stays pending with that figure.
+   * - T2
+     - The fine range moves the mirror currents by K, not by ``B^63``
+     - Every mirror current at f = 0 is 1/K of that at f = 63, with K from the DAC's sizing (3.810), and the phase margin is taken at both fine ends.
+     - Now. The unit sweep runs every bank at both currents, and budget-1.2 holds the f = 0 currents at 1/K. The drawn cells give 35.2 degrees at (4, 0), ff (40.9 at tt, 48.5 at ss).
+   * - T3
+     - The phase margin was checked at ss only
+     - The phase margin is taken at tt, ss and ff. The ff crossover is 1/0.72 of tt (architecture, section Code space), with the kit's low MIM capacitance (1.778 against 2.00 fF/um2).
+     - Now. budget-3.1.2 checks the f = 0 and ff crossovers by hand, and budget-4.3.2 refuses a miss at f = 0 alone and at ff alone.
+   * - T5
+     - Word 7 over the limit, with no row on it
+     - The budget takes every word, and the mirror rows measure the word above 4 with the largest predicted sigma.
+     - Now, as a printed figure. The drawn cells give 9.50 mV at (7, 63) and 9.23 mV at (6, 63).
+
+The drawn cells were sized against the offsets at words 0 and 10 and the phase margin at f = 63, ss, and ``dewgm size`` still refuses a sizing that misses those. Over the whole code space the budget does not close. The tool therefore prints every figure of the whole code space in the bias sheet, names the worst miss of each kind in its output, and keeps its refusal at the figures that the drawn cells were sized against.
+
+Attempts to close the whole code space
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three attempts were made, each searched by the tool over the whole code space (every word, both fine ends, tt, ss and ff) with the unit sweep widened to the kit's narrowest thick-oxide finger (W = 0.42 um, L up to 20 um). The study *Budget coverage* (``studies/budget_coverage``, ``run.sh``) reruns all three and writes the table of each run. The figures below are from that run on the device tables of ``dewgm tables``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 25 25
+
+   * - Attempt
+     - Structure
+     - Best offset
+     - Best phase margin
+   * - Drawn
+     - Feed ``r^-4``, CM2 on CM1's counts, the drawn units
+     - 13.89 mV at (5, 63)
+     - 35.2 degrees at (4, 0), ff
+   * - 1
+     - The drawn structure with the widened unit sweep
+     - 8.56 mV at (0, 63)
+     - 54.9 degrees at (10, 0), ff
+   * - 2
+     - Feed ``r^-5``, ``r^-4`` and ``r^-3``, with CM2 on CM1's counts or on its own fewest counts within the 0.5 % word tolerance
+     - 8.13 mV at (0, 63) (``r^-3``, shared counts, 54.3 degrees)
+     - 57.8 degrees at (10, 0), ff (``r^-3``, CM2 38/9, 8.39 mV)
+   * - 3
+     - As attempt 2, with CM3's A4 leg moved into its own bank (reference 21, leg 8) fed ``r^-3`` of I2 from a CM2 leg
+     - 8.13 mV at (0, 63) (``r^-3``, shared counts, 57.7 degrees)
+     - 58.8 degrees at (4, 0), ff (``r^-3``, CM2 38/9/9, 8.29 mV)
+
+No attempt meets both limits, so the issue was left blocked and the cells were not redrawn. The A4 bank does what the finding T3 asked of it: the (5, 63) offset is no longer the worst, and the CM3 main unit can shrink to W = 0.42 um, L = 4 um. What remains is the pull between the offset at (0, 63) and the phase margin of the sub-bank path at (4, 0), ff. At a fixed sigma of its smallest leg, a bank's pole scales with the leg's current times the square of its sigma over its ``g_m/I_D``, so neither the feed power nor the counts move it much, and at f = 0 the sub-bank units carry 2.3 nA, where even the narrowest, longest single finger (W = 0.42 um, L = 20 um) still runs at 17.0 /V (nfet) and 15.0 /V (pfet) in the study's tt sweep. The options not tried are series-stacked units longer than 20 um for the sub-banks (the narrow-device bins stop there), a split input drain in place of the turnaround, which takes the turnaround's sigma and pole out of CM1's sub path but needs the input stage, and a lower ``V_I = I1/g_md``, which is also the input stage's.
+
 Mirror delay in the biquad
 --------------------------
 

@@ -24,9 +24,29 @@ namespace eval ::dewgm::budget {
     # Limits of the budget
     variable limits {offset_mv 8.0 phase_margin_deg 60.0 gain_pct 0.5 overlap_pct 5.0}
 
-    # Integrator at ss 125 C: the replicas hold the currents, so g_m falls to
-    # 0.78 of tt, and the high MIM capacitance is 11.5 % above typical
-    variable slow {gm 0.78 cap 1.115}
+    # Integrator at each corner. The replicas hold the currents, so g_m falls
+    # to 0.78 of tt at ss 125 C, where the MIM capacitance is high (2.231
+    # against 2.00 fF/um2 in the kit). At ff -40 C the capacitance is low
+    # (1.778 fF/um2) and the codes need 0.72 of the tt transconductance, so
+    # the crossover is 1/0.72 of tt.
+    variable corners {
+        tt {gm 1.0 cap 1.0}
+        ss {gm 0.78 cap 1.1155}
+        ff {gm 1.2350 cap 0.889}
+    }
+
+    # Fine ends: the tail, and with it every mirror current, is the DAC's
+    # tail ratio K lower at f = 0 than at f = 63
+    variable ends {63 0}
+
+    # Scopes of the limits. The whole code space is every word, both fine
+    # ends and every corner. The drawn cells were sized against the offsets
+    # at words 0 and 10 and the phase margin at f = 63, ss, and the budget
+    # over the whole code space does not close for their structure.
+    variable scopes {
+        whole {words {0 1 2 3 4 5 6 7 8 9 10} ends {63 0} corners {tt ss ff}}
+        drawn {words {0 10} ends {63} corners {ss}}
+    }
 
     # Biquad integrators: 2 pi 100 kHz 10 pF at tt, and the factor that
     # holds each corner's code against its passives and g_m
@@ -47,25 +67,44 @@ namespace eval ::dewgm::budget {
     variable softness 30.0
     variable sweeps 8
     variable bisections 22
+
+    # Halvings of the crossover bracket, a factor of 100: 12 give 0.1 %
+    variable crossover_steps 12
     variable pi 3.14159265358979
 }
 
-# Unit currents at f = 63 of each bank, as sweep requests. The turnaround
-# has as many units a side as the feed, so it runs at the main unit current.
-proc ::dewgm::budget::requests {design plan} {
-    set current [dict get $design input_current]
-    set main [expr {double($current) / [dict get $plan main reference]}]
+# Unit currents of each bank at both fine ends, as sweep requests. The
+# f = 0 requests carry the suffix _f0 and 1/K of the f = 63 current. The
+# turnaround has as many units a side as the feed, so it runs at the main
+# unit current.
+proc ::dewgm::budget::requests {design plan k} {
+    if {![string is double -strict $k] || $k <= 1.0} {
+        ::dewgm::util::fail "budget: the tail ratio K must be a number above 1, not '$k'"
+    }
+    set current [expr {double([dict get $design input_current])}]
+    set main [expr {$current / [dict get $plan main reference]}]
     set sub [expr {$main * [dict get $plan main feed] / [dict get $plan sub reference]}]
-    list [list main_n nfet $main] [list sub_n nfet $sub] [list main_p pfet $main] [list sub_p pfet $sub]
+    set result {}
+    foreach {name kind unit} [list main_n nfet $main sub_n nfet $sub main_p pfet $main sub_p pfet $sub] {
+        lappend result [list $name $kind $unit] [list ${name}_f0 $kind [expr {$unit / $k}]]
+    }
+    return $result
 }
 
 # Unit current of every request, as request -> A
-proc ::dewgm::budget::currents {design plan} {
+proc ::dewgm::budget::currents {design plan k} {
     set result {}
-    foreach request [requests $design $plan] {
+    foreach request [requests $design $plan $k] {
         dict set result [lindex $request 0] [lindex $request 2]
     }
     return $result
+}
+
+# Request of a mirror at a fine end
+proc ::dewgm::budget::Request {mirror end} {
+    variable mirrors
+    set request [dict get $mirrors $mirror request]
+    expr {$end == 63 ? $request : "${request}_f0"}
 }
 
 proc ::dewgm::budget::Table {tables corner request unit} {
@@ -153,11 +192,10 @@ proc ::dewgm::budget::Paths {plan word} {
 
 proc ::dewgm::budget::Path {plan word} {
     set weights [::dewgm::coarse::bank_weights $plan]
-    set bits [::dewgm::coarse::word_bits $word]
     set gain [::dewgm::coarse::word_gain $weights $word]
     set cm1 {}
     set cm3 {}
-    dict for {bit on} $bits {
+    dict for {bit on} [::dewgm::coarse::word_bits $word] {
         if {!$on} {
             continue
         }
@@ -197,7 +235,7 @@ proc ::dewgm::budget::Combine {args} {
 # gate line's capacitance with the reference cascode drains on it, and the
 # pole of the node between each mirror finger and its cascode, gm over the
 # source and drain capacitances of one unit
-proc ::dewgm::budget::Banks {design plan tables units corner} {
+proc ::dewgm::budget::Banks {design plan tables units corner end k} {
     variable mirrors
     variable wiring
     set main [dict get $plan main]
@@ -205,7 +243,7 @@ proc ::dewgm::budget::Banks {design plan tables units corner} {
     set feed [dict get $main feed]
     set main_legs [tcl::mathop::+ {*}[dict values [dict get $main legs]]]
     set sub_legs [tcl::mathop::+ {*}[dict values [dict get $sub legs]]]
-    set requests [currents $design $plan]
+    set requests [currents $design $plan $k]
     set lines [dict create \
         cm1_main [list [dict get $main reference] [expr {[dict get $main reference] + $main_legs + $feed}]] \
         cm2 [list [dict get $main reference] [expr {2 * [dict get $main reference] + $feed}]] \
@@ -216,7 +254,7 @@ proc ::dewgm::budget::Banks {design plan tables units corner} {
     set banks {}
     dict for {mirror line} $lines {
         lassign $line reference units_on_line
-        set request [dict get $mirrors $mirror request]
+        set request [Request $mirror $end]
         set point [Table $tables $corner $request [dict get $units $mirror]]
         set unit_gm [expr {[dict get $point gm_id] * [dict get $requests $request]}]
         set length [lindex [dict get $units $mirror] 1]
@@ -335,18 +373,19 @@ proc ::dewgm::budget::Transfer {plan banks word frequency} {
     list $re $im
 }
 
-# Phase margin in degrees of the unity-feedback integrator at word c, f = 63,
-# with g_m and the load scaled by the corner's factors
-proc ::dewgm::budget::Margin {design r plan banks word factors} {
-    variable bisections
+# Phase margin in degrees of the unity-feedback integrator at word c and a
+# fine end, with g_m and the load scaled by the corner's factors
+proc ::dewgm::budget::Margin {design r plan banks word factors {end 63}} {
+    variable crossover_steps
     variable pi
-    set gm [expr {[dict get $design gm_max] * pow($r, $word - 10) * [dict get $factors gm]}]
+    set fine [expr {$end == 63 ? 1.0 : pow([dict get $design fine_step], -63)}]
+    set gm [expr {[dict get $design gm_max] * pow($r, $word - 10) * $fine * [dict get $factors gm]}]
     set load [expr {[dict get $design load_cap] * [dict get $factors cap]}]
 
     # The mirrors only lower the loop gain, so the crossover lies below g_m / 2 pi C
     set high [expr {$gm / (2 * $pi * $load)}]
     set low [expr {$high / 100}]
-    for {set step 0} {$step < $bisections} {incr step} {
+    for {set step 0} {$step < $crossover_steps} {incr step} {
         set middle [expr {sqrt($low * $high)}]
         lassign [Transfer $plan $banks $word $middle] re im
         if {$gm * hypot($re, $im) / (2 * $pi * $middle * $load) > 1.0} {
@@ -385,10 +424,12 @@ proc ::dewgm::budget::Words {design r gm} {
     return $words
 }
 
-# Every figure of the budget for a choice of units
-proc ::dewgm::budget::evaluate {design r plan tables units {full 1}} {
+# Every figure of the budget for a choice of units. The search (full 0)
+# leaves out the poles, the excess phase and the phase margins outside its scope.
+proc ::dewgm::budget::evaluate {design r plan tables units k {full 1} {scope whole}} {
     variable biquad
-    variable slow
+    variable corners
+    lassign [Scope [expr {$full ? "whole" : $scope}]] - ends chosen
     set sigmas [Sigmas $plan $tables $units]
     set swing [expr {[dict get $design input_current] / [dict get $design gm_max]}]
     set input [dict get $design input_offset_sigma]
@@ -405,10 +446,10 @@ proc ::dewgm::budget::evaluate {design r plan tables units {full 1}} {
             cm3_sigma_pct [expr {100 * sqrt([Variance $cm3 $sigmas])}]]
     }
 
-    # Offsets at (0, 63) and (10, 63); CM1 and CM3 share the counts, so the
-    # mean from the counts is their difference
+    # Offset of every word at f = 63, where V_I is largest. CM1 and CM3
+    # share the counts, so the mean from the counts is their difference.
     set offsets {}
-    foreach word {0 10} {
+    foreach word {0 1 2 3 4 5 6 7 8 9 10} {
         lassign $path($word) cm1 cm3
         set sigma [expr {sqrt($swing ** 2 * [Variance [Combine $cm1 1 $cm3 -1] $sigmas] + $input ** 2)}]
         set mean 0.0
@@ -430,35 +471,36 @@ proc ::dewgm::budget::evaluate {design r plan tables units {full 1}} {
             worst_pct [expr {$nominal - $spread}]]
     }
 
-    # Banks at every corner, phase margin at ss
+    # Banks and phase margin of every word at both fine ends and every corner
     set banks {}
     set poles {}
-    foreach corner [expr {$full ? {tt ss ff} : {ss}}] {
-        dict set banks $corner [Banks $design $plan $tables $units $corner]
-        if {!$full} {
+    set margins {}
+    dict for {corner factors} $corners {
+        if {$corner ni $chosen} {
             continue
         }
-        dict for {mirror bank} [dict get $banks $corner] {
-            dict set poles $corner $mirror [pole $bank]
-        }
-    }
-    set margins {}
-    set typical {}
-    foreach word {0 1 2 3 4 5 6 7 8 9 10} {
-        lassign [Margin $design $r $plan [dict get $banks ss] $word $slow] degrees crossover
-        dict set margins $word [dict create degrees $degrees crossover_hz $crossover]
-        if {$full} {
-            lassign [Margin $design $r $plan [dict get $banks tt] $word {gm 1.0 cap 1.0}] degrees crossover
-            dict set typical $word [dict create degrees $degrees crossover_hz $crossover]
+        foreach end $ends {
+            set bank [Banks $design $plan $tables $units $corner $end $k]
+            dict set banks $corner $end $bank
+            foreach word {0 1 2 3 4 5 6 7 8 9 10} {
+                lassign [Margin $design $r $plan $bank $word $factors $end] degrees crossover
+                dict set margins "$word $end $corner" [dict create word $word end $end corner $corner \
+                    degrees $degrees crossover_hz $crossover]
+            }
+            if {$full} {
+                dict for {mirror entry} $bank {
+                    dict set poles $corner $end $mirror [pole $entry]
+                }
+            }
         }
     }
 
-    # Excess phase at the biquad integrators' words
+    # Excess phase at the biquad integrators' words, f = 63 currents
     set excess {}
     dict for {corner factor} [expr {$full ? [dict get $biquad corners] : {}}] {
         set gm [expr {[dict get $biquad gm] * $factor}]
         foreach word [Words $design $r $gm] {
-            dict set excess $corner $word [Excess $plan [dict get $banks $corner] $word]
+            dict set excess $corner $word [Excess $plan [dict get $banks $corner 63] $word]
         }
     }
 
@@ -469,13 +511,14 @@ proc ::dewgm::budget::evaluate {design r plan tables units {full 1}} {
             / [::dewgm::coarse::nominal_gain $r $word] - 1)}]
     }
 
-    dict create units $units sigmas $sigmas swing_v $swing words $words offsets $offsets \
-        overlaps $overlaps banks $banks poles $poles margins $margins margins_tt $typical \
-        excess $excess gains $gains
+    dict create units $units k $k sigmas $sigmas swing_v $swing words $words offsets $offsets \
+        overlaps $overlaps banks $banks poles $poles margins $margins excess $excess gains $gains
 }
 
-# Limits that a budget misses, as {limit text}; worst of each kind first
-proc ::dewgm::budget::failures {figures} {
+# Limits that a budget misses within a scope, as {limit text}; worst of
+# each kind first. Every word, fine end and corner of the scope must be
+# there, or the figures fail.
+proc ::dewgm::budget::failures {figures {scope whole}} {
     variable limits
     set result {}
     foreach key {offsets margins overlaps gains} {
@@ -483,6 +526,10 @@ proc ::dewgm::budget::failures {figures} {
             ::dewgm::util::fail "budget: no $key in the figures"
         }
     }
+    set all {0 1 2 3 4 5 6 7 8 9 10}
+    Complete overlaps [dict get $figures overlaps] [lrange $all 0 end-1]
+    Complete gains [dict get $figures gains] $all
+    set figures [Within $figures $scope]
 
     set worst [Worst [dict get $figures offsets] worst_mv max]
     if {[lindex $worst 1] > [dict get $limits offset_mv]} {
@@ -491,8 +538,9 @@ proc ::dewgm::budget::failures {figures} {
     }
     set worst [Worst [dict get $figures margins] degrees min]
     if {[lindex $worst 1] < [dict get $limits phase_margin_deg]} {
-        lappend result [list phase_margin [format "phase margin %.2f degrees at word %s is below %.0f degrees" \
-            [lindex $worst 1] [lindex $worst 0] [dict get $limits phase_margin_deg]]]
+        lassign [lindex $worst 0] word end corner
+        lappend result [list phase_margin [format "phase margin %.2f degrees at word %s, f = %s, %s is below %.0f degrees" \
+            [lindex $worst 1] $word $end $corner [dict get $limits phase_margin_deg]]]
     }
     set worst [Worst [dict get $figures overlaps] worst_pct min]
     if {[lindex $worst 1] < [dict get $limits overlap_pct]} {
@@ -505,6 +553,51 @@ proc ::dewgm::budget::failures {figures} {
             [lindex $worst 0] [lindex $worst 1] [dict get $limits gain_pct]]]
     }
     return $result
+}
+
+# Scope as {words ends corners}
+proc ::dewgm::budget::Scope {scope} {
+    variable scopes
+    if {![dict exists $scopes $scope]} {
+        ::dewgm::util::fail "budget: unknown scope '$scope', not one of [join [dict keys $scopes] {, }]"
+    }
+    set entry [dict get $scopes $scope]
+    list [dict get $entry words] [dict get $entry ends] [dict get $entry corners]
+}
+
+# Offsets and phase margins of a scope alone, each one required
+proc ::dewgm::budget::Within {figures scope} {
+    lassign [Scope $scope] words ends corners
+    Complete offsets [dict get $figures offsets] $words
+    set cases {}
+    foreach word {0 1 2 3 4 5 6 7 8 9 10} {
+        foreach end $ends {
+            foreach corner $corners {
+                lappend cases "$word $end $corner"
+            }
+        }
+    }
+    Complete margins [dict get $figures margins] $cases
+    dict set figures offsets [dict filter [dict get $figures offsets] script {word entry} {expr {$word in $words}}]
+    dict set figures margins [dict filter [dict get $figures margins] script {key entry} {expr {$key in $cases}}]
+    return $figures
+}
+
+# Fail unless a figure holds every expected key
+proc ::dewgm::budget::Complete {name entries keys} {
+    foreach key $keys {
+        if {![dict exists $entries $key]} {
+            ::dewgm::util::fail "budget: $name has no entry for [Label $key]"
+        }
+    }
+}
+
+proc ::dewgm::budget::Label {key} {
+    if {[llength $key] == 3} {
+        lassign $key word end corner
+        return "word $word, f = $end, $corner"
+    }
+    return "word $key"
 }
 
 # Key and value of the largest or least field over a dict of dicts
@@ -527,9 +620,10 @@ proc ::dewgm::budget::Worst {entries field sense} {
 # Soft minimum of the relative margins of every offset, phase margin and
 # overlap, above zero when all are met. The soft minimum lets the search
 # move a bank that does not set the worst margin yet.
-proc ::dewgm::budget::Score {figures} {
+proc ::dewgm::budget::Score {figures {scope whole}} {
     variable limits
     variable softness
+    set figures [Within $figures $scope]
     set margins {}
     dict for {word entry} [dict get $figures offsets] {
         lappend margins [expr {1.0 - [dict get $entry worst_mv] / [dict get $limits offset_mv]}]
@@ -550,7 +644,7 @@ proc ::dewgm::budget::Score {figures} {
 
 # Units of the most margin on the tightest limit, by coordinate search over
 # the candidates from each fixed start; ties go to the smaller gate area
-proc ::dewgm::budget::choose {design r plan tables candidates} {
+proc ::dewgm::budget::choose {design r plan tables candidates k {scope drawn}} {
     variable mirrors
     variable starts
     variable sweeps
@@ -558,7 +652,7 @@ proc ::dewgm::budget::choose {design r plan tables candidates} {
     set best {}
     foreach start $starts {
         set units [dict map {mirror entry} $mirrors {set start}]
-        set score [Score [evaluate $design $r $plan $tables $units 0]]
+        set score [Score [evaluate $design $r $plan $tables $units $k 0 $scope] $scope]
         for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
             set moved 0
             foreach mirror [dict keys $mirrors] {
@@ -568,7 +662,7 @@ proc ::dewgm::budget::choose {design r plan tables candidates} {
                     }
                     set trial $units
                     dict set trial $mirror $candidate
-                    set trial_score [Score [evaluate $design $r $plan $tables $trial 0]]
+                    set trial_score [Score [evaluate $design $r $plan $tables $trial $k 0 $scope] $scope]
                     lassign $candidate w l
                     lassign [dict get $units $mirror] w_now l_now
                     if {$trial_score > $score + 1e-9
@@ -590,9 +684,10 @@ proc ::dewgm::budget::choose {design r plan tables candidates} {
     }
 
     lassign $best score units sweeps
-    set figures [evaluate $design $r $plan $tables $units]
+    set figures [evaluate $design $r $plan $tables $units $k]
     dict set figures sweeps $sweeps
     dict set figures score $score
+    dict set figures scope $scope
     dict set figures plan $plan
     dict set figures tables $tables
     return $figures

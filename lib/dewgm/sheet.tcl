@@ -4,6 +4,7 @@ package require Tcl 8.6
 package require json::write
 package require dewgm::coarse
 package require dewgm::headroom
+package require dewgm::size
 package provide dewgm::sheet 0.1
 
 namespace eval ::dewgm::sheet {
@@ -70,14 +71,17 @@ proc ::dewgm::sheet::Object {values {strings {leg bit pattern bank mirror kind r
 # Rows of the budget that both views print
 proc ::dewgm::sheet::Budget {design budget} {
     variable gate_lines
-    set requests [::dewgm::budget::currents $design [dict get $budget plan]]
+    set k [dict get $budget k]
+    set requests [::dewgm::budget::currents $design [dict get $budget plan] $k]
     set units {}
     dict for {mirror entry} $::dewgm::budget::mirrors {
         lassign [dict get $budget units $mirror] w l
         set request [dict get $entry request]
         set point [dict get $budget tables tt $request [list $w $l]]
+        set low [dict get $budget tables tt ${request}_f0 [list $w $l]]
         lappend units [dict create mirror $mirror kind [dict get $entry kind] w_um $w l_um $l \
-            unit_current_a [dict get $requests $request] gm_id_tt [dict get $point gm_id] \
+            unit_current_a [dict get $requests $request] unit_current_f0_a [dict get $requests ${request}_f0] \
+            gm_id_tt [dict get $point gm_id] gm_id_f0_tt [dict get $low gm_id] \
             cgg_tt_f [dict get $point cgg] vdsat_tt_v [dict get $point vdsat]]
     }
     set groups {}
@@ -90,10 +94,13 @@ proc ::dewgm::sheet::Budget {design budget} {
     dict for {word entry} [dict get $budget words] {
         lappend words [dict create word $word cm1_sigma_pct [dict get $entry cm1_sigma_pct] \
             cm3_sigma_pct [dict get $entry cm3_sigma_pct] gain_error_pct [dict get $budget gains $word] \
-            phase_margin_deg [dict get $budget margins $word degrees] \
-            crossover_hz [dict get $budget margins $word crossover_hz] \
-            phase_margin_tt_deg [dict get $budget margins_tt $word degrees] \
-            crossover_tt_hz [dict get $budget margins_tt $word crossover_hz]]
+            offset_mv [dict get $budget offsets $word worst_mv]]
+    }
+    set margins {}
+    dict for {key entry} [dict get $budget margins] {
+        lappend margins [dict create word [dict get $entry word] end [dict get $entry end] \
+            corner [dict get $entry corner] phase_margin_deg [dict get $entry degrees] \
+            crossover_hz [dict get $entry crossover_hz]]
     }
     set offsets {}
     dict for {word entry} [dict get $budget offsets] {
@@ -105,12 +112,14 @@ proc ::dewgm::sheet::Budget {design budget} {
     }
     set poles {}
     dict for {corner entry} [dict get $budget poles] {
-        dict for {mirror pole} $entry {
-            lappend poles [dict create corner $corner mirror $mirror pole_hz $pole]
+        dict for {end banks} $entry {
+            dict for {mirror pole} $banks {
+                lappend poles [dict create corner $corner end $end mirror $mirror pole_hz $pole]
+            }
         }
     }
     set lines {}
-    dict for {mirror bank} [dict get $budget banks tt] {
+    dict for {mirror bank} [dict get $budget banks tt 63] {
         lassign [dict get $gate_lines $mirror] cell net
         lappend lines [dict create mirror $mirror cell $cell net $net units [dict get $bank units] \
             wiring_f [dict get $bank wiring] gate_f [dict get $bank gate]]
@@ -121,8 +130,8 @@ proc ::dewgm::sheet::Budget {design budget} {
             lappend excess [dict create corner $corner word $word two_w0_tau $value]
         }
     }
-    dict create units $units groups $groups words $words offsets $offsets overlaps $overlaps \
-        poles $poles lines $lines excess $excess
+    dict create units $units groups $groups words $words margins $margins offsets $offsets \
+        overlaps $overlaps poles $poles lines $lines excess $excess
 }
 
 proc ::dewgm::sheet::Array {rows} {
@@ -159,9 +168,14 @@ proc ::dewgm::sheet::json {design coarse budget cells source sections} {
             input_offset_sigma_v [Number [dict get $design input_offset_sigma]] \
             load_cap_f [Number [dict get $design load_cap]] \
             score [Number [dict get $budget score]] \
+            scope [json::write string [dict get $budget scope]] \
+            unmet [json::write array {*}[lmap miss [expr {[dict exists $budget unmet] ? [dict get $budget unmet] : {}}] {
+                json::write object limit [json::write string [lindex $miss 0]] text [json::write string [lindex $miss 1]]}]] \
             units [Array [dict get $rows units]] \
             groups [Array [dict get $rows groups]] \
+            k [Number [dict get $budget k]] \
             words [Array [dict get $rows words]] \
+            margins [Array [dict get $rows margins]] \
             offsets [Array [dict get $rows offsets]] \
             overlaps [Array [dict get $rows overlaps]] \
             poles [Array [dict get $rows poles]] \
@@ -331,23 +345,30 @@ proc ::dewgm::sheet::markdown {design coarse budget cells source sections} {
     append text "**extraction** is the gate wiring fitted to the six extracted gate lines of both drawn cells, "
     append text "[Number [expr {[dict get $::dewgm::budget::wiring per_um] * 1e15}]] fF a unit and um of "
     append text "L + [Number [dict get $::dewgm::budget::wiring margin]] um, "
-    append text "and **architecture** are the factors of *dewgm architecture*: g_m at ss 125 C is "
-    append text "[dict get $::dewgm::budget::slow gm] of tt and the MIM capacitance [dict get $::dewgm::budget::slow cap] times typical "
+    append text "and **architecture** are the factors of *dewgm architecture* and the kit's MIM capacitance: "
+    append text "the integrator's g_m and load against tt are "
+    append text "[join [lmap {corner factors} [dict remove $::dewgm::budget::corners tt] {
+        format "%s %s and %s" $corner [dict get $factors gm] [dict get $factors cap]}] {, }] "
     append text "(phase margin), and the biquad's integrators need 1.43 (ss) and 0.72 (ff) times the tt transconductance. "
+    append text "Every mirror current at f = 0 is 1/K of that at f = 63, with the DAC's tail ratio K. "
     append text "The group delay of a bank counts the gate line and the node between each mirror finger and its cascode "
     append text "(C_ss + C_dd of a unit, sweep).\n\n"
     append text [format "| Figure | Value | Source |\n|---|---|---|\n"]
     append text [format "| I1 at f = 63 | %.3g uA | design |\n" [expr {[dict get $design input_current] * 1e6}]]
+    append text [format "| tail ratio K | %.4f | fine DAC |\n" [dict get $budget k]]
+    append text [format "| I1 at f = 0 | %.3g uA | design, fine DAC |\n" \
+        [expr {[dict get $design input_current] / [dict get $budget k] * 1e6}]]
     append text [format "| V_I = I1/g_md at f = 63 | %.4f V | design |\n" [dict get $budget swing_v]]
     append text [format "| input stage offset sigma | %.2f mV | design |\n" [expr {[dict get $design input_offset_sigma] * 1e3}]]
     append text [format "| integrator load | %.3g pF | design |\n\n" [expr {[dict get $design load_cap] * 1e12}]]
 
-    append text "| Mirror | Device | Unit W / L | Unit current | gm/Id at tt | C_gg at tt | V_DSAT at tt | Source |\n"
+    append text "| Mirror | Device | Unit W / L | Unit current at f = 63, 0 | gm/Id at tt, f = 63, 0 | C_gg at tt | V_DSAT at tt | Source |\n"
     append text "|---|---|---|---|---|---|---|---|\n"
     foreach unit [dict get $rows units] {
-        append text [format "| %s | %s | %s / %s um | %.3g nA | %.2f /V | %.2f fF | %.3f V | sweep |\n" \
+        append text [format "| %s | %s | %s / %s um | %.3g, %.3g nA | %.2f, %.2f /V | %.2f fF | %.3f V | sweep |\n" \
             [dict get $unit mirror] [dict get $unit kind] [dict get $unit w_um] [dict get $unit l_um] \
-            [expr {[dict get $unit unit_current_a] * 1e9}] [dict get $unit gm_id_tt] \
+            [expr {[dict get $unit unit_current_a] * 1e9}] [expr {[dict get $unit unit_current_f0_a] * 1e9}] \
+            [dict get $unit gm_id_tt] [dict get $unit gm_id_f0_tt] \
             [expr {[dict get $unit cgg_tt_f] * 1e15}] [dict get $unit vdsat_tt_v]]
     }
 
@@ -357,23 +378,25 @@ proc ::dewgm::sheet::markdown {design coarse budget cells source sections} {
             [dict get $group mirror] [dict get $group units] [dict get $group sigma_pct]]
     }
 
-    append text "\n| Word | CM1 sigma | CM3 sigma | Gain error from the counts | Phase margin at ss 125 C | Crossover | Phase margin at tt | Crossover |\n"
-    append text "|---|---|---|---|---|---|---|---|\n"
+    append text "\n| Word | CM1 sigma | CM3 sigma | Gain error from the counts | Offset at (c, 63), mean + 3 sigma | Limit |\n"
+    append text "|---|---|---|---|---|---|\n"
     foreach word [dict get $rows words] {
-        append text [format "| %d | %.3f %% | %.3f %% | %+.3f %% | %.1f deg | %.3g MHz | %.1f deg | %.3g MHz |\n" \
+        append text [format "| %d | %.3f %% | %.3f %% | %+.3f %% | %.2f mV | %.1f mV |\n" \
             [dict get $word word] [dict get $word cm1_sigma_pct] [dict get $word cm3_sigma_pct] \
-            [dict get $word gain_error_pct] [dict get $word phase_margin_deg] \
-            [expr {[dict get $word crossover_hz] / 1e6}] [dict get $word phase_margin_tt_deg] \
-            [expr {[dict get $word crossover_tt_hz] / 1e6}]]
+            [dict get $word gain_error_pct] [dict get $word offset_mv] [dict get $limits offset_mv]]
     }
 
-    append text "\n| Code | Mean | Sigma | Mean + 3 sigma | Limit |\n|---|---|---|---|---|\n"
-    foreach offset [dict get $rows offsets] {
-        append text [format "| (%s) | %.2f mV | %.3f mV | %.2f mV | %.1f mV |\n" [dict get $offset code] \
-            [dict get $offset mean_mv] [dict get $offset sigma_mv] [dict get $offset worst_mv] \
-            [dict get $limits offset_mv]]
-    }
+    append text [Margins_markdown $budget $limits]
 
+    append text "\nThe drawn cells were sized against the offsets at words 0 and 10 and the phase margin at f = 63, ss. "
+    append text "Over the whole code space the budget misses:\n\n"
+    set unmet [expr {[dict exists $budget unmet] ? [dict get $budget unmet] : {}}]
+    foreach miss $unmet {
+        append text "- [lindex $miss 1]\n"
+    }
+    if {![llength $unmet]} {
+        append text "- nothing\n"
+    }
     append text "\n| Boundary | Overlap from B and the counts | 3 sigma of leg mismatch | Overlap less 3 sigma | Limit |\n"
     append text "|---|---|---|---|---|\n"
     foreach overlap [dict get $rows overlaps] {
@@ -383,13 +406,16 @@ proc ::dewgm::sheet::markdown {design coarse budget cells source sections} {
     }
 
     append text "\nThe frequency at which each bank's current transfer lags 45 degrees:\n\n"
-    append text "| Corner | CM1 main | CM2 | CM3 main | Turnaround | CM1 sub | CM3 sub |\n|---|---|---|---|---|---|---|\n"
-    dict for {corner poles} [dict get $budget poles] {
-        append text "| $corner"
-        foreach mirror {cm1_main cm2 cm3_main turnaround cm1_sub cm3_sub} {
-            append text [format " | %.3g MHz" [expr {[dict get $poles $mirror] / 1e6}]]
+    append text "| Corner | Fine end | CM1 main | CM2 | CM3 main | Turnaround | CM1 sub | CM3 sub |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    dict for {corner entry} [dict get $budget poles] {
+        dict for {end poles} $entry {
+            append text "| $corner | f = $end"
+            foreach mirror {cm1_main cm2 cm3_main turnaround cm1_sub cm3_sub} {
+                append text [format " | %.3g MHz" [expr {[dict get $poles $mirror] / 1e6}]]
+            }
+            append text " |\n"
         }
-        append text " |\n"
     }
 
     append text "\nThe gate line of each bank at tt, whose wiring `make compare` checks against the extracted cells:\n\n"
@@ -419,6 +445,34 @@ proc ::dewgm::sheet::markdown {design coarse budget cells source sections} {
         append text [placement_maps $bank]
     }
     append text [Sections_markdown $sections]
+    return $text
+}
+
+# Phase margin of every word, one column a fine end and corner
+proc ::dewgm::sheet::Margins_markdown {budget limits} {
+    set columns {}
+    foreach end $::dewgm::budget::ends {
+        foreach corner [dict keys $::dewgm::budget::corners] {
+            lappend columns [list $end $corner]
+        }
+    }
+    set text "\nPhase margin of the unity-feedback integrator with the design's load, against "
+    append text "[Number [dict get $limits phase_margin_deg]] degrees, and its crossover:\n\n| Word"
+    foreach column $columns {
+        lassign $column end corner
+        append text " | f = $end, $corner"
+    }
+    append text " |\n|---[string repeat |--- [llength $columns]]|\n"
+    foreach word {0 1 2 3 4 5 6 7 8 9 10} {
+        append text "| $word"
+        foreach column $columns {
+            lassign $column end corner
+            set entry [dict get $budget margins "$word $end $corner"]
+            append text [format " | %.1f deg, %.3g MHz" [dict get $entry degrees] \
+                [expr {[dict get $entry crossover_hz] / 1e6}]]
+        }
+        append text " |\n"
+    }
     return $text
 }
 

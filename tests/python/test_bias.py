@@ -103,12 +103,36 @@ def test_group_sigma_follows_pelgrom(sheet, budget):
         assert group["sigma_pct"] == pytest.approx(100 * expected, rel=1e-6)
 
 
-def test_budget_limits_hold(budget):
-    assert max(entry["worst_mv"] for entry in budget["offsets"]) <= 8.0
-    assert min(word["phase_margin_deg"] for word in budget["words"]) >= 60.0
+def test_budget_limits_hold_where_the_cells_were_sized(budget):
+    drawn = [entry for entry in budget["offsets"] if entry["code"] in ("0,63", "10,63")]
+    assert len(drawn) == 2 and max(entry["worst_mv"] for entry in drawn) <= 8.0
+    sized = [row for row in budget["margins"] if row["end"] == 63 and row["corner"] == "ss"]
+    assert len(sized) == 11 and min(row["phase_margin_deg"] for row in sized) >= 60.0
     assert min(entry["worst_pct"] for entry in budget["overlaps"]) >= 5.0
-    assert {entry["code"] for entry in budget["offsets"]} == {"0,63", "10,63"}
+    assert budget["scope"] == "drawn"
+
+
+def test_whole_code_space_is_covered(budget):
+    assert {entry["code"] for entry in budget["offsets"]} == {f"{word},63" for word in range(11)}
+    cases = {(row["word"], row["end"], row["corner"]) for row in budget["margins"]}
+    assert cases == {(word, end, corner) for word in range(11) for end in (63, 0) for corner in ("tt", "ss", "ff")}
     assert len(budget["words"]) == 11 and len(budget["overlaps"]) == 10
+
+
+def test_unmet_list_names_the_worst_of_each_kind(budget):
+    # The sheet's list of misses over the whole code space, against the tables
+    worst_offset = max(budget["offsets"], key=lambda entry: entry["worst_mv"])
+    worst_margin = min(budget["margins"], key=lambda row: row["phase_margin_deg"])
+    expected = []
+    if worst_offset["worst_mv"] > 8.0:
+        expected.append(("offset", f"at ({worst_offset['code'].replace(',', ', ')})"))
+    if worst_margin["phase_margin_deg"] < 60.0:
+        row = worst_margin
+        expected.append(("phase_margin", f"at word {row['word']}, f = {row['end']}, {row['corner']}"))
+    unmet = [(miss["limit"], miss["text"]) for miss in budget["unmet"]]
+    assert [limit for limit, text in unmet] == [limit for limit, where in expected]
+    for (limit, text), (_, where) in zip(unmet, expected):
+        assert where in text
 
 
 def test_excess_phase_at_every_corner(budget):

@@ -19,7 +19,7 @@ SHEET = ROOT / "build" / "pta" / "bias.json"
 CASES = ROOT / "tests" / "cases" / "mirror_pair"
 
 # Sheet field of each corner's margin
-CORNERS = {"tt": "phase_margin_tt_deg", "ss": "phase_margin_deg"}
+CORNERS = ("tt", "ss")
 WORDS = (0, 5, 6, 8, 10)
 BOUND_DEG = 10.0
 
@@ -78,9 +78,9 @@ def read_tool(path):
     if not path.is_file():
         raise CheckError(f"{path}: missing; run make first")
     try:
-        rows = json.loads(path.read_text())["budget"]["words"]
-        return {(corner, int(row["word"])): float(row[field])
-                for row in rows for corner, field in CORNERS.items()}
+        rows = json.loads(path.read_text())["budget"]["margins"]
+        return {(row["corner"], int(row["word"])): float(row["phase_margin_deg"])
+                for row in rows if row["corner"] in CORNERS and int(row["end"]) == 63}
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise CheckError(f"{path}: no phase margins of the words ({error!r})") from None
 
@@ -163,7 +163,7 @@ def test_damaged_results_fail(name, message):
 
 
 def test_sheet_without_typical_margins_fails():
-    with pytest.raises(CheckError, match="no phase margins of the words"):
+    with pytest.raises(CheckError, match="the tool gives no phase margin at tt word 0"):
         misses(CASES / "good.csv", CASES / "old_bias.json")
 
 

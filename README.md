@@ -60,17 +60,19 @@ A design file is a Tcl dict with the keys below. A missing or unknown key, a val
 
 The plan splits each coarse mirror into a main bank (reference, A4 to A6 and a feed leg) and a sub-bank (reference, A1 to A3) fed with `r^k` of the main current. For each feed power `k` of -5, -4 and -3, `dewgm size` finds the plan with the fewest units whose 11 word gains lie within 0.5 % of Table III from the counts alone, and it takes the one with the fewest units of all. For the reference design that is `k` = -4: a main reference of 89 units (A4 8, A5 21, A6 55, feed 13) and a sub-bank reference of 144 (A1 8, A2 13, A3 34), 385 units in all, against 414 for a feed of `r^-5` and 482 for `r^-3`.
 
-Each bank then gets its own unit finger. The tool sweeps 28 candidates (W of 0.5 to 4 um, L of 1 to 20 um) of both devices at each bank's unit current at tt, ss and ff in ngspice, and searches the units of CM1 (main and sub-bank), CM2, the CM1 turnaround and CM3 (main and sub-bank) for the most margin on the tightest of the limits below. It refuses a sizing that misses one, with a message that names the limit and the figure. The bias sheet prints every figure with its source.
+Each bank then gets its own unit finger. The fine DAC is sized first, because every mirror current at f = 0 is 1/K of that at f = 63, with the DAC's tail ratio K (3.810). The tool sweeps 28 candidates (W of 0.5 to 4 um, L of 1 to 20 um) of both devices at each bank's unit current at both fine ends at tt, ss and ff in ngspice, and searches the units of CM1 (main and sub-bank), CM2, the CM1 turnaround and CM3 (main and sub-bank) for the most margin on the tightest of the limits below.
+
+The budget takes the offset of every coarse word at f = 63 and the phase margin of every word at both fine ends at tt, ss and ff, and the bias sheet prints one row a word for each. Over that whole code space it does not close for the drawn structure (see Open items). The search and the refusal of `dewgm size` therefore hold the figures that the drawn cells were sized against, the offsets at words 0 and 10 and the phase margin at f = 63, ss. A sizing that misses one of those is refused, with a message that names the limit, the word, the fine end and the corner. Every miss over the whole code space is printed by `dewgm size` and listed in the bias sheet. The bias sheet prints every figure with its source.
 
 | Budget figure | Limit | Reference design |
 |---|---|---|
-| mean plus 3 sigma of the offset at (0, 63) and (10, 63) from CM1, CM2, CM3, the feeds and the turnaround, with `input_offset_sigma` for the input stage | at most 8 mV | 7.52 mV and 6.29 mV |
-| phase margin of the unity-feedback integrator with `load_cap`, every coarse word at f = 63, ss 125 C | at least 60 degrees | 64.4 degrees (word 4) |
+| mean plus 3 sigma of the offset at (c, 63) from CM1, CM2, CM3, the feeds and the turnaround, with `input_offset_sigma` for the input stage | at most 8 mV | 7.52 mV at (0, 63) and 6.29 mV at (10, 63), where the cells were sized; 13.89 mV at (5, 63), the worst word |
+| phase margin of the unity-feedback integrator with `load_cap`, every coarse word at both fine ends, tt, ss and ff | at least 60 degrees | 64.4 degrees at f = 63, ss (word 4), where the cells were sized; 35.2 degrees at (4, 0), ff, the worst |
 | overlap `B^63 G(k)/G(k+1) - 1` less 3 sigma of leg mismatch, every boundary | at least 5 % | 9.59 % (boundary 4/5) |
 | gain of every word from the counts | within 0.5 % | 0.313 % (word 5) |
 | excess phase `2 w0 tau` at the words of the biquad's integrators | printed | 0.069 to 0.610 |
 
-The budget predicts every figure from the sweep with the mismatch constants of the device tables (A_VT 8.09 mV um nfet and 11.80 mV um pfet, A_beta 0.13 % um and 0.43 % um), the gate-line and cascode-node capacitances of each bank, and gate-line wiring of 0.62 fF a unit and um of `L + 1.9 um`, fitted to the six extracted gate lines of both mirror cells. The phase margin takes the integrator at ss 125 C, where `g_m` is 0.78 of tt and the MIM capacitance 1.115 times typical (*dewgm architecture*, section Code space). The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`. `make compare` checks the predictions against the last sign-off run of both drawn cells: the word-0 sigmas of CM1 and CM3 and the sigma of CM2's ratio against 40 mismatch samples (within 25 %), the -45 degree point of each of the six banks against the AC bench at every corner (within 25 %), the word ratios of CM1 and CM3 against the tt `mirrorgain` run (within 0.3 points), and the wiring of each gate line against the extracted netlists (within 25 %). The study *Mirror pair study* (`studies/mirror_pair`) closes the integrator around both extracted cells, and a test holds its phase margins within 10 degrees of the budget's.
+The budget predicts every figure from the sweep with the mismatch constants of the device tables (A_VT 8.09 mV um nfet and 11.80 mV um pfet, A_beta 0.13 % um and 0.43 % um), the gate-line and cascode-node capacitances of each bank, and gate-line wiring of 0.62 fF a unit and um of `L + 1.9 um`, fitted to the six extracted gate lines of both mirror cells. The phase margin takes the integrator's `g_m` and load at each corner: at ss 125 C `g_m` is 0.78 of tt and the MIM capacitance 1.1155 times typical, and at ff -40 C the crossover is 1/0.72 of tt with the MIM capacitance 0.889 times typical (*dewgm architecture*, section Code space, and the kit's MIM capacitance per area). The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`. `make compare` checks the predictions against the last sign-off run of both drawn cells: the word-0 sigmas of CM1 and CM3 and the sigma of CM2's ratio against 40 mismatch samples (within 25 %), the -45 degree point of each of the six banks against the AC bench at every corner (within 25 %), the word ratios of CM1 and CM3 against the tt `mirrorgain` run (within 0.3 points), and the wiring of each gate line against the extracted netlists (within 25 %). The study *Mirror pair study* (`studies/mirror_pair`) closes the integrator around both extracted cells, and a test holds its phase margins within 10 degrees of the budget's.
 
 `dewgm check` prints these invariants and exits 1 when one fails:
 
@@ -89,6 +91,10 @@ The budget predicts every figure from the sweep with the mismatch constants of t
 ### Fine DAC and headroom
 
 `dewgm size` sizes the fine DAC at tt from the device tables and then solves its operating point at every corner and crossing. It refuses a sizing whose drawn taps leave equation (16) by more than 1 % of a step, whose string takes 2 % of `I0` or more at any corner, whose switches have less than 0.5 V of `V_GS - V_T` at code 63 at ss 125 C (0.1 V elsewhere), or where a saturated device of the DAC or of a mirror bank has less than 0.1 V of `V_DS - V_DSAT` at codes (10, 0) or (10, 63). The bias sheet prints the margin of every mirror and cascode finger at all five corners, and the cell guide doc/pta_dac.md gives the DAC's figures.
+
+## Open items
+
+The mirror budget over the whole code space does not close for the drawn structure. The drawn cells give 13.89 mV of offset at (5, 63) and 35.2 degrees of phase margin at (4, 0), ff. Three recorded attempts (the widened unit sweep, the feed power with CM2's own counts, and a separate A4 bank for CM3 fed from CM2) came no closer than 8.13 mV at (0, 63) with 57.7 degrees at (10, 0), ff. The study *Budget coverage* (`studies/budget_coverage/run.sh`, about 8 minutes on 4 cores) reruns them, and the design review record, section Review of the budget coverage, gives the figures and the options not tried. Until a structure closes, the cells stay as drawn and the locked row `offset_mid` stays pending.
 
 ## Tools
 

@@ -4,7 +4,7 @@
 
 ## The sheet
 
-`bias.json` holds only the `budget.words` rows of a bias sheet, with `phase_margin_deg` (ss) and `phase_margin_tt_deg` (tt) for words 0 to 10, rounded to two decimals. `old_bias.json` is the same sheet without `phase_margin_tt_deg`, as a sheet of a tool that had no typical margin writes it.
+`bias.json` holds only the `budget.margins` rows of a bias sheet at f = 63, tt and ss, for words 0 to 10, rounded to two decimals. `old_bias.json` is the same sheet without the tt rows, as a sheet of a tool that had no typical margin writes it.
 
 ## The results
 
