@@ -9,7 +9,7 @@ DESIGN := designs/pta.tcl
 CELLS := pta_mirror_n pta_mirror_p pta_dac
 TABLES := build/tables
 
-.PHONY: all deps tables views layouts test signoff compare clean
+.PHONY: all deps tables views layouts test signoff compare char clean
 
 all: deps tables views layouts
 
@@ -52,6 +52,11 @@ signoff:
 # Predictions of the bias sheet against the figures of the last sign-off run
 compare:
 	$(PYTHON) tools/second_method.py build/signoff/dewgm build/pta/bias.json
+
+# Full form of the mismatch bench, every word of CM1 and CM3 over 40 samples, outside CI
+# JOBS=N caps the ngspice runs at once.
+char: layouts
+	signoff sim signoff/char.toml mirrorsigma_words --samples 40 --out build/char $(if $(JOBS),-j $(JOBS))
 
 clean:
 	rm -rf build

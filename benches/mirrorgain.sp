@@ -1,7 +1,12 @@
-CM1 and CM3 word gains against Table III
+CM1 and CM3 word gains against Table III at both fine ends
 
-* Input currents I1 and I2 at code (10, 63)
-.param iref=8.8u
+* Input currents I1 and I2 at codes (10, 63) and (10, 0)
+* iref is the bias sheet's I1 at f = 63 (design input_current), and iref_f0 is I1 over the
+* sheet's fine.k of 3.8102, because the tail current falls by the DAC's tail ratio K.
+.param iref=8.8u iref_f0=2.3096u
+.csparam iref_f63={iref}
+.csparam iref_f0={iref_f0}
+.csparam supply={vdd}
 
 * Cascode gate shifts from each diode
 * They are the design file's cascode_shift, whose headroom table in the bias sheet keeps every
@@ -72,47 +77,70 @@ ed11b d11b 0 avdd d11 1
 .control
 set num_threads=1
 
-* Read the supply once
-* Keep it as a variable, because every later plot has its own node vector avdd.
-op
-let supply = v(avdd)
-set avdd = "$&supply"
-
-* Step through the words of Table III, patterns D11..D6
+* Step through the words of Table III at each fine end, patterns D11..D6
 * Each op opens a new plot, so the currents are kept in the first one.
-let cm1 = vector(11)
-let cm3 = vector(11)
+let cm1 = vector(22)
+let cm3 = vector(22)
 set table = $curplot
-set word = 0
-foreach pattern 1 2 3 4 7 8 15 16 31 32 63
-  foreach bit 6 7 8 9 10 11
-    let level = $avdd*(floor($pattern/2^($bit - 6)) - 2*floor($pattern/2^($bit - 5)))
-    alter vd{$bit} dc = $&level
+set point = 0
+foreach end 63 0
+
+  * Set I1 and I2 to the fine end
+  let current = iref_f63
+  if $end = 0
+    let current = iref_f0
   end
-  op
-  let {$table}.cm1[$word] = i(voutp)
-  let {$table}.cm3[$word] = -i(voutn)
-  echo "word $word done"
-  let next = $word + 1
-  set word = "$&next"
+  alter i1 dc = $&current
+  alter i2 dc = $&current
+
+  foreach pattern 1 2 3 4 7 8 15 16 31 32 63
+    foreach bit 6 7 8 9 10 11
+      let level = supply*(floor($pattern/2^($bit - 6)) - 2*floor($pattern/2^($bit - 5)))
+      alter vd{$bit} dc = $&level
+    end
+    op
+    let {$table}.cm1[$point] = i(voutp)
+    let {$table}.cm3[$point] = -i(voutn)
+    echo "point $point done, f = $end"
+    let next = $point + 1
+    set point = "$&next"
+  end
 end
 
-* Compare each word with word 10
+* Compare each word with word 10 at the same fine end
 setplot $table
 let r = (1 + sqrt(5))/2
 let target = r^(vector(11) - 10)
-let cm1_error = 100*((cm1/cm1[10])/target - 1)
-let cm3_error = 100*((cm3/cm3[10])/target - 1)
+let cm1_error = 100*((cm1[0,10]/cm1[10])/target - 1)
+let cm3_error = 100*((cm3[0,10]/cm3[10])/target - 1)
+let cm1_error_f0 = 100*((cm1[11,21]/cm1[21])/target - 1)
+let cm3_error_f0 = 100*((cm3[11,21]/cm3[21])/target - 1)
 foreach word 0 1 2 3 4 5 6 7 8 9
   let value = cm1_error[$word]
   echo "cm1_w{$word}_error_pct = $&value"
   let value = cm3_error[$word]
   echo "cm3_w{$word}_error_pct = $&value"
+  let value = cm1_error_f0[$word]
+  echo "cm1_w{$word}_f0_error_pct = $&value"
+  let value = cm3_error_f0[$word]
+  echo "cm3_w{$word}_f0_error_pct = $&value"
 end
-let worst = vecmax(abs(cm1_error[0,9]))
-if vecmax(abs(cm3_error[0,9])) > worst
-  let worst = vecmax(abs(cm3_error[0,9]))
+
+* Take the largest error at each fine end, then over both
+let worst_f63 = vecmax(abs(cm1_error[0,9]))
+if vecmax(abs(cm3_error[0,9])) > worst_f63
+  let worst_f63 = vecmax(abs(cm3_error[0,9]))
 end
+let worst_f0 = vecmax(abs(cm1_error_f0[0,9]))
+if vecmax(abs(cm3_error_f0[0,9])) > worst_f0
+  let worst_f0 = vecmax(abs(cm3_error_f0[0,9]))
+end
+let worst = worst_f63
+if worst_f0 > worst
+  let worst = worst_f0
+end
+echo "gain_error_f63_pct = $&worst_f63"
+echo "gain_error_f0_pct = $&worst_f0"
 echo "gain_error_max_pct = $&worst"
 .endc
 

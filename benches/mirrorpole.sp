@@ -1,7 +1,11 @@
-Poles of every bank of CM1, CM2, CM3 and the turnaround
+Poles of every bank of CM1, CM2, CM3 and the turnaround at both fine ends
 
-* Input currents I1 and I2 at code (10, 63)
-.param iref=8.8u
+* Input currents I1 and I2 at codes (10, 63) and (10, 0)
+* iref is the bias sheet's I1 at f = 63 (design input_current), and iref_f0 is I1 over the
+* sheet's fine.k of 3.8102, because the tail current falls by the DAC's tail ratio K.
+.param iref=8.8u iref_f0=2.3096u
+.csparam iref_f0={iref_f0}
+.csparam supply={vdd}
 
 * Cascode gate shifts from each diode
 * They are the design file's cascode_shift, whose headroom table in the bias sheet keeps every
@@ -96,78 +100,92 @@ ed11b d11b 0 avdd d11 1
 .control
 set num_threads=1
 
-* Read the supply once
-* Keep it as a variable, because every later plot has its own node vector avdd.
-op
-let supply = v(avdd)
-set avdd = "$&supply"
-
-* Sweep each pair of banks
+* Sweep each pair of banks at each fine end
 * The two banks of a sweep share only ideal sources, so each sees its own drive alone.
-foreach sweep 1 2 3
+foreach end 63 0
 
-  * Drive both main banks at word 9, D11 alone
-  if $sweep = 1
-    alter vd11 dc = $avdd
-    alter i1 acmag = 1
-    alter icm3main acmag = 1
-    ac dec 50 1k 1g
-    let cm1_main = i(voutp)/i(vsense1)
-    let main = -i(voutn)/i(vin)
-    let expected = 55/89
-    set paths = ( cm1_main main )
+  * Move I1 and I2 to f = 0 and undo the drives and holds of the last sweep
+  if $end = 0
+    alter i1 dc = $&iref_f0
+    alter i2 dc = $&iref_f0
+    alter vd8 dc = 0
+    alter i2 acmag = 0
+    alter iturn acmag = 0
+    alter rholdcm2 r = 1e12
+    alter rholdturn r = 1e12
   end
 
-  * Drive both sub-banks at word 3, D8 alone
-  if $sweep = 2
-    alter vd11 dc = 0
-    alter vd8 dc = $avdd
-    alter i1 acmag = 0
-    alter icm3main acmag = 0
-    alter icm1sub acmag = 1
-    alter icm3sub acmag = 1
-    ac dec 50 1k 1g
-    let cm1_sub = i(voutp)/i(vin1s)
-    let sub = -i(voutn)/i(vins)
-    let expected = 34/144
-    set paths = ( cm1_sub sub )
-  end
+  foreach sweep 1 2 3
 
-  * Drive CM2 and the turnaround into held joints
-  if $sweep = 3
-    alter icm1sub acmag = 0
-    alter icm3sub acmag = 0
-    alter i2 acmag = 1
-    alter iturn acmag = 1
-    alter rholdcm2 r = 1m
-    alter rholdturn r = 1m
-    ac dec 50 1k 1g
-    let cm2 = i(vout2)/i(vsense2)
-    let turn = i(vtout)/i(vtin)
-    let expected = 1
-    set paths = ( cm2 turn )
-  end
-
-  * Measure each path of the sweep
-  foreach path $paths
-    let phase = 180/pi*cph({$path})
-    let size = abs({$path})
-
-    * Refuse a path that passes no signal
-    * Its phase is numerical noise and can cross -45 degrees anywhere.
-    meas ac {$path}_gain find size at=1k
-    let low = {$path}_gain
-    if abs(low/expected - 1) > 0.05
-      echo "Error: $path passes $&low of its input at 1 kHz, not $&expected"
+    * Drive both main banks at word 9, D11 alone
+    if $sweep = 1
+      alter vd11 dc = $&supply
+      alter i1 acmag = 1
+      alter icm3main acmag = 1
+      ac dec 50 1k 1g
+      let cm1_main = i(voutp)/i(vsense1)
+      let main = -i(voutn)/i(vin)
+      let expected = 55/89
+      set paths = ( cm1_main main )
     end
 
-    * Find -45 degrees
-    * A sweep without the crossing leaves the measure undefined, so the figure is never printed.
-    meas ac {$path}_pole_hz when phase=-45 fall=1
-    let {$path}_pole_mhz = {$path}_pole_hz/1e6
-    print {$path}_pole_mhz
+    * Drive both sub-banks at word 3, D8 alone
+    if $sweep = 2
+      alter vd11 dc = 0
+      alter vd8 dc = $&supply
+      alter i1 acmag = 0
+      alter icm3main acmag = 0
+      alter icm1sub acmag = 1
+      alter icm3sub acmag = 1
+      ac dec 50 1k 1g
+      let cm1_sub = i(voutp)/i(vin1s)
+      let sub = -i(voutn)/i(vins)
+      let expected = 34/144
+      set paths = ( cm1_sub sub )
+    end
+
+    * Drive CM2 and the turnaround into held joints
+    if $sweep = 3
+      alter icm1sub acmag = 0
+      alter icm3sub acmag = 0
+      alter i2 acmag = 1
+      alter iturn acmag = 1
+      alter rholdcm2 r = 1m
+      alter rholdturn r = 1m
+      ac dec 50 1k 1g
+      let cm2 = i(vout2)/i(vsense2)
+      let turn = i(vtout)/i(vtin)
+      let expected = 1
+      set paths = ( cm2 turn )
+    end
+
+    * Measure each path of the sweep
+    foreach path $paths
+      let phase = 180/pi*cph({$path})
+      let size = abs({$path})
+
+      * Refuse a path that passes no signal
+      * Its phase is numerical noise and can cross -45 degrees anywhere.
+      meas ac {$path}_gain find size at=1k
+      let low = {$path}_gain
+      if abs(low/expected - 1) > 0.05
+        echo "Error: $path passes $&low of its input at 1 kHz, not $&expected, at f = $end"
+      end
+
+      * Find -45 degrees
+      * A sweep without the crossing leaves the measure undefined, so the figure is never printed.
+      if $end = 63
+        meas ac {$path}_pole_hz when phase=-45 fall=1
+        let {$path}_pole_mhz = {$path}_pole_hz/1e6
+        print {$path}_pole_mhz
+      else
+        meas ac {$path}_pole_f0_hz when phase=-45 fall=1
+        let {$path}_pole_f0_mhz = {$path}_pole_f0_hz/1e6
+        print {$path}_pole_f0_mhz
+      end
+    end
+    echo "sweep $sweep done, f = $end"
   end
-  echo "sweep $sweep done"
 end
 .endc
 

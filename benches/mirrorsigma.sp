@@ -1,7 +1,15 @@
-CM1 and CM3 word 0 gains and the CM2 ratio under mismatch
+CM1 and CM3 word 0 and mid-word gains and the CM2 ratio under mismatch
 
 * Input currents I1 and I2 at code (10, 63)
 .param iref=8.8u
+
+* Mid word of each mirror
+* It must be the word above 4 with the largest predicted sigma in the bias sheet, which
+* tests/python/test_benches.py checks, because a redesign can move the worst leg.
+.param cm3_mid_word=5 cm1_mid_word=5
+.csparam cm3_mid_word={cm3_mid_word}
+.csparam cm1_mid_word={cm1_mid_word}
+.csparam supply={vdd}
 
 * Cascode gate shifts from each diode
 * They are the design file's cascode_shift, whose headroom table in the bias sheet keeps every
@@ -90,6 +98,38 @@ echo "w0_gain_pct = $&cm3_error"
 * Compare CM2's output with its input
 let ratio = 100*i(vout2)/i(vsense2)
 echo "cm2_ratio_pct = $&ratio"
+
+* Step to CM3's mid word, patterns D11..D6 of Table III
+* The selects are altered in the same run, so the sample keeps its mismatch.
+compose patterns values 1 2 3 4 7 8 15 16 31 32 63
+let pattern = patterns[cm3_mid_word]
+foreach bit 6 7 8 9 10 11
+  let level = supply*(floor(pattern/2^($bit - 6)) - 2*floor(pattern/2^($bit - 5)))
+  alter vd{$bit} dc = $&level
+end
+op
+
+* Compare CM3's mid word with r^(c-10)
+let r = (1 + sqrt(5))/2
+let cm3_error = 100*(-i(voutn)/i(vsense2)/r^(cm3_mid_word - 10) - 1)
+echo "mid_gain_pct = $&cm3_error"
+
+* Step to CM1's mid word unless it is CM3's
+* An operating point of both extracted cells takes about 5 s, so a shared word is solved once.
+if cm1_mid_word <> cm3_mid_word
+  compose patterns values 1 2 3 4 7 8 15 16 31 32 63
+  let pattern = patterns[cm1_mid_word]
+  foreach bit 6 7 8 9 10 11
+    let level = supply*(floor(pattern/2^($bit - 6)) - 2*floor(pattern/2^($bit - 5)))
+    alter vd{$bit} dc = $&level
+  end
+  op
+  let r = (1 + sqrt(5))/2
+end
+
+* Compare CM1's mid word with r^(c-10)
+let cm1_error = 100*(i(voutp)/i(vsense1)/r^(cm1_mid_word - 10) - 1)
+echo "cm1_mid_gain_pct = $&cm1_error"
 .endc
 
 .end

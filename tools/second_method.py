@@ -15,11 +15,15 @@ GAIN_BOUND_PCT = 0.3
 WIRING_BOUND = 0.25
 DAC_VOLTAGE_BOUND = 0.015
 TAIL_RATIO_BOUND = 0.05
+CURRENT_BOUND = 0.005
 
 # Comparisons that miss and stay listed, as name: reason
 LISTED_MISSES = {}
 
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class InputError(Exception):
@@ -77,6 +81,33 @@ def read_printed(path):
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
+def read_parameters(path):
+    """Every .param of a deck as {name: [text, ...]}, in the order written."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: the deck is missing")
+    parameters = {}
+    for text in path.read_text().splitlines():
+        if not text.lower().startswith(".param "):
+            continue
+        for name, value in PARAMETER.findall(text[len(".param "):]):
+            parameters.setdefault(name.lower(), []).append(value)
+    return parameters
+
+
+def parameter(parameters, name, source):
+    """One .param of a deck as a number, refusing a missing, repeated or garbled one."""
+    values = parameters.get(name.lower())
+    if not values:
+        raise InputError(f"{source}: no .param {name}")
+    if len(values) > 1:
+        raise InputError(f"{source}: .param {name} is set {len(values)} times")
+    match = SPICE_NUMBER.fullmatch(values[0])
+    if not match:
+        raise InputError(f"{source}: .param {name} = '{values[0]}' is not a number")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
 def read_wiring(path):
     """Capacitance of the extracted netlist on every net, summed over its capacitors."""
     path = pathlib.Path(path)
@@ -119,6 +150,12 @@ def need(table, key, source):
     return table[key]
 
 
+def frequency(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise InputError(f"bias sheet: {what} is {value!r}, not a frequency")
+    return value
+
+
 CELLS = ("pta_mirror_n", "pta_mirror_p")
 
 # Sigma rows of sign-off and the groups of the bias sheet in each path
@@ -126,6 +163,18 @@ SIGMAS = (
     ("mirror_sigma", "cm3_w0_sigma", "cm3_sigma_pct"),
     ("mirror_sigma_cm1", "cm1_w0_sigma", "cm1_sigma_pct"),
 )
+
+# Mid-word sigma rows, their mirror and the column of the bias sheet's words
+MID_SIGMAS = (
+    ("mirror_sigma_mid", "cm3", "cm3_sigma_pct"),
+    ("mirror_sigma_cm1_mid", "cm1", "cm1_sigma_pct"),
+)
+
+# Words above the sub-bank, of which the mirrorsigma bench measures one
+MID_WORDS = range(5, 11)
+
+# Fine ends of the poles, with the suffix of their rows
+ENDS = ((63, ""), (0, "_f0"))
 
 # Pole rows of sign-off and the bank of the bias sheet that each measures
 POLES = (
@@ -138,12 +187,70 @@ POLES = (
 )
 
 
-def word0_sigma(sheet, column):
-    """Predicted sigma of a mirror's word 0 over every device in its path."""
-    for word in sheet["budget"]["words"]:
-        if word["word"] == 0:
-            return need(word, column, "bias sheet word 0")
-    raise InputError("bias sheet: no word 0")
+def word_sigma(sheet, word, column):
+    """Predicted sigma of a mirror's word over every device in its path."""
+    for entry in sheet["budget"]["words"]:
+        if entry["word"] == word:
+            return need(entry, column, f"bias sheet word {word}")
+    raise InputError(f"bias sheet: no word {word}")
+
+
+def worst_mid_word(sheet, column):
+    """Word above 4 with the largest predicted sigma, and that sigma."""
+    sigmas = {word: word_sigma(sheet, word, column) for word in MID_WORDS}
+    word = max(sigmas, key=lambda key: sigmas[key])
+    return word, sigmas[word]
+
+
+def mid_words(parameters, source):
+    """Word of each mirror that the mirrorsigma deck measures, as {mirror: word}."""
+    words = {}
+    for _, mirror, _ in MID_SIGMAS:
+        value = parameter(parameters, f"{mirror}_mid_word", source)
+        if value != int(value) or int(value) not in MID_WORDS:
+            raise InputError(f"{source}: .param {mirror}_mid_word = {value:g} is not a word from 5 to 10")
+        words[mirror] = int(value)
+    return words
+
+
+def mid_word_problems(words, sheet):
+    """Mirrors whose measured mid word is not the bias sheet's worst word above 4."""
+    problems = []
+    for _, mirror, column in MID_SIGMAS:
+        worst, sigma = worst_mid_word(sheet, column)
+        if words[mirror] != worst:
+            measured = word_sigma(sheet, words[mirror], column)
+            problems.append(f"mirrorsigma measures {mirror.upper()} at word {words[mirror]} "
+                            f"(predicted {measured:.3f} %), but the bias sheet's largest {column} above "
+                            f"word 4 is at word {worst} ({sigma:.3f} %); set {mirror}_mid_word = {worst}")
+    return problems
+
+
+def input_currents(sheet):
+    """I1 at f = 63 from CM1's main unit current, and at f = 0 over the DAC's tail ratio."""
+    units = {unit.get("mirror"): unit for unit in need(sheet["budget"], "units", "bias sheet")}
+    unit = need(units, "cm1_main", "bias sheet units")
+    top = need(unit, "unit_current_a", "bias sheet cm1_main unit") * \
+        need(sheet["coarse"], "main_reference", "bias sheet coarse")
+    ratio = need(need(sheet, "fine", "bias sheet"), "k", "bias sheet fine")
+    for name, value in (("I1", top), ("fine.k", ratio)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise InputError(f"bias sheet: {name} is {value!r}, not a positive number")
+    return top, top / ratio
+
+
+def current_problems(parameters, sheet, names, source, bound=CURRENT_BOUND):
+    """Deck currents that leave the bias sheet's I1 at f = 63 (iref) or f = 0 (iref_f0)."""
+    top, bottom = input_currents(sheet)
+    expected = {"iref": top, "iref_f0": bottom}
+    problems = []
+    for name in names:
+        value = parameter(parameters, name, source)
+        if abs(value / expected[name] - 1) > bound:
+            problems.append(f"{source}: .param {name} = {value * 1e6:.4g} uA, but the bias sheet gives "
+                            f"{expected[name] * 1e6:.4g} uA, {100 * (value / expected[name] - 1):+.2f} % "
+                            f"(bound {100 * bound:g} %)")
+    return problems
 
 
 def ratio_sigma(sheet):
@@ -152,11 +259,21 @@ def ratio_sigma(sheet):
     return math.hypot(need(groups, "cm2_out", "bias sheet"), need(groups, "cm2_ref", "bias sheet"))
 
 
-def bank_pole_mhz(sheet, corner, mirror):
+def bank_pole_mhz(sheet, corner, mirror, end=63):
+    """Predicted -45 degree point of a bank at a fine end; a pole without an end is f = 63."""
+    found = []
     for pole in sheet["budget"]["poles"]:
-        if pole["corner"] == corner and pole["mirror"] == mirror:
-            return pole["pole_hz"] / 1e6
-    raise InputError(f"bias sheet: no pole of {mirror} at {corner}")
+        pole_end = pole.get("end", 63)
+        if isinstance(pole_end, bool) or pole_end not in (0, 63):
+            raise InputError(f"bias sheet: pole of {pole.get('mirror')} at {pole.get('corner')} "
+                             f"has end {pole_end!r}, not 0 or 63")
+        if pole["corner"] == corner and pole["mirror"] == mirror and pole_end == end:
+            found.append(pole.get("pole_hz"))
+    if not found:
+        raise InputError(f"bias sheet: no pole of {mirror} at {corner}, f = {end}")
+    if len(found) > 1:
+        raise InputError(f"bias sheet: {len(found)} poles of {mirror} at {corner}, f = {end}")
+    return frequency(found[0], f"the pole of {mirror} at {corner}, f = {end}") / 1e6
 
 
 def ratio_errors_pct(sheet):
@@ -173,29 +290,54 @@ def worst(pairs):
     return key, pairs[key]
 
 
-def comparisons(sheet, values, printed):
-    """Rows of (name, predicted, measured, deviation, bound, unit)."""
+def comparisons(sheet, values, printed, words):
+    """Rows of (name, predicted, measured, deviation, bound, unit); words are the measured mid words."""
+    rows = sigma_rows(sheet, values, words)
+    for end, _ in ENDS:
+        rows += pole_rows(sheet, values, end)
+    return rows + gain_rows(sheet, printed)
+
+
+def sigma_rows(sheet, values, words):
+    """Predicted sigmas against the mirrorsigma samples."""
     rows = []
 
     # Word-0 and CM2 sigmas against 40 samples
     where = "tt, sigma of 40 samples"
     for row, name, column in SIGMAS:
-        predicted = word0_sigma(sheet, column)
+        predicted = word_sigma(sheet, 0, column)
         measured = need(values, (row, where), "values.csv")
         rows.append((name, predicted, measured, measured / predicted - 1, SIGMA_BOUND, "relative"))
     predicted = ratio_sigma(sheet)
     measured = need(values, ("mirror_sigma_cm2", where), "values.csv")
     rows.append(("cm2_ratio_sigma", predicted, measured, measured / predicted - 1, SIGMA_BOUND, "relative"))
 
-    # Bank poles against the AC bench, every corner
+    # Mid-word sigmas against the same samples
+    for row, mirror, column in MID_SIGMAS:
+        word = need(words, mirror, "mirrorsigma deck")
+        predicted = word_sigma(sheet, word, column)
+        measured = need(values, (row, where), "values.csv")
+        rows.append((f"{mirror}_w{word}_sigma", predicted, measured, measured / predicted - 1,
+                     SIGMA_BOUND, "relative"))
+    return rows
+
+
+def pole_rows(sheet, values, end):
+    """Bank poles at one fine end against the AC bench, every corner."""
+    suffix = dict(ENDS)[end]
+    rows = []
     for row, mirror in POLES:
         for corner in ("tt", "ss", "ff"):
-            predicted = bank_pole_mhz(sheet, corner, mirror)
-            measured = need(values, (row, corner), "values.csv")
-            rows.append((f"{mirror}_pole_{corner}", predicted, measured, measured / predicted - 1,
+            predicted = bank_pole_mhz(sheet, corner, mirror, end)
+            measured = need(values, (row + suffix, corner), "values.csv")
+            rows.append((f"{mirror}_pole{suffix}_{corner}", predicted, measured, measured / predicted - 1,
                          POLE_BOUND, "relative"))
+    return rows
 
-    # Word ratios of each mirror against the tt mirrorgain run
+
+def gain_rows(sheet, printed):
+    """Word ratios of each mirror against the tt mirrorgain run."""
+    rows = []
     predicted = ratio_errors_pct(sheet)
     for mirror in ("cm1", "cm3"):
         deviations = {word: need(printed, f"{mirror}_w{word}_error_pct", "mirrorgain log") - predicted[word]
@@ -262,19 +404,37 @@ def report(rows, listed=LISTED_MISSES):
 def main(argv):
     root = pathlib.Path(argv[1]) if len(argv) > 1 else pathlib.Path("build/signoff/dewgm")
     sheet_path = pathlib.Path(argv[2]) if len(argv) > 2 else pathlib.Path("build/pta/bias.json")
+    spec = root / "spec"
+    deck = spec / "mirrorsigma" / "tt_sample_1" / "run.sp"
     try:
         sheet = read_sheet(sheet_path)
-        values = read_values(root / "spec" / "values.csv")
-        rows = comparisons(sheet, values, read_printed(root / "spec" / "mirrorgain" / "tt" / "run.log"))
-        rows += dac_rows(sheet, values, read_printed(root / "spec" / "dactaps" / "tt" / "run.log"))
-        wiring = {cell: read_wiring(root / "netlists" / f"{cell}.spice") for cell in CELLS}
-        rows += wiring_rows(sheet, wiring)
+        values = read_values(spec / "values.csv")
     except InputError as error:
         print(f"second method: {error}")
         return 1
+
+    # Run every part, so that one missing input leaves the others' rows in the report
+    parts = (
+        ("mirror sigmas", lambda: sigma_rows(sheet, values, mid_words(read_parameters(deck), deck))),
+        ("bank poles at f = 63", lambda: pole_rows(sheet, values, 63)),
+        ("bank poles at f = 0", lambda: pole_rows(sheet, values, 0)),
+        ("word gains", lambda: gain_rows(sheet, read_printed(spec / "mirrorgain" / "tt" / "run.log"))),
+        ("fine DAC", lambda: dac_rows(sheet, values, read_printed(spec / "dactaps" / "tt" / "run.log"))),
+        ("gate-line wiring", lambda: wiring_rows(
+            sheet, {cell: read_wiring(root / "netlists" / f"{cell}.spice") for cell in CELLS})),
+    )
+    rows = []
+    errors = []
+    for name, part in parts:
+        try:
+            rows += part()
+        except InputError as error:
+            errors.append(f"{name}: {error}")
     missed = report(rows)
-    print(f"second method: {len(rows) - missed} passed, {missed} failed")
-    return 1 if missed else 0
+    for error in errors:
+        print(f"ERROR {error}")
+    print(f"second method: {len(rows) - missed} passed, {missed} failed, {len(errors)} of {len(parts)} parts could not run")
+    return 1 if missed or errors else 0
 
 
 if __name__ == "__main__":

@@ -18,24 +18,35 @@ MIRRORS = ("cm3_main", "cm3_sub", "cm1_main", "cm1_sub", "cm2", "turnaround")
 POLE_ROWS = dict((mirror, row) for row, mirror in second.POLES)
 
 
-def sheet(cm3=1.0, cm1=1.2, cm2_out=0.3, cm2_ref=0.4, main=10.0, sub=0.1):
+WORDS = {"cm3": 5, "cm1": 5}
+
+# Predicted poles at f = 0, below those at f = 63 by about K
+LOW = 3.8
+
+
+def sheet(cm3=1.0, cm1=1.2, cm2_out=0.3, cm2_ref=0.4, main=10.0, sub=0.1, cm3_mid=4.0, cm1_mid=1.3):
     words = [{"word": word, "drawn": R ** (word - 10)} for word in range(11)]
-    budget_words = [{"word": word, "cm1_sigma_pct": cm1 if word == 0 else 0.1,
-                     "cm3_sigma_pct": cm3 if word == 0 else 0.1} for word in range(11)]
+    budget_words = [{"word": word, "cm1_sigma_pct": {0: cm1, 5: cm1_mid}.get(word, 0.1),
+                     "cm3_sigma_pct": {0: cm3, 5: cm3_mid}.get(word, 0.1)} for word in range(11)]
     poles = [{"corner": corner, "mirror": mirror, "pole_hz": (sub if mirror.endswith("sub") else main) * 1e6}
              for corner in ("tt", "ss", "ff") for mirror in MIRRORS]
+    poles += [{"corner": corner, "end": 0, "mirror": mirror,
+               "pole_hz": (sub if mirror.endswith("sub") else main) / LOW * 1e6}
+              for corner in ("tt", "ss", "ff") for mirror in MIRRORS]
     return {"coarse": {"r": R, "words": words},
             "budget": {"groups": [{"group": "cm2_out", "sigma_pct": cm2_out},
                                   {"group": "cm2_ref", "sigma_pct": cm2_ref}],
                        "words": budget_words, "poles": poles}}
 
 
-def values(cm3=1.0, cm1=1.2, cm2=0.5, main=10.0, sub=0.1, poles=None):
+def values(cm3=1.0, cm1=1.2, cm2=0.5, main=10.0, sub=0.1, cm3_mid=4.0, cm1_mid=1.3, poles=None):
     where = "tt, sigma of 40 samples"
-    table = {("mirror_sigma", where): cm3, ("mirror_sigma_cm1", where): cm1, ("mirror_sigma_cm2", where): cm2}
+    table = {("mirror_sigma", where): cm3, ("mirror_sigma_cm1", where): cm1, ("mirror_sigma_cm2", where): cm2,
+             ("mirror_sigma_mid", where): cm3_mid, ("mirror_sigma_cm1_mid", where): cm1_mid}
     for mirror in MIRRORS:
         for corner in ("tt", "ss", "ff"):
             table[(POLE_ROWS[mirror], corner)] = sub if mirror.endswith("sub") else main
+            table[(POLE_ROWS[mirror] + "_f0", corner)] = (sub if mirror.endswith("sub") else main) / LOW
     for key, value in (poles or {}).items():
         table[key] = value
     return table
@@ -54,15 +65,15 @@ def verdicts(rows):
 
 
 def test_matching_figures_pass():
-    rows = second.comparisons(sheet(), values(), printed())
+    rows = second.comparisons(sheet(), values(), printed(), WORDS)
     assert all(verdicts(rows).values())
     assert second.report(rows) == 0
-    assert len(rows) == 3 + 6 * 3 + 2
+    assert len(rows) == 3 + 2 + 6 * 3 * 2 + 2
 
 
 def test_sigma_just_inside_and_just_past_25_pct():
-    inside = second.comparisons(sheet(), values(cm1=1.2 * 1.249), printed())
-    past = second.comparisons(sheet(), values(cm1=1.2 * 1.251), printed())
+    inside = second.comparisons(sheet(), values(cm1=1.2 * 1.249), printed(), WORDS)
+    past = second.comparisons(sheet(), values(cm1=1.2 * 1.251), printed(), WORDS)
     assert verdicts(inside)["cm1_w0_sigma"]
     assert not verdicts(past)["cm1_w0_sigma"]
     assert verdicts(past)["cm3_w0_sigma"]
@@ -71,39 +82,138 @@ def test_sigma_just_inside_and_just_past_25_pct():
 
 def test_cm2_sigma_from_both_groups():
     # hypot(0.3, 0.4) = 0.5; 0.374 is just past 25 % below
-    assert verdicts(second.comparisons(sheet(), values(cm2=0.376), printed()))["cm2_ratio_sigma"]
-    assert not verdicts(second.comparisons(sheet(), values(cm2=0.374), printed()))["cm2_ratio_sigma"]
+    assert verdicts(second.comparisons(sheet(), values(cm2=0.376), printed(), WORDS))["cm2_ratio_sigma"]
+    assert not verdicts(second.comparisons(sheet(), values(cm2=0.374), printed(), WORDS))["cm2_ratio_sigma"]
 
 
 @pytest.mark.parametrize("mirror", MIRRORS)
 def test_pole_just_past_25_pct_below(mirror):
     base = 0.1 if mirror.endswith("sub") else 10.0
-    rows = second.comparisons(sheet(), values(poles={(POLE_ROWS[mirror], "ss"): base * 0.749}), printed())
+    rows = second.comparisons(sheet(), values(poles={(POLE_ROWS[mirror], "ss"): base * 0.749}), printed(), WORDS)
     assert not verdicts(rows)[f"{mirror}_pole_ss"]
     assert verdicts(rows)[f"{mirror}_pole_tt"]
-    rows = second.comparisons(sheet(), values(poles={(POLE_ROWS[mirror], "ss"): base * 0.751}), printed())
+    rows = second.comparisons(sheet(), values(poles={(POLE_ROWS[mirror], "ss"): base * 0.751}), printed(), WORDS)
     assert verdicts(rows)[f"{mirror}_pole_ss"]
 
 
+@pytest.mark.parametrize("mirror", MIRRORS)
+@pytest.mark.parametrize("factor, passes", [(0.749, False), (0.751, True), (1.249, True), (1.251, False)])
+def test_f0_pole_just_inside_and_past_25_pct(mirror, factor, passes):
+    base = (0.1 if mirror.endswith("sub") else 10.0) / LOW
+    rows = second.comparisons(sheet(), values(poles={(POLE_ROWS[mirror] + "_f0", "ff"): base * factor}),
+                              printed(), WORDS)
+    assert verdicts(rows)[f"{mirror}_pole_f0_ff"] is passes
+    assert verdicts(rows)[f"{mirror}_pole_ff"]
+    assert sum(not ok for ok in verdicts(rows).values()) == (0 if passes else 1)
+
+
+def test_pole_with_end_63_equals_one_without():
+    marked = sheet()
+    for pole in marked["budget"]["poles"]:
+        pole.setdefault("end", 63)
+    assert second.comparisons(marked, values(), printed(), WORDS) == \
+        second.comparisons(sheet(), values(), printed(), WORDS)
+
+
+def test_sheet_without_f0_poles_fails():
+    # a bias sheet from before the poles had an end holds f = 63 alone
+    old = sheet()
+    old["budget"]["poles"] = [pole for pole in old["budget"]["poles"] if "end" not in pole]
+    with pytest.raises(second.InputError, match="no pole of cm3_main at tt, f = 0"):
+        second.comparisons(old, values(), printed(), WORDS)
+
+
+def test_missing_f0_pole_fails():
+    broken = sheet()
+    broken["budget"]["poles"] = [pole for pole in broken["budget"]["poles"]
+                                 if not (pole.get("end") == 0 and pole["mirror"] == "cm1_sub"
+                                         and pole["corner"] == "ss")]
+    with pytest.raises(second.InputError, match="no pole of cm1_sub at ss, f = 0"):
+        second.comparisons(broken, values(), printed(), WORDS)
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("pole_hz", "26k", "is '26k', not a frequency"),
+    ("pole_hz", None, "is None, not a frequency"),
+    ("pole_hz", -26e3, "is -26000.0, not a frequency"),
+    ("end", "0", "has end '0', not 0 or 63"),
+    ("end", 31, "has end 31, not 0 or 63"),
+])
+def test_garbled_f0_pole_fails(field, value, message):
+    broken = sheet()
+    pole = next(pole for pole in broken["budget"]["poles"] if pole.get("end") == 0 and pole["mirror"] == "turnaround")
+    pole[field] = value
+    with pytest.raises(second.InputError, match=message):
+        second.comparisons(broken, values(), printed(), WORDS)
+
+
+def test_repeated_f0_pole_fails():
+    broken = sheet()
+    broken["budget"]["poles"].append({"corner": "tt", "end": 0, "mirror": "cm2", "pole_hz": 1e6})
+    with pytest.raises(second.InputError, match="2 poles of cm2 at tt, f = 0"):
+        second.comparisons(broken, values(), printed(), WORDS)
+
+
+def test_f0_pole_row_missing_from_sign_off_fails():
+    table = values()
+    del table[("mirror_sub_pole_f0", "tt")]
+    with pytest.raises(second.InputError, match="no figure \\('mirror_sub_pole_f0', 'tt'\\)"):
+        second.comparisons(sheet(), table, printed(), WORDS)
+
+
+def test_mid_sigma_of_the_drawn_cells_passes():
+    # word 5 of the drawn cells: 3.89 % predicted against 4.02 % over 40 samples
+    rows = second.comparisons(sheet(cm3_mid=3.89), values(cm3_mid=4.02), printed(), WORDS)
+    assert verdicts(rows)["cm3_w5_sigma"]
+
+
+@pytest.mark.parametrize("mirror, base", [("cm3", 4.0), ("cm1", 1.3)])
+@pytest.mark.parametrize("factor, passes", [(0.749, False), (0.751, True), (1.249, True), (1.251, False)])
+def test_mid_sigma_just_inside_and_past_25_pct(mirror, base, factor, passes):
+    rows = second.comparisons(sheet(), values(**{f"{mirror}_mid": base * factor}), printed(), WORDS)
+    assert verdicts(rows)[f"{mirror}_w5_sigma"] is passes
+    assert sum(not ok for ok in verdicts(rows).values()) == (0 if passes else 1)
+
+
+def test_mid_sigma_takes_the_measured_word():
+    # the bench measures word 7 of CM1, whose prediction is the fixture's 0.1 %
+    rows = second.comparisons(sheet(), values(cm1_mid=0.1), printed(), {"cm3": 5, "cm1": 7})
+    assert verdicts(rows)["cm1_w7_sigma"]
+    assert "cm1_w5_sigma" not in verdicts(rows)
+
+
+def test_mid_sigma_missing_inputs_fail():
+    table = values()
+    del table[("mirror_sigma_cm1_mid", "tt, sigma of 40 samples")]
+    with pytest.raises(second.InputError, match="no figure \\('mirror_sigma_cm1_mid'"):
+        second.comparisons(sheet(), table, printed(), WORDS)
+    with pytest.raises(second.InputError, match="mirrorsigma deck: no figure cm1"):
+        second.comparisons(sheet(), values(), printed(), {"cm3": 5})
+    broken = sheet()
+    del broken["budget"]["words"][5]["cm3_sigma_pct"]
+    with pytest.raises(second.InputError, match="bias sheet word 5: no figure cm3_sigma_pct"):
+        second.comparisons(broken, values(), printed(), WORDS)
+
+
 def test_gain_just_past_0_3_points():
-    rows = second.comparisons(sheet(), values(), printed(cm1={4: 0.301}))
+    rows = second.comparisons(sheet(), values(), printed(cm1={4: 0.301}), WORDS)
     assert rows[-2][0] == "cm1_word_gain_w4"
     assert not verdicts(rows)["cm1_word_gain_w4"]
-    rows = second.comparisons(sheet(), values(), printed(cm1={4: 0.299}))
+    rows = second.comparisons(sheet(), values(), printed(cm1={4: 0.299}), WORDS)
     assert verdicts(rows)["cm1_word_gain_w4"]
-    rows = second.comparisons(sheet(), values(), printed(cm3={2: -0.301}))
+    rows = second.comparisons(sheet(), values(), printed(cm3={2: -0.301}), WORDS)
     assert not verdicts(rows)["cm3_word_gain_w2"]
 
 
 def test_worst_word_in_either_order():
-    first = second.comparisons(sheet(), values(), printed(cm3={0: -0.25, 9: 0.1}))
-    last = second.comparisons(sheet(), values(), printed(cm3={0: 0.1, 9: -0.25}))
+    first = second.comparisons(sheet(), values(), printed(cm3={0: -0.25, 9: 0.1}), WORDS)
+    last = second.comparisons(sheet(), values(), printed(cm3={0: 0.1, 9: -0.25}), WORDS)
     assert first[-1][0] == "cm3_word_gain_w0"
     assert last[-1][0] == "cm3_word_gain_w9"
 
 
 def test_listed_miss_does_not_fail():
-    rows = second.comparisons(sheet(), values(cm3=2.0), printed())
+    rows = second.comparisons(sheet(), values(cm3=2.0), printed(), WORDS)
     assert second.report(rows, listed={"cm3_w0_sigma": "known"}) == 0
     assert second.report(rows, listed={}) == 1
 
@@ -141,15 +251,15 @@ def test_missing_figure_fails():
     table = values()
     del table[("mirror_turn_pole", "ss")]
     with pytest.raises(second.InputError, match="no figure"):
-        second.comparisons(sheet(), table, printed())
+        second.comparisons(sheet(), table, printed(), WORDS)
     with pytest.raises(second.InputError, match="no figure cm1_w3_error_pct"):
         logged = printed()
         del logged["cm1_w3_error_pct"]
-        second.comparisons(sheet(), values(), logged)
+        second.comparisons(sheet(), values(), logged, WORDS)
     broken = sheet()
     del broken["budget"]["words"][0]["cm1_sigma_pct"]
     with pytest.raises(second.InputError, match="no figure cm1_sigma_pct"):
-        second.comparisons(broken, values(), printed())
+        second.comparisons(broken, values(), printed(), WORDS)
 
 
 def test_command_fails_without_sign_off(tmp_path):
@@ -267,3 +377,66 @@ def test_dac_missing_printed_figure_fails():
     del figures["tap32_v"]
     with pytest.raises(second.InputError, match="dactaps log: no figure tap32_v"):
         second.dac_rows(fine_sheet(), dac_values(), figures)
+
+
+# Whole command on a sign-off run folder
+
+def run_folder(tmp_path, words=".param cm3_mid_word=5 cm1_mid_word=5"):
+    spec = tmp_path / "run" / "spec"
+    table = values()
+    table.update(dac_values())
+    lines = ["row,where,value"] + [f"{row},\"{where}\",{value}" for (row, where), value in table.items()]
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    for bench, figures in (("mirrorgain", printed()), ("dactaps", dac_printed())):
+        (spec / bench / "tt").mkdir(parents=True)
+        (spec / bench / "tt" / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    (spec / "mirrorsigma" / "tt_sample_1").mkdir(parents=True)
+    (spec / "mirrorsigma" / "tt_sample_1" / "run.sp").write_text(f"* run at tt\n{words}\n.end\n")
+    (tmp_path / "run" / "netlists").mkdir()
+    (tmp_path / "run" / "netlists" / "pta_mirror_n.spice").write_text("* cell\nC0 IN VSS 300f\n")
+    (tmp_path / "run" / "netlists" / "pta_mirror_p.spice").write_text("* cell\nC0 IN1S VSS 600f\n")
+    return tmp_path / "run"
+
+
+def whole_sheet(tmp_path, edit=None):
+    table = sheet()
+    table.update(fine_sheet())
+    table["budget"]["lines"] = lines()
+    if edit:
+        edit(table)
+    path = tmp_path / "bias.json"
+    path.write_text(json.dumps(table))
+    return path
+
+
+def test_command_passes_on_matching_run(tmp_path, capsys):
+    assert second.main(["second_method.py", str(run_folder(tmp_path)), str(whole_sheet(tmp_path))]) == 0
+    output = capsys.readouterr().out
+    assert "pass  cm3_w5_sigma" in output
+    assert "pass  turnaround_pole_f0_ss" in output
+    assert output.endswith("second method: 51 passed, 0 failed, 0 of 6 parts could not run\n")
+
+
+def test_command_reports_other_rows_without_f0_poles(tmp_path, capsys):
+    def drop(table):
+        table["budget"]["poles"] = [pole for pole in table["budget"]["poles"] if "end" not in pole]
+    assert second.main(["second_method.py", str(run_folder(tmp_path)), str(whole_sheet(tmp_path, drop))]) == 1
+    output = capsys.readouterr().out
+    assert "pass  cm1_w5_sigma" in output
+    assert "pass  cm3_main_pole_tt" in output
+    assert "ERROR bank poles at f = 0: bias sheet: no pole of cm3_main at tt, f = 0" in output
+    assert output.endswith("second method: 33 passed, 0 failed, 1 of 6 parts could not run\n")
+
+
+@pytest.mark.parametrize("words, message", [
+    (None, "the deck is missing"),
+    (".param cm3_mid_word=5", "no .param cm1_mid_word"),
+])
+def test_command_fails_without_mid_words(tmp_path, capsys, words, message):
+    folder = run_folder(tmp_path, words or "")
+    if words is None:
+        (folder / "spec" / "mirrorsigma" / "tt_sample_1" / "run.sp").unlink()
+    assert second.main(["second_method.py", str(folder), str(whole_sheet(tmp_path))]) == 1
+    output = capsys.readouterr().out
+    assert "ERROR mirror sigmas: " in output and message in output

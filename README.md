@@ -13,7 +13,7 @@ make        # installs what is missing, writes the device tables, sizes designs/
 make test   # Tcl tests, pytest and dewgm check
 ```
 
-`make signoff` then runs `signoff run signoff/dewgm.toml` and prints the open rows of `signoff/pending`, and `make compare` checks the tool's predictions against that run. `.ci/run` runs all four.
+`make signoff` then runs `signoff run signoff/dewgm.toml` and prints the open rows of `signoff/pending`, and `make compare` checks the tool's predictions against that run. `.ci/run` runs all four. `make char` runs the full form of the mismatch bench, every word of CM1 and CM3 over 40 samples, which takes about 15 minutes on 3 cores and is not part of CI.
 
 ## Sign-off
 
@@ -72,7 +72,7 @@ The budget takes the offset of every coarse word at f = 63 and the phase margin 
 | gain of every word from the counts | within 0.5 % | 0.313 % (word 5) |
 | excess phase `2 w0 tau` at the words of the biquad's integrators | printed | 0.069 to 0.610 |
 
-The budget predicts every figure from the sweep with the mismatch constants of the device tables (A_VT 8.09 mV um nfet and 11.80 mV um pfet, A_beta 0.13 % um and 0.43 % um), the gate-line and cascode-node capacitances of each bank, and gate-line wiring of 0.62 fF a unit and um of `L + 1.9 um`, fitted to the six extracted gate lines of both mirror cells. The phase margin takes the integrator's `g_m` and load at each corner: at ss 125 C `g_m` is 0.78 of tt and the MIM capacitance 1.1155 times typical, and at ff -40 C the crossover is 1/0.72 of tt with the MIM capacitance 0.889 times typical (*dewgm architecture*, section Code space, and the kit's MIM capacitance per area). The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`. `make compare` checks the predictions against the last sign-off run of both drawn cells: the word-0 sigmas of CM1 and CM3 and the sigma of CM2's ratio against 40 mismatch samples (within 25 %), the -45 degree point of each of the six banks against the AC bench at every corner (within 25 %), the word ratios of CM1 and CM3 against the tt `mirrorgain` run (within 0.3 points), and the wiring of each gate line against the extracted netlists (within 25 %). The study *Mirror pair study* (`studies/mirror_pair`) closes the integrator around both extracted cells, and a test holds its phase margins within 10 degrees of the budget's.
+The budget predicts every figure from the sweep with the mismatch constants of the device tables (A_VT 8.09 mV um nfet and 11.80 mV um pfet, A_beta 0.13 % um and 0.43 % um), the gate-line and cascode-node capacitances of each bank, and gate-line wiring of 0.62 fF a unit and um of `L + 1.9 um`, fitted to the six extracted gate lines of both mirror cells. The phase margin takes the integrator's `g_m` and load at each corner: at ss 125 C `g_m` is 0.78 of tt and the MIM capacitance 1.1155 times typical, and at ff -40 C the crossover is 1/0.72 of tt with the MIM capacitance 0.889 times typical (*dewgm architecture*, section Code space, and the kit's MIM capacitance per area). The reference design's figures are those of `dewgm size designs/pta.tcl`, which printed them into `build/pta/bias.md`. `make compare` checks the predictions against the last sign-off run of both drawn cells: the sigmas of CM1 and CM3 at word 0 and at the mid word that `mirrorsigma` measures, and the sigma of CM2's ratio, against 40 mismatch samples (within 25 %), the -45 degree point of each of the six banks at both fine ends against the AC bench at every corner (within 25 %), the word ratios of CM1 and CM3 against the tt `mirrorgain` run (within 0.3 points), and the wiring of each gate line against the extracted netlists (within 25 %). The study *Mirror pair study* (`studies/mirror_pair`) closes the integrator around both extracted cells, and a test holds its phase margins within 10 degrees of the budget's.
 
 `dewgm check` prints these invariants and exits 1 when one fails:
 
@@ -116,7 +116,7 @@ The mirror budget over the whole code space does not close for the drawn structu
 | `lib/dewgm/` | the sizing packages `linalg`, `design`, `coarse`, `units`, `tables`, `budget`, `fine`, `headroom`, `size` and `sheet`, the netlist and drawing primitives that every cell shares in `netlist` and `magic`, and one generator per cell under `cell/` (`cell::mirror` for both mirror cells, `cell::dac` for `pta_dac`) |
 | `designs/` | design files |
 | `cells/`, `layout/` | generated netlists and Magic scripts, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
-| `benches/` | ngspice benches that sign-off runs on the extracted cells |
+| `benches/` | ngspice benches that sign-off runs on the extracted cells, and under `benches/char/` the full forms that `make char` runs |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | Tcl tests, pytest, fixtures under `tests/cases/`, planted faults under `tests/faults/` (`d9_half.patch` is written from the committed views by `d9_half.py`, which you rerun after every change of the views) |
 | `tools/` | the install script and the second-method comparison `second_method.py` |
