@@ -3,7 +3,8 @@ Poles of every bank of CM1, CM2, CM3 and the turnaround at both fine ends
 * Input currents I1 and I2 at codes (10, 63) and (10, 0)
 * iref is the bias sheet's I1 at f = 63 (design input_current), and iref_f0 is I1 over the
 * sheet's fine.k of 3.8102, because the tail current falls by the DAC's tail ratio K.
-.param iref=8.8u iref_f0=2.3096u
+.param iref=8.8u
+.param iref_f0=2.3096u
 .csparam iref_f0={iref_f0}
 .csparam supply={vdd}
 

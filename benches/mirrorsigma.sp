@@ -115,7 +115,7 @@ let cm3_error = 100*(-i(voutn)/i(vsense2)/r^(cm3_mid_word - 10) - 1)
 echo "mid_gain_pct = $&cm3_error"
 
 * Step to CM1's mid word unless it is CM3's
-* An operating point of both extracted cells takes about 5 s, so a shared word is solved once.
+* An operating point of both extracted cells takes several seconds, so a shared word is solved once.
 if cm1_mid_word <> cm3_mid_word
   compose patterns values 1 2 3 4 7 8 15 16 31 32 63
   let pattern = patterns[cm1_mid_word]

@@ -20,3 +20,17 @@ Inside the 2-core sign-off of the three cells, KLayout and Magic DRC took 81 s, 
 The architecture, section Build and CI, plans 3 minutes for the tables, 6 minutes for DRC and LVS of the whole PTA and 2 minutes for extraction on 2 cores, 12 minutes for the benches and 18 minutes for the faults. The tables use a quarter of their share. The three cells use about 3 minutes of the layout share, 11 minutes of the bench share and 8 minutes of the fault share. The benches of the whole cell (gmsweep, linearity, psrr, offset, settle) will simulate the PTA rather than the mirror cells, and they will need more than the one minute left of the bench share, so the mirror benches are candidates to move to `make char` if the whole cell's benches do not fit.
 
 The study *Mirror pair study* and the study *CM3 mirror study* are not part of CI. The mirror pair study runs 11 ngspice runs on the extracted cells in about 3.5 minutes with two at a time.
+
+## Mirror benches at both fine ends
+
+Commit bf85243 runs `mirrorgain` and `mirrorpole` at f = 0 as well as at f = 63, and `mirrorsigma` steps each sample to word 5 after word 0. Each ngspice run of the new and the old deck (commit 924c684) was timed once on the extracted netlists of the sign-off run of bf85243, at tt and sample 1, the old and the new deck one after the other and the three benches at once. An operating point of both mirror cells takes about 3 s to 5 s, depending on the load of the machine.
+
+| Bench | Runs in sign-off | Old deck | New deck | Added to CI on 2 cores |
+|---|---|---|---|---|
+| `mirrorgain` | 3 corners | 65 s (12 operating points) | 112 s (22 operating points) | about 70 s, and 70 s more in the fault `d9_half` |
+| `mirrorpole` | 3 corners | 33 s (1 operating point, 3 AC sweeps) | 46 s (6 AC sweeps) | about 20 s |
+| `mirrorsigma` | 40 samples | 9.4 s a sample (1 operating point) | 12.2 s a sample (2 operating points) | about 55 s |
+
+The spec benches therefore take about 2.5 minutes more on 2 cores, and the fault `d9_half` about 1 minute more, because it simulates the row `mirror_gain`. That puts the spec benches near 14 minutes against the 12 minutes of the plan, while the whole of CI stays near 31 minutes. The full `signoff run signoff/dewgm.toml -j 3` of bf85243 took 15 minutes on a shared 8-core machine (spec 440 s, faults 456 s, DRC 49 s, LVS 20 s, extraction 20 s). The sum of its ngspice run times was 464 s for `mirrorgain`, 141 s for `mirrorpole`, 586 s for the 40 samples of `mirrorsigma` and 18 s for `dactaps`.
+
+`make char` is not part of CI. It ran in 14.5 minutes with `JOBS=3`, 40 minutes of processor time, or about 60 s a sample for 11 operating points.

@@ -139,22 +139,51 @@ The figures come from the `signoff run` of this revision, except the size, which
 
 ## Measured behaviour
 
-`signoff run signoff/dewgm.toml` simulates three benches on the extracted netlists of both mirror cells, joined as in the PTA (see the guide of `pta_mirror_p`). `mirrorgain` sinks 8.8 uA out of CM2's input IN2, so that CM3 is fed through the drawn CM2 and its feed leg, holds OUT at AVDD/2 and prints the error of each word's current ratio to word 10 against `r^(c-10)`. `mirrorsigma` runs word 0 with the kit's mismatch models over 40 fixed seeds, so the word-0 figure holds the mismatch of CM3's sub-bank and of CM2's feed leg and reference. `mirrorpole` runs AC and prints the frequency at which a bank's output current lags 45 degrees, driven at its own input: IN at word 9 for the main bank and INS at word 3 for the sub-bank.
+`signoff run signoff/dewgm.toml` simulates three benches on the extracted netlists of both mirror cells, joined as in the PTA (see the guide of `pta_mirror_p`). `mirrorgain` sinks `I2` out of CM2's input IN2, so that CM3 is fed through the drawn CM2 and its feed leg, holds OUT at AVDD/2 and prints the error of each word's current ratio to word 10 against `r^(c-10)`. It does so at both fine ends, with `I2` at 8.8 uA (f = 63) and at 8.8 uA over the DAC's tail ratio `K` = 3.810, 2.31 uA (f = 0). `mirrorsigma` runs the kit's mismatch models over 40 fixed seeds and steps the selects within each sample. Its word-0 figure holds the mismatch of CM3's sub-bank and of CM2's feed leg and reference, and its mid-word figure that of A4 (D9, word 5), CM3's main reference and CM2. Word 5 is the word above 4 with the largest predicted sigma in the bias sheet, and `tests/python/test_benches.py` fails when a new sizing moves that word. `mirrorpole` runs AC at both fine ends and prints the frequency at which a bank's output current lags 45 degrees, driven at its own input: IN at word 9 for the main bank and INS at word 3 for the sub-bank.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| largest word-ratio error of CM1 and CM3 (row `mirror_gain`) | 0.299 % | 0.303 % | 0.304 % | 1 % |
-| largest word-ratio error of CM3 alone (word 0 at tt and ff, word 5 at ss) | 0.274 % | 0.259 % | 0.273 % | |
+| largest word-ratio error of CM1 and CM3 over both fine ends (row `mirror_gain`) | 0.310 % | 0.317 % | 0.321 % | 1 % |
+| the same at f = 63 (stretch row `mirror_gain_f63`) | 0.299 % | 0.303 % | 0.304 % | |
+| the same at f = 0 (stretch row `mirror_gain_f0`) | 0.310 % | 0.317 % | 0.321 % | |
+| largest word-ratio error of CM3 alone at f = 63 (word 0 at tt and ff, word 5 at ss) | 0.274 % | 0.259 % | 0.273 % | |
+| largest word-ratio error of CM3 alone at f = 0 (word 0 at tt and ff, word 1 at ss) | 0.299 % | 0.255 % | 0.296 % | |
 | sigma of the word-0 gain through CM2, 40 samples (row `mirror_sigma`) | 1.306 % | | | 1.59 % |
-| main-bank -45 degree point | 12.4 MHz | 9.18 MHz | 16.0 MHz | none |
-| sub-bank -45 degree point | 0.142 MHz | 0.120 MHz | 0.172 MHz | none |
-| turnaround -45 degree point | 0.770 MHz | 0.583 MHz | 0.973 MHz | none |
+| sigma of the word-5 gain through CM2, 40 samples (row `mirror_sigma_mid`) | 4.024 % | | | 1.59 % |
+| main-bank -45 degree point at f = 63 | 12.4 MHz | 9.18 MHz | 16.0 MHz | none |
+| main-bank -45 degree point at f = 0 (stretch row `mirror_main_pole_f0`) | 3.45 MHz | 2.66 MHz | 4.36 MHz | none |
+| sub-bank -45 degree point at f = 63 | 0.142 MHz | 0.120 MHz | 0.172 MHz | none |
+| sub-bank -45 degree point at f = 0 (stretch row `mirror_sub_pole_f0`) | 0.0412 MHz | 0.0379 MHz | 0.0474 MHz | none |
+| turnaround -45 degree point at f = 63 | 0.770 MHz | 0.583 MHz | 0.973 MHz | none |
+| turnaround -45 degree point at f = 0 (stretch row `mirror_turn_pole_f0`) | 0.341 MHz | 0.261 MHz | 0.430 MHz | none |
 
-The limit of `mirror_sigma` is CM3's half of the mirror part of the 8 mV offset budget at (0, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`. With CM2 in its path the word-0 sigma rose from the 1.008 % of CM3 alone to 1.306 %. The figures are those of `signoff run signoff/dewgm.toml` with the CM3 cascode shifts of 0.30 V and 0.24 V (see Biasing).
+The limit of `mirror_sigma` and `mirror_sigma_mid` is CM3's half of the mirror part of the 8 mV offset budget at (c, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`. With CM2 in its path the word-0 sigma rose from the 1.008 % of CM3 alone to 1.306 %. Word 5 misses the limit by a factor of 2.5, because A4 has only 8 units of the main bank's short unit (W = 2 um, L = 1 um at a `g_m/I_D` of 18 /V), and the row stays in `signoff/pending` until the cell is redrawn from a budget that holds every word. The figures are those of `signoff run signoff/dewgm.toml` at commit bf85243, with the CM3 cascode shifts of 0.30 V and 0.24 V (see Biasing).
 
-`make compare` checks each kind of figure against the tool's own prediction, with the bounds of the mirror budget. On this revision the predicted word-0 sigma was 1.396 %, 6.9 % above the measured (a sigma from 40 samples is itself uncertain by about 11 %), the predicted -45 degree points were 19 % to 21 % above the measured on the main bank and 5 % to 7 % below on the sub-bank, the predicted word ratios from the counts were within 0.120 points of the tt run, and the predicted wiring of IN, INS and TIN was within 7 % of the extracted.
+From f = 63 to f = 0 the word ratios of CM3 move by less than 0.03 points, except word 0 at ss 125 C, which moves by 0.14 points. The -45 degree points fall by 3.5 to 3.7 on the main bank, 3.2 to 3.6 on the sub-bank and 2.2 to 2.3 on the turnaround, against 1.87 for the integrator's crossover. The turnaround's unit runs at a `g_m/I_D` of 8.3 /V, nearer strong inversion, where `g_m` follows the square root of the current, so it loses the least.
 
-The sub-bank is slow. Its -45 degree point lies near 0.13 MHz at ss, and it carries every word up to 4 and part of words 6, 8 and 10. The budget counts it as a doublet in the phase margin of every word, but it sets the excess phase `2 w0 tau` of the biquad's integrators at word 6 (0.55 at tt and 0.61 at ss in the budget, 0.56 and 0.71 in the study *Mirror pair study*), which the biquad must compensate (case S1 of the design review).
+### Mismatch at every word
+
+`make char` runs the full form of `mirrorsigma`, every word over the same 40 seeds, on the extracted cells. The table below is from `make char` at commit bf85243 (`signoff sim signoff/char.toml mirrorsigma_words --samples 40`), and the prediction is the bias sheet's `cm3_sigma_pct`. Words 0 and 5 equal the sign-off figures, because the seeds and the selects are the same.
+
+| Word | Legs | Sigma of CM3's gain, 40 samples | Predicted |
+|---|---|---|---|
+| 0 | A1 | 1.306 % | 1.396 % |
+| 1 | A2 | 1.384 % | 1.283 % |
+| 2 | A1, A2 | 1.210 % | 1.208 % |
+| 3 | A3 | 1.112 % | 1.159 % |
+| 4 | A1 to A3 | 1.102 % | 1.128 % |
+| 5 | A4 | 4.024 % | 3.893 % |
+| 6 | A1 to A4 | 2.555 % | 2.455 % |
+| 7 | A5 | 2.891 % | 2.590 % |
+| 8 | A1 to A5 | 1.900 % | 1.977 % |
+| 9 | A6 | 2.270 % | 1.870 % |
+| 10 | A1 to A6 | 1.820 % | 1.589 % |
+
+Every word from 5 up misses 1.59 %, because each passes the main bank, whose unit was chosen against words 0 and 10 only (finding O1 of the design review). The measured sigma lies within 25 % of the prediction at every word, and is furthest from it at word 9, 21 % above.
+
+`make compare` checks each kind of figure against the tool's own prediction, with the bounds of the mirror budget. On this revision the predicted word-0 sigma was 1.396 %, 6.9 % above the measured (a sigma from 40 samples is itself uncertain by about 11 %), and the predicted word-5 sigma 3.893 %, 3.3 % below. The predicted -45 degree points at f = 63 were 19 % to 21 % above the measured on the main bank and 5 % to 7 % below on the sub-bank, the predicted word ratios from the counts were within 0.120 points of the tt run, and the predicted wiring of IN, INS and TIN was within 7 % of the extracted. The bias sheet of this revision holds its poles at f = 63 only, so the comparison at f = 0 cannot run and `make compare` fails until the sheet gives both fine ends.
+
+The sub-bank is slow. Its -45 degree point lies near 0.12 MHz at ss and near 0.038 MHz at f = 0, and it carries every word up to 4 and part of words 6, 8 and 10. The budget counts it as a doublet in the phase margin of every word, but it sets the excess phase `2 w0 tau` of the biquad's integrators at word 6 (0.55 at tt and 0.61 at ss in the budget, 0.56 and 0.71 in the study *Mirror pair study*), which the biquad must compensate (case S1 of the design review).
 
 ## Sign-off
 

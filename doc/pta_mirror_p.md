@@ -157,21 +157,50 @@ The figures come from the `signoff run` of this revision, except the size, which
 
 ## Measured behaviour
 
-`signoff run signoff/dewgm.toml` simulates three benches on the extracted netlists of both mirror cells, joined as in the PTA. `mirrorgain` sinks 8.8 uA out of IN1 and out of IN2, holds the OUT of each cell at AVDD/2 with its own source, so CM1 and CM3 are read apart, and prints the error of each word's current ratio to word 10 against `r^(c-10)`. `mirrorsigma` runs word 0 with the kit's mismatch models over 40 fixed seeds and prints the word-0 gain of CM1 through the turnaround, that of CM3 through CM2's feed leg, and CM2's ratio OUT2/IN2. `mirrorpole` runs AC and prints the frequency at which each bank lags 45 degrees, driven at its own input: CM1's main bank at word 9, its sub-bank at word 3, CM2 from IN2 to OUT2 and the turnaround from TIN to TOUT.
+`signoff run signoff/dewgm.toml` simulates three benches on the extracted netlists of both mirror cells, joined as in the PTA. `mirrorgain` sinks equal currents out of IN1 and out of IN2, holds the OUT of each cell at AVDD/2 with its own source, so CM1 and CM3 are read apart, and prints the error of each word's current ratio to word 10 against `r^(c-10)`. It does so at both fine ends, with 8.8 uA (f = 63) and 8.8 uA over the DAC's tail ratio `K` = 3.810, 2.31 uA (f = 0). `mirrorsigma` runs the kit's mismatch models over 40 fixed seeds, steps the selects within each sample and prints the word-0 gain of CM1 through the turnaround, that of CM3 through CM2's feed leg, CM2's ratio OUT2/IN2 and the gain of each mirror at word 5 (D9, A4 alone). Word 5 is the word above 4 with the largest predicted sigma in the bias sheet for CM1 as for CM3. `mirrorpole` runs AC at both fine ends and prints the frequency at which each bank lags 45 degrees, driven at its own input: CM1's main bank at word 9, its sub-bank at word 3, CM2 from IN2 to OUT2 and the turnaround from TIN to TOUT.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| largest word-ratio error of CM1 and CM3 (row `mirror_gain`) | 0.299 % | 0.303 % | 0.304 % | 1 % |
+| largest word-ratio error of CM1 and CM3 over both fine ends (row `mirror_gain`) | 0.310 % | 0.317 % | 0.321 % | 1 % |
+| the same at f = 63 (stretch row `mirror_gain_f63`) | 0.299 % | 0.303 % | 0.304 % | |
+| the same at f = 0 (stretch row `mirror_gain_f0`) | 0.310 % | 0.317 % | 0.321 % | |
 | sigma of CM1's word-0 gain, 40 samples (row `mirror_sigma_cm1`) | 1.518 % | | | 1.59 % |
+| sigma of CM1's word-5 gain, 40 samples (row `mirror_sigma_cm1_mid`) | 1.428 % | | | 1.59 % |
 | sigma of CM2's ratio, 40 samples (stretch row `mirror_sigma_cm2`) | 0.490 % | | | none |
-| CM1 main-bank -45 degree point | 2.36 MHz | 1.96 MHz | 2.83 MHz | none |
-| CM1 sub-bank -45 degree point | 0.137 MHz | 0.105 MHz | 0.170 MHz | none |
-| CM2 -45 degree point | 2.39 MHz | 2.01 MHz | 2.81 MHz | none |
-| turnaround -45 degree point | 0.770 MHz | 0.583 MHz | 0.973 MHz | none |
+| CM1 main-bank -45 degree point at f = 63 | 2.36 MHz | 1.96 MHz | 2.83 MHz | none |
+| CM1 main-bank -45 degree point at f = 0 (stretch row `mirror_cm1_main_pole_f0`) | 1.16 MHz | 0.944 MHz | 1.38 MHz | none |
+| CM1 sub-bank -45 degree point at f = 63 | 0.137 MHz | 0.105 MHz | 0.170 MHz | none |
+| CM1 sub-bank -45 degree point at f = 0 (stretch row `mirror_cm1_sub_pole_f0`) | 0.0419 MHz | 0.0313 MHz | 0.0536 MHz | none |
+| CM2 -45 degree point at f = 63 | 2.39 MHz | 2.01 MHz | 2.81 MHz | none |
+| CM2 -45 degree point at f = 0 (stretch row `mirror_cm2_pole_f0`) | 1.12 MHz | 0.919 MHz | 1.32 MHz | none |
+| turnaround -45 degree point at f = 63 | 0.770 MHz | 0.583 MHz | 0.973 MHz | none |
+| turnaround -45 degree point at f = 0 (stretch row `mirror_turn_pole_f0`) | 0.341 MHz | 0.261 MHz | 0.430 MHz | none |
 
-The limit of `mirror_sigma_cm1` is CM1's half of the mirror part of the 8 mV offset budget at (0, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`, the same as CM3's. CM1 meets it with 4.5 % of room. Its path holds the sub-bank leg and reference, the turnaround and the feed leg and reference of the main bank, and the budget predicted 1.555 % with the mismatch constants of the device tables (1.579 % with the kit's single constants). CM1 sets the row at every corner, with word 1 at +0.299 % (tt), +0.303 % (ss) and +0.304 % (ff).
+The limit of `mirror_sigma_cm1` and `mirror_sigma_cm1_mid` is CM1's half of the mirror part of the 8 mV offset budget at (c, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`, the same as CM3's. CM1 meets it with 4.5 % of room at word 0 and 10 % at word 5. Its word-0 path holds the sub-bank leg and reference, the turnaround and the feed leg and reference of the main bank, and the budget predicted 1.555 % with the mismatch constants of the device tables (1.579 % with the kit's single constants). Its word-5 path holds A4 and the main reference, for which the budget predicted 1.312 %. CM1 sets `mirror_gain` at every corner with word 1, at +0.299 % (tt), +0.303 % (ss) and +0.304 % (ff) at f = 63 and +0.310 %, +0.317 % and +0.321 % at f = 0. The figures are those of `signoff run signoff/dewgm.toml` at commit bf85243.
 
-`make compare` checks each kind of figure against the tool's prediction. On this revision the predicted sigmas were 3.9 % above the measured for CM1's word 0 and 9.5 % above for CM2's ratio. The predicted -45 degree points were 10 % to 12 % below the measured on CM1's main bank, 21 % to 22 % below on its sub-bank, 14 % below on CM2 and 3 % to 12 % below on the turnaround, all within the 25 % bound. The predicted wiring of IN1, IN1S and IN2 was within 7 % of the extracted.
+From f = 63 to f = 0 the -45 degree points fall by 2.0 to 2.1 on CM1's main bank and CM2, 3.2 to 3.4 on CM1's sub-bank and 2.2 to 2.3 on the turnaround, against 1.87 for the integrator's crossover. The main-bank and CM2 units run at a `g_m/I_D` of 8.5 /V, nearer strong inversion, where `g_m` follows the square root of the current, so they lose the least.
+
+### Mismatch at every word
+
+`make char` runs the full form of `mirrorsigma`, every word over the same 40 seeds, on the extracted cells. The table below is from `make char` at commit bf85243 (`signoff sim signoff/char.toml mirrorsigma_words --samples 40`), and the prediction is the bias sheet's `cm1_sigma_pct`. Words 0 and 5 equal the sign-off figures, because the seeds and the selects are the same.
+
+| Word | Legs | Sigma of CM1's gain, 40 samples | Predicted |
+|---|---|---|---|
+| 0 | A1 | 1.518 % | 1.555 % |
+| 1 | A2 | 1.222 % | 1.439 % |
+| 2 | A1, A2 | 1.163 % | 1.363 % |
+| 3 | A3 | 1.183 % | 1.314 % |
+| 4 | A1 to A3 | 1.106 % | 1.283 % |
+| 5 | A4 | 1.428 % | 1.312 % |
+| 6 | A1 to A4 | 1.006 % | 0.982 % |
+| 7 | A5 | 1.104 % | 0.862 % |
+| 8 | A1 to A5 | 0.771 % | 0.701 % |
+| 9 | A6 | 0.632 % | 0.610 % |
+| 10 | A1 to A6 | 0.537 % | 0.530 % |
+
+Every word of CM1 meets 1.59 %. The measured sigma lies within 25 % of the prediction at every word but word 7 (A5 alone), where it is 28 % above it. A sigma from 40 samples is uncertain by about 11 %, so word 7 lies 2.5 of those from the prediction, and a larger sample is needed before the budget's term for A5 is changed.
+
+`make compare` checks each kind of figure against the tool's prediction. On this revision the predicted sigmas were 2.4 % above the measured for CM1's word 0, 8.1 % below for its word 5 and 8.8 % above for CM2's ratio. The predicted -45 degree points at f = 63 were 10 % to 12 % below the measured on CM1's main bank, 21 % to 22 % below on its sub-bank, 14 % below on CM2 and 3 % to 12 % below on the turnaround, all within the 25 % bound. The predicted wiring of IN1, IN1S and IN2 was within 7 % of the extracted. The bias sheet of this revision holds its poles at f = 63 only, so the comparison at f = 0 cannot run and `make compare` fails until the sheet gives both fine ends.
 
 The study *Mirror pair study* closes the unity-feedback integrator around both extracted cells with an ideal input pair. Its phase margins at words 0, 5, 6, 8 and 10 lie within 7.6 degrees of the budget's at tt and ss, and `tests/python/test_mirror_pair.py` holds them within 10 degrees. The cells add 0.3 pF to 2.6 pF at OUT, mostly the drain wiring of the legs that are on, which the budget leaves out. That lowers the crossover and raises the margin, so the budget is on the safe side.
 
