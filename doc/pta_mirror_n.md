@@ -157,7 +157,7 @@ The figures come from the `signoff run` of this revision, except the size, which
 | turnaround -45 degree point at f = 63 | 0.770 MHz | 0.583 MHz | 0.973 MHz | none |
 | turnaround -45 degree point at f = 0 (stretch row `mirror_turn_pole_f0`) | 0.341 MHz | 0.261 MHz | 0.430 MHz | none |
 
-The limit of `mirror_sigma` and `mirror_sigma_mid` is CM3's half of the mirror part of the 8 mV offset budget at (c, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`. With CM2 in its path the word-0 sigma rose from the 1.008 % of CM3 alone to 1.306 %. Word 5 misses the limit by a factor of 2.5, because A4 has only 8 units of the main bank's short unit (W = 2 um, L = 1 um at a `g_m/I_D` of 18 /V), and the row stays in `signoff/pending` until the cell is redrawn from a budget that holds every word. The figures are those of `signoff run signoff/dewgm.toml` at commit bf85243, with the CM3 cascode shifts of 0.30 V and 0.24 V (see Biasing).
+The limit of `mirror_sigma` and `mirror_sigma_mid` is CM3's half of the mirror part of the 8 mV offset budget at (c, 63), `sqrt((8/3)^2 - 1^2)` mV over `V_I` = 0.11 V and `sqrt(2)`. With CM2 in its path the word-0 sigma rose from the 1.008 % of CM3 alone to 1.306 %. Word 5 misses the limit by a factor of 2.5, because A4 has only 8 units of the main bank's short unit (W = 2 um, L = 1 um at a `g_m/I_D` of 18 /V), and the row is a stretch row, printed with its limit, until the cell is redrawn from a budget that holds every word, because the pending list can hold only the locked rows. The figures are those of `signoff run signoff/dewgm.toml` at commit bf85243, with the CM3 cascode shifts of 0.30 V and 0.24 V (see Biasing).
 
 From f = 63 to f = 0 the word ratios of CM3 move by less than 0.03 points, except word 0 at ss 125 C, which moves by 0.14 points. The -45 degree points fall by 3.5 to 3.7 on the main bank, 3.2 to 3.6 on the sub-bank and 2.2 to 2.3 on the turnaround, against 1.87 for the integrator's crossover. The turnaround's unit runs at a `g_m/I_D` of 8.3 /V, nearer strong inversion, where `g_m` follows the square root of the current, so it loses the least.
 
@@ -181,9 +181,13 @@ From f = 63 to f = 0 the word ratios of CM3 move by less than 0.03 points, excep
 
 Every word from 5 up misses 1.59 %, because each passes the main bank, whose unit was chosen against words 0 and 10 only (finding O1 of the design review). The measured sigma lies within 25 % of the prediction at every word, and is furthest from it at word 9, 21 % above.
 
-`make compare` checks each kind of figure against the tool's own prediction, with the bounds of the mirror budget. On this revision the predicted word-0 sigma was 1.396 %, 6.9 % above the measured (a sigma from 40 samples is itself uncertain by about 11 %), and the predicted word-5 sigma 3.893 %, 3.3 % below. The predicted -45 degree points at f = 63 were 19 % to 21 % above the measured on the main bank and 5 % to 7 % below on the sub-bank, the predicted word ratios from the counts were within 0.120 points of the tt run, and the predicted wiring of IN, INS and TIN was within 7 % of the extracted. The bias sheet of this revision holds its poles at f = 63 only, so the comparison at f = 0 cannot run and `make compare` fails until the sheet gives both fine ends.
+`make compare` checks each kind of figure against the tool's own prediction, with the bounds of the mirror budget. On this revision the predicted word-0 sigma was 1.396 %, 6.9 % above the measured (a sigma from 40 samples is itself uncertain by about 11 %), and the predicted word-5 sigma 3.893 %, 3.3 % below. The predicted -45 degree points at f = 63 were 19 % to 21 % above the measured on the main bank and 5 % to 7 % below on the sub-bank, the predicted word ratios from the counts were within 0.120 points of the tt run, and the predicted wiring of IN, INS and TIN was within 7 % of the extracted. With the bias sheet of commit 7f839cf, which gives the poles at both fine ends, the f = 0 points measured 9.5 % to 10.9 % below the prediction on the main bank, 10.7 % to 14.5 % above on the sub-bank and 7.1 % to 14.0 % above on the turnaround (`make compare` after `signoff run signoff/dewgm.toml` at commit a72ce01, 55 of 55 comparisons passed).
 
 The sub-bank is slow. Its -45 degree point lies near 0.12 MHz at ss and near 0.038 MHz at f = 0, and it carries every word up to 4 and part of words 6, 8 and 10. The budget counts it as a doublet in the phase margin of every word, but it sets the excess phase `2 w0 tau` of the biquad's integrators at word 6 (0.55 at tt and 0.61 at ss in the budget, 0.56 and 0.71 in the study *Mirror pair study*), which the biquad must compensate (case S1 of the design review).
+
+## Budget over the whole code space
+
+The mirror budget of `dewgm size` now takes every word at both fine ends and at tt, ss and ff, with every bank current at f = 0 set to 1/K of that at f = 63. For this cell it predicts the offset of each word from the sigmas above, 13.89 mV at (5, 63), 9.50 mV at (7, 63) and 9.23 mV at (6, 63) against the 8 mV budget, because the main unit was chosen against words 0 and 10 alone. The sub-bank sets the phase margin at f = 0. At (4, 0), where every leg passes it, the integrator keeps 40.9 degrees at tt, 48.5 at ss and 35.2 at ff, because its -45 degree point falls by 3.2 to 3.6 from f = 63 to f = 0 while the integrator's crossover falls by 1.87 only, and at ff the crossover rises by 1.39 against tt while the bank rises by 1.15. The cell is not redrawn, because no structure of three recorded attempts closed the budget (design review record, section Review of the budget coverage).
 
 ## Sign-off
 

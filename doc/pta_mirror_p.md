@@ -200,9 +200,13 @@ From f = 63 to f = 0 the -45 degree points fall by 2.0 to 2.1 on CM1's main bank
 
 Every word of CM1 meets 1.59 %. The measured sigma lies within 25 % of the prediction at every word but word 7 (A5 alone), where it is 28 % above it. A sigma from 40 samples is uncertain by about 11 %, so word 7 lies 2.5 of those from the prediction, and a larger sample is needed before the budget's term for A5 is changed.
 
-`make compare` checks each kind of figure against the tool's prediction. On this revision the predicted sigmas were 2.4 % above the measured for CM1's word 0, 8.1 % below for its word 5 and 8.8 % above for CM2's ratio. The predicted -45 degree points at f = 63 were 10 % to 12 % below the measured on CM1's main bank, 21 % to 22 % below on its sub-bank, 14 % below on CM2 and 3 % to 12 % below on the turnaround, all within the 25 % bound. The predicted wiring of IN1, IN1S and IN2 was within 7 % of the extracted. The bias sheet of this revision holds its poles at f = 63 only, so the comparison at f = 0 cannot run and `make compare` fails until the sheet gives both fine ends.
+`make compare` checks each kind of figure against the tool's prediction. On this revision the predicted sigmas were 2.4 % above the measured for CM1's word 0, 8.1 % below for its word 5 and 8.8 % above for CM2's ratio. The predicted -45 degree points at f = 63 were 10 % to 12 % below the measured on CM1's main bank, 21 % to 22 % below on its sub-bank, 14 % below on CM2 and 3 % to 12 % below on the turnaround, all within the 25 % bound. The predicted wiring of IN1, IN1S and IN2 was within 7 % of the extracted. With the bias sheet of commit 7f839cf, which gives the poles at both fine ends, the f = 0 points measured 14.4 % to 15.0 % above the prediction on CM1's main bank, 17.6 % to 19.7 % above on its sub-bank and 12.2 % to 13.6 % above on CM2 (`make compare` after `signoff run signoff/dewgm.toml` at commit a72ce01, 55 of 55 comparisons passed).
 
 The study *Mirror pair study* closes the unity-feedback integrator around both extracted cells with an ideal input pair. Its phase margins at words 0, 5, 6, 8 and 10 lie within 7.6 degrees of the budget's at tt and ss, and `tests/python/test_mirror_pair.py` holds them within 10 degrees. The cells add 0.3 pF to 2.6 pF at OUT, mostly the drain wiring of the legs that are on, which the budget leaves out. That lowers the crossover and raises the margin, so the budget is on the safe side.
+
+## Budget over the whole code space
+
+The mirror budget of `dewgm size` now takes every word at both fine ends and at tt, ss and ff, with every bank current at f = 0 set to 1/K of that at f = 63. CM1 alone stays within the word sigmas that the 8 mV budget leaves it at every word (1.555 % at word 0 is the largest). Its sub-bank and the turnaround sit in the slow path of words 0 to 4, so at (4, 0) the integrator keeps 40.9 degrees at tt, 48.5 at ss and 35.2 at ff. CM2 is in every CM3 path, and at (10, 0), ff the main path of CM1 and of CM2 into CM3 leaves 54.1 degrees. The cell is not redrawn, because no structure of three recorded attempts closed the budget (design review record, section Review of the budget coverage).
 
 ## Sign-off
 
