@@ -183,7 +183,7 @@ The findings are those of *Design review of the dewgm plan*, section Review of t
    * - T2
      - The fine range moves the mirror currents by K, not by ``B^63``
      - Every mirror current at f = 0 is 1/K of that at f = 63, with K from the DAC's sizing (3.810), and the phase margin is taken at both fine ends.
-     - Now. The unit sweep runs every bank at both currents, and budget-1.2 holds the f = 0 currents at 1/K. The drawn cells give 35.2 degrees at (4, 0), ff (40.9 at tt, 48.5 at ss).
+     - Now, but for the sigmas. The unit sweep runs every bank at both currents, and budget-1.2 holds the f = 0 currents at 1/K. The drawn cells give 35.2 degrees at (4, 0), ff (40.9 at tt, 48.5 at ss). ``mirrorgain`` measures the word gains at 2.31 uA as well (``mirror_gain`` 0.321 % at ff), ``mirrorpole`` the bank poles, and ``make compare`` holds those within 25 % of the budget. No bench measures the word sigmas at 2.31 uA yet.
    * - T3
      - The phase margin was checked at ss only
      - The phase margin is taken at tt, ss and ff. The ff crossover is 1/0.72 of tt (architecture, section Code space), with the kit's low MIM capacitance (1.778 against 2.00 fF/um2).
