@@ -1,15 +1,15 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. The table gives the wall time of each stage of `.ci/run` as it printed it (`ci: STAGE took N s`), on a fresh clone with the shared folder beside it and an empty HOME. The 2-core runs were confined to two cores with `taskset -c 0,1 bash .ci/run`, and the 8-core run is the same command without `taskset`. The first two columns ran on the two mirror cells `pta_mirror_n` and `pta_mirror_p`, the 2-core run at commit b1bd1d5 and the 8-core run at the commit after it, which changed only documents. The last column ran on the three cells with `pta_dac`, the device tables and the `dactaps` bench, at commit a8067a7 (the commit after it changed one line of `fine.tcl` and documents only).
+CI must end within 60 minutes on a 2-core machine. The table gives the wall time of each stage of `.ci/run` as it printed it (`ci: STAGE took N s`), on a fresh clone with the shared folder beside it and an empty HOME. The 2-core runs were confined to two cores with `taskset -c 0,1 bash .ci/run`, and the 8-core run is the same command without `taskset`. The first two columns ran on the two mirror cells `pta_mirror_n` and `pta_mirror_p`, the 2-core run at commit b1bd1d5 and the 8-core run at the commit after it, which changed only documents. The third column ran on the three cells with `pta_dac`, the device tables and the `dactaps` bench, at commit a8067a7 (the commit after it changed one line of `fine.tcl` and documents only). The last column ran at commit 8acb0e6, with the mirror budget over the whole code space, the mirror benches at both fine ends and the mid-word rows.
 
-| Stage | What runs | 2 cores, two cells | 8 cores, two cells | 2 cores, three cells |
-|---|---|---|---|---|
-| install | `apt-get update`, then tcl, tcllib, make, patch, rsync, numpy and pytest, all present already | 4 s | 4 s | 5 s |
-| build | `make`: `dewgm tables` (three cells only), `dewgm size` into `build/rebuilt/` (unit sweep, mirror budget, fine DAC, headroom), Magic draws every cell | 31 s | 27 s | 120 s |
-| test | `make test`: Tcl tests, pytest, `dewgm check` (149, 96 and 33 items on two cells; 251, 136 and 39 on three) | 122 s | 91 s | 306 s |
-| signoff | `make signoff`: DRC, LVS and extraction of every cell, the benches `mirrorgain`, `mirrorpole`, `dactaps` (three corners each) and `mirrorsigma` (40 samples), lock, rebuilt views, faults `negative_root` and `d9_half` | 829 s | 272 s | 1188 s |
-| compare | `make compare`: the predictions of the bias sheet against the sign-off figures | 1 s | 1 s | 1 s |
-| all | | 987 s | 395 s | 1620 s |
+| Stage | What runs | 2 cores, two cells | 8 cores, two cells | 2 cores, three cells | 2 cores, whole code space |
+|---|---|---|---|---|---|
+| install | `apt-get update`, then tcl, tcllib, make, patch, rsync, numpy and pytest, all present already | 4 s | 4 s | 5 s | 3 s |
+| build | `make`: `dewgm tables` (three cells only), `dewgm size` into `build/rebuilt/` (unit sweep, mirror budget, fine DAC, headroom), Magic draws every cell | 31 s | 27 s | 120 s | 67 s |
+| test | `make test`: Tcl tests, pytest, `dewgm check` (149, 96 and 33 items on two cells; 251, 136 and 39 on three; 258, 229 and 39 at 8acb0e6) | 122 s | 91 s | 306 s | 141 s |
+| signoff | `make signoff`: DRC, LVS and extraction of every cell, the benches `mirrorgain`, `mirrorpole`, `dactaps` (three corners each) and `mirrorsigma` (40 samples), lock, rebuilt views, faults `negative_root` and `d9_half` | 829 s | 272 s | 1188 s | 1210 s |
+| compare | `make compare`: the predictions of the bias sheet against the sign-off figures | 1 s | 1 s | 1 s | 1 s |
+| all | | 987 s | 395 s | 1620 s | 1422 s |
 
 ## Where the time goes
 
@@ -20,6 +20,10 @@ Inside the 2-core sign-off of the three cells, KLayout and Magic DRC took 81 s, 
 The architecture, section Build and CI, plans 3 minutes for the tables, 6 minutes for DRC and LVS of the whole PTA and 2 minutes for extraction on 2 cores, 12 minutes for the benches and 18 minutes for the faults. The tables use a quarter of their share. The three cells use about 3 minutes of the layout share, 11 minutes of the bench share and 8 minutes of the fault share. The benches of the whole cell (gmsweep, linearity, psrr, offset, settle) will simulate the PTA rather than the mirror cells, and they will need more than the one minute left of the bench share, so the mirror benches are candidates to move to `make char` if the whole cell's benches do not fit.
 
 The study *Mirror pair study* and the study *CM3 mirror study* are not part of CI. The mirror pair study runs 11 ngspice runs on the extracted cells in about 3.5 minutes with two at a time.
+
+## Whole code space
+
+In the 2-core run of 8acb0e6 the sign-off stage took 1210 s, of which `signoff run` printed 717 s for the spec benches, 493 s for the faults, 70 s for DRC, 60 s for LVS and 59 s for extraction. The build and the tests took less than in the run of a8067a7 (67 s against 120 s, 141 s against 306 s) on the same two cores, although the unit sweep now runs eight requests rather than four. The two runs were made under different loads of the machine, so the difference is not a saving of the change. The study *Budget coverage* is not part of CI. It took 7 minutes 49 seconds with four jobs on 8 cores.
 
 ## Mirror benches at both fine ends
 
