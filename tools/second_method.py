@@ -78,9 +78,6 @@ def read_printed(path):
     return figures
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
 def read_parameters(path):
     """Every .param of a deck as {name: [text, ...]}, in the order written."""
     path = pathlib.Path(path)
@@ -122,7 +119,7 @@ def read_wiring(path):
         if len(fields) != 4 or not match:
             raise InputError(f"{path}: line {line}: capacitor cannot be read: {text}")
         try:
-            value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+            value = float(match.group(1)) * SCALES.get(match.group(2), 1.0)
         except ValueError:
             raise InputError(f"{path}: line {line}: '{fields[3]}' is not a number") from None
         for net in fields[1:3]:

@@ -173,7 +173,6 @@ proc ::dewgm::sheet::json {design coarse budget cells source sections} {
                 json::write object limit [json::write string [lindex $miss 0]] text [json::write string [lindex $miss 1]]}]] \
             units [Array [dict get $rows units]] \
             groups [Array [dict get $rows groups]] \
-            k [Number [dict get $budget k]] \
             words [Array [dict get $rows words]] \
             margins [Array [dict get $rows margins]] \
             offsets [Array [dict get $rows offsets]] \
