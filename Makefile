@@ -8,10 +8,11 @@ PYTHON ?= python3
 DESIGN := designs/pta.tcl
 CELLS := pta_mirror_n pta_mirror_p pta_dac
 TABLES := build/tables
+DECODER := build/decoder
 
-.PHONY: all deps tables views layouts test signoff compare char clean
+.PHONY: all deps tables views layouts decoder test-decoder test signoff compare char clean
 
-all: deps tables views layouts
+all: deps tables views layouts decoder
 
 # Device tables of every corner and crossing, rebuilt when the tool changes
 tables: $(TABLES)/tt.tbl
@@ -35,6 +36,27 @@ build/gds/%.gds: layout/%.tcl
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/magic_$*.log 2>&1 \
 		|| { tail -20 build/log/magic_$*.log; exit 1; }
 	@test -s $@ || { echo "magic: no GDS for $*, see build/log/magic_$*.log"; exit 1; }
+
+# Coarse decoder: Icarus table, Yosys gates and the XSPICE model that sign-off compares with models/
+decoder: build/rebuilt/models/coarse_decoder.spice $(DECODER)/table.txt
+
+$(DECODER)/coarse_decoder.json: rtl/coarse_decoder.v rtl/coarse_decoder.ys
+	@mkdir -p $(DECODER)
+	yosys -q -l $(DECODER)/yosys.log -p 'script rtl/coarse_decoder.ys; write_json $@'
+
+build/rebuilt/models/coarse_decoder.spice: $(DECODER)/coarse_decoder.json lib/dewgm/decoder.tcl
+	./dewgm decoder --json $< --out $@
+
+# The table is moved into place only when every word passes
+$(DECODER)/table.txt: rtl/coarse_decoder.v rtl/coarse_decoder_tb.v
+	@mkdir -p $(DECODER)
+	iverilog -g2005 -Wall -o $(DECODER)/coarse_decoder_tb.vvp rtl/coarse_decoder_tb.v rtl/coarse_decoder.v
+	vvp -n $(DECODER)/coarse_decoder_tb.vvp +table=$@.tmp
+	mv $@.tmp $@
+
+test-decoder:
+	rm -f $(DECODER)/table.txt
+	$(MAKE) --no-print-directory $(DECODER)/table.txt
 
 test:
 	tclsh tests/tcl/all.tcl -verbose pe
