@@ -118,8 +118,11 @@ proc ::dewgm::decoder::read_netlist {path} {
     }
 
     # Source file from the module's src attribute
-    set source [Field [Field $body attributes "module $module"] src "the attributes of $module"]
-    set source [regsub {:[0-9.-]+$} $source {}]
+    set attributes [Field $body attributes "module $module"]
+    if {![dict exists $attributes src]} {
+        ::dewgm::util::fail "decoder: module $module has no src attribute to name its source"
+    }
+    set source [regsub {:[0-9.-]+$} [dict get $attributes src] {}]
 
     # Ports and the nets that the inputs drive
     set ports {}
