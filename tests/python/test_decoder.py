@@ -1,0 +1,272 @@
+# Coarse decoder: Icarus, the Yosys rebuild and the XSPICE model in .op
+
+import importlib.util
+import subprocess
+
+import pytest
+
+from conftest import ROOT, run_dewgm
+
+SPEC = importlib.util.spec_from_file_location("decoder_check", ROOT / "tools" / "decoder_check.py")
+decoder = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(decoder)
+
+RTL = ROOT / "rtl"
+MODEL = ROOT / "models" / "coarse_decoder.spice"
+BENCH = ROOT / "benches" / "decoderop.sp"
+FIXTURE = ROOT / "tests" / "cases" / "decoder" / "good.json"
+
+TABLE_III = ["000001", "000010", "000011", "000100", "000111", "001000",
+             "001111", "010000", "011111", "100000"] + ["111111"] * 6
+
+
+def run(command, **options):
+    print("running", " ".join(map(str, command)))
+    return subprocess.run(list(map(str, command)), capture_output=True, text=True, timeout=120, **options)
+
+
+@pytest.fixture(scope="module")
+def icarus(tmp_path_factory):
+    """Output of the Icarus testbench and the table that it wrote."""
+    folder = tmp_path_factory.mktemp("icarus")
+    compiled = run(["iverilog", "-g2005", "-Wall", "-o", folder / "tb.vvp",
+                    RTL / "coarse_decoder_tb.v", RTL / "coarse_decoder.v"])
+    assert compiled.returncode == 0, compiled.stderr
+    assert compiled.stderr == "", compiled.stderr
+    result = run(["vvp", "-n", folder / "tb.vvp", f"+table={folder / 'table.txt'}"])
+    return result, folder / "table.txt"
+
+
+def levels_text(dvdd=1.8, changes=None, extra=""):
+    """decoderop output for Table III at DVDD, with some levels changed."""
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", f"dvdd = {dvdd}"]
+    for word in range(16):
+        for index, bit in enumerate(decoder.BITS):
+            volts = dvdd * int(TABLE_III[word][index])
+            volts = (changes or {}).get(f"w{word}_d{bit}", volts)
+            lines.append(f"w{word}_d{bit} = {volts}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def table_file(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    return path
+
+
+def good_table():
+    return "# coarse_decoder: Icarus table\n" + "".join(f"{word} {TABLE_III[word]}\n" for word in range(16))
+
+
+# Icarus
+
+def test_icarus_passes_every_word(icarus):
+    result, _ = icarus
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.count(" pass\n") == 16
+    assert "decoder: 16 words, 16 passed, 0 failed" in result.stdout
+
+
+def test_icarus_table_is_the_tools_table_iii(icarus):
+    _, path = icarus
+    script = ("lappend auto_path lib; package require dewgm::coarse; "
+              "puts [lmap word {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {::dewgm::coarse::word_pattern $word}]")
+    result = run(["tclsh"], input=script, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    table = decoder.read_table(path)
+    assert [table[word] for word in range(16)] == result.stdout.split() == TABLE_III
+
+
+def test_icarus_fails_on_a_wrong_word(tmp_path):
+    wrong = (RTL / "coarse_decoder.v").read_text().replace("4'd6:    d = 6'b001111;", "4'd6:    d = 6'b001110;")
+    assert "001110" in wrong
+    (tmp_path / "wrong.v").write_text(wrong)
+    compiled = run(["iverilog", "-g2005", "-o", tmp_path / "tb.vvp", RTL / "coarse_decoder_tb.v", tmp_path / "wrong.v"])
+    assert compiled.returncode == 0, compiled.stderr
+    result = run(["vvp", "-n", tmp_path / "tb.vvp", f"+table={tmp_path / 'table.txt'}"])
+    print(result.stdout)
+    assert result.returncode != 0
+    assert "decoder: word 6 D11..D6 001110, expected 001111, FAIL" in result.stdout
+    assert "decoder: 16 words, 15 passed, 1 failed" in result.stdout
+
+
+def test_icarus_fails_without_a_table_file(tmp_path):
+    compiled = run(["iverilog", "-g2005", "-o", tmp_path / "tb.vvp",
+                    RTL / "coarse_decoder_tb.v", RTL / "coarse_decoder.v"])
+    assert compiled.returncode == 0, compiled.stderr
+    result = run(["vvp", "-n", tmp_path / "tb.vvp"])
+    assert result.returncode != 0
+    assert "give the table file as +table=FILE" in result.stdout + result.stderr
+
+
+# Yosys and the writer
+
+def test_committed_model_is_rebuilt_byte_for_byte(tmp_path):
+    json_path = tmp_path / "coarse_decoder.json"
+    mapped = run(["yosys", "-q", "-p", f"script rtl/coarse_decoder.ys; write_json {json_path}"], cwd=ROOT)
+    assert mapped.returncode == 0, mapped.stdout + mapped.stderr
+    written = run_dewgm("decoder", "--json", json_path, "--out", tmp_path / "model.spice", cwd=ROOT)
+    print(written.stdout)
+    assert written.returncode == 0, written.stderr
+    assert (tmp_path / "model.spice").read_bytes() == MODEL.read_bytes(), \
+        "models/coarse_decoder.spice is stale; run make decoder and ./dewgm decoder"
+
+
+def test_committed_model_ports_and_title():
+    lines = MODEL.read_text().splitlines()
+    assert lines[0] == ("* coarse_decoder: XSPICE gate model generated by dewgm decoder "
+                        "from rtl/coarse_decoder.v, do not edit")
+    assert lines[1] == ".subckt coarse_decoder W0 W1 W2 W3 D6 D7 D8 D9 D10 D11 DVDD VSS"
+    assert "d_cosim" not in MODEL.read_text()
+
+
+def test_yosys_refuses_a_cell_other_than_and_or_not(tmp_path):
+    script = (RTL / "coarse_decoder.ys").read_text().replace("abc -g AND,OR", "abc -g AND,OR,XOR,MUX")
+    assert "XOR" in script
+    (tmp_path / "wide.ys").write_text(script.replace("synth -top coarse_decoder -flatten",
+                                                     "synth -top coarse_decoder -flatten -run begin:fine"))
+    result = run(["yosys", "-q", "-s", tmp_path / "wide.ys"], cwd=ROOT)
+    assert result.returncode != 0
+    assert "Assertion failed: selection is not empty" in result.stdout + result.stderr
+
+
+# XSPICE model in .op
+
+@pytest.mark.parametrize("dvdd", [1.8, 1.62, 1.98])
+def test_model_follows_icarus_in_op(icarus, tmp_path, dvdd):
+    _, path = icarus
+    problems = decoder.check(decoder.read_table(path), BENCH, MODEL, dvdd, tmp_path / f"dvdd_{dvdd}")
+    assert problems == []
+
+
+def test_swapped_outputs_are_caught(icarus, tmp_path):
+    _, path = icarus
+    text = MODEL.read_text()
+    swapped = text.replace("[%vd(D9 VSS)]", "[%vd(SWAP VSS)]").replace("[%vd(D10 VSS)]", "[%vd(D9 VSS)]") \
+        .replace("[%vd(SWAP VSS)]", "[%vd(D10 VSS)]")
+    assert swapped != text
+    (tmp_path / "swapped.spice").write_text(swapped)
+    problems = decoder.check(decoder.read_table(path), BENCH, tmp_path / "swapped.spice", 1.8, tmp_path / "run")
+    print("\n".join(problems))
+    # D9 and D10 differ in words 5 to 7 only
+    assert "word 5: D9 at 0 V, Icarus gives 001000" in problems
+    assert len(problems) == 6
+
+
+def test_constants_and_pass_through_come_out(tmp_path):
+    written = run_dewgm("decoder", "--json", FIXTURE, "--out", tmp_path / "fixture.spice", cwd=ROOT)
+    assert written.returncode == 0, written.stderr
+    deck = tmp_path / "fixture.sp"
+    deck.write_text("Fixture decoder at the operating point\n"
+                    f".include {tmp_path / 'fixture.spice'}\n"
+                    ".param dvdd=1.62\n"
+                    "vw0 w0 0 0\nvw1 w1 0 0\nvw2 w2 0 0\nvdvdd dvdd 0 {dvdd}\n"
+                    "x1 w0 w1 w2 d6 d7 d8 d9 d10 d11 dvdd 0 fixture\n"
+                    ".control\nset num_threads=1\n"
+                    "foreach word 0 1 2 3 4 5 6 7\n"
+                    "  foreach bit 0 1 2\n"
+                    "    let level = 1.62*(floor($word/2^$bit) - 2*floor($word/2^($bit + 1)))\n"
+                    "    alter vw{$bit} dc = $&level\n"
+                    "  end\n"
+                    "  op\n"
+                    "  foreach bit 6 7 8 9 10 11\n"
+                    "    let value = v(d{$bit})\n"
+                    "    echo \"w{$word}_d{$bit} = $&value\"\n"
+                    "  end\n"
+                    "end\n.endc\n.end\n")
+    result = run(["ngspice", "-b", deck.name], cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    levels = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("w"))
+    for word in range(8):
+        w0, w1, w2 = (word >> 0) & 1, (word >> 1) & 1, (word >> 2) & 1
+        expected = {6: w0 & w1, 7: w1 | w2, 8: 1 - w0, 9: 1, 10: w2, 11: 0}
+        got = {bit: decoder.logic(float(levels[f"w{word}_d{bit}"]), 1.62) for bit in expected}
+        print(f"fixture word {word}: {got}")
+        assert got == expected
+
+
+# Run failures
+
+def test_a_broken_model_fails_the_run(icarus, tmp_path):
+    _, path = icarus
+    broken = tmp_path / "broken.spice"
+    broken.write_text(MODEL.read_text().replace("d_and(", "d_nand_missing("))
+    with pytest.raises(decoder.CheckError, match="ngspice exited with"):
+        decoder.check(decoder.read_table(path), BENCH, broken, 1.8, tmp_path / "run")
+
+
+def test_a_missing_model_fails(icarus, tmp_path):
+    _, path = icarus
+    with pytest.raises(decoder.CheckError, match="no such file"):
+        decoder.check(decoder.read_table(path), BENCH, tmp_path / "none.spice", 1.8, tmp_path / "run")
+
+
+def test_without_ngspice_the_check_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(decoder.CheckError, match="ngspice is not on PATH"):
+        decoder.run_deck(BENCH, MODEL, 1.8, tmp_path / "run")
+
+
+def test_main_fails_without_a_table(tmp_path, capsys):
+    assert decoder.main(["decoder_check", "--table", str(tmp_path / "none.txt")]) == 1
+    assert "no Icarus table" in capsys.readouterr().out
+
+
+# Level limits
+
+@pytest.mark.parametrize("fraction, value", [
+    (1.099, 1), (1.101, None), (0.901, 1), (0.899, None),
+    (0.099, 0), (0.101, None), (-0.099, 0), (-0.101, None), (float("nan"), None)])
+def test_level_limits(fraction, value):
+    assert decoder.logic(fraction * 1.62, 1.62) == value
+
+
+def test_a_level_between_the_limits_is_a_mismatch():
+    dvdd, levels = decoder.read_levels(levels_text(1.62, {"w3_d8": 0.5 * 1.62}))
+    patterns, problems = decoder.compare(dict(enumerate(TABLE_III)), dvdd, levels)
+    assert patterns[3] == "000?00"
+    assert problems == ["word 3: D8 at 0.81 V is neither 0 nor DVDD = 1.62 V"]
+
+
+def test_a_table_level_reads_back():
+    dvdd, levels = decoder.read_levels(levels_text(1.98))
+    assert dvdd == 1.98 and len(levels) == 96
+    assert decoder.compare(dict(enumerate(TABLE_III)), dvdd, levels) == (dict(enumerate(TABLE_III)), [])
+
+
+# Garbled output and tables
+
+@pytest.mark.parametrize("text, message", [
+    (levels_text(changes={"w5_d9": "1.8x"}), r"w5_d9 = '1.8x' is not a number"),
+    (levels_text(changes={"w5_d9": "nan"}), r"w5_d9 = nan is not finite"),
+    (levels_text(extra="w16_d6 = 0\n"), r"w16_d6 is not a figure of decoderop"),
+    (levels_text(extra="w5_d12 = 0\n"), r"w5_d12 is not a figure of decoderop"),
+    (levels_text(extra="w5_d9 = 0\n"), r"w5_d9 is printed twice"),
+    (levels_text(extra="dvdd = 1.8\n"), r"dvdd is printed twice"),
+    (levels_text().replace("dvdd = 1.8\n", ""), r"no dvdd figure"),
+    (levels_text().replace("w15_d11 = 1.8\n", ""), r"lacks 1 levels, first w15_d11"),
+    ("", r"no dvdd figure"),
+])
+def test_garbled_output_fails(text, message):
+    with pytest.raises(decoder.CheckError, match=message):
+        decoder.read_levels(text)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("5 001000", "5 00100"), r"line 7: '5 00100' is not a word"),
+    (lambda text: text.replace("5 001000", "5 0010x0"), r"line 7: '5 0010x0' is not a word"),
+    (lambda text: text.replace("15 111111", "16 111111"), r"word 16 is outside 0 to 15"),
+    (lambda text: text.replace("15 111111", "14 111111"), r"word 14 is given twice"),
+    (lambda text: text.replace("15 111111\n", ""), r"no pattern for word 15"),
+    (lambda text: "", r"no pattern for word 0, 1, 2"),
+])
+def test_garbled_table_fails(tmp_path, edit, message):
+    path = table_file(tmp_path, edit(good_table()))
+    with pytest.raises(decoder.CheckError, match=message):
+        decoder.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(decoder.CheckError, match="no Icarus table"):
+        decoder.read_table(tmp_path / "none.txt")
