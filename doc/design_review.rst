@@ -23,7 +23,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - In ngspice 45 all six ``d_cosim`` outputs stay at 0 in ``.op``, ``.dc`` and ``.ac``, so gmsweep, psrr, offset and linearity would see every leg off.
      - serious
      - The decoder is written once in Verilog, mapped by Yosys to gates and written as native XSPICE gates for every bench. Icarus tests the Verilog alone.
-     - Step 3, with a bench test that prints D[11:6] in ``.op`` for all 16 words and compares them with the Icarus table.
+     - ``tests/python/test_decoder.py``, which runs ``benches/decoderop.sp`` in ``.op`` for all 16 words at DVDD 1.62, 1.8 and 1.98 V and compares D[11:6] with the Icarus table (see doc/coarse_decoder.md).
    * - R2
      - gm_error measured the offset
      - With ``I(0)`` kept in the figure, 2 mV of systematic offset reads as a 10 % error at 20 mV.

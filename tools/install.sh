@@ -21,7 +21,7 @@ if ! "$python" -c 'import numpy, pytest' 2>/dev/null; then
 fi
 
 # Kit tools come with the machine; say which one is missing
-for tool in magic netgen ngspice klayout signoff; do
+for tool in magic netgen ngspice klayout iverilog vvp yosys signoff; do
     command -v "$tool" >/dev/null || { echo "install: $tool is not on PATH"; exit 1; }
 done
 test -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc" \

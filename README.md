@@ -6,10 +6,10 @@ The tool is a Tcl program. From a design file it writes the SPICE netlist of eac
 
 ## Getting started
 
-You need the machine's kit tools (Magic, Netgen, KLayout, ngspice and the sky130A kit under `$PDK_ROOT`) and the `signoff` command. Two commands do the rest on a fresh machine:
+You need the machine's kit tools (Magic, Netgen, KLayout, ngspice, Icarus Verilog, Yosys and the sky130A kit under `$PDK_ROOT`) and the `signoff` command. Two commands do the rest on a fresh machine:
 
 ```
-make        # installs what is missing, writes the device tables, sizes designs/pta.tcl, draws every layout
+make        # installs what is missing, writes the device tables, sizes designs/pta.tcl, draws every layout, rebuilds the decoder model
 make test   # Tcl tests, pytest and dewgm check
 ```
 
@@ -38,6 +38,7 @@ The benches join the two cells as the PTA will. The remaining blocks of the PTA,
 | `./dewgm tables [--out DIR] [--jobs N]` | sweeps both devices at the three corners and the crossings ss -40 C and ff 125 C, fits the string resistor at each, estimates the mismatch constants from 500 `tt_mm` samples, and writes the tables to DIR (default `build/tables/`), one ngspice run a corner with at most N (default the core count, at most 2) at once |
 | `./dewgm size designs/pta.tcl` | reads the device tables from `$DEWGM_TABLES` (default `build/tables/`), plans the finger counts, sweeps the candidate unit fingers in ngspice, chooses a unit for every mirror bank against the mirror budget, sizes the fine DAC, checks the headroom of every mirror at every corner and crossing, and writes `cells/`, `layout/` and the bias sheet `build/pta/bias.json` and `bias.md`; `--views DIR` writes the netlists and scripts under DIR instead |
 | `./dewgm check designs/pta.tcl` | checks the invariants of the committed netlists of the three cells and prints each with its value |
+| `./dewgm decoder [--json FILE] [--out FILE]` | writes the XSPICE gate model of the coarse decoder from its Yosys netlist (default `build/decoder/coarse_decoder.json` to `models/coarse_decoder.spice`), see doc/coarse_decoder.md |
 
 A design file is a Tcl dict with the keys below. A missing or unknown key, a value out of range or a corner that the kit does not have stops the tool with a message that names the key, and nothing is written. Outputs are written under temporary names and renamed, so a failed run leaves the previous outputs whole. The sweep's run folder `build/units/` is written by every run that reaches the sweep, refused or not.
 
@@ -105,6 +106,8 @@ The mirror budget over the whole code space does not close for the drawn structu
 | Netgen | 1.5.321 | LVS inside `signoff` |
 | KLayout | 0.30.8 | DRC inside `signoff` |
 | ngspice | 45 | benches and studies |
+| Icarus Verilog | 13.0 | the coarse decoder's testbench |
+| Yosys | 0.69 | the coarse decoder's gate netlist |
 | Python with numpy and pytest | 3.11, numpy 2.4, pytest 9 | re-checks of the bias sheet and the tool's inputs |
 | signoff | 1.6c | sign-off |
 | sky130A | under `$PDK_ROOT` (default /opt/pdk) | devices, models and rules |
@@ -113,12 +116,14 @@ The mirror budget over the whole code space does not close for the drawn structu
 
 | Folder | Holds |
 |---|---|
-| `lib/dewgm/` | the sizing packages `linalg`, `design`, `coarse`, `units`, `tables`, `budget`, `fine`, `headroom`, `size` and `sheet`, the netlist and drawing primitives that every cell shares in `netlist` and `magic`, and one generator per cell under `cell/` (`cell::mirror` for both mirror cells, `cell::dac` for `pta_dac`) |
+| `lib/dewgm/` | the sizing packages `linalg`, `design`, `coarse`, `units`, `tables`, `budget`, `fine`, `headroom`, `size` and `sheet`, the netlist and drawing primitives that every cell shares in `netlist` and `magic`, the decoder model writer `decoder`, and one generator per cell under `cell/` (`cell::mirror` for both mirror cells, `cell::dac` for `pta_dac`) |
 | `designs/` | design files |
 | `cells/`, `layout/` | generated netlists and Magic scripts, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
+| `rtl/` | the coarse decoder in Verilog, its Icarus testbench and its Yosys script |
+| `models/` | the generated XSPICE model of the coarse decoder, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
 | `benches/` | ngspice benches that sign-off runs on the extracted cells, and under `benches/char/` the full forms that `make char` runs |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | Tcl tests, pytest, fixtures under `tests/cases/`, planted faults under `tests/faults/` (`d9_half.patch` is written from the committed views by `d9_half.py`, which you rerun after every change of the views) |
-| `tools/` | the install script and the second-method comparison `second_method.py` |
+| `tools/` | the install script, the second-method comparison `second_method.py` and the decoder model check `decoder_check.py` |
 | `doc/` | cell guides, the design review record and the CI budget |
 | `studies/` | simulations with ideal elements around a block, outside sign-off |
