@@ -18,7 +18,7 @@ module coarse_decoder (
             4'd7:    d = 6'b010000;
             4'd8:    d = 6'b011111;
             4'd9:    d = 6'b100000;
-            // Words 10 to 15 give every leg, so an out-of-range word never turns the cell off
+            // Word 10 and the unused words 11 to 15 select every leg
             default: d = 6'b111111;
         endcase
     end

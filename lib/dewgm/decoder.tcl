@@ -44,7 +44,7 @@ proc ::dewgm::decoder::Bit {bit where} {
     return n$bit
 }
 
-# Ports of the module as {direction spice_name net}, inputs first, each
+# Ports of the module as {direction spice_name bit}, inputs first, each
 # group sorted by port name and bit index
 proc ::dewgm::decoder::Ports {ports} {
     variable supplies
@@ -62,7 +62,13 @@ proc ::dewgm::decoder::Ports {ports} {
         if {[dict exists $port offset]} {
             set offset [dict get $port offset]
         }
-        set upto [expr {[dict exists $port upto] && [dict get $port upto]}]
+        if {![string is integer -strict $offset]} {
+            ::dewgm::util::fail "decoder: port $name has the offset '$offset'"
+        }
+
+        # Yosys lists the bits from the least significant, which is the
+        # highest index of a port declared [low:high] (upto)
+        set upto [expr {[dict exists $port upto] && [dict get $port upto] eq "1"}]
         set count [llength $bits]
         set position 0
         foreach bit $bits {
@@ -79,12 +85,13 @@ proc ::dewgm::decoder::Ports {ports} {
     set rows [lsort -dictionary -index 1 $rows]
     set rows [lsort -integer -index 0 $rows]
 
-    # Refuse a name twice or a supply name
+    # Refuse a name twice, a supply name or the name of a logic net, because
+    # ngspice reads N2 and n2 as one node
     set seen $supplies
     set result {}
     foreach row $rows {
         lassign $row order name index direction spice bit
-        if {$spice in $seen} {
+        if {$spice in $seen || [regexp {^(N[0-9]+|TIE_HIGH|TIE_LOW)$} $spice]} {
             ::dewgm::util::fail "decoder: port $name gives the SPICE port $spice, which is taken"
         }
         lappend seen $spice
