@@ -6,7 +6,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 DESIGN := designs/pta.tcl
-CELLS := pta_mirror_n pta_mirror_p pta_dac
+CELLS := pta_mirror_n pta_mirror_p pta_dac pta_levelshift
 TABLES := build/tables
 
 .PHONY: all deps tables views layouts test signoff compare char clean
