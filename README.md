@@ -28,6 +28,7 @@ The specification is `signoff/dewgm.limits.toml`. It is locked and copied from t
 | `pta_mirror_n` | CM3, the NMOS coarse mirror in a main bank and a sub-bank, each leg switched between OUT and AVDD, and the NMOS turnaround that feeds CM1's sub-bank | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_mirror_n.md) |
 | `pta_mirror_p` | CM1, the PMOS coarse mirror in a main bank and a sub-bank, each leg switched between OUT and VSS, and CM2, the PMOS 1:1 mirror into CM3 with its feed leg, in one n-well | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_mirror_p.md) |
 | `pta_dac` | the fine DAC: replica references `Vref-` and `Vref+` from IREF, the 63-segment `res_xhigh_po` string and the 6-level NMOS switch tree to VTAIL | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_dac.md) |
+| `pta_levelshift` | one 1.8 V to 3.3 V level shifter with OUT and OUTB at AVDD, the input inverter in its own DVDD well | drawn, clean in DRC, LVS and extraction, not benched yet (see doc/pta_levelshift.md) |
 
 The benches join the two cells as the PTA will. The remaining blocks of the PTA, the bus switch and the biquad are listed in `signoff/pending`.
 
@@ -37,7 +38,7 @@ The benches join the two cells as the PTA will. The remaining blocks of the PTA,
 |---|---|
 | `./dewgm tables [--out DIR] [--jobs N]` | sweeps both devices at the three corners and the crossings ss -40 C and ff 125 C, fits the string resistor at each, estimates the mismatch constants from 500 `tt_mm` samples, and writes the tables to DIR (default `build/tables/`), one ngspice run a corner with at most N (default the core count, at most 2) at once |
 | `./dewgm size designs/pta.tcl` | reads the device tables from `$DEWGM_TABLES` (default `build/tables/`), plans the finger counts, sweeps the candidate unit fingers in ngspice, chooses a unit for every mirror bank against the mirror budget, sizes the fine DAC, checks the headroom of every mirror at every corner and crossing, and writes `cells/`, `layout/` and the bias sheet `build/pta/bias.json` and `bias.md`; `--views DIR` writes the netlists and scripts under DIR instead |
-| `./dewgm check designs/pta.tcl` | checks the invariants of the committed netlists of the three cells and prints each with its value |
+| `./dewgm check designs/pta.tcl` | checks the invariants of the committed netlists of the mirror and DAC cells and prints each with its value |
 
 A design file is a Tcl dict with the keys below. A missing or unknown key, a value out of range or a corner that the kit does not have stops the tool with a message that names the key, and nothing is written. Outputs are written under temporary names and renamed, so a failed run leaves the previous outputs whole. The sweep's run folder `build/units/` is written by every run that reaches the sweep, refused or not.
 
@@ -113,7 +114,7 @@ The mirror budget over the whole code space does not close for the drawn structu
 
 | Folder | Holds |
 |---|---|
-| `lib/dewgm/` | the sizing packages `linalg`, `design`, `coarse`, `units`, `tables`, `budget`, `fine`, `headroom`, `size` and `sheet`, the netlist and drawing primitives that every cell shares in `netlist` and `magic`, and one generator per cell under `cell/` (`cell::mirror` for both mirror cells, `cell::dac` for `pta_dac`) |
+| `lib/dewgm/` | the sizing packages `linalg`, `design`, `coarse`, `units`, `tables`, `budget`, `fine`, `headroom`, `size` and `sheet`, the netlist and drawing primitives that every cell shares in `netlist` and `magic`, and one generator per cell under `cell/` (`cell::mirror` for both mirror cells, `cell::dac` for `pta_dac`, `cell::levelshift` for `pta_levelshift`) |
 | `designs/` | design files |
 | `cells/`, `layout/` | generated netlists and Magic scripts, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
 | `benches/` | ngspice benches that sign-off runs on the extracted cells, and under `benches/char/` the full forms that `make char` runs |
