@@ -33,7 +33,7 @@ namespace eval ::dewgm::cell::levelshift {
     }
     variable keys {kind drain gate source body w l column}
 
-    # Metal 2 tracks from the bottom. Y and INB lie across the nfet bodies,
+    # Stack the metal 2 tracks from the bottom. Y and INB lie across the nfet bodies,
     # where the gates reach them over their own channels.
     variable tracks {Y INB IN X}
 
@@ -106,7 +106,7 @@ proc ::dewgm::cell::levelshift::check {devices} {
         Whole $name W [dict get $device w] $least_w
         Whole $name L [dict get $device l] $least_l
 
-        # Sources on the rail of their body, pfet bodies on a rail of their own
+        # Keep sources on the rail of their body, pfet bodies on a rail of their own
         set body [dict get $device body]
         if {$kind eq "nfet" && $body ne "VSS"} {
             ::dewgm::util::fail "levelshift: nfet $name has its body on $body, not on VSS"
@@ -118,7 +118,7 @@ proc ::dewgm::cell::levelshift::check {devices} {
             ::dewgm::util::fail "levelshift: device $name has its source on [dict get $device source], not on its body $body"
         }
 
-        # One nfet and at most one pfet a column
+        # Allow one nfet and at most one pfet a column
         set column [dict get $device column]
         if {![string is integer -strict $column] || $column < 0} {
             ::dewgm::util::fail "levelshift: device $name has column '$column', not a whole number of at least 0"
@@ -286,9 +286,8 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
     variable rails
     variable gate_well
     namespace upvar ::dewgm::magic ring_width ring_width tap_below tap_below tap_above tap_above \
-        well_over well_over kinds kinds bus_pitch bus_pitch line_half line_half pad_long pad_long \
-        via1 via1 mcon mcon track_pitch track_pitch track_width track_width pin_height pin_height \
-        track_over track_over
+        well_over well_over bus_pitch bus_pitch line_half line_half pad_long pad_long via1 via1 \
+        track_pitch track_pitch track_width track_width pin_height pin_height track_over track_over
 
     if {![llength $devices]} {
         set devices $::dewgm::cell::levelshift::devices
@@ -298,14 +297,14 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
         ::dewgm::util::fail "levelshift: wells $well_apart nm apart, below the kit's $well_rule nm"
     }
 
-    # Columns from the table
+    # Sort the columns of the table
     set columns {}
     dict for {name device} $devices {
         dict set columns [dict get $device column] [dict get $device kind] [dict replace $device name $name]
     }
     set columns [lsort -integer -stride 2 -index 0 $columns]
 
-    # Rows: VSS strip, nfets, pfets, well taps, rails
+    # Stack the rows: VSS strip, nfets, pfets, well taps, rails
     set base [expr {$ring_width + $tap_below}]
     set pfet_base [Pfet_base $columns $base]
     set well_bottom [expr {$pfet_base - $gate_well}]
@@ -327,7 +326,7 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
     }
     set height [expr {[dict get $rail_y [lindex $rails end]] + $line_half + $pin_height}]
 
-    # Devices and their terminals
+    # Place the devices at their column centres
     set placed {}
     set terminals {}
     set shapes {}
@@ -350,7 +349,7 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
     }
     set width [expr {$right + $well_over}]
 
-    # Wells and their taps, the last well to the right edge
+    # Draw the wells and their taps, the last well to the right edge
     set well_shapes {}
     set index 0
     foreach well $wells {
@@ -364,7 +363,7 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
         incr index
     }
 
-    # VSS strip along the bottom edge, li and metal 1 to both edges
+    # Run the VSS strip along the bottom edge, li and metal 1 to both edges
     set strip [Strip nfet 0 0 $width $ring_width VSS]
     lset strip 2 1 0
     lset strip 2 3 $width
@@ -372,7 +371,7 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
     lset strip 4 3 $width
     set vss_y [expr {$ring_width / 2}]
 
-    # Sources to their strips
+    # Take the sources to their strips
     foreach terminal $terminals {
         dict with terminal {}
         if {$role ne "source"} {
@@ -385,7 +384,7 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
         }
     }
 
-    # Metal 2 tracks from the bottom
+    # Stack the metal 2 tracks from the bottom
     set track_y {}
     set index 0
     foreach net $tracks {
@@ -393,8 +392,8 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
         incr index
     }
 
-    # Gate and drain columns: terminals of a net that share their x join
-    # in one column of metal 1, which a via takes to the net's track
+    # Join the gates and drains of a net that share their x in one column
+    # of metal 1, and take each column to the net's track
     set columns_of {}
     foreach terminal $terminals {
         dict with terminal {}
@@ -431,7 +430,7 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
         }
     }
 
-    # Metal 2 of every track over its vias
+    # Lay metal 2 over the vias of every track
     set via_shapes {}
     set spans {}
     foreach via $vias {
@@ -445,7 +444,7 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
             [expr {[tcl::mathfunc::max {*}$xs] + $pad_long}] [expr {$y + $line_half}] $net]
     }
 
-    # Rails: metal 2 from edge to edge, each well's tap taken up to its own
+    # Run the rails from edge to edge and take each well's tap up to its own
     set rail_shapes {}
     foreach rail $rails {
         set y [dict get $rail_y $rail]
@@ -469,7 +468,7 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
         }
     }
 
-    # Port stacks: a via 2 on the port's track, or a stack on its only column
+    # Land each port on its track, or stack vias on its only column
     set port_x {}
     set port_low {}
     foreach port $ports {
@@ -493,7 +492,7 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
         dict set port_low $port $y
     }
 
-    # Rail stacks over the columns without wells at the left
+    # Put the rail stacks over the columns left of the wells
     set x [expr {[lindex $lefts 0] + $track_width / 2}]
     foreach port [list VSS {*}$rails] {
         if {$port eq "VSS"} {
@@ -508,7 +507,7 @@ proc ::dewgm::cell::levelshift::plan {{devices {}}} {
         incr x $track_pitch
     }
 
-    # Metal 3 tracks to the top edge and the pins on them
+    # Run metal 3 to the top edge for the pins
     set metal3 {}
     set pins {}
     foreach port $ports {
@@ -664,7 +663,7 @@ proc ::dewgm::cell::levelshift::layout {source {devices {}}} {
     set plan [plan $devices]
     set text [::dewgm::magic::head [dict get $plan cell] $source]
 
-    # Generated devices, one cell a size
+    # Make one generated cell a size, then place every device
     append text "\n# Devices\n"
     set made {}
     foreach entry [dict get $plan placed] {
