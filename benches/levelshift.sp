@@ -16,7 +16,7 @@ vdvdd dvdd 0 {dvdd}
 
 .control
 set num_threads=1
-tran 10p 60n
+tran 10p 60n 0 50p
 
 * Thresholds from the supplies
 let half_in = v(dvdd)[0]/2

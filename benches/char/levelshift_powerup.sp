@@ -18,12 +18,15 @@ tran 5n 50u
 meas tran off_out find v(out) at=25u
 meas tran off_outb find v(outb) at=25u
 meas tran off_avdd avg i(vavdd) from=20u to=29u
+meas tran off_supply find v(avdd) at=25u
 let out_v = off_out
 let outb_v = off_outb
 let supply = abs(off_avdd)*1e9
 echo "off_out_v = $&out_v"
 echo "off_outb_v = $&outb_v"
 echo "off_static_na = $&supply"
+let state = (off_out lt 0.1*off_supply) and (off_outb gt 0.9*off_supply)
+echo "off_state = $&state"
 
 * Largest excursion of OUT and smallest of OUTB while DVDD comes up
 meas tran rise_out max v(out) from=29u to=50u
