@@ -78,7 +78,7 @@ compare:
 # Full form of the mismatch bench, every word of CM1 and CM3 over 40 samples, outside CI
 # JOBS=N caps the ngspice runs at once.
 char: layouts
-	signoff sim signoff/char.toml mirrorsigma_words --samples 40 --out build/char $(if $(JOBS),-j $(JOBS))
+	signoff sim signoff/char.toml mirrorsigma_words levelshift_powerup --samples 40 --out build/char $(if $(JOBS),-j $(JOBS))
 
 clean:
 	rm -rf build

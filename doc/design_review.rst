@@ -6,7 +6,7 @@ This is the project's record of the design review of the plan and of a second re
 Findings of the plan review
 ---------------------------
 
-The twelve findings, their failing cases and their severities are those of *Design review of the dewgm plan*. The steps are those of *dewgm architecture*, section Order of work. Step 1 is done, and step 2 is done but for the tail and pair of the input stage, which come with step 4. The mirror budget is in the tool, and all three coarse mirrors are drawn with the units that the budget chose and benched in sign-off: CM3 with the NMOS turnaround in ``pta_mirror_n``, and CM1 and CM2 in one n-well in ``pta_mirror_p``. The fault ``d9_half`` is planted and caught.
+The twelve findings, their failing cases and their severities are those of *Design review of the dewgm plan*. The steps are those of *dewgm architecture*, section Order of work. Step 1 is done, step 2 is done but for the tail and pair of the input stage, which come with step 4, and step 3 (the coarse decoder and the level shifter) is done. The mirror budget is in the tool, and all three coarse mirrors are drawn with the units that the budget chose and benched in sign-off: CM3 with the NMOS turnaround in ``pta_mirror_n``, and CM1 and CM2 in one n-well in ``pta_mirror_p``. The fault ``d9_half`` is planted and caught.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The twelve findings, their failing cases and their severities are those of *Desi
      - In ngspice 45 all six ``d_cosim`` outputs stay at 0 in ``.op``, ``.dc`` and ``.ac``, so gmsweep, psrr, offset and linearity would see every leg off.
      - serious
      - The decoder is written once in Verilog, mapped by Yosys to gates and written as native XSPICE gates for every bench. Icarus tests the Verilog alone.
-     - ``tests/python/test_decoder.py``, which runs ``benches/decoderop.sp`` in ``.op`` for all 16 words at DVDD 1.62, 1.8 and 1.98 V and compares D[11:6] with the Icarus table (see doc/coarse_decoder.md).
+     - Now. ``tests/python/test_decoder.py`` runs ``benches/decoderop.sp`` in ``.op`` for all 16 words at DVDD 1.62, 1.8 and 1.98 V and compares D[11:6] with the Icarus table (see doc/coarse_decoder.md). Sign-off includes the model in every run, and the bench ``levelshift`` drives its level shifter through it.
    * - R2
      - gm_error measured the offset
      - With ``I(0)`` kept in the figure, 2 mV of systematic offset reads as a 10 % error at 20 mV.
@@ -226,6 +226,34 @@ Three attempts were made, each searched by the tool over the whole code space (e
      - 58.8 degrees at (4, 0), ff (``r^-3``, CM2 38/9/9, 8.29 mV)
 
 No attempt meets both limits, so the issue was left blocked and the cells were not redrawn. The A4 bank does what the finding T3 asked of it: the (5, 63) offset is no longer the worst, and the CM3 main unit can shrink to W = 0.42 um, L = 4 um. What remains is the pull between the offset at (0, 63) and the phase margin of the sub-bank path at (4, 0), ff. At a fixed sigma of its smallest leg, a bank's pole scales with the leg's current times the square of its sigma over its ``g_m/I_D``, so neither the feed power nor the counts move it much, and at f = 0 the sub-bank units carry 2.3 nA, where even the narrowest, longest single finger (W = 0.42 um, L = 20 um) still runs at 17.0 /V (nfet) and 15.0 /V (pfet) in the study's tt sweep. The options not tried are series-stacked units longer than 20 um for the sub-banks (the narrow-device bins stop there), a split input drain in place of the turnaround, which takes the turnaround's sigma and pole out of CM1's sub path but needs the input stage, and a lower ``V_I = I1/g_md``, which is also the input stage's.
+
+Level shifter and decoder
+-------------------------
+
+The plan review did not examine the level shifters (*Design review of the dewgm plan*, section Review of the budget coverage and the cascode biases). The architecture gives one requirement for them in its section Headroom at the worst corner: the NMOS pull-downs see DVDD at 1.62 V against a latch at AVDD 3.6 V at the worst crossing. Three cases were found while the cell was designed, and each is answered in the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 35 40
+
+   * - Case
+     - Finding
+     - Fix in the design
+     - Covered by
+   * - L1
+     - Pull-down against the latch at the worst crossing
+     - Pull-downs of W = 4 um against latch devices of 1 um and 0.5 um, all L = 0.5 to 1 um, in thick oxide.
+     - The bench ``levelshift`` in sign-off at three corners, and *dewgm corner crossings*, section pta_levelshift: the extracted cell switches at every crossing, and at ss, -40 C and AVDD 3.6 V down to DVDD 1.3 V.
+   * - L2
+     - A latch of cross-coupled PMOS alone leaves its low node floating while DVDD is off, because both pull-downs are off then. In ngspice that node settled near 1.8 V, and the output inverter on it drew about 70 uA.
+     - NMOS keepers cross-coupled with the latch, so that the latch is two cross-coupled inverters and both nodes sit at a rail.
+     - The deck ``benches/char/levelshift_powerup.sp`` through ``signoff/char.toml``: OUT within 0.12 uV of VSS and OUTB at AVDD at five corners and temperatures with DVDD off, and 3.2 nA from AVDD at most (cell guide *pta_levelshift*, section Power-up).
+   * - L3
+     - A latch whose sides differ only by its pull-downs powers up in a state that leakage picks. In ngspice that state changed with the corner and with the speed of the AVDD ramp.
+     - latch_x twice latch_y and keeper_y eight times keeper_x, so the latch powers up with OUT low and every mirror leg steered to its rail.
+     - The same deck: all 40 mismatch samples at tt and every corner and temperature power up with OUT low (row ``powerup_state``), and OUT stays below 0.5 uV while DVDD comes up.
+
+The ngspice runs that showed L2 and L3 were made on the schematic while the cell was sized and are not kept. The power-up deck covers the design that answers them.
 
 Mirror delay in the biquad
 --------------------------

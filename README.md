@@ -13,7 +13,7 @@ make        # installs what is missing, writes the device tables, sizes designs/
 make test   # Tcl tests, pytest and dewgm check
 ```
 
-`make signoff` then runs `signoff run signoff/dewgm.toml` and prints the open rows of `signoff/pending`, and `make compare` checks the tool's predictions against that run. `.ci/run` runs all four. `make char` runs the full form of the mismatch bench, every word of CM1 and CM3 over 40 samples, which takes about 15 minutes on 3 cores and is not part of CI.
+`make signoff` then runs `signoff run signoff/dewgm.toml` and prints the open rows of `signoff/pending`, and `make compare` checks the tool's predictions against that run. `.ci/run` runs all four. `make char` runs the full form of the mismatch bench, every word of CM1 and CM3 over 40 samples, and the level shifter's power-up deck, which takes about 15 minutes on 3 cores and is not part of CI.
 
 ## Sign-off
 
@@ -28,9 +28,9 @@ The specification is `signoff/dewgm.limits.toml`. It is locked and copied from t
 | `pta_mirror_n` | CM3, the NMOS coarse mirror in a main bank and a sub-bank, each leg switched between OUT and AVDD, and the NMOS turnaround that feeds CM1's sub-bank | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_mirror_n.md) |
 | `pta_mirror_p` | CM1, the PMOS coarse mirror in a main bank and a sub-bank, each leg switched between OUT and VSS, and CM2, the PMOS 1:1 mirror into CM3 with its feed leg, in one n-well | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_mirror_p.md) |
 | `pta_dac` | the fine DAC: replica references `Vref-` and `Vref+` from IREF, the 63-segment `res_xhigh_po` string and the 6-level NMOS switch tree to VTAIL | drawn, clean in DRC, LVS and extraction, benched at three corners (see doc/pta_dac.md) |
-| `pta_levelshift` | one 1.8 V to 3.3 V level shifter with OUT and OUTB at AVDD, the input inverter in its own DVDD well | drawn, clean in DRC, LVS and extraction, not benched yet (see doc/pta_levelshift.md) |
+| `pta_levelshift` | one 1.8 V to 3.3 V level shifter with OUT and OUTB at AVDD, the input inverter in its own DVDD well | drawn, clean in DRC, LVS and extraction, benched through the decoder model at three corners, crossings and power-up run outside CI (see doc/pta_levelshift.md and doc/crossings.md) |
 
-The benches join the two cells as the PTA will. The remaining blocks of the PTA, the bus switch and the biquad are listed in `signoff/pending`.
+The mirror benches join the two mirror cells as the PTA will. The coarse decoder is not a cell: it is written in Verilog, tested in Icarus and modelled with XSPICE gates for the benches (see doc/coarse_decoder.md). The remaining blocks of the PTA, the bus switch and the biquad are listed in `signoff/pending`.
 
 ## Commands
 

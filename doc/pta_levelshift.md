@@ -21,7 +21,7 @@ An input inverter on DVDD makes INB from IN. The two NMOS pull-downs take X low 
 | outb_p | OUTB | Y | AVDD | AVDD | pfet | 2 / 0.5 um |
 | outb_n | OUTB | Y | VSS | VSS | nfet | 1 / 0.5 um |
 
-The sizes were found in ngspice so that the cell switches with DVDD down to 1.3 V against AVDD at 3.6 V at ss, sf, fs and ff at -40 C and at ss at 125 C. The pull-downs are wide so that they overcome the latch at that crossing. The latch is unequal on purpose. latch_x is twice as wide as latch_y and keeper_y is eight times as strong as keeper_x, so X rises and Y falls when AVDD comes up with DVDD off, and OUT starts low and OUTB high. Keep these ratios when you change a size.
+The pull-downs are wide so that they overcome the latch with DVDD at 1.62 V against AVDD at 3.6 V, the worst crossing of the supplies. The extracted cell still switches at ss and -40 C with DVDD down to 1.3 V against that AVDD (see Measured), which leaves 0.32 V below the lowest DVDD. The latch is unequal on purpose. latch_x is twice as wide as latch_y and keeper_y is eight times as strong as keeper_x, so X rises and Y falls when AVDD comes up with DVDD off, and OUT starts low and OUTB high. Keep these ratios when you change a size.
 
 The table is one dict in `lib/dewgm/cell/levelshift.tcl`, and `dewgm size` writes both `cells/pta_levelshift.spice` and `layout/pta_levelshift.tcl` from it. The netlist has one instance for every drawn device. The generator refuses a table with an unknown kind, a size off the 10 nm grid or under the kit's least W (0.42 um) or L (0.5 um), a body or source off its rail, and two devices of one kind in one column.
 
@@ -36,7 +36,7 @@ The table is one dict in `lib/dewgm/cell/levelshift.tcl`, and `dewgm size` write
 | DVDD | supply | 1.62 to 1.98 V | input inverter and its own n-well |
 | VSS | ground | 0 V | sources, bodies and the substrate tap |
 
-DVDD can be off while AVDD is up. OUT is then low and OUTB high, whatever IN does.
+DVDD can be off while AVDD is up. OUT is then low and OUTB high (see Power-up).
 
 ## Layout
 
@@ -71,8 +71,30 @@ The figures come from `signoff run signoff/dewgm.toml --only drc,lvs,pex` after 
 
 ## Measured
 
-Filled from the levelshift bench.
+The bench `levelshift` (`benches/levelshift.sp`) drives the coarse word from 4 to 5 and back through the XSPICE model of the coarse decoder, so that D9 alone toggles at DVDD levels, and feeds D9 to IN. Each output carries 100 fF, about twice the gates of the heaviest input in the PTA (F0 drives 32 switch gates of 0.25 um2 in `pta_dac`). The bench prints the slowest of the four output edges, from D9 at half DVDD to the output at half AVDD, whether both outputs settle within 10 % of the rails in both states, and the largest settled current from either supply. Sign-off runs it on the extracted cell at the three corners, with stretch rows that have no limit.
+
+| Corner | AVDD | DVDD | Slowest edge | Switches | Static current |
+|---|---|---|---|---|---|
+| tt 27 C | 3.3 V | 1.8 V | 2.28 ns | 1 | 0.43 nA |
+| ss 125 C | 3.0 V | 1.62 V | 3.44 ns | 1 | 0.58 nA |
+| ff -40 C | 3.6 V | 1.98 V | 1.60 ns | 1 | 0.04 nA |
+
+The slowest edge is OUTB falling at every corner. IN rising must first pull X down against latch_x before Y can rise and OUTB fall. The static current is the leakage of the off devices, and it is largest at 125 C.
+
+The figures come from `signoff sim signoff/dewgm.toml levelshift` on the extracted netlist. The crossings of the supplies and temperatures are in *dewgm corner crossings* (`doc/crossings.md`).
 
 ## Power-up
 
-Filled from the levelshift bench.
+While DVDD is off and AVDD is up, the input inverter has no supply and its driver holds IN low, so both pull-downs are off. The latch then holds the state that its unequal sizes give it at power-up: X high, Y low, OUT low and OUTB high. In the PTA every mirror leg is then cut from OUT and steered to its rail, and the fine DAC selects code 0, so the PTA gives no output current until DVDD and the word come up. No current flows apart from leakage, because the cross-coupled inverters settle to the rails. When DVDD comes up with IN low, the cell stays in the same state and the outputs do not move.
+
+The deck `benches/char/levelshift_powerup.sp` ramps AVDD from 0 V in 10 us with DVDD at 0 V and IN at 0 V, reads the outputs and the AVDD current at 25 us, and then brings DVDD up between 30 us and 31 us. `signoff sim signoff/char.toml levelshift_powerup` ran it on the extracted cell at the three corners and over 40 mismatch samples at tt, and with `--corner ss,ff --at temp=-40,125` at the two other temperatures.
+
+| Run | OUT with DVDD off | OUTB with DVDD off | AVDD current with DVDD off | highest OUT while DVDD comes up | lowest OUTB while DVDD comes up |
+|---|---|---|---|---|---|
+| tt 27 C | 7 nV | 3.3 V | 0.03 nA | 0.26 uV | 3.3 V |
+| ss 125 C | 26 nV | 3.0 V | 0.56 nA | 0.37 uV | 3.0 V |
+| ff -40 C | 6 nV | 3.6 V | 0.02 nA | 0.20 uV | 3.6 V |
+| ss -40 C | 6 nV | 3.0 V | 0.02 nA | 0.21 uV | 3.0 V |
+| ff 125 C | 0.12 uV | 3.6 V | 3.2 nA | 0.45 uV | 3.6 V |
+
+All 40 mismatch samples at tt powered up with OUT low and OUTB high (row `powerup_state`, a mean of 1). The simulation resolves the latch from its sizes and mismatch and leaves out noise. The sizes differ by factors of 2 and 8, far more than the mismatch of the devices, so the state does not rest on a small imbalance.
