@@ -1,15 +1,15 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. The table gives the wall time of each stage of `.ci/run` as it printed it (`ci: STAGE took N s`), on a fresh clone with the shared folder beside it and an empty HOME. The 2-core runs were confined to two cores with `taskset -c 0,1 bash .ci/run`, and the 8-core run is the same command without `taskset`. The first two columns ran on the two mirror cells `pta_mirror_n` and `pta_mirror_p`, the 2-core run at commit b1bd1d5 and the 8-core run at the commit after it, which changed only documents. The third column ran on the three cells with `pta_dac`, the device tables and the `dactaps` bench, at commit a8067a7 (the commit after it changed one line of `fine.tcl` and documents only). The last column ran at commit 8acb0e6, with the mirror budget over the whole code space, the mirror benches at both fine ends and the mid-word rows.
+CI must end within 60 minutes on a 2-core machine. The table gives the wall time of each stage of `.ci/run` as it printed it (`ci: STAGE took N s`), on a fresh clone with the shared folder beside it and an empty HOME. The 2-core runs were confined to two cores with `taskset -c 0,1 bash .ci/run`, and the 8-core run is the same command without `taskset`. The first two columns ran on the two mirror cells `pta_mirror_n` and `pta_mirror_p`, the 2-core run at commit b1bd1d5 and the 8-core run at the commit after it, which changed only documents. The third column ran on the three cells with `pta_dac`, the device tables and the `dactaps` bench, at commit a8067a7 (the commit after it changed one line of `fine.tcl` and documents only). The fifth column ran at commit 8acb0e6, with the mirror budget over the whole code space, the mirror benches at both fine ends and the mid-word rows. The last column ran at commit f68f533, with the coarse decoder and the level shifter `pta_levelshift` (step 3).
 
-| Stage | What runs | 2 cores, two cells | 8 cores, two cells | 2 cores, three cells | 2 cores, whole code space |
-|---|---|---|---|---|---|
-| install | `apt-get update`, then tcl, tcllib, make, patch, rsync, numpy and pytest, all present already | 4 s | 4 s | 5 s | 3 s |
-| build | `make`: `dewgm tables` (three cells only), `dewgm size` into `build/rebuilt/` (unit sweep, mirror budget, fine DAC, headroom), Magic draws every cell | 31 s | 27 s | 120 s | 67 s |
-| test | `make test`: Tcl tests, pytest, `dewgm check` (149, 96 and 33 items on two cells; 251, 136 and 39 on three; 258, 229 and 39 at 8acb0e6) | 122 s | 91 s | 306 s | 141 s |
-| signoff | `make signoff`: DRC, LVS and extraction of every cell, the benches `mirrorgain`, `mirrorpole`, `dactaps` (three corners each) and `mirrorsigma` (40 samples), lock, rebuilt views, faults `negative_root` and `d9_half` | 829 s | 272 s | 1188 s | 1210 s |
-| compare | `make compare`: the predictions of the bias sheet against the sign-off figures | 1 s | 1 s | 1 s | 1 s |
-| all | | 987 s | 395 s | 1620 s | 1422 s |
+| Stage | What runs | 2 cores, two cells | 8 cores, two cells | 2 cores, three cells | 2 cores, whole code space | 2 cores, step 3 |
+|---|---|---|---|---|---|---|
+| install | `apt-get update`, then tcl, tcllib, make, patch, rsync, numpy and pytest, all present already | 4 s | 4 s | 5 s | 3 s | 3 s |
+| build | `make`: `dewgm tables` (three cells on), `dewgm size` into `build/rebuilt/` (unit sweep, mirror budget, fine DAC, headroom), Magic draws every cell, and from step 3 Yosys and `dewgm decoder` rebuild the decoder model | 31 s | 27 s | 120 s | 67 s | 79 s |
+| test | `make test`: Tcl tests, pytest, `dewgm check` (149, 96 and 33 items on two cells; 251, 136 and 39 on three; 258, 229 and 39 at 8acb0e6; 302, 280 and 39 at f68f533) | 122 s | 91 s | 306 s | 141 s | 164 s |
+| signoff | `make signoff`: DRC, LVS and extraction of every cell, the benches `mirrorgain`, `mirrorpole`, `dactaps`, from step 3 `levelshift` (three corners each) and `mirrorsigma` (40 samples), lock, rebuilt views, faults `negative_root` and `d9_half` | 829 s | 272 s | 1188 s | 1210 s | 1324 s |
+| compare | `make compare`: the predictions of the bias sheet against the sign-off figures | 1 s | 1 s | 1 s | 1 s | 0 s |
+| all | | 987 s | 395 s | 1620 s | 1422 s | 1570 s |
 
 ## Where the time goes
 
@@ -38,3 +38,9 @@ Commit bf85243 runs `mirrorgain` and `mirrorpole` at f = 0 as well as at f = 63,
 The spec benches therefore take about 2.5 minutes more on 2 cores, and the fault `d9_half` about 1 minute more, because it simulates the row `mirror_gain`. That puts the spec benches near 14 minutes against the 12 minutes of the plan, while the whole of CI stays near 31 minutes. The full `signoff run signoff/dewgm.toml -j 3` of bf85243 took 15 minutes on a shared 8-core machine (spec 440 s, faults 456 s, DRC 49 s, LVS 20 s, extraction 20 s). The sum of its ngspice run times was 464 s for `mirrorgain`, 141 s for `mirrorpole`, 586 s for the 40 samples of `mirrorsigma` and 18 s for `dactaps`.
 
 `make char` is not part of CI. It ran in 14.5 minutes with `JOBS=3`, 40 minutes of processor time, or about 60 s a sample for 11 operating points.
+
+## Coarse decoder and level shifter
+
+In the 2-core run of f68f533 the sign-off stage took 1324 s, of which `signoff run` printed 786 s for the spec benches, 537 s for the faults, 72 s for DRC, 50 s for LVS and 49 s for extraction. Step 3 adds little of its own. The `levelshift` bench is one 60 ns transient of a 12-device cell, about 2 s a corner, and the decoder model adds 28 XSPICE gates to every bench. `make` adds the Yosys run and the level shifter's view and layout, and `make test` adds the decoder tests (25 in Tcl, 43 in pytest, with Icarus and 48 operating points in ngspice, about 1 s) and the level shifter's tests (19 in Tcl, 8 bench runs on stand-in shifters in pytest, under 1 s). The rest of the rise against the run of 8acb0e6 (12 s of build, 23 s of tests, 114 s of sign-off) is within the spread of runs under different loads of the machine. CI took 26 minutes in all on 2 cores, which leaves 34 minutes of the 60 for the input stage, the whole PTA and its benches.
+
+The power-up deck of the level shifter runs in `make char`, not in CI. Its three corners and 40 mismatch samples at tt took 6 s on 8 cores.
