@@ -67,3 +67,50 @@ def test_static_current_is_the_larger_rail_in_either_order(tmp_path, r_avdd, r_d
 def test_an_output_that_never_moves_gives_no_delay(tmp_path):
     figures = run_bench(tmp_path, outb_stuck=True)
     assert "delay_ns" not in figures
+
+
+# Power-up deck on stand-ins whose outputs are set shares of the supplies
+POWERUP = ROOT / "benches" / "char" / "levelshift_powerup.sp"
+
+POWERUP_STAND_IN = """
+.subckt pta_levelshift IN OUT OUTB AVDD DVDD VSS
+bout OUT VSS v = {low}*v(AVDD, VSS) + {kick}*v(DVDD, VSS)
+boutb OUTB VSS v = {high}*v(AVDD, VSS) - {kick}*v(DVDD, VSS)
+ravdd AVDD VSS {r_avdd}
+.ends pta_levelshift
+"""
+
+
+def run_powerup(tmp_path, low=0.0, high=1.0, kick=0.0, r_avdd=1e15):
+    text = POWERUP.read_text().splitlines()
+    deck = [text[0], ".param vdd=3.3 dvdd=1.8", f".param low={low} high={high} kick={kick} r_avdd={r_avdd}",
+            POWERUP_STAND_IN, *text[1:]]
+    path = tmp_path / "powerup.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(off_\w+|dvdd_on_\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    print(f"power-up deck on the stand-in: {figures}")
+    return figures
+
+
+@pytest.mark.parametrize("low, high, state", [(0.09, 1.0, 1), (0.11, 1.0, 0), (0.0, 0.91, 1), (0.0, 0.89, 0)])
+def test_powerup_state_just_inside_and_past_ten_percent(tmp_path, low, high, state):
+    assert run_powerup(tmp_path, low=low, high=high)["off_state"] == state
+
+
+def test_powerup_reads_the_outputs_and_the_current_with_dvdd_off(tmp_path):
+    figures = run_powerup(tmp_path, low=0.05, high=0.95, r_avdd=3.3e9)
+    assert figures["off_out_v"] == pytest.approx(0.165, rel=1e-3)
+    assert figures["off_outb_v"] == pytest.approx(3.135, rel=1e-3)
+    assert figures["off_static_na"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_powerup_finds_the_excursions_while_dvdd_comes_up(tmp_path):
+    figures = run_powerup(tmp_path, kick=0.1)
+    assert figures["dvdd_on_out_max_v"] == pytest.approx(0.18, rel=1e-3)
+    assert figures["dvdd_on_outb_min_v"] == pytest.approx(3.3 - 0.18, rel=1e-3)
