@@ -122,7 +122,7 @@ The mirror budget over the whole code space does not close for the drawn structu
 | `cells/`, `layout/` | generated netlists and Magic scripts, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
 | `rtl/` | the coarse decoder in Verilog, its Icarus testbench and its Yosys script |
 | `models/` | the generated XSPICE model of the coarse decoder, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
-| `benches/` | ngspice benches that sign-off runs on the extracted cells, and under `benches/char/` the full forms that `make char` runs |
+| `benches/` | ngspice benches that sign-off runs on the extracted cells, the decoder model check `decoderop.sp` that pytest runs, and under `benches/char/` the full forms and the power-up deck that `make char` runs |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | Tcl tests, pytest, fixtures under `tests/cases/`, planted faults under `tests/faults/` (`d9_half.patch` is written from the committed views by `d9_half.py`, which you rerun after every change of the views) |
 | `tools/` | the install script, the second-method comparison `second_method.py` and the decoder model check `decoder_check.py` |
