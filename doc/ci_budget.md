@@ -41,6 +41,6 @@ The spec benches therefore take about 2.5 minutes more on 2 cores, and the fault
 
 ## Coarse decoder and level shifter
 
-In the 2-core run of f68f533 the sign-off stage took 1324 s, of which `signoff run` printed 786 s for the spec benches, 537 s for the faults, 72 s for DRC, 50 s for LVS and 49 s for extraction. Step 3 adds little of its own. The `levelshift` bench is one 60 ns transient of a 12-device cell, about 2 s a corner, and the decoder model adds 28 XSPICE gates to every bench. `make` adds the Yosys run and the level shifter's view and layout, and `make test` adds the decoder tests (25 in Tcl, 43 in pytest, with Icarus and 48 operating points in ngspice, about 1 s) and the level shifter's tests (19 in Tcl, 8 bench runs on stand-in shifters in pytest, under 1 s). The rest of the rise against the run of 8acb0e6 (12 s of build, 23 s of tests, 114 s of sign-off) is within the spread of runs under different loads of the machine. CI took 26 minutes in all on 2 cores, which leaves 34 minutes of the 60 for the input stage, the whole PTA and its benches.
+In the 2-core run of f68f533 the sign-off stage took 1324 s, of which `signoff run` printed 786 s for the spec benches, 537 s for the faults, 72 s for DRC, 50 s for LVS and 49 s for extraction. Step 3 adds little of its own. The `levelshift` bench is one 60 ns transient of a 12-device cell, about 2 s a corner, and the decoder model adds 28 XSPICE gates to every bench. `make` adds the Yosys run and the level shifter's view and layout, and `make test` adds the decoder tests (25 in Tcl, 43 in pytest, with Icarus and 48 operating points in ngspice, about 1 s) and the level shifter's tests (19 in Tcl, 8 bench runs on stand-in shifters in pytest, under 1 s). The rest of the rise against the run of 8acb0e6 (12 s of build, 23 s of tests, 114 s of sign-off) is within the spread of runs under different loads of the machine. CI took 26 minutes in all on 2 cores, which leaves 34 minutes of the 60 for the input stage, the whole PTA and its benches. An 8-core clean clone of a98bafc, after two more test and document commits, took 591 s without `taskset` (install 3 s, build 69 s, test 140 s, sign-off 379 s, compare 0 s).
 
 The power-up deck of the level shifter runs in `make char`, not in CI. Its three corners and 40 mismatch samples at tt took 6 s on 8 cores.
