@@ -59,15 +59,7 @@ namespace eval ::dewgm::cell::dac {
 }
 
 proc ::dewgm::cell::dac::Whole {what value least step} {
-    if {![string is integer -strict $value]} {
-        ::dewgm::util::fail "dac: $what is '$value', not a whole number of nm"
-    }
-    if {$value < $least} {
-        ::dewgm::util::fail "dac: $what is $value nm, below $least nm"
-    }
-    if {$value % $step} {
-        ::dewgm::util::fail "dac: $what is $value nm, off the $step nm grid"
-    }
+    ::dewgm::util::whole_nm "dac: $what" $value $least $step
 }
 
 # Refuse a description that the netlist and layout cannot draw

@@ -69,15 +69,7 @@ namespace eval ::dewgm::cell::levelshift {
 
 proc ::dewgm::cell::levelshift::Whole {name key value least} {
     variable grid
-    if {![string is integer -strict $value]} {
-        ::dewgm::util::fail "levelshift: device $name has $key = '$value', not a whole number of nm"
-    }
-    if {$value < $least} {
-        ::dewgm::util::fail "levelshift: device $name has $key = $value nm, below the kit's $least nm"
-    }
-    if {$value % $grid} {
-        ::dewgm::util::fail "levelshift: device $name has $key = $value nm, off the $grid nm grid"
-    }
+    ::dewgm::util::whole_nm "levelshift: device $name $key" $value $least $grid "the kit's "
 }
 
 # Refuse a table that the netlist and the layout cannot draw
