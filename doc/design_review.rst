@@ -179,11 +179,11 @@ The findings are those of *Design review of the dewgm plan*, section Review of t
    * - O1
      - The offset was checked at two words only
      - The budget takes the offset of every word at f = 63, and the locked row ``offset_mid`` measures (5, 63).
-     - Now, as a printed figure. ``dewgm size`` prints the offset of all 11 words, and ``tests/tcl/budget.test`` (budget-4.3.1, 4.5) refuses a miss at one middle word and finds the worst in either order. The drawn cells give 13.89 mV at (5, 63), because the CM3 main unit (W = 2 um, L = 1 um, 18 /V) makes A4 carry 3.89 % alone. ``offset_mid`` stays pending with that figure.
+     - Now, as a printed figure. ``dewgm size`` prints the offset of all 11 words, and ``tests/tcl/budget.test`` (budget-4.3.1, 4.5) refuses a miss at one middle word and finds the worst in either order. For the drawn cells the budget predicts 13.89 mV at (5, 63), because the CM3 main unit (W = 2 um, L = 1 um, 18 /V) makes A4 carry 3.89 % alone. ``offset_mid`` stays pending with that figure.
    * - T2
      - The fine range moves the mirror currents by K, not by ``B^63``
      - Every mirror current at f = 0 is 1/K of that at f = 63, with K from the DAC's sizing (3.810), and the phase margin is taken at both fine ends.
-     - Now, but for the sigmas. The unit sweep runs every bank at both currents, and budget-1.2 holds the f = 0 currents at 1/K. The drawn cells give 35.2 degrees at (4, 0), ff (40.9 at tt, 48.5 at ss). ``mirrorgain`` measures the word gains at 2.31 uA as well (``mirror_gain`` 0.321 % at ff), ``mirrorpole`` the bank poles, and ``make compare`` holds those within 25 % of the budget. No bench measures the word sigmas at 2.31 uA yet.
+     - Now, but for the sigmas. The unit sweep runs every bank at both currents, and budget-1.2 holds the f = 0 currents at 1/K. For the drawn cells the budget predicts 35.2 degrees at (4, 0), ff (40.9 at tt, 48.5 at ss). ``mirrorgain`` measures the word gains at 2.31 uA as well (``mirror_gain`` 0.321 % at ff), ``mirrorpole`` the bank poles, and ``make compare`` holds those within 25 % of the budget. No bench measures the word sigmas at 2.31 uA yet.
    * - T3
      - The phase margin was checked at ss only
      - The phase margin is taken at tt, ss and ff. The ff crossover is 1/0.72 of tt (architecture, section Code space), with the kit's low MIM capacitance (1.778 against 2.00 fF/um2).
@@ -191,7 +191,7 @@ The findings are those of *Design review of the dewgm plan*, section Review of t
    * - T5
      - Word 7 over the limit, with no row on it
      - The budget takes every word, and the mirror rows measure the word above 4 with the largest predicted sigma.
-     - Now, as a printed figure. The drawn cells give 9.50 mV at (7, 63) and 9.23 mV at (6, 63).
+     - Now, as a printed figure. For the drawn cells the budget predicts 9.50 mV at (7, 63) and 9.23 mV at (6, 63).
 
 The drawn cells were sized against the offsets at words 0 and 10 and the phase margin at f = 63, ss, and ``dewgm size`` still refuses a sizing that misses those. Over the whole code space the budget does not close. The tool therefore prints every figure of the whole code space in the bias sheet, names the worst miss of each kind in its output, and keeps its refusal at the figures that the drawn cells were sized against.
 
@@ -252,6 +252,10 @@ The plan review did not examine the level shifters (*Design review of the dewgm 
      - A latch whose sides differ only by its pull-downs powers up in a state that leakage picks. In ngspice that state changed with the corner and with the speed of the AVDD ramp.
      - latch_x twice latch_y and keeper_y eight times keeper_x, so the latch powers up with OUT low and every mirror leg steered to its rail.
      - The same deck: all 40 mismatch samples at tt and every corner and temperature power up with OUT low (row ``powerup_state``), and OUT stays below 0.5 uV while DVDD comes up.
+   * - L4
+     - DVDD removed after IN has been high: both pull-downs are off and the latch keeps its last state.
+     - None; no requirement sets the state with DVDD off.
+     - No deck; cell guide *pta_levelshift*, sections Ports and Power-up.
 
 The ngspice runs that showed L2 and L3 were made on the schematic while the cell was sized and are not kept. The power-up deck covers the design that answers them.
 

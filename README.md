@@ -98,7 +98,7 @@ The budget predicts every figure from the sweep with the mismatch constants of t
 
 ## Open items
 
-The mirror budget over the whole code space does not close for the drawn structure. The drawn cells give 13.89 mV of offset at (5, 63) and 35.2 degrees of phase margin at (4, 0), ff. Three recorded attempts (the widened unit sweep, the feed power with CM2's own counts, and a separate A4 bank for CM3 fed from CM2) came no closer than 8.13 mV at (0, 63) with 57.7 degrees at (10, 0), ff. The study *Budget coverage* (`studies/budget_coverage/run.sh`, about 8 minutes on 4 cores) reruns them, and the design review record, section Review of the budget coverage, gives the figures and the options not tried. Until a structure closes, the cells stay as drawn and the locked row `offset_mid` stays pending.
+The mirror budget over the whole code space does not close for the drawn structure. For the drawn cells the budget predicts 13.89 mV of offset at (5, 63) and 35.2 degrees of phase margin at (4, 0), ff. Three recorded attempts (the widened unit sweep, the feed power with CM2's own counts, and a separate A4 bank for CM3 fed from CM2) came no closer than 8.13 mV at (0, 63) with 57.7 degrees at (10, 0), ff. The study *Budget coverage* (`studies/budget_coverage/run.sh`, about 8 minutes on 4 cores) reruns them, and the design review record, section Review of the budget coverage, gives the figures and the options not tried. Until a structure closes, the cells stay as drawn and the locked row `offset_mid` stays pending.
 
 ## Tools
 
@@ -119,7 +119,7 @@ The mirror budget over the whole code space does not close for the drawn structu
 
 | Folder | Holds |
 |---|---|
-| `lib/dewgm/` | the sizing packages `linalg`, `design`, `coarse`, `units`, `tables`, `budget`, `fine`, `headroom`, `size` and `sheet`, the netlist and drawing primitives that every cell shares in `netlist` and `magic`, the decoder model writer `decoder`, and one generator per cell under `cell/` (`cell::mirror` for both mirror cells, `cell::dac` for `pta_dac`, `cell::levelshift` for `pta_levelshift`) |
+| `lib/dewgm/` | the sizing packages `linalg`, `design`, `coarse`, `units`, `tables`, `budget`, `fine`, `input`, `headroom`, `size` and `sheet`, the shared helpers `util`, the netlist and drawing primitives that every cell shares in `netlist` and `magic`, the decoder model writer `decoder`, and one generator per cell under `cell/` (`cell::mirror` for both mirror cells, `cell::dac` for `pta_dac`, `cell::input` for `pta_input`, `cell::levelshift` for `pta_levelshift`) |
 | `designs/` | design files |
 | `cells/`, `layout/` | generated netlists and Magic scripts, committed, rebuilt by `make` into `build/rebuilt/` and compared by sign-off |
 | `rtl/` | the coarse decoder in Verilog, its Icarus testbench and its Yosys script |
@@ -127,6 +127,7 @@ The mirror budget over the whole code space does not close for the drawn structu
 | `benches/` | ngspice benches that sign-off runs on the extracted cells, the decoder model check `decoderop.sp` that pytest runs, and under `benches/char/` the full forms and the power-up deck that `make char` runs |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | Tcl tests, pytest, fixtures under `tests/cases/`, planted faults under `tests/faults/` (`d9_half.patch` is written from the committed views by `d9_half.py`, which you rerun after every change of the views) |
+| `checks/` | the guard ring check `guard_ring.py`, run by `make check-guard` |
 | `tools/` | the install script, the second-method comparison `second_method.py` and the decoder model check `decoder_check.py` |
 | `doc/` | cell guides, the design review record and the CI budget |
 | `studies/` | simulations with ideal elements around a block, outside sign-off |

@@ -36,7 +36,7 @@ The table is one dict in `lib/dewgm/cell/levelshift.tcl`, and `dewgm size` write
 | DVDD | supply | 1.62 to 1.98 V | input inverter and its own n-well |
 | VSS | ground | 0 V | sources, bodies and the substrate tap |
 
-DVDD can be off while AVDD is up. OUT is then low and OUTB high (see Power-up).
+If AVDD comes up while DVDD is off, OUT starts low and OUTB high (see Power-up). If DVDD is removed later, the latch keeps its last state.
 
 ## Layout
 
@@ -85,9 +85,9 @@ The figures come from `signoff sim signoff/dewgm.toml levelshift` on the extract
 
 ## Power-up
 
-While DVDD is off and AVDD is up, the input inverter has no supply and its driver holds IN low, so both pull-downs are off. The latch then holds the state that its unequal sizes give it at power-up: X high, Y low, OUT low and OUTB high. In the PTA every mirror leg is then cut from OUT and steered to its rail, and the fine DAC selects code 0, so the PTA gives no output current until DVDD and the word come up. No current flows apart from leakage, because the cross-coupled inverters settle to the rails. When DVDD comes up with IN low, the cell stays in the same state and the outputs do not move.
+When AVDD comes up while DVDD is off, the input inverter has no supply and its driver holds IN low, so both pull-downs are off. The latch then takes the state that its unequal sizes give it: X high, Y low, OUT low and OUTB high. In the PTA every mirror leg is then cut from OUT and steered to its rail, and the fine DAC selects code 0, so after power-up the PTA gives no output current until DVDD and the word come up. No current flows apart from leakage, because the cross-coupled inverters settle to the rails. When DVDD comes up with IN low, the cell stays in the same state and the outputs do not move. If DVDD is removed later, every shifter keeps its last state and the PTA stays at its last code.
 
-The deck `benches/char/levelshift_powerup.sp` ramps AVDD from 0 V in 10 us with DVDD at 0 V and IN at 0 V, reads the outputs and the AVDD current at 25 us, and then brings DVDD up between 30 us and 31 us. `signoff sim signoff/char.toml levelshift_powerup` ran it on the extracted cell at the three corners and over 40 mismatch samples at tt, and with `--corner ss,ff --at temp=-40,125` at the two other temperatures.
+The deck `benches/char/levelshift_powerup.sp` ramps AVDD from 0 V in 10 us with DVDD at 0 V and IN at 0 V, reads the outputs and the AVDD current at 25 us, and then brings DVDD up between 30 us and 31 us. It does not remove DVDD after the cell has held a 1. `signoff sim signoff/char.toml levelshift_powerup` ran it on the extracted cell at the three corners and over 40 mismatch samples at tt, and with `--corner ss,ff --at temp=-40,125` at the two other temperatures.
 
 | Run | OUT with DVDD off | OUTB with DVDD off | AVDD current with DVDD off | highest OUT while DVDD comes up | lowest OUTB while DVDD comes up |
 |---|---|---|---|---|---|
