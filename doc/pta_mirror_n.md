@@ -187,7 +187,7 @@ The sub-bank is slow. Its -45 degree point lies near 0.12 MHz at ss and near 0.0
 
 ## Budget over the whole code space
 
-The mirror budget of `dewgm size` now takes every word at both fine ends and at tt, ss and ff, with every bank current at f = 0 set to 1/K of that at f = 63. For this cell it predicts the offset of each word from the sigmas above, 13.89 mV at (5, 63), 9.50 mV at (7, 63) and 9.23 mV at (6, 63) against the 8 mV budget, because the main unit was chosen against words 0 and 10 alone. The sub-bank sets the phase margin at f = 0. At (4, 0), where every leg passes it, the budget predicts 40.9 degrees of phase margin at tt, 48.5 at ss and 35.2 at ff, because its -45 degree point falls by 3.2 to 3.6 from f = 63 to f = 0 while the integrator's crossover falls by 1.87 only, and at ff the crossover rises by 1.39 against tt while the bank rises by 1.15. The cell is not redrawn, because no structure of three recorded attempts closed the budget (design review record, section Review of the budget coverage).
+The mirror budget of `dewgm size` now takes every word at both fine ends and at tt, ss and ff, with every bank current at f = 0 set to 1/K of that at f = 63. For this cell it predicts the offset of each word from the sigmas above, 13.89 mV at (5, 63), 9.50 mV at (7, 63) and 9.23 mV at (6, 63) against the 8 mV budget, because the main unit was chosen against words 0 and 10 alone. The sub-bank sets the phase margin at f = 0. At (4, 0), where every leg passes it, the budget predicts 40.9 degrees of phase margin at tt, 48.5 at ss and 35.2 at ff, because the sub-bank's -45 degree point falls by 3.2 to 3.6 from f = 63 to f = 0 while the integrator's crossover falls by 1.87 only, and at ff the crossover rises by 1.39 against tt while the bank rises by 1.15. The cell is not redrawn, because no structure of three recorded attempts closed the budget (design review record, section Review of the budget coverage).
 
 ## Sign-off
 
